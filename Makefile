@@ -1,0 +1,77 @@
+# MELTAP build
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)
+PYTHON_EXE ?= python3
+export PDK_ROOT PDK PYTHON_EXE
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+POINTS := $(shell tclsh scripts/points.tcl names)
+LIBRARY := $(wildcard lib/meltap/*.tcl)
+CONFIGS := tiles driver crossings
+
+TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
+BENCHES := build/benches/unit_hbt_dc.sp build/benches/.spiceinit
+
+.PHONY: all tiles test unit-tests klayout-lvs signoff lock clean
+.SECONDARY:
+
+all: tiles
+	@tclsh scripts/points.tcl table
+
+tiles: $(TILES) $(BENCHES)
+
+# Device GDS from the kit's PCells
+build/devices/%.devices: $(LIBRARY) scripts/unit_devices.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/unit_devices.tcl $* $@
+
+build/devices/%.gds: build/devices/%.devices scripts/devices.py
+	klayout -zz -rd devices=$< -rd output=$@ -r scripts/devices.py
+
+# Tile layout in Magic
+build/gds/%.gds: build/devices/%.gds $(LIBRARY) scripts/unit_hbt.tcl
+	@mkdir -p $(@D) build/mag
+	cd build/mag && MELTAP_POINT=$* MELTAP_DEVICES=../devices/$*.gds MELTAP_OUTPUT=../gds/$*.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/unit_hbt.tcl </dev/null
+
+# Schematic netlists from xschem
+build/xschem/%.spice build/xschem/%.cdl: xschem/unit_hbt.sch xschem/unit_hbt.sym $(LIBRARY) scripts/unit_schematic.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/unit_schematic.tcl $* build/xschem/$*.spice
+	tclsh scripts/unit_schematic.tcl $* build/xschem/$*.cdl
+
+# Testbench and the kit's ngspice set-up beside it
+build/benches/unit_hbt_dc.sp: $(LIBRARY) scripts/unit_bench.tcl
+	tclsh scripts/unit_bench.tcl $@
+
+build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
+	@mkdir -p $(@D)
+	cp $< $@
+
+# Kit KLayout LVS over the swept set
+klayout-lvs: $(POINTS:%=build/klayout_lvs/%.pass)
+
+build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs.tcl
+	@rm -f $@
+	tclsh scripts/klayout_lvs.tcl $* build/gds/$*.gds build/xschem/$*.cdl build/klayout_lvs/$*
+	@touch $@
+
+# Tests and sign-off as CI runs them
+test: tiles
+	tclsh tests/run.tcl
+	$(MAKE) --no-print-directory klayout-lvs
+	$(MAKE) --no-print-directory signoff
+
+signoff: tiles
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

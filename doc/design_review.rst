@@ -1,0 +1,214 @@
+=============
+Design review
+=============
+
+This document lists the twelve findings of the design review of the driver stage
+plan, each with its failing case, its severity, its fix and the test or run
+that covers it. You find the plan itself, with every fix in place, in the
+architecture document.
+
+Findings of the review
+======================
+
+In this first landing only the unit HBT tile is built. It is a Tcl generator
+for Magic whose swept set of four points is signed off by
+``signoff run signoff/tiles.toml``, and the kit's KLayout LVS runs over the
+same set from ``make test``. The sizing script, the driver, its testbenches,
+the faults and the Tcl layout check are not built yet. The last column
+therefore names the planned test or run and the rows of the locked pending
+list that hold the finding open until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q1 sits above the 1.6 V limit of the ``vce_peak`` row with no RF at
+       all. Its VCE is VBE1 + VBE2 + IB1 R2, which is 1.557 V at typical,
+       1.653 V at fast_cold and 1.688 V at the slow, cold, low supply
+       crossing, for one half of 32 + 4 units with 0.3 V of ballast.
+     - Critical
+     - An rppd of about 0.5 kOhm between node X and the collector of Q1
+       brings its VCE to 0.6 to 1.2 V over the corners. The ``vce_peak`` row
+       is taken over every npn13G2 in the extracted netlist.
+     - The pcomp bench prints ``vce_peak_v`` over every HBT at every corner, and a
+       sizing test checks Q1 at the cold crossing. Neither is built yet.
+       ``driver:spec:vce_peak`` and ``release:sizing`` hold it open.
+   * - 2
+     - Iq passes 25 mA at a crossing while every locked corner passes. At
+       fast, 85 C and high supplies it reaches 26.1 to 26.3 mA, with 11.6 mA
+       in Q0 and 1.47 mA from vbias per half. The spread from the slow,
+       cold, low crossing is 1.7, not 1.5.
+     - Major
+     - Q0 is sized to give 24 mA at that crossing, which is about 8.4 mA per
+       half at typical. The locked crossings specification holds iq, gain,
+       K and mu at six crossings on every landing.
+     - ``signoff run signoff/crossings.toml`` in CI. It needs the driver and
+       its operating point and S-parameter benches, which are not built
+       yet. ``crossings:spec:iq``, ``crossings:spec:gain``,
+       ``crossings:spec:stability_k`` and ``crossings:spec:stability_mu``
+       hold it open.
+   * - 3
+     - The ballast bypass cannot bypass in band and does not fit in a unit.
+       A 10 x 12 um unit holds about 0.18 pF of MIM, which leaves an emitter
+       impedance of 17 - j17 ohm per half at 0.8 GHz, so Gm falls from 346
+       to 38 mS (19 dB). A loss of 1 dB would need about 135 pF per half,
+       more than the area row allows.
+     - Major
+     - The bypass is sized for an emitter impedance of 5 ohm per half at
+       0.8 GHz, about 40 pF per half to ground, or built as a differential
+       bypass between paired units of the two halves with a quarter of that
+       MIM. Either counts in the area budget.
+     - The sizing study report, sparam gain and K at every corner, and the
+       area row. None is built yet. ``release:sizing``,
+       ``release:bench:sparam``, ``driver:spec:gain``,
+       ``driver:spec:stability_k`` and ``release:cell:driver`` hold it open.
+       The unit HBT tile already takes the bypass as a parameter, and its
+       swept set reaches 1.25 pF a unit, which is 40 pF per half over 32
+       units.
+   * - 4
+     - P1dB at slow_hot has no margin with 0.3 V of ballast. With 7.7 mA
+       per half and VCE0 = 0.85 V, the class-A bound is 5.7 dBm at 63 ohm
+       and 4.6 dBm with a 0.35 V knee, before the feedback takes its share.
+       The limit is 5 dBm.
+     - Major
+     - The sizing chooses the unit count and the ballast drop together,
+       64 + 8 or 128 + 16 units at 0.10 to 0.15 V. The P1dB budget is taken
+       at the lowest-current crossing and counts the emitter swing and the
+       feedback current.
+     - The row ``p1db`` from the pcomp bench at every corner and ``make crossings`` at the slow,
+       cold, low crossing. Neither is built yet. ``driver:spec:p1db``,
+       ``release:bench:pcomp`` and ``release:crossings`` hold it open. Case 1
+       of the second table takes up that crossing.
+   * - 5
+     - The peak VCE of Q0 at P1dB has no margin at fast_cold. With chokes it
+       is near 2 vcc - 2 Ve - Vknee = 1.60 V at a vcc of 1.26 V, plus about
+       0.1 V of second harmonic. The load window is 41 to 55 ohm per
+       collector, while the load-pull optimum is near 58 ohm.
+     - Major
+     - The sizing script picks the load inside the window, with a peak VCE
+       target of 1.5 V at fast_cold, and refuses when the window is empty.
+     - A sizing test with an empty window, and the pcomp figure ``vce_peak_v`` at
+       fast_cold. Neither is built yet. ``release:sizing`` and
+       ``driver:spec:vce_peak`` hold it open.
+   * - 6
+     - Mismatch is judged only at typical, because a row with samples runs
+       only there. The slow_hot corner is about 1.24 times worse (85 C and a
+       0.281 V drop), so a design at 2.45 to 3 % at typical fails there
+       unseen.
+     - Major
+     - The locked row ``mismatch_corners`` runs at slow_hot and fast_cold
+       with the kit's wcs and bcs mismatch sections.
+     - The row ``mismatch_corners`` in the driver sign-off. The mismatch
+       bench is not built yet. ``driver:spec:mismatch_corners`` and
+       ``release:bench:mc`` hold it open.
+   * - 7
+     - The tree via fault moves the gain by only about 2.5 dB. A via opened
+       in a branch inside one half leaves 16 of its 32 units, and the
+       differential gain scales as (1 + k)/2 with k = 0.5.
+     - Major
+     - The via is opened in the trunk of one half's tree. That cuts the
+       whole half, and the gain falls by about 6 dB.
+     - Fault entries that must fail lvs and the spec row gain. The fault and
+       the tree array are not built yet. ``release:fault:tree_via``
+       and ``release:cell:tree_array`` hold it open.
+   * - 8
+     - A ring check of closure alone cannot catch a removed ring. With one
+       ring deleted, every remaining ring is still closed, so the check
+       passes and the fault is never caught.
+     - Major
+     - The Tcl check finds every npn13G2 and every mirror and resistor pair
+       device from the geometry, and requires each inside a closed p+ loop
+       on vss. It fails when it finds no ring or no device, or cannot read
+       the layout.
+     - The fault ``ring_removed`` against the Tcl check, and the check's own
+       tests. Neither is written yet. ``release:check:layout`` and
+       ``release:fault:ring_removed`` hold it open.
+   * - 9
+     - CI overruns 60 minutes on 2 cores. A ramped pcomp makes about 184
+       CPU-minutes, 92 minutes on 2 cores, and one 2.4 GHz ramp comes near
+       the 30-minute limit of signoff for a run.
+     - Major
+     - The pcomp bench holds its drive levels, each bench sets its minutes, faults
+       rebuild only what they touch, and each tile sweeps three or four
+       points. The review estimated 95 CPU-minutes, 48 minutes on 2 cores.
+     - The measured CI time, reported on every landing. The unit HBT tile
+       keeps to four swept points. The figure that matters comes with pcomp
+       and the faults, so ``release:bench:pcomp`` and the four
+       ``release:fault`` rows hold it open.
+   * - 10
+     - Equation (3) alone sets Q0 about 13 % low. VBE2 sits 90 mV below
+       VBE1 and the ballast adds 0.29 V, so X is 1.855 V, not 1.646 V.
+       R1 = 1.47 kOhm then gives 7.9 mA instead of 9.0 mA. The equation is
+       that of A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe
+       HBT technology, section 3.2.
+     - Minor
+     - The sizing script takes X from an operating point of the whole half
+       and adjusts R1 until the current of Q0 is within 2 % of its target.
+     - A sizing test against a hand value of X. The sizing script is not
+       written yet, and ``release:sizing`` holds it open.
+   * - 11
+     - The sizing accepts garbled inputs. A ratio of 3 with 32 units gives
+       10 units and a 7 % error. A vbias of 4.1 V passes, with Q2 at 1.66 V
+       and 4.1 V on the PMOS gate. An emitter count of 12 lies outside the
+       model.
+     - Minor
+     - The script refuses a ratio that does not divide the unit count, a
+       vbias above 3.8 V and an emitter count outside 1 to 10.
+     - A case just past each limit in tests/cases. The sizing script is not
+       written yet, and ``release:sizing`` holds it open.
+   * - 12
+     - The PAE stretch row of 15 % is out of reach as budgeted. At typical
+       the stage draws 29.5 mW of DC, 27 % of it in the 3.3 V bias branch,
+       which gives at most 9.9 % at a P1dB of 5 dBm.
+     - Minor
+     - No change to the circuit yet. The plan carries a power budget and
+       the option of a ratio of 16, and the row is printed as expected
+       unmet.
+     - The pcomp bench prints ``pae_pct`` at every corner. It is not built yet, and
+       ``release:bench:pcomp`` holds it open.
+
+Cases from the second review
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Case
+     - State
+     - Rule
+     - Open items
+   * - 1
+     - A release can pass sign-off with P1dB missed at the crossing that
+       limits it. The plan names slow, cold, low supply as the lowest
+       current point for P1dB, about 6.4 mA per half. No locked ``p1db`` row
+       runs there, and ``make crossings`` runs it once, outside CI. A later
+       change to R1, the feedback or the layout could then drop P1dB there
+       below 5 dBm while the three locked corners and the cheap crossings
+       still pass. A miss there could not be recorded either, because
+       signoff/pending may only drop or narrow locked rows or add rows
+       whose reason starts with 'tool:', and this crossing has no ``p1db``
+       row. The row ``off_current`` is never run at fast and hot, where
+       leakage is greatest.
+     - Not built yet. There is no driver and no pcomp or startup bench.
+     - When the part is built, ``make crossings``, with the startup bench
+       added, runs on the exact extracted layout of each release. No
+       release is cut while any crossing misses its limit or has not been
+       run.
+     - ``release:crossings``, ``release:bench:pcomp`` and
+       ``release:bench:startup``
+
+What was run for this document
+==============================
+
+Nothing was simulated for this document. The findings, their numbers and
+their fixes were taken by reading the review of the plan and the architecture
+document, and the open items by reading the locked pending list. Every number
+in the failing cases is the review's figure, not a result of this landing.

@@ -1,0 +1,54 @@
+# Drawing helpers for Magic, in um
+
+namespace eval meltap::magic {
+    namespace export box rect pad stack place port
+}
+
+# Set the box to a rectangle
+proc meltap::magic::box {x1 y1 x2 y2} {
+    ::magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+# Paint one layer over a rectangle
+proc meltap::magic::rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    ::magic::paint $layer
+}
+
+# Paint a metal rectangle around a centre
+proc meltap::magic::pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Stack vias from one metal to another at a centre
+proc meltap::magic::stack {from to x y} {
+    set vias {via1 via2 via3 via4}
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    for {set level $from} {$level < $to} {incr level} {
+        pad [lindex $vias [expr {$level - 1}]] $x $y 0.3 0.3
+    }
+    # Pad the inner metals to their least area (0.144 um2)
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        pad [lindex $metals [expr {$level - 1}]] $x $y 0.4 0.4
+    }
+}
+
+# Place a loaded cell with its origin at a point
+proc meltap::magic::place {device x y {name ""}} {
+    if {[::magic::cellname list exists $device] eq "0"} {
+        error "meltap: cell '$device' is not loaded; read its device GDS first"
+    }
+    ::magic::getcell $device child 0 0 parent ${x}um ${y}um
+    if {$name ne ""} {
+        ::magic::identify $name
+    }
+}
+
+# Paint a metal patch in the top cell and label it as a port
+proc meltap::magic::port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    ::magic::label $name c $layer
+    ::magic::port make
+}
+
+package provide meltap::magic 0.1

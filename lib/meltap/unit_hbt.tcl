@@ -1,0 +1,173 @@
+# Unit HBT tile: dict check and device sizes
+
+namespace eval meltap::unit_hbt {
+    namespace export check geometry
+
+    variable required {emitters ballast bypass stopper}
+    variable optional {ratio vcc vbias}
+
+    # Kit values behind the PCell sizes
+    variable rppd_sheet 260.0
+    variable rppd_end 35e-6
+    variable rppd_width_bias 0.006
+    variable rppd_min_length 0.5
+    variable rppd_max_length 50.0
+    variable ballast_width 1.0
+    variable stopper_width 2.0
+    variable tap_width 1.0
+    variable tap_length 5.0
+    variable cmim_area 1.5e-15
+    variable cmim_edge 40e-18
+    variable cmim_min_side 1.14
+    variable cmim_max 8e-12
+    variable grid 0.005
+}
+
+# Refuse a dict that the tile cannot draw
+proc meltap::unit_hbt::check {unit} {
+    variable required
+    variable optional
+    if {[catch {dict size $unit}]} {
+        error "unit_hbt: the dict is not a list of key and value pairs: '$unit'"
+    }
+
+    foreach key $required {
+        if {![dict exists $unit $key]} {
+            error "unit_hbt: key '$key' is missing"
+        }
+    }
+    foreach key [dict keys $unit] {
+        if {$key ni $required && $key ni $optional} {
+            error "unit_hbt: key '$key' is not a key of the unit"
+        }
+    }
+    dict for {key value} $unit {
+        if {![string is double -strict $value]} {
+            error "unit_hbt: key '$key' is '$value', which is not a number"
+        }
+    }
+
+    set emitters [dict get $unit emitters]
+    if {![string is integer -strict $emitters] || $emitters < 1 || $emitters > 10} {
+        error "unit_hbt: key 'emitters' is $emitters; npn13G2 takes a whole number of emitters from 1 to 10"
+    }
+    foreach key {ballast stopper} {
+        if {[dict get $unit $key] <= 0} {
+            error "unit_hbt: key '$key' is [dict get $unit $key] ohm; a resistor must be positive"
+        }
+    }
+    if {[dict get $unit bypass] < 0} {
+        error "unit_hbt: key 'bypass' is [dict get $unit bypass] F; give 0 for no bypass or a positive capacitance"
+    }
+
+    geometry $unit
+    return $unit
+}
+
+# Size one straight rppd for a resistance
+proc meltap::unit_hbt::rppd_length {key ohms width} {
+    variable rppd_sheet
+    variable rppd_end
+    variable rppd_width_bias
+    variable rppd_min_length
+    variable rppd_max_length
+    set heads [expr {2.0 * $rppd_end / ($width * 1e-6)}]
+    set length [expr {($ohms - $heads) * ($width + $rppd_width_bias) / $rppd_sheet}]
+    if {$length < $rppd_min_length} {
+        set least [expr {$rppd_sheet * $rppd_min_length / ($width + $rppd_width_bias) + $heads}]
+        error "unit_hbt: key '$key' is $ohms ohm, below the [format %.0f $least] ohm of the shortest rppd ($rppd_min_length um at $width um wide)"
+    }
+    if {$length > $rppd_max_length} {
+        set most [expr {$rppd_sheet * $rppd_max_length / ($width + $rppd_width_bias) + $heads}]
+        error "unit_hbt: key '$key' is $ohms ohm, above the [format %.0f $most] ohm of the longest straight rppd ($rppd_max_length um at $width um wide)"
+    }
+    return [snap $length]
+}
+
+# Give the resistance of a drawn rppd
+proc meltap::unit_hbt::rppd_ohms {width length} {
+    variable rppd_sheet
+    variable rppd_end
+    variable rppd_width_bias
+    expr {$rppd_sheet * $length / ($width + $rppd_width_bias) + 2.0 * $rppd_end / ($width * 1e-6)}
+}
+
+# Size a square cap_cmim for a capacitance
+proc meltap::unit_hbt::cmim_side {farads} {
+    variable cmim_area
+    variable cmim_edge
+    variable cmim_min_side
+    variable cmim_max
+    if {$farads > $cmim_max} {
+        error "unit_hbt: key 'bypass' is $farads F, above the [expr {$cmim_max * 1e12}] pF of one cap_cmim"
+    }
+    set a $cmim_area
+    set b [expr {4.0 * $cmim_edge}]
+    set side [snap [expr {(-$b + sqrt($b * $b + 4.0 * $a * $farads)) / (2.0 * $a)}]]
+    if {$side < $cmim_min_side} {
+        set least [cmim_farads $cmim_min_side]
+        error "unit_hbt: key 'bypass' is $farads F, below the [format %.2f [expr {$least * 1e15}]] fF of the smallest cap_cmim"
+    }
+    return $side
+}
+
+# Give the capacitance of a square cap_cmim
+proc meltap::unit_hbt::cmim_farads {side} {
+    variable cmim_area
+    variable cmim_edge
+    expr {$cmim_area * $side * $side + 4.0 * $cmim_edge * $side}
+}
+
+# Round a length to the layout grid
+proc meltap::unit_hbt::snap {um} {
+    variable grid
+    expr {round($um / $grid) * $grid}
+}
+
+# Device sizes of a unit, in um
+proc meltap::unit_hbt::geometry {unit} {
+    variable ballast_width
+    variable stopper_width
+    variable tap_width
+    variable tap_length
+    set sizes [dict create \
+        emitters [dict get $unit emitters] \
+        ballast_w $ballast_width \
+        ballast_l [rppd_length ballast [dict get $unit ballast] $ballast_width] \
+        stopper_w $stopper_width \
+        stopper_l [rppd_length stopper [dict get $unit stopper] $stopper_width] \
+        tap_w $tap_width \
+        tap_l $tap_length \
+        bypass_side 0]
+    if {[dict get $unit bypass] > 0} {
+        dict set sizes bypass_side [cmim_side [dict get $unit bypass]]
+    }
+    return $sizes
+}
+
+# Name a length for a cell name, as 2p44 for 2.44 um
+proc meltap::unit_hbt::tag {um} {
+    string map {. p} [format %g $um]
+}
+
+# List the kit PCells of a unit as name, PCell and parameters
+proc meltap::unit_hbt::devices {unit} {
+    set sizes [geometry $unit]
+    set emitters [dict get $sizes emitters]
+    set list [list [list npn13G2_nx$emitters npn13G2 [list Nx $emitters]]]
+    foreach role {ballast stopper} {
+        set w [dict get $sizes ${role}_w]
+        set l [dict get $sizes ${role}_l]
+        lappend list [list rppd_w[tag $w]_l[tag $l] rppd [list w ${w}u l ${l}u b 0]]
+    }
+    set w [dict get $sizes tap_w]
+    set l [dict get $sizes tap_l]
+    lappend list [list ptap1_w[tag $w]_l[tag $l] ptap1 [list w ${w}u l ${l}u]]
+    set side [dict get $sizes bypass_side]
+    if {$side > 0} {
+        lappend list [list cmim_s[tag $side] cmim [list w ${side}u l ${side}u]]
+    }
+    return $list
+}
+
+package provide meltap::unit_hbt 0.1

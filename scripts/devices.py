@@ -1,0 +1,56 @@
+# Device GDS from the kit's SG13_dev PCells
+
+import sys
+
+import pya
+
+devices_file = globals().get("devices")
+output = globals().get("output")
+if not devices_file or not output:
+    sys.exit("devices.py: give -rd devices=LIST -rd output=GDS")
+
+# Read the device list
+wanted = []
+with open(devices_file) as listing:
+    for number, line in enumerate(listing, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2 or any("=" not in word for word in words[2:]):
+            sys.exit(f"devices.py: {devices_file}:{number}: expected NAME PCELL KEY=VALUE ..., got '{line.strip()}'")
+        wanted.append((words[0], words[1], dict(word.split("=", 1) for word in words[2:])))
+if not wanted:
+    sys.exit(f"devices.py: {devices_file} lists no device")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    sys.exit("devices.py: the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+# Copy each PCell variant into a static cell of its own name
+for name, pcell, parameters in wanted:
+    declaration = library.layout().pcell_declaration(pcell)
+    if declaration is None:
+        sys.exit(f"devices.py: SG13_dev has no PCell {pcell}")
+    known = {parameter.name for parameter in declaration.get_parameters()}
+    if unknown := set(parameters) - known:
+        sys.exit(f"devices.py: {pcell} has no parameter {', '.join(sorted(unknown))}")
+    variant = layout.create_cell(pcell, "SG13_dev", {key: (int(value) if value.isdigit() else value) for key, value in parameters.items()})
+    if variant is None or variant.bbox().empty():
+        sys.exit(f"devices.py: {pcell} {parameters} gave no geometry")
+    static = layout.create_cell(name)
+    static.copy_tree(variant)
+    layout.delete_cell(variant.cell_index())
+
+    # Snap the PCells' text to 5 nm, since Magic rescales its grid on an odd text and then redraws the cells it read before
+    for index in layout.layer_indexes():
+        for shape in static.shapes(index).each():
+            if shape.is_text():
+                spot = shape.text_trans.disp
+                shape.text_trans = pya.Trans(shape.text_trans.rot, shape.text_trans.is_mirror(), round(spot.x / 5) * 5, round(spot.y / 5) * 5)
+    print(f"devices.py: {name} from {pcell} {parameters}, {static.dbbox()}")
+
+layout.write(output)
+print(f"devices.py: wrote {output}")

@@ -1,0 +1,115 @@
+# Build scripts and the KLayout LVS check on good and broken inputs
+
+source $root/lib/meltap/unit_hbt.tcl
+source $root/lib/meltap/points.tcl
+
+set point unit_hbt_e4_b700_s1000_c1p25
+set scratch $root/build/tests
+file delete -force $scratch
+file mkdir $scratch
+
+# Run a script and return its output, raising its error with the output when it exits non-zero
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        error "exit non-zero: $output"
+    }
+    return $output
+}
+
+# Run the KLayout LVS check on one input pair
+proc klayout_lvs {layout netlist folder} {
+    global root point
+    run tclsh $root/scripts/klayout_lvs.tcl $point $layout $netlist $folder
+}
+
+# Pass the built tile
+test "klayout lvs passes the built tile" {
+    klayout_lvs $root/build/gds/$point.gds $root/build/xschem/$point.cdl $scratch/good
+} ok
+
+# Fail a schematic that does not match
+test "klayout lvs fails a doubled ballast" {
+    klayout_lvs $root/build/gds/$point.gds $root/tests/cases/${point}_long_ballast.cdl $scratch/long_ballast
+} error "*FAIL*netlists do not match*"
+test "klayout lvs fails a bypass on vss" {
+    klayout_lvs $root/build/gds/$point.gds $root/tests/cases/${point}_bypass_to_vss.cdl $scratch/bypass_to_vss
+} error "*FAIL*netlists do not match*"
+
+# Fail a layout with the emitter wire cut
+test "klayout lvs fails a cut emitter wire" {
+    run klayout -zz -rd source=$root/build/gds/$point.gds -rd output=$scratch/cut_emitter.gds -r $root/tests/cases/cut_emitter.py
+    klayout_lvs $scratch/cut_emitter.gds $root/build/xschem/$point.cdl $scratch/cut_emitter
+} error "*FAIL*netlists do not match*"
+
+# Fail missing and garbled inputs
+test "klayout lvs fails a missing layout" {
+    klayout_lvs $scratch/none.gds $root/build/xschem/$point.cdl $scratch/missing
+} error "*FAIL, no layout*"
+test "klayout lvs fails a missing netlist" {
+    klayout_lvs $root/build/gds/$point.gds $scratch/none.cdl $scratch/missing
+} error "*FAIL, no netlist*"
+test "klayout lvs fails a garbled netlist" {
+    klayout_lvs $root/build/gds/$point.gds $root/tests/cases/garbled.cdl $scratch/garbled
+} error "*FAIL*"
+test "klayout lvs fails a deck that prints no summary" {
+    set saved $env(PYTHON_EXE)
+    set env(PYTHON_EXE) $root/tests/cases/fake_tools/python3
+    set code [catch {klayout_lvs $root/build/gds/$point.gds $root/build/xschem/$point.cdl $scratch/silent} message]
+    set env(PYTHON_EXE) $saved
+    if {$code} {
+        error $message
+    }
+} error "*FAIL, no Status line*"
+
+# Refuse a point that is not in the swept set
+test "schematic script refuses an unknown point" {
+    run tclsh $root/scripts/unit_schematic.tcl unit_hbt_nosuch $scratch/nosuch.spice
+} error "*'unit_hbt_nosuch' is not a point*"
+test "device script refuses an unknown point" {
+    run tclsh $root/scripts/unit_devices.tcl unit_hbt_nosuch $scratch/nosuch.devices
+} error "*give a point of the swept set*"
+
+# Fail an xschem run that writes no netlist
+test "schematic script fails when xschem writes nothing" {
+    set saved $env(PATH)
+    set env(PATH) $root/tests/cases/fake_tools:$saved
+    set code [catch {run tclsh $root/scripts/unit_schematic.tcl $point $scratch/empty.spice} message]
+    set env(PATH) $saved
+    if {$code} {
+        error $message
+    }
+} error "*wrote no netlist*"
+
+# Fail a Magic build of an unknown point or without its device GDS
+proc magic_build {name devices} {
+    global root env scratch
+    set magicrc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set env(MELTAP_POINT) $name
+    set env(MELTAP_DEVICES) $devices
+    set env(MELTAP_OUTPUT) $scratch/$name.gds
+    set code [catch {exec sh -c "cd $scratch && magic -dnull -noconsole -rcfile $magicrc $root/scripts/unit_hbt.tcl </dev/null" 2>@1} output]
+    unset env(MELTAP_POINT) env(MELTAP_DEVICES) env(MELTAP_OUTPUT)
+    if {$code} {
+        error "exit non-zero: [lindex [regexp -all -inline {unit_hbt.tcl: [^\n]*} $output] end]"
+    }
+    return $output
+}
+test "magic build refuses an unknown point" {
+    magic_build unit_hbt_nosuch $root/build/devices/$point.gds
+} error "*exit non-zero*unit_hbt_nosuch*"
+test "magic build fails without its device GDS" {
+    magic_build $point $scratch/none.gds
+} error "*exit non-zero*no device GDS*"
+
+# Keep the sign-off cells equal to the swept set
+test "tiles.toml lists the swept set" {
+    set channel [open $root/signoff/tiles.toml]
+    set text [read $channel]
+    close $channel
+    regexp {cells = \[([^\]]*)\]} $text -> listed
+    set listed [lsort [regexp -all -inline {unit_hbt_\w+} $listed]]
+    set swept [lsort [dict keys $meltap::points::unit_hbt]]
+    if {$listed ne $swept} {
+        error "tiles.toml lists '$listed', the swept set is '$swept'"
+    }
+} ok

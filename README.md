@@ -1,0 +1,53 @@
+# MELTAP
+
+MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
+
+This landing holds the first tile, the unit HBT. The driver, its sizing script, its testbenches and the other tiles are still open, and signoff/pending lists each of them.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make` | builds the swept unit HBT tiles into build/ and prints their dicts |
+| `make test` | runs the unit tests, the kit's KLayout LVS over the swept set and the whole sign-off, as CI does |
+
+The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## The unit HBT tile
+
+`meltap::unit_hbt::draw` takes a dict and draws into the current Magic cell. The tile holds one npn13G2, its rppd emitter ballast, an optional cap_cmim that bypasses the ballast, a base stopper in rppd and a ptap1 substrate tie. The devices come from the kit's SG13_dev PCells, which scripts/devices.py writes into build/devices/ and Magic reads after `gds readonly true`. The tile draws all wires, vias and port patches itself.
+
+| port | net |
+|---|---|
+| c | collector |
+| b | base feed, the outer end of the stopper |
+| e | array side of the ballast |
+| vss | substrate tie |
+
+| key | meaning | accepted |
+|---|---|---|
+| emitters | Nx of the npn13G2 | a whole number from 1 to 10 |
+| ballast | emitter ballast in ohm, rppd 1 um wide | 200 to 12,990 ohm |
+| bypass | ballast bypass in farad, one square cap_cmim from the emitter to e | 0 for none, or 2.2 fF to 8 pF |
+| stopper | base stopper in ohm, rppd 2 um wide | 100 to 6,510 ohm |
+
+The dict may also carry ratio, vcc and vbias for the sizing, which the tile does not read. A missing key, an unknown key, a value that is not a number or a value outside these ranges is refused with a message that names the key.
+
+## Swept set
+
+The four points sit at the corners of the box that the sizing may ask for. The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V), and the largest bypass share is 40 pF per half over the smallest array of 32 units.
+
+| cell | emitters | ballast | bypass | stopper |
+|---|---|---|---|---|
+| unit_hbt_e1_b700_s100 | 1 | 700 ohm | none | 100 ohm |
+| unit_hbt_e1_b2400_s1000_c1p25 | 1 | 2400 ohm | 1.25 pF | 1000 ohm |
+| unit_hbt_e4_b700_s1000_c1p25 | 4 | 700 ohm | 1.25 pF | 1000 ohm |
+| unit_hbt_e4_b2400_s100 | 4 | 2400 ohm | none | 100 ohm |
+
+## Checks
+
+`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
+
+signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
