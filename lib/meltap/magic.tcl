@@ -27,6 +27,7 @@ proc meltap::magic::stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         pad [lindex $vias [expr {$level - 1}]] $x $y 0.3 0.3
     }
+
     # Pad the inner metals to their least area (0.144 um2)
     for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
         pad [lindex $metals [expr {$level - 1}]] $x $y 0.4 0.4

@@ -46,6 +46,12 @@ The four points sit at the corners of the box that the sizing may ask for. The b
 | unit_hbt_e4_b700_s1000_c1p25 | 4 | 700 ohm | 1.25 pF | 1000 ohm |
 | unit_hbt_e4_b2400_s100 | 4 | 2400 ohm | none | 100 ohm |
 
+## Checks
+
+`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
+
+signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
+
 ## Results
 
 The figures below come from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit a605383. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point.
@@ -63,9 +69,3 @@ The figures below come from `signoff run signoff/tiles.toml` in `.ci/run` on a c
 | ballast | within 12 % | -10.88 % | 10.10 % | fast_cold |
 | stopper at typical | within 2 % | -0.39 % | -0.29 % | typical |
 | stopper | within 12 % | -10.52 % | 10.32 % | fast_cold |
-
-## Checks
-
-`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
-
-signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
