@@ -13,7 +13,7 @@ if {$output eq "" || ![dict exists $meltap::points::unit_hbt $point]} {
 # Write one line a device
 set unit [meltap::unit_hbt::check [dict get $meltap::points::unit_hbt $point]]
 set channel [open $output w]
-foreach device [meltap::unit_hbt::devices $unit] {
+foreach device [dict values [meltap::unit_hbt::devices $unit]] {
     lassign $device name pcell parameters
     set words [list $name $pcell]
     dict for {key value} $parameters { lappend words $key=$value }

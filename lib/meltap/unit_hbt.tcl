@@ -150,22 +150,22 @@ proc meltap::unit_hbt::tag {um} {
     string map {. p} [format %g $um]
 }
 
-# List the kit PCells of a unit as name, PCell and parameters
+# List the kit PCells of a unit by role, each as name, PCell and parameters
 proc meltap::unit_hbt::devices {unit} {
     set sizes [geometry $unit]
     set emitters [dict get $sizes emitters]
-    set list [list [list npn13G2_nx$emitters npn13G2 [list Nx $emitters]]]
+    set list [dict create transistor [list npn13G2_nx$emitters npn13G2 [list Nx $emitters]]]
     foreach role {ballast stopper} {
         set w [dict get $sizes ${role}_w]
         set l [dict get $sizes ${role}_l]
-        lappend list [list rppd_w[tag $w]_l[tag $l] rppd [list w ${w}u l ${l}u b 0]]
+        dict set list $role [list rppd_w[tag $w]_l[tag $l] rppd [list w ${w}u l ${l}u b 0]]
     }
     set w [dict get $sizes tap_w]
     set l [dict get $sizes tap_l]
-    lappend list [list ptap1_w[tag $w]_l[tag $l] ptap1 [list w ${w}u l ${l}u]]
+    dict set list tap [list ptap1_w[tag $w]_l[tag $l] ptap1 [list w ${w}u l ${l}u]]
     set side [dict get $sizes bypass_side]
     if {$side > 0} {
-        lappend list [list cmim_s[tag $side] cmim [list w ${side}u l ${side}u]]
+        dict set list bypass [list cmim_s[tag $side] cmim [list w ${side}u l ${side}u]]
     }
     return $list
 }

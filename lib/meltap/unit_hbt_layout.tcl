@@ -28,24 +28,21 @@ proc meltap::unit_hbt::draw {unit} {
     namespace import -force ::meltap::magic::*
 
     set sizes [geometry [check $unit]]
-    set devices [devices $unit]
-    foreach device $devices {
-        set kit([lindex $device 1]) [lindex $device 0]
+    dict for {role device} [devices $unit] {
+        set cell($role) [lindex $device 0]
     }
-    set ballast_cell [lindex $devices 1 0]
-    set stopper_cell [lindex $devices 2 0]
     set emitters [dict get $sizes emitters]
     set span [expr {$pitch * ($emitters - 1)}]
     set right [expr {$npn_half_width + $span}]
 
     # Place the transistor at the origin
-    place $kit(npn13G2) 0 0 q1
+    place $cell(transistor) 0 0 q1
 
     # Tie the substrate on the left
     set tap_w [dict get $sizes tap_w]
     set tap_l [dict get $sizes tap_l]
     set tap_x [expr {-$npn_half_width - $gap - $tap_w}]
-    place $kit(ptap1) $tap_x [expr {-$tap_l / 2.0}] tap
+    place $cell(tap) $tap_x [expr {-$tap_l / 2.0}] tap
     port vss metal1 [expr {$tap_x + 0.08}] [expr {0.08 - $tap_l / 2.0}] [expr {$tap_x + $tap_w - 0.08}] [expr {$tap_l / 2.0 - 0.08}]
 
     # Bring the collector up
@@ -58,7 +55,7 @@ proc meltap::unit_hbt::draw {unit} {
     set stopper_w [dict get $sizes stopper_w]
     set stopper_y [expr {$npn_bottom - $gap - $rppd_margin - $stopper_l}]
     set stopper_x [expr {-$stopper_w / 2.0}]
-    place $stopper_cell $stopper_x $stopper_y rs
+    place $cell(stopper) $stopper_x $stopper_y rs
     rect metal1 -0.5 [expr {$stopper_y + $stopper_l + 0.1}] 0.5 -1.1
     port b metal1 [expr {$stopper_x + 0.02}] [expr {$stopper_y - $rppd_head}] [expr {$stopper_x + $stopper_w - 0.02}] $stopper_y
 
@@ -68,7 +65,7 @@ proc meltap::unit_hbt::draw {unit} {
     set ballast_x [expr {$right + $gap + $rppd_side}]
     set ballast_y [expr {-$ballast_l - $rppd_head / 2.0}]
     set ballast_mid [expr {$ballast_x + $ballast_w / 2.0}]
-    place $ballast_cell $ballast_x $ballast_y re
+    place $cell(ballast) $ballast_x $ballast_y re
     rect metal2 [expr {0.5 + $span}] -0.3 [expr {$ballast_mid + 0.3}] 0.3
     stack 1 2 $ballast_mid 0
     set e_y [expr {$ballast_y - $rppd_head / 2.0}]
@@ -79,7 +76,7 @@ proc meltap::unit_hbt::draw {unit} {
     if {$side > 0} {
         set cap_x [expr {$ballast_x + $ballast_w + $rppd_side + $gap + 3.0}]
         set cap_y [expr {-$side / 2.0}]
-        place $kit(cmim) $cap_x $cap_y cb
+        place $cell(bypass) $cap_x $cap_y cb
 
         # Feed the top plate from a TopVia1 island left of the bottom plate
         rect metal5 [expr {$cap_x - 3.0}] -0.41 [expr {$cap_x - 1.39}] 0.41
