@@ -67,6 +67,7 @@ test: tiles
 
 signoff: tiles
 	@status=0; for config in $(CONFIGS); do \
+		echo "make: signoff run signoff/$$config.toml"; \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 

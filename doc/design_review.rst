@@ -197,12 +197,20 @@ Cases from the second review
        whose reason starts with 'tool:', and this crossing has no ``p1db``
        row. The row ``off_current`` is never run at fast and hot, where
        leakage is greatest.
-     - Not built yet. There is no driver and no pcomp or startup bench.
-     - When the part is built, ``make crossings``, with the startup bench
-       added, runs on the exact extracted layout of each release. No
-       release is cut while any crossing misses its limit or has not been
-       run.
-     - ``release:crossings``, ``release:bench:pcomp`` and
+     - Rows written, not met yet. The locked crossings specification now
+       holds ``p1db`` at slow_cold_low and fast_hot_low, ``vce_peak`` and
+       ``off_current`` at fast_hot_high, and ``startup`` at slow_cold_low.
+       A miss at any of these crossings is now a row of its own. There is
+       still no driver and no pcomp or startup bench, so the rows stay
+       pending until those benches run on the extracted driver.
+     - ``signoff run signoff/crossings.toml`` runs these rows in CI on every
+       landing, on the extracted driver, as it runs iq, gain, K and mu. When
+       the part is built, ``make crossings``, with the startup bench added,
+       still runs on the exact extracted layout of each release. No release
+       is cut while any crossing misses its limit or has not been run.
+     - ``crossings:spec:p1db``, ``crossings:spec:vce_peak``,
+       ``crossings:spec:startup``, ``crossings:spec:off_current``,
+       ``release:crossings``, ``release:bench:pcomp`` and
        ``release:bench:startup``
 
 What was run for this document
