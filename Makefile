@@ -15,7 +15,7 @@ CONFIGS := tiles driver crossings
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
 BENCHES := build/benches/unit_hbt_dc.sp build/benches/.spiceinit
 
-.PHONY: all tiles test unit-tests klayout-lvs signoff lock clean
+.PHONY: all tiles sizing test unit-tests klayout-lvs signoff lock clean
 .SECONDARY:
 
 all: tiles
@@ -50,6 +50,10 @@ build/benches/unit_hbt_dc.sp: $(LIBRARY) scripts/unit_bench.tcl
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
+
+# Driver sizing, with its table, generated dict and match include
+sizing:
+	tclsh scripts/sizing.tcl build/sizing
 
 # Kit KLayout LVS over the swept set
 klayout-lvs: $(POINTS:%=build/klayout_lvs/%.pass)

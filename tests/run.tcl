@@ -12,7 +12,7 @@ set misses {}
 if {[file readable $root/tests/misses.txt]} {
     set channel [open $root/tests/misses.txt]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*([^#\s]\S*)} $line -> name]} {
+        if {[regexp {^\s*([^#\s].*?)\s*$} $line -> name]} {
             lappend misses $name
         }
     }

@@ -1,0 +1,85 @@
+# Sizing of the driver
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/sizing.tcl
+source $root/lib/meltap/driver.tcl
+
+# Stop with a message
+proc fail {message} {
+    puts stderr "sizing.tcl: $message"
+    exit 1
+}
+
+# Read the dict, from a file when one is given
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    fail "usage: tclsh scripts/sizing.tcl FOLDER \[DICT_FILE\]"
+}
+lassign $argv folder source
+if {$source eq ""} {
+    set driver $meltap::driver::driver
+    set origin lib/meltap/driver.tcl
+} else {
+    if {[catch {open $source} channel]} {
+        fail "cannot read the dict file $source"
+    }
+    set driver [regsub -all -line {^\s*#.*$} [read $channel] {}]
+    close $channel
+    set origin $source
+}
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+if {[auto_execok ngspice] eq ""} {
+    fail "ngspice is not on the PATH"
+}
+
+# Size the block
+puts "sizing: driver dict from $origin"
+if {[catch {meltap::sizing::size $driver $folder/runs} sizing]} {
+    fail $sizing
+}
+set power_min [expr {1e-3 * pow(10.0, ($meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db) / 10.0)}]
+
+# Print the table of every corner, with the loads that each would allow
+puts ""
+puts [format "%-24s %7s %7s %6s %7s %7s %6s %10s %10s" corner "Q0 mA" "Iq mA" "X V" "Q1 VCE" "Q2 VCE" factor "P1dB load" "VCE load"]
+dict for {name result} [dict get $sizing corners] {
+    lassign [meltap::sizing::corner_bounds [dict get $result swing] $power_min $meltap::sizing::vce_peak_target] power vce
+    puts [format "%-24s %7.3f %7.3f %6.3f %7.3f %7.3f %6.3f %10s %10s" $name \
+        [dict get $result q0_ma] [dict get $result iq_ma] [dict get $result x_v] \
+        [dict get $result vce_q1_v] [dict get $result vce_q2_v] [dict get $result swing factor] \
+        [expr {$power eq "" ? "none" : [format ">= %.1f" $power]}] [expr {$vce eq "" ? "any" : [format "<= %.1f" $vce]}]]
+}
+set values [dict get $sizing values]
+set block [dict get $sizing driver]
+puts ""
+puts [format "Q0 %d units, Q1 %d units, Q0 target %.3f mA per half at typical, ballast drop %.3f V" \
+    [dict get $block units] [dict get $values q1_units] [expr {[dict get $values target] * 1e3}] [dict get $block drop]]
+puts [format "R1 %.1f ohm (equation (3) gave %.1f ohm), R2 %.1f ohm, R3 %.1f ohm, Q1 collector %.1f ohm" \
+    [dict get $values r1] [dict get $values r1_equation] [dict get $values r2] [dict get $values r3] [dict get $values collector]]
+puts [format "ballast %.1f ohm and bypass %.3f pF per unit, C1 %.2f pF, DC block %.2f pF, feedback %.0f ohm with %.3f pF" \
+    [dict get $values ballast] [expr {[dict get $values bypass] * 1e12}] [expr {[dict get $values c1] * 1e12}] \
+    [expr {[dict get $values block] * 1e12}] [dict get $block feedback] [expr {[dict get $values feedback_capacitor] * 1e12}]]
+puts [format "P1dB load: least load for %.1f dBm; VCE load: greatest load for a peak VCE of %.1f V" \
+    [expr {$meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db}] $meltap::sizing::vce_peak_target]
+
+# Pick the load and match it, refusing an empty window
+if {[catch {meltap::sizing::load $sizing $folder/runs} sizing]} {
+    fail $sizing
+}
+dict with sizing {}
+puts [format "load window %.1f ohm (%s) to %.1f ohm (%s), load %.1f ohm per collector" \
+    [dict get $window low] [dict get $window low_corner] [dict get $window high] [dict get $window high_corner] [dict get $values load]]
+puts [format "match Q %.3f at %.4g GHz, output %d sections to %.1f ohm, input %d sections to %.1f ohm" \
+    [dict get $match q] [expr {[dict get $match centre] / 1e9}] \
+    [dict get $match output count] [expr {2.0 * [dict get $values load]}] \
+    [dict get $match input count] [expr {2.0 * [dict get $match input_parallel]}]]
+
+# Write the generated dict and the match include
+file mkdir $folder
+foreach {file text} [list driver.tcl [meltap::sizing::dict_text $sizing $origin] match.inc [meltap::sizing::include_text $match]] {
+    set channel [open $folder/$file w]
+    puts $channel $text
+    close $channel
+}
+puts "sizing: wrote $folder/driver.tcl and $folder/match.inc"

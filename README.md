@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds the first tile, the unit HBT. The driver, its sizing script, its testbenches and the other tiles are still open, and signoff/pending lists each of them.
+This landing holds the first tile, the unit HBT, and the driver's sizing script. The driver, its testbenches and the other tiles are still open, and signoff/pending lists each of them.
 
 ## Set-up
 
@@ -46,11 +46,30 @@ The four points sit at the corners of the box that the sizing may ask for. The b
 | unit_hbt_e4_b700_s1000_c1p25 | 4 | 700 ohm | 1.25 pF | 1000 ohm |
 | unit_hbt_e4_b2400_s100 | 4 | 2400 ohm | none | 100 ohm |
 
+## The driver sizing
+
+`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the method, the values and the refusals.
+
+The sizing of the released dict currently ends in a refusal. Its estimate finds the load window empty, because P1dB at slow_cold_low needs more load than the peak VCE at fast_hot_high allows. It therefore writes neither file, and release:sizing stays in signoff/pending.
+
+| key | meaning | released value |
+|---|---|---|
+| emitters | Nx of every npn13G2 | 1 |
+| units | Q0 units per half | 64 |
+| ratio | mirror ratio n, Q0 units over Q1 units | 8 |
+| drop | emitter ballast drop of Q0 at typical, V | 0.25 |
+| feed | R3, ohm, with R2 = n R3 | 400 |
+| stopper | base stopper of each unit, ohm | 500 |
+| feedback | resistor of the RC feedback, ohm | 600 |
+| vcc, vbias | supplies, V | 1.2, 3.3 |
+
 ## Checks
 
 `signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
+
+`make test` also runs the sizing's own tests in tests/test_sizing.tcl. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass and node X with hand values, and size the released dict once. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 
 ## Results
 
