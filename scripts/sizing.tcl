@@ -38,7 +38,7 @@ puts "sizing: driver dict from $origin"
 if {[catch {meltap::sizing::size $driver $folder/runs} sizing]} {
     fail $sizing
 }
-set power_min [expr {1e-3 * pow(10.0, ($meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db) / 10.0)}]
+set power_min [meltap::sizing::power_min]
 
 # Print the table of every corner, with the loads that each would allow
 puts ""

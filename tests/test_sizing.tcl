@@ -307,3 +307,6 @@ test "the sizing script refuses a garbled dict file" {
 test "the sizing script refuses vbias 1.2 V naming the headroom" {
     exec tclsh $root/scripts/sizing.tcl $scratch/script_low $root/tests/cases/sizing_vbias_1p2.dict 2>@1
 } error "*vbias 1.2 V leaves no headroom for R1*"
+test "the sizing script refuses drop 0.45 V for Q2's VCE" {
+    exec tclsh $root/scripts/sizing.tcl $scratch/script_drop $root/tests/cases/sizing_drop_0p45.dict 2>@1
+} error "*Q2's VCE is 0.19* V at slow_cold_low, outside 0.3 to 1.4 V*"

@@ -1,5 +1,7 @@
 # Driver sizing: dict check, hand formulas and half-circuit decks
 
+source [file join [file dirname [info script]] unit_hbt.tcl]
+
 namespace eval meltap::sizing {
     variable required {emitters units ratio drop feed stopper feedback vcc vbias}
 
@@ -28,11 +30,6 @@ namespace eval meltap::sizing {
 
     # Resistor widths in um, R1 wide for matching between the halves
     variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 feedback 2.0 ballast 1.0 stopper 2.0}
-    variable rppd_sheet 260.0
-    variable rppd_end 35.0
-    variable rppd_width_bias 0.006
-    variable rppd_min_length 0.5
-    variable grid 0.005
 
     # Corners as scale factors on the dict's supplies, after the locked specification
     variable corners {
@@ -108,34 +105,11 @@ proc meltap::sizing::corner {driver name} {
     return $corner
 }
 
-# Round a length to the layout grid
-proc meltap::sizing::snap {um} {
-    variable grid
-    expr {round($um / $grid) * $grid}
-}
-
-# Size one rppd, width in um, for a resistance
+# Size one rppd with the unit tile's rules, width and length in um
 proc meltap::sizing::rppd {role ohms} {
     variable widths
-    variable rppd_sheet
-    variable rppd_end
-    variable rppd_width_bias
-    variable rppd_min_length
     set width [dict get $widths $role]
-    set heads [expr {2.0 * $rppd_end / $width}]
-    set length [snap [expr {($ohms - $heads) * ($width + $rppd_width_bias) / $rppd_sheet}]]
-    if {$length < $rppd_min_length} {
-        error "sizing: $role of [format %.1f $ohms] ohm is below the shortest rppd at $width um wide"
-    }
-    return [list $width $length]
-}
-
-# Give the drawn resistance of an rppd
-proc meltap::sizing::rppd_ohms {width length} {
-    variable rppd_sheet
-    variable rppd_end
-    variable rppd_width_bias
-    expr {$rppd_sheet * $length / ($width + $rppd_width_bias) + 2.0 * $rppd_end / $width}
+    list $width [meltap::unit_hbt::rppd_length $role $ohms $width]
 }
 
 # Write an rppd instance line
@@ -168,7 +142,7 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
         [rppd_line XRS b bi stopper $stopper] \
         [rppd_line XRE ei e ballast [dict get $values ballast]]
     if {$signal} {
-        set side [cmim_side [dict get $values bypass]]
+        set side [meltap::unit_hbt::cmim_side [dict get $values bypass]]
         lappend lines "XCB ei e cap_cmim w=${side}u l=${side}u m=1"
     }
     lappend lines ".ends"
@@ -481,14 +455,6 @@ proc meltap::sizing::bypass {units ballast f_low target} {
     expr {sqrt($need) / (2.0 * acos(-1) * $f_low) / $units}
 }
 
-# Side of a square cap_cmim, with the kit's area and edge capacitance
-proc meltap::sizing::cmim_side {farads} {
-    set area 1.5e-15
-    set edge 40e-18
-    set b [expr {4.0 * $edge}]
-    snap [expr {(-$b + sqrt($b * $b + 4.0 * $area * $farads)) / (2.0 * $area)}]
-}
-
 # Figures that every operating point prints
 proc meltap::sizing::op_figures {} {
     list q0_ma q1_ma q2_ma vbias_ma x_v vce_q0_v vce_q1_v vce_q2_v vce_d2_v emitter_v vbe_q0_v vbe_q2_v feed_v
@@ -690,10 +656,15 @@ proc meltap::sizing::corner_bounds {swing power_min vce_max} {
     list $power $vce
 }
 
-# Pick the load inside the window and match 50 ohm to it and to the input
-proc meltap::sizing::load {sizing folder} {
+# Least P1dB that the window asks for, in watts
+proc meltap::sizing::power_min {} {
     variable p1db_min_dbm
     variable p1db_margin_db
+    expr {1e-3 * pow(10.0, ($p1db_min_dbm + $p1db_margin_db) / 10.0)}
+}
+
+# Pick the load inside the window and match 50 ohm to it and to the input
+proc meltap::sizing::load {sizing folder} {
     variable vce_peak_target
     variable f_low
     variable f_high
@@ -701,7 +672,7 @@ proc meltap::sizing::load {sizing folder} {
     dict with sizing {}
 
     # Find the window from the crossings that bound P1dB and the peak VCE
-    set power_min [expr {1e-3 * pow(10.0, ($p1db_min_dbm + $p1db_margin_db) / 10.0)}]
+    set power_min [power_min]
     foreach name {slow_cold_low fast_hot_low} {
         lappend power_corners $name [dict get $corners $name swing]
     }
