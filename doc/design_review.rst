@@ -10,13 +10,14 @@ architecture document.
 Findings of the review
 ======================
 
-In this first landing only the unit HBT tile is built. It is a Tcl generator
-for Magic whose swept set of four points is signed off by
-``signoff run signoff/tiles.toml``, and the kit's KLayout LVS runs over the
-same set from ``make test``. The sizing script, the driver, its testbenches,
+The unit HBT tile is built. It is a Tcl generator for Magic whose swept set
+of four points is signed off by ``signoff run signoff/tiles.toml``, and the
+kit's KLayout LVS runs over the same set from ``make test``. The sizing
+script is written, and it refuses the released dict because its load window
+is empty, which is case 2 of the second table. The driver, its testbenches,
 the faults and the Tcl layout check are not built yet. The last column
-therefore names the planned test or run and the rows of the locked pending
-list that hold the finding open until it exists.
+therefore names the test or run and the rows of the pending list that hold
+the finding open.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +37,11 @@ list that hold the finding open until it exists.
      - An rppd of about 0.5 kOhm between node X and the collector of Q1
        brings its VCE to 0.6 to 1.2 V over the corners. The ``vce_peak`` row
        is taken over every npn13G2 in the extracted netlist.
-     - The pcomp bench prints ``vce_peak_v`` over every HBT at every corner, and a
-       sizing test checks Q1 at the cold crossing. Neither is built yet.
+     - The sizing sizes the resistor so that the middle of Q1's VCE range
+       over the eight corners sits at 0.95 V, and refuses a Q1 outside 0.5 to
+       1.4 V at any corner. For the released dict it chose 564 ohm, and Q1
+       sits at 1.209 V at the slow, cold, low supply crossing. The pcomp
+       bench, which prints ``vce_peak_v`` over every HBT, is not built yet.
        ``driver:spec:vce_peak`` and ``release:sizing`` hold it open.
    * - 2
      - Iq passes 25 mA at a crossing while every locked corner passes. At
@@ -93,9 +97,11 @@ list that hold the finding open until it exists.
      - Major
      - The sizing script picks the load inside the window, with a peak VCE
        target of 1.5 V at fast_cold, and refuses when the window is empty.
-     - A sizing test with an empty window, and the pcomp figure ``vce_peak_v`` at
-       fast_cold. Neither is built yet. ``release:sizing`` and
-       ``driver:spec:vce_peak`` hold it open.
+     - The sizing computes the window and refuses an empty one, with tests
+       just inside and just past. For the released dict the window is
+       empty, which is case 2 of the second table. The pcomp bench is not
+       built yet. ``release:sizing`` and ``driver:spec:vce_peak`` hold it
+       open.
    * - 6
      - Mismatch is judged only at typical, because a row with samples runs
        only there. The slow_hot corner is about 1.24 times worse (85 C and a
@@ -150,8 +156,10 @@ list that hold the finding open until it exists.
      - Minor
      - The sizing script takes X from an operating point of the whole half
        and adjusts R1 until the current of Q0 is within 2 % of its target.
-     - A sizing test against a hand value of X. The sizing script is not
-       written yet, and ``release:sizing`` holds it open.
+     - A sizing test holds node X to a hand value within 15 mV and R1 to
+       equation (3) with the simulated X within 3 %. For the released dict
+       equation (3) alone gave 1666 ohm and the operating points 1463 ohm.
+       ``release:sizing`` stays open for case 2 of the second table.
    * - 11
      - The sizing accepts garbled inputs. A ratio of 3 with 32 units gives
        10 units and a 7 % error. A vbias of 4.1 V passes, with Q2 at 1.66 V
@@ -160,8 +168,9 @@ list that hold the finding open until it exists.
      - Minor
      - The script refuses a ratio that does not divide the unit count, a
        vbias above 3.8 V and an emitter count outside 1 to 10.
-     - A case just past each limit in tests/cases. The sizing script is not
-       written yet, and ``release:sizing`` holds it open.
+     - A case on each side of each limit in the sizing's tests, with garbled
+       dict files in tests/cases. ``release:sizing`` stays open for case 2 of
+       the second table.
    * - 12
      - The PAE stretch row of 15 % is out of reach as budgeted. At typical
        the stage draws 29.5 mW of DC, 27 % of it in the 3.3 V bias branch,
@@ -213,10 +222,33 @@ Cases from the second review
        ``release:crossings``, ``release:bench:pcomp`` and
        ``release:bench:startup``
 
+   * - 2
+     - The load window of finding 5 is empty for the released dict and for
+       every ballast drop that the plan's bias allows. P1dB of 6 dBm, the
+       limit with 1 dB of margin, at slow_cold_low needs at least 101.1 ohm
+       per collector, while a peak VCE of 1.5 V at fast_hot_high allows at
+       most 49.6 ohm, because Q0's current spreads by 1.70 between the two
+       crossings. Drops of 0.13 and 0.32 V leave the window empty too, and
+       0.35 V puts Q2 under its 0.3 V floor at slow_cold_low. Transients of
+       one half at 0.9 GHz show the estimate conservative by 0.3 to 1.5 dB
+       and 0.03 to 0.11 V, and still place 6 dBm near 86 ohm and 1.5 V near
+       54 ohm. At 70 ohm they give 5.43 dBm and 1.609 V.
+     - Open. The sizing refuses the released dict.
+     - The rows and the plan's targets stay as they are. Opening the window
+       needs a bias current that spreads less between the crossings, or more
+       headroom for Q2 so that a larger drop can be used. Both change the
+       plan.
+     - ``release:sizing``, ``crossings:spec:p1db``,
+       ``crossings:spec:vce_peak``, ``driver:spec:p1db`` and
+       ``driver:spec:vce_peak``
+
 What was run for this document
 ==============================
 
-Nothing was simulated for this document. The findings, their numbers and
-their fixes were taken by reading the review of the plan and the architecture
-document, and the open items by reading the locked pending list. Every number
-in the failing cases is the review's figure, not a result of this landing.
+The twelve findings, their numbers and their fixes were taken by reading the
+review of the plan and the architecture document, and the open items by
+reading the locked pending list. Their failing cases give the review's
+figures. The sizing figures in the last column of findings 1, 10 and 11 and
+in case 2 come from ``make sizing`` and scripts/sizing.tcl at commit c8e993e,
+and the transients of case 2 from scripts/load_check.tcl at commit 9637bc6.
+The sizing document gives each run.

@@ -48,20 +48,9 @@ The four points sit at the corners of the box that the sizing may ask for. The b
 
 ## The driver sizing
 
-`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the method, the values and the refusals.
+`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the dict, the method, the values and the refusals.
 
 The sizing of the released dict currently ends in a refusal. Its estimate finds the load window empty, because P1dB at slow_cold_low needs more load than the peak VCE at fast_hot_high allows. It therefore writes neither file, and release:sizing stays in signoff/pending.
-
-| key | meaning | released value |
-|---|---|---|
-| emitters | Nx of every npn13G2 | 1 |
-| units | Q0 units per half | 64 |
-| ratio | mirror ratio n, Q0 units over Q1 units | 8 |
-| drop | emitter ballast drop of Q0 at typical, V | 0.25 |
-| feed | R3, ohm, with R2 = n R3 | 400 |
-| stopper | base stopper of each unit, ohm | 500 |
-| feedback | resistor of the RC feedback, ohm | 600 |
-| vcc, vbias | supplies, V | 1.2, 3.3 |
 
 ## Checks
 
