@@ -48,25 +48,7 @@ namespace eval meltap::sizing {
 proc meltap::sizing::check {driver} {
     variable required
     variable vbias_max
-    if {[catch {dict size $driver}]} {
-        error "sizing: the dict is not a list of key and value pairs: '$driver'"
-    }
-
-    foreach key $required {
-        if {![dict exists $driver $key]} {
-            error "sizing: key '$key' is missing"
-        }
-    }
-    foreach key [dict keys $driver] {
-        if {$key ni $required} {
-            error "sizing: key '$key' is not a key of the driver"
-        }
-    }
-    dict for {key value} $driver {
-        if {![string is double -strict $value]} {
-            error "sizing: key '$key' is '$value', which is not a number"
-        }
-    }
+    meltap::keys::check sizing driver $driver $required {}
 
     dict with driver {}
     if {![string is integer -strict $emitters] || $emitters < 1 || $emitters > 10} {
@@ -309,6 +291,19 @@ proc meltap::sizing::simulate {folder deck figures} {
     figures $folder $figures
 }
 
+# Find where a falling function crosses a goal, by halving the interval a fixed number of times
+proc meltap::sizing::bisect {function low high goal args} {
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[apply $function $middle {*}$args] > $goal} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $middle
+}
+
 # Modified Bessel function of the first kind, by its series
 proc meltap::sizing::bessel {order x} {
     set term [expr {pow($x / 2.0, $order)}]
@@ -328,17 +323,10 @@ proc meltap::sizing::bessel {order x} {
 
 # Average current, over the quiescent current, of a junction driven by x thermal voltages with DC degeneration
 proc meltap::sizing::average_rise {x degeneration} {
-    set low 1.0
-    set high [bessel 0 $x]
-    for {set step 0} {$step < 80} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {$middle > [bessel 0 $x] * exp(-$degeneration * ($middle - 1.0))} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return $middle
+    set excess {{rise x degeneration} {
+        expr {[meltap::sizing::bessel 0 $x] * exp(-$degeneration * ($rise - 1.0)) - $rise}
+    }}
+    bisect $excess 1.0 [bessel 0 $x] 0.0 $x $degeneration
 }
 
 # Fundamental collector current at 1 dB compression, over the quiescent current
@@ -355,14 +343,7 @@ proc meltap::sizing::compression_factor {degeneration} {
     if {[apply $gain $high $degeneration] > $goal} {
         set x $high
     } else {
-        for {set step 0} {$step < 60} {incr step} {
-            set x [expr {($low + $high) / 2.0}]
-            if {[apply $gain $x $degeneration] > $goal} {
-                set low $x
-            } else {
-                set high $x
-            }
-        }
+        set x [bisect $gain $low $high $goal $degeneration]
     }
     expr {[apply $gain $x $degeneration] * $x}
 }
@@ -547,20 +528,10 @@ proc meltap::sizing::collector_resistor {results} {
         }
         expr {($least + $most) / 2.0}
     }}
-    set low 0.0
-    set high 20000.0
-    if {[apply $spread $low $results] <= $middle} {
+    if {[apply $spread 0.0 $results] <= $middle} {
         return 0.0
     }
-    for {set step 0} {$step < 60} {incr step} {
-        set r [expr {($low + $high) / 2.0}]
-        if {[apply $spread $r $results] > $middle} {
-            set low $r
-        } else {
-            set high $r
-        }
-    }
-    return $r
+    bisect $spread 0.0 20000.0 $middle $results
 }
 
 # Hold each corner's VCE of Q1 and Q2 inside their windows

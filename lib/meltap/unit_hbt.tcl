@@ -1,5 +1,7 @@
 # Unit HBT tile: dict check and device sizes
 
+source [file join [file dirname [info script]] keys.tcl]
+
 namespace eval meltap::unit_hbt {
     namespace export check geometry
 
@@ -27,25 +29,7 @@ namespace eval meltap::unit_hbt {
 proc meltap::unit_hbt::check {unit} {
     variable required
     variable optional
-    if {[catch {dict size $unit}]} {
-        error "unit_hbt: the dict is not a list of key and value pairs: '$unit'"
-    }
-
-    foreach key $required {
-        if {![dict exists $unit $key]} {
-            error "unit_hbt: key '$key' is missing"
-        }
-    }
-    foreach key [dict keys $unit] {
-        if {$key ni $required && $key ni $optional} {
-            error "unit_hbt: key '$key' is not a key of the unit"
-        }
-    }
-    dict for {key value} $unit {
-        if {![string is double -strict $value]} {
-            error "unit_hbt: key '$key' is '$value', which is not a number"
-        }
-    }
+    meltap::keys::check unit_hbt unit $unit $required $optional
 
     set emitters [dict get $unit emitters]
     if {![string is integer -strict $emitters] || $emitters < 1 || $emitters > 10} {
