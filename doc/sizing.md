@@ -73,7 +73,7 @@ Equation (4) of the same paper, in section 3.3, gives Q = f0/BW. With f0 the geo
 
 ## Results of the released dict
 
-These figures come from `make sizing` at commit c8e993e, which refused the dict. Commit 9637bc6 gave the same table.
+These figures come from `make sizing` at commit c8e993e, which refused the dict. Commits 9637bc6 and b8809f3 gave the same table.
 
 | value | chosen |
 |---|---|
