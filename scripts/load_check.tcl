@@ -16,7 +16,6 @@ if {[llength $argv] < 4} {
 set amplitudes [lassign $argv folder name load]
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 set frequency 0.9e9
-set figures {output_v vce_peak_v q0_average_ma}
 
 # Size the block of the released dict
 if {[catch {meltap::sizing::size $meltap::driver::driver $folder/sizing} sizing]} {
@@ -24,7 +23,6 @@ if {[catch {meltap::sizing::size $meltap::driver::driver $folder/sizing} sizing]
 }
 set driver [dict get $sizing driver]
 set values [dict get $sizing values]
-set corner [meltap::sizing::corner $driver $name]
 
 # Settle for five time constants of R1 and C1, then keep ten cycles
 set settle [expr {5.0 * [dict get $values r1] * [dict get $values c1]}]
@@ -35,16 +33,8 @@ puts [format "load_check: %s, %.1f ohm per collector, %.1f ns of settling, %d dr
 
 # Write one deck for each drive level: the testbench's ideal choke, load, bias bypass and DC block
 foreach amplitude $amplitudes {
-    set lines [list "* MELTAP load check, one half at $name, $load ohm, $amplitude V (written by scripts/load_check.tcl)"]
-    lappend lines {*}[meltap::sizing::models $corner] ".temp [dict get $corner temp]" \
-        "Vvcc vcc 0 [dict get $corner vcc]" "Vvbias vbias 0 [dict get $corner vbias]"
-    foreach line [meltap::sizing::half_netlist $driver $values 1] {
-        if {$line eq "VQ0 vcc c0 0"} {
-            lappend lines "VQ0 vcc choke 0" "Lchoke choke c0 1u" "Cload c0 load 1n" "Rload load 0 $load"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [meltap::sizing::head $driver $name "MELTAP load check, one half at $name, $load ohm, $amplitude V (written by scripts/load_check.tcl)"]
+    lappend lines {*}[meltap::sizing::loaded_netlist $driver $values $load]
     lappend lines "C1 x 0 [dict get $values c1]" "Cblock drive b0 [dict get $values block]" \
         "Rsource source drive 10" "Vsource source 0 dc 0 sin(0 $amplitude $frequency)" \
         ".option reltol=1e-4" ".control" \
@@ -56,6 +46,7 @@ foreach amplitude $amplitudes {
         "fourier $frequency v(load)" \
         ".endc" ".end"
     meltap::sizing::prepare $folder/$amplitude [join $lines \n]
+    file delete $folder/$amplitude/failed
 }
 
 # Run the decks, a few at a time

@@ -161,14 +161,31 @@ proc meltap::sizing::models {corner} {
         ".lib $path/cornerCAP.lib cap_[dict get $corner cap]"
 }
 
-# Deck of one half at an operating point, printing every figure the sizing reads
-proc meltap::sizing::op_deck {driver values name} {
+# Title, models, temperature and supplies of a deck at a corner
+proc meltap::sizing::head {driver name title} {
     set corner [corner $driver $name]
-    set lines [list "* MELTAP sizing, one half at $name (written by scripts/sizing.tcl)"]
-    lappend lines {*}[models $corner] \
+    list "* $title" {*}[models $corner] \
         ".temp [dict get $corner temp]" \
         "Vvcc vcc 0 [dict get $corner vcc]" \
         "Vvbias vbias 0 [dict get $corner vbias]"
+}
+
+# Netlist of one half for signal, with the testbench's ideal choke and a load on the collector
+proc meltap::sizing::loaded_netlist {driver values load} {
+    set lines {}
+    foreach line [half_netlist $driver $values 1] {
+        if {$line eq "VQ0 vcc c0 0"} {
+            lappend lines "VQ0 vcc choke 0" "Lchoke choke c0 1u" "Cload c0 load 1n" "Rload load 0 $load"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Deck of one half at an operating point, printing every figure the sizing reads
+proc meltap::sizing::op_deck {driver values name} {
+    set lines [head $driver $name "MELTAP sizing, one half at $name (written by scripts/sizing.tcl)"]
     lappend lines {*}[half_netlist $driver $values]
     lappend lines ".control" "op" \
         "let q0_ma = 1000 * i(vq0)" \
@@ -184,7 +201,7 @@ proc meltap::sizing::op_deck {driver values name} {
         "let vbe_q0_v = v(xq0_1.bi) - v(xq0_1.ei)" \
         "let vbe_q2_v = v(xq2.bi) - v(xq2.ei)" \
         "let feed_v = v(b0)"
-    foreach figure {q0_ma q1_ma q2_ma vbias_ma x_v vce_q0_v vce_q1_v vce_q2_v vce_d2_v emitter_v vbe_q0_v vbe_q2_v feed_v} {
+    foreach figure [op_figures] {
         lappend lines "print $figure"
     }
     lappend lines ".endc" ".end"
@@ -194,20 +211,8 @@ proc meltap::sizing::op_deck {driver values name} {
 # Deck of one half at typical for its input impedance at the band's centre
 # The choke, the load and the input current source are the testbench's ideal elements.
 proc meltap::sizing::input_deck {driver values centre} {
-    set corner [corner $driver typical]
-    set lines [list "* MELTAP sizing, input impedance of one half (written by scripts/sizing.tcl)"]
-    lappend lines {*}[models $corner] \
-        ".temp [dict get $corner temp]" \
-        "Vvcc vcc 0 [dict get $corner vcc]" \
-        "Vvbias vbias 0 [dict get $corner vbias]"
-    foreach line [half_netlist $driver $values 1] {
-        if {$line eq "VQ0 vcc c0 0"} {
-            lappend lines "VQ0 vcc choke 0" "Lchoke choke c0 1u" \
-                "Cload c0 load 1n" "Rload load 0 [dict get $values load]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [head $driver typical "MELTAP sizing, input impedance of one half (written by scripts/sizing.tcl)"]
+    lappend lines {*}[loaded_netlist $driver $values [dict get $values load]]
     lappend lines [rppd_line XRF c0 f feedback [dict get $driver feedback]] \
         "CF f b0 [dict get $values feedback_capacitor]" \
         "C1 x 0 [dict get $values c1]" \
@@ -494,7 +499,6 @@ proc meltap::sizing::bias {driver values target folder} {
             dict set values target $target
             dict set values vbe $vbe
             dict set values knee [dict get $device knee_v]
-            dict set values typical $typical
             return $values
         }
         set target [expr {$target * ($iq_target + $iq_floor) / 2.0 / $iq}]
