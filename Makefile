@@ -8,12 +8,15 @@ export PDK_ROOT PDK PYTHON_EXE
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+TILE_NAMES := unit_hbt guard_ring resistor_pair
 POINTS := $(shell tclsh scripts/points.tcl names)
 LIBRARY := $(wildcard lib/meltap/*.tcl)
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := tiles driver crossings
+tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1)),$(tile))))
 
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
-BENCHES := build/benches/unit_hbt_dc.sp build/benches/.spiceinit
+BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/.spiceinit
 
 .PHONY: all tiles sizing test unit-tests klayout-lvs signoff lock clean
 .SECONDARY:
@@ -24,28 +27,28 @@ all: tiles
 tiles: $(TILES) $(BENCHES)
 
 # Device GDS from the kit's PCells
-build/devices/%.devices: $(LIBRARY) scripts/unit_devices.tcl
+build/devices/%.devices: $(LIBRARY) scripts/tile_devices.tcl
 	@mkdir -p $(@D)
-	tclsh scripts/unit_devices.tcl $* $@
+	tclsh scripts/tile_devices.tcl $(call tile_of,$*) $* $@
 
 build/devices/%.gds: build/devices/%.devices scripts/devices.py
 	klayout -zz -rd devices=$< -rd output=$@ -r scripts/devices.py
 
 # Tile layout in Magic
-build/gds/%.gds: build/devices/%.gds $(LIBRARY) scripts/unit_hbt.tcl
+build/gds/%.gds: build/devices/%.gds $(LIBRARY) scripts/tile_layout.tcl
 	@mkdir -p $(@D) build/mag
-	cd build/mag && MELTAP_POINT=$* MELTAP_DEVICES=../devices/$*.gds MELTAP_OUTPUT=../gds/$*.gds \
-		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/unit_hbt.tcl </dev/null
+	cd build/mag && MELTAP_TILE=$(call tile_of,$*) MELTAP_POINT=$* MELTAP_DEVICES=../devices/$*.gds MELTAP_OUTPUT=../gds/$*.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/tile_layout.tcl </dev/null
 
 # Schematic netlists from xschem
-build/xschem/%.spice build/xschem/%.cdl: xschem/unit_hbt.sch xschem/unit_hbt.sym $(LIBRARY) scripts/unit_schematic.tcl
+build/xschem/%.spice build/xschem/%.cdl: $(SCHEMATICS) $(LIBRARY) scripts/tile_schematic.tcl
 	@mkdir -p $(@D)
-	tclsh scripts/unit_schematic.tcl $* build/xschem/$*.spice
-	tclsh scripts/unit_schematic.tcl $* build/xschem/$*.cdl
+	tclsh scripts/tile_schematic.tcl $(call tile_of,$*) $* build/xschem/$*.spice
+	tclsh scripts/tile_schematic.tcl $(call tile_of,$*) $* build/xschem/$*.cdl
 
-# Testbench and the kit's ngspice set-up beside it
-build/benches/unit_hbt_dc.sp: $(LIBRARY) scripts/unit_bench.tcl
-	tclsh scripts/unit_bench.tcl $@
+# Testbenches and the kit's ngspice set-up beside them
+build/benches/%_dc.sp: $(LIBRARY) scripts/tile_bench.tcl
+	tclsh scripts/tile_bench.tcl $* $@
 
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p $(@D)

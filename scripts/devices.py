@@ -19,8 +19,6 @@ with open(devices_file) as listing:
         if len(words) < 2 or any("=" not in word for word in words[2:]):
             sys.exit(f"devices.py: {devices_file}:{number}: expected NAME PCELL KEY=VALUE ..., got '{line.strip()}'")
         wanted.append((words[0], words[1], dict(word.split("=", 1) for word in words[2:])))
-if not wanted:
-    sys.exit(f"devices.py: {devices_file} lists no device")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -52,5 +50,6 @@ for name, pcell, parameters in wanted:
                 shape.text_trans = pya.Trans(shape.text_trans.rot, shape.text_trans.is_mirror(), round(spot.x / 5) * 5, round(spot.y / 5) * 5)
     print(f"devices.py: {name} from {pcell} {parameters}, {static.dbbox()}")
 
+# Write a tile that draws every shape itself as a layout with no cell
 layout.write(output)
-print(f"devices.py: wrote {output}")
+print(f"devices.py: wrote {output} with {len(wanted)} devices")

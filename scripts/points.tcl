@@ -1,22 +1,33 @@
-# Swept points of the unit HBT tile
+# Swept points of the tiles
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/lib/meltap/unit_hbt.tcl
 source $root/lib/meltap/points.tcl
+foreach tile $meltap::points::tiles {
+    source $root/lib/meltap/$tile.tcl
+}
 
-# List the names, or print each dict with its device sizes
+# List the names, or print each tile's dicts with their device sizes
 switch -- [lindex $argv 0] {
     names {
-        puts [dict keys $meltap::points::unit_hbt]
+        puts [meltap::points::names]
     }
     table {
-        puts [format "%-32s %8s %8s %10s %8s   %s" point emitters "ballast" "bypass" stopper "device sizes (um)"]
-        dict for {point unit} $meltap::points::unit_hbt {
-            set sizes [meltap::unit_hbt::geometry [meltap::unit_hbt::check $unit]]
-            puts [format "%-32s %8d %8g %10g %8g   ballast %g x %g, stopper %g x %g, bypass %g square" $point \
-                [dict get $unit emitters] [dict get $unit ballast] [dict get $unit bypass] [dict get $unit stopper] \
-                [dict get $sizes ballast_w] [dict get $sizes ballast_l] [dict get $sizes stopper_w] [dict get $sizes stopper_l] \
-                [dict get $sizes bypass_side]]
+        foreach tile $meltap::points::tiles {
+            puts ""
+            puts [format "%-32s %s" $tile "device sizes (um)"]
+            dict for {point values} [set meltap::points::$tile] {
+                meltap::${tile}::check $values
+                set sizes {}
+                dict for {role device} [meltap::${tile}::devices $values] {
+                    lassign $device name pcell parameters
+                    lappend sizes "$role $pcell [join [lmap {key value} $parameters {expr {"$key=$value"}}]]"
+                }
+                if {$sizes eq ""} {
+                    set sizes [list "drawn shapes only"]
+                }
+                puts [format "%-32s %s" $point [join $sizes {, }]]
+                puts [format "%-32s   dict %s" "" $values]
+            }
         }
     }
     default {

@@ -1,13 +1,59 @@
-# Swept set of the unit HBT tile
+# Swept sets of the tiles
 
-# The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
-# and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
 namespace eval meltap::points {
+    variable tiles {unit_hbt guard_ring resistor_pair}
+
+    # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
+    # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
     variable unit_hbt [dict create \
         unit_hbt_e1_b700_s100          {emitters 1 ballast 700  bypass 0        stopper 100} \
         unit_hbt_e1_b2400_s1000_c1p25  {emitters 1 ballast 2400 bypass 1.25e-12 stopper 1000} \
         unit_hbt_e4_b700_s1000_c1p25   {emitters 4 ballast 700  bypass 1.25e-12 stopper 1000} \
         unit_hbt_e4_b2400_s100         {emitters 4 ballast 2400 bypass 0        stopper 100}]
+
+    # The least box and ring that the kit allows, a ring with its n-well ring, and a ring
+    # round a 64-unit array of 8 by 8 units near 11 um square
+    variable guard_ring [dict create \
+        guard_ring_0p56x0p56_r0p3      {width 0.56 height 0.56 ring 0.3} \
+        guard_ring_20x10_r0p6_well     {width 20 height 10 ring 0.6 well 1} \
+        guard_ring_100x100_r1          {width 100 height 100 ring 1}]
+
+    # R3 (400 ohm) at 1 um, R1 (1463 ohm) at 2 um, and R2 (3200 ohm) at 5 um, the widest
+    # that the pair mismatch of R1 and R2 needs
+    variable resistor_pair [dict create \
+        resistor_pair_w1_r400_s2       {width 1 value 400 segments 2} \
+        resistor_pair_w2_r1500_s4      {width 2 value 1500 segments 4} \
+        resistor_pair_w5_r3200_s4      {width 5 value 3200 segments 4}]
+}
+
+# List every point of every tile
+proc meltap::points::names {} {
+    variable tiles
+    set names {}
+    foreach tile $tiles {
+        variable $tile
+        lappend names {*}[dict keys [set $tile]]
+    }
+    return $names
+}
+
+# Name the tile of a point
+proc meltap::points::tile {point} {
+    variable tiles
+    foreach tile $tiles {
+        variable $tile
+        if {[dict exists [set $tile] $point]} {
+            return $tile
+        }
+    }
+    error "'$point' is not a point of any tile ([join [names] {, }])"
+}
+
+# Give the dict of a point
+proc meltap::points::dict_of {point} {
+    set tile [tile $point]
+    variable $tile
+    dict get [set $tile] $point
 }
 
 package provide meltap::points 0.1

@@ -49,7 +49,7 @@ proc meltap::unit_hbt::check {unit} {
 }
 
 # Size one straight rppd for a resistance
-proc meltap::unit_hbt::rppd_length {key ohms width} {
+proc meltap::unit_hbt::rppd_length {key ohms width {prefix unit_hbt}} {
     variable rppd_sheet
     variable rppd_end
     variable rppd_width_bias
@@ -59,11 +59,11 @@ proc meltap::unit_hbt::rppd_length {key ohms width} {
     set length [expr {($ohms - $heads) * ($width + $rppd_width_bias) / $rppd_sheet}]
     if {$length < $rppd_min_length} {
         set least [expr {$rppd_sheet * $rppd_min_length / ($width + $rppd_width_bias) + $heads}]
-        error "unit_hbt: key '$key' is $ohms ohm, below the [format %.0f $least] ohm of the shortest rppd ($rppd_min_length um at $width um wide)"
+        error "$prefix: key '$key' is $ohms ohm, below the [format %.0f $least] ohm of the shortest rppd ($rppd_min_length um at $width um wide)"
     }
     if {$length > $rppd_max_length} {
         set most [expr {$rppd_sheet * $rppd_max_length / ($width + $rppd_width_bias) + $heads}]
-        error "unit_hbt: key '$key' is $ohms ohm, above the [format %.0f $most] ohm of the longest straight rppd ($rppd_max_length um at $width um wide)"
+        error "$prefix: key '$key' is $ohms ohm, above the [format %.0f $most] ohm of the longest straight rppd ($rppd_max_length um at $width um wide)"
     }
     return [snap $length]
 }
@@ -152,6 +152,70 @@ proc meltap::unit_hbt::devices {unit} {
         dict set list bypass [list cmim_s[tag $side] cmim [list w ${side}u l ${side}u]]
     }
     return $list
+}
+
+# Give the ports, the netlist's devices and the schematic's sizes, in SPICE or in CDL
+proc meltap::unit_hbt::netlist {unit lvs} {
+    set sizes [geometry $unit]
+    set tap_w [expr {[dict get $sizes tap_w] * 1e-6}]
+    set tap_l [expr {[dict get $sizes tap_l] * 1e-6}]
+    foreach role {stopper ballast} {
+        set $role [list w [dict get $sizes ${role}_w]e-6 l [dict get $sizes ${role}_l]e-6 b 0 m 1]
+    }
+    set emitters [dict get $sizes emitters]
+    if {$lvs} {
+        set devices [dict create \
+            QQ1 [list {c bi ei sub} npn13G2 [list le 900e-9 we 70e-9 Nx $emitters]] \
+            RRS [list {b bi sub} rppd $stopper] \
+            RRE [list {ei e sub} rppd $ballast] \
+            RRT [list {vss sub} ptap1 [list A [expr {$tap_w * $tap_l}] P [expr {2 * ($tap_w + $tap_l)}]]]]
+        set bypass CCB
+    } else {
+        set tap_ohms [expr {1.0 / (1.0 / (9.8e-10 / ($tap_w * $tap_l)) + 1.0 / (9.8e-4 / (2.0 * ($tap_w + $tap_l))))}]
+        set devices [dict create \
+            XQ1 [list {c bi ei sub} npn13G2 [list Nx $emitters]] \
+            XRS [list {b bi sub} rppd $stopper] \
+            XRE [list {ei e sub} rppd $ballast] \
+            XRT [list {vss sub} ptap1 [list R $tap_ohms w $tap_w l $tap_l]]]
+        set bypass XCB
+    }
+    set side [dict get $sizes bypass_side]
+    if {$side > 0} {
+        dict set devices $bypass [list {ei e} cap_cmim [list w ${side}e-6 l ${side}e-6 m 1]]
+    }
+    dict create ports {c b e vss} devices $devices sizes $sizes
+}
+
+# Write the DC bench: 100 uA through each ballast and each stopper, the drop against the dict
+proc meltap::unit_hbt::bench {points} {
+    set lines [list \
+        "* Unit HBT tiles, ballast and stopper at DC (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
+        ".param vdd=1.2" \
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        "Vcc vcc 0 {vdd}"]
+    set control [list ".control" "op"]
+    set index 0
+    dict for {point unit} $points {
+        incr index
+        check $unit
+        set ballast [dict get $unit ballast]
+        set stopper [dict get $unit stopper]
+
+        # Collector and base on vcc, emitter current drawn out
+        lappend lines "Xballast$index vcc vcc emitter$index 0 $point"
+        lappend lines "Iemitter$index emitter$index 0 100u"
+
+        # Collector and emitter grounded, base current pushed in, so it all flows through the stopper
+        lappend lines "Xstopper$index 0 base$index 0 0 $point"
+        lappend lines "Ibase$index 0 base$index 100u"
+
+        lappend control \
+            "let ballast_error_pct = 100 * ((v(xballast$index.ei) - v(emitter$index)) / 100u / $ballast - 1)" \
+            "print ballast_error_pct" \
+            "let stopper_error_pct = 100 * ((v(base$index) - v(xstopper$index.bi)) / 100u / $stopper - 1)" \
+            "print stopper_error_pct"
+    }
+    concat $lines $control [list ".endc" ".end"]
 }
 
 package provide meltap::unit_hbt 0.1

@@ -1,12 +1,11 @@
-# Schematic netlist of one unit point
+# Schematic netlist of one tile point
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source $root/lib/meltap/unit_hbt.tcl
 source $root/lib/meltap/points.tcl
 
 # Stop with a message
 proc fail {message} {
-    puts stderr "unit_schematic.tcl: $message"
+    puts stderr "tile_schematic.tcl: $message"
     exit 1
 }
 
@@ -23,49 +22,30 @@ proc spice_number {text} {
     expr {$mantissa * [dict get $scale [string tolower $suffix]]}
 }
 
-# Read the point
-if {[llength $argv] != 2} {
-    fail "usage: tclsh scripts/unit_schematic.tcl POINT OUTPUT.spice|OUTPUT.cdl"
+# Read the tile and the point
+if {[llength $argv] != 3} {
+    fail "usage: tclsh scripts/tile_schematic.tcl TILE POINT OUTPUT.spice|OUTPUT.cdl"
 }
-lassign $argv point output
-if {![dict exists $meltap::points::unit_hbt $point]} {
-    fail "'$point' is not a point of meltap::points::unit_hbt ([join [dict keys $meltap::points::unit_hbt] {, }])"
+lassign $argv tile point output
+if {$tile ni $meltap::points::tiles} {
+    fail "'$tile' is not a tile ([join $meltap::points::tiles {, }])"
 }
+source $root/lib/meltap/$tile.tcl
 if {[catch {
-    set unit [meltap::unit_hbt::check [dict get $meltap::points::unit_hbt $point]]
-    set sizes [meltap::unit_hbt::geometry $unit]
+    if {[meltap::points::tile $point] ne $tile} {
+        error "'$point' is a point of [meltap::points::tile $point], not of $tile"
+    }
+    set values [meltap::${tile}::check [meltap::points::dict_of $point]]
+
+    # List the devices the netlist must hold, in SPICE for simulation or in CDL for the kit's KLayout LVS deck
+    set lvs [string equal [file extension $output] .cdl]
+    set description [meltap::${tile}::netlist $values $lvs]
 } message]} {
     fail $message
 }
-
-# List the devices the netlist must hold, in SPICE for simulation or in CDL for the kit's KLayout LVS deck
-set lvs [string equal [file extension $output] .cdl]
-set side [dict get $sizes bypass_side]
-set tap_w [expr {[dict get $sizes tap_w] * 1e-6}]
-set tap_l [expr {[dict get $sizes tap_l] * 1e-6}]
-foreach role {stopper ballast} {
-    set $role [list w [dict get $sizes ${role}_w]e-6 l [dict get $sizes ${role}_l]e-6 b 0 m 1]
-}
-set emitters [dict get $sizes emitters]
-if {$lvs} {
-    set expected [dict create \
-        QQ1 [list {c bi ei sub} npn13G2 [list le 900e-9 we 70e-9 Nx $emitters]] \
-        RRS [list {b bi sub} rppd $stopper] \
-        RRE [list {ei e sub} rppd $ballast] \
-        RRT [list {vss sub} ptap1 [list A [expr {$tap_w * $tap_l}] P [expr {2 * ($tap_w + $tap_l)}]]]]
-    set bypass CCB
-} else {
-    set tap_ohms [expr {1.0 / (1.0 / (9.8e-10 / ($tap_w * $tap_l)) + 1.0 / (9.8e-4 / (2.0 * ($tap_w + $tap_l))))}]
-    set expected [dict create \
-        XQ1 [list {c bi ei sub} npn13G2 [list Nx $emitters]] \
-        XRS [list {b bi sub} rppd $stopper] \
-        XRE [list {ei e sub} rppd $ballast] \
-        XRT [list {vss sub} ptap1 [list R $tap_ohms w $tap_w l $tap_l]]]
-    set bypass XCB
-}
-if {$side > 0} {
-    dict set expected $bypass [list {ei e} cap_cmim [list w ${side}e-6 l ${side}e-6 m 1]]
-}
+set ports [dict get $description ports]
+set expected [dict get $description devices]
+set sizes [dict get $description sizes]
 
 # Prepare the scratch folders
 set scratch $root/build/xschem/scratch
@@ -86,12 +66,13 @@ set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 set setup [join [list \
     {set undo_type memory} \
     {set top_is_subckt 1} \
+    {set lvs_ignore 1} \
     [list set lvs_netlist $lvs] \
     [list set meltap_sizes $sizes]] {; }]
 set env(HOME) $home
 if {[catch {
     exec xschem -n -s -q -x --rcfile $kit/xschemrc --tcl $setup \
-        -o $scratch -N [file tail $output] $root/xschem/unit_hbt.sch >& $log
+        -o $scratch -N [file tail $output] $root/xschem/$tile.sch >& $log
 } message]} {
     if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
         set message "exit status [lindex $::errorCode 2]"
@@ -113,11 +94,15 @@ foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     switch -glob -- [string tolower [lindex $words 0]] {
         .subckt {
-            if {[lrange $words 2 end] ne {c b e vss}} {
-                fail "the subckt ports are '[lrange $words 2 end]', not 'c b e vss'"
+            set symbol_ports [lrange $words 2 end]
+            set kept [lmap port $symbol_ports {expr {$port in $ports ? $port : [continue]}}]
+            if {$kept ne $ports} {
+                fail "the subckt ports are '$symbol_ports', which do not hold '$ports' in that order"
             }
-            lappend text ".subckt $point c b e vss"
+            lappend text ".subckt $point $ports"
             incr header
+        }
+        *.pininfo {
         }
         x* - q* - r* - c* {
             dict set found [lindex $words 0] $words
@@ -130,6 +115,17 @@ foreach line $lines {
 }
 if {$header != 1} {
     fail "the netlist holds $header subckt headers, not one"
+}
+
+# Drop a port of the symbol that the point leaves out, once no device uses it
+foreach port $symbol_ports {
+    if {$port ni $ports} {
+        dict for {name words} $found {
+            if {$port in [lrange $words 1 end]} {
+                fail "$name uses the port $port, which $point leaves out"
+            }
+        }
+    }
 }
 
 # Compare the devices with the geometry
@@ -145,7 +141,13 @@ dict for {name device} $expected {
     }
     set words [dict get $found $name]
     set count [llength $nodes]
-    if {[lrange $words 1 $count] ne $nodes || [lindex $words $count+1] ne $model} {
+    set matched [expr {[lindex $words $count+1] eq $model}]
+    foreach node $nodes word [lrange $words 1 $count] {
+        if {$node ne "*" && $node ne $word} {
+            set matched 0
+        }
+    }
+    if {!$matched} {
         fail "$name is '[join $words]', expected nodes '$nodes' and model $model"
     }
     set given [dict create]
@@ -168,4 +170,4 @@ dict for {name device} $expected {
 set channel [open $output w]
 puts $channel [join $text \n]
 close $channel
-puts "unit_schematic.tcl: $point -> $output ([join [dict keys $found]])"
+puts "tile_schematic.tcl: $point -> $output ([join [dict keys $found]])"

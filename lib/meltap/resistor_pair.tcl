@@ -1,0 +1,124 @@
+# Resistor pair tile: dict check, segment sizes and netlist
+
+source [file join [file dirname [info script]] keys.tcl]
+source [file join [file dirname [info script]] unit_hbt.tcl]
+source [file join [file dirname [info script]] guard_ring.tcl]
+
+namespace eval meltap::resistor_pair {
+    variable required {width value segments}
+    variable optional {}
+
+    # The kit's rppd PCell takes 0.5 um at least; the schematic holds eight segments a resistor
+    variable least_width 0.5
+    variable widest 10.0
+    variable most_segments 8
+}
+
+# Refuse a dict that the tile cannot draw
+proc meltap::resistor_pair::check {pair} {
+    variable required
+    variable optional
+    variable least_width
+    variable widest
+    variable most_segments
+    meltap::keys::check resistor_pair "resistor pair" $pair $required $optional
+
+    set width [dict get $pair width]
+    if {$width < $least_width || $width > $widest} {
+        error "resistor_pair: key 'width' is $width um; rppd takes $least_width to $widest um here"
+    }
+    if {abs($width / 0.005 - round($width / 0.005)) > 1e-6} {
+        error "resistor_pair: key 'width' is $width um, off the 0.005 um grid"
+    }
+    set segments [dict get $pair segments]
+    if {![string is integer -strict $segments] || $segments < 2 || $segments > $most_segments || $segments % 2} {
+        error "resistor_pair: key 'segments' is $segments; give an even whole number from 2 to $most_segments, so that the row is ABBA repeated"
+    }
+    geometry $pair
+    return $pair
+}
+
+# Size the segments, in um
+proc meltap::resistor_pair::geometry {pair} {
+    set width [dict get $pair width]
+    set value [dict get $pair value]
+    set segments [dict get $pair segments]
+    if {$value <= 0} {
+        error "resistor_pair: key 'value' is $value ohm; a resistor must be positive"
+    }
+    set each [expr {double($value) / $segments}]
+    if {[catch {meltap::unit_hbt::rppd_length value $each $width resistor_pair} length]} {
+        error "$length, since each of the $segments segments carries [format %g $each] ohm"
+    }
+    dict create width $width length $length segments $segments
+}
+
+# Give the row from left to right, a dummy at each end and ABBA between
+proc meltap::resistor_pair::row {pair} {
+    set order {dummy1}
+    for {set group 0} {$group < [dict get $pair segments] / 2} {incr group} {
+        lappend order a[expr {2 * $group + 1}] b[expr {2 * $group + 1}] b[expr {2 * $group + 2}] a[expr {2 * $group + 2}]
+    }
+    lappend order dummy2
+}
+
+# List the kit PCells of a pair by role
+proc meltap::resistor_pair::devices {pair} {
+    set sizes [geometry $pair]
+    set w [dict get $sizes width]
+    set l [dict get $sizes length]
+    dict create segment [list rppd_w[meltap::unit_hbt::tag $w]_l[meltap::unit_hbt::tag $l] rppd [list w ${w}u l ${l}u b 0]]
+}
+
+# Give the ports, the netlist's devices and the schematic's sizes
+proc meltap::resistor_pair::netlist {pair lvs} {
+    set sizes [geometry $pair]
+    set segments [dict get $sizes segments]
+    set rppd [list w [dict get $sizes width]e-6 l [dict get $sizes length]e-6 b 0 m 1]
+    set prefix [expr {$lvs ? "R" : "X"}]
+    set devices [dict create]
+
+    # Chain each resistor's segments from its first port to its second; '*' is an inner net
+    foreach resistor {a b} {
+        set name [string toupper $resistor]
+        for {set index 1} {$index <= $segments} {incr index} {
+            set from [expr {$index == 1 ? "${resistor}1" : "*"}]
+            set to [expr {$index == $segments ? "${resistor}2" : "*"}]
+            dict set devices ${prefix}R$name$index [list [list $from $to vss] rppd $rppd]
+        }
+    }
+    foreach index {1 2} {
+        dict set devices ${prefix}RD$index [list {vss vss vss} rppd $rppd]
+    }
+    dict create ports {a1 a2 b1 b2 vss} devices $devices sizes $sizes
+}
+
+# Write the DC bench: 100 uA through A and through B, each against the other and against the dict
+proc meltap::resistor_pair::bench {points} {
+    set lines [list \
+        "* Resistor pairs at DC (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
+        ".param vdd=1.2" \
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        "Vcc vcc 0 {vdd}"]
+    set control [list ".control" "op"]
+    set index 0
+    dict for {point pair} $points {
+        incr index
+        check $pair
+        set value [dict get $pair value]
+
+        # Push the current in at the first port and take it out at the second, held at vss
+        lappend lines "Xpair$index a1_$index 0 b1_$index 0 0 $point"
+        lappend lines "Ia$index 0 a1_$index 100u"
+        lappend lines "Ib$index 0 b1_$index 100u"
+
+        lappend control \
+            "let mismatch_pct = 200 * (v(a1_$index) - v(b1_$index)) / (v(a1_$index) + v(b1_$index))" \
+            "print mismatch_pct" \
+            "let value_error_pct = 100 * ((v(a1_$index) + v(b1_$index)) / 2 / 100u / $value - 1)" \
+            "print value_error_pct"
+    }
+    concat $lines $control [list ".endc" ".end"]
+}
+
+package provide meltap::resistor_pair 0.1

@@ -1,0 +1,23 @@
+# DC bench of one tile's swept set
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/points.tcl
+
+lassign $argv tile output
+if {[llength $argv] != 2 || $tile ni $meltap::points::tiles} {
+    puts stderr "tile_bench.tcl: give a tile ([join $meltap::points::tiles {, }]) and the deck to write"
+    exit 1
+}
+source $root/lib/meltap/$tile.tcl
+if {[info commands meltap::${tile}::bench] eq ""} {
+    puts stderr "tile_bench.tcl: the tile $tile has no bench"
+    exit 1
+}
+
+# Write the deck
+set lines [meltap::${tile}::bench [set meltap::points::$tile]]
+file mkdir [file dirname $output]
+set channel [open $output w]
+puts $channel [join $lines \n]
+close $channel
+puts "tile_bench.tcl: wrote $output for [dict size [set meltap::points::$tile]] points"
