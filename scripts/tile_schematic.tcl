@@ -66,7 +66,7 @@ set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 set setup [join [list \
     {set undo_type memory} \
     {set top_is_subckt 1} \
-    {set lvs_ignore 1} \
+    [list set lvs_ignore $lvs] \
     [list set lvs_netlist $lvs] \
     [list set meltap_sizes $sizes]] {; }]
 set env(HOME) $home

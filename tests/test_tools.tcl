@@ -61,19 +61,31 @@ test "klayout lvs fails a deck that prints no summary" {
     }
 } error "*FAIL, no Status line*"
 
-# Refuse a point that is not in the swept set
+# Refuse a point that is not in the swept set, an unknown tile, and a point of another tile
 test "schematic script refuses an unknown point" {
-    run tclsh $root/scripts/unit_schematic.tcl unit_hbt_nosuch $scratch/nosuch.spice
+    run tclsh $root/scripts/tile_schematic.tcl unit_hbt unit_hbt_nosuch $scratch/nosuch.spice
 } error "*'unit_hbt_nosuch' is not a point*"
+test "schematic script refuses an unknown tile" {
+    run tclsh $root/scripts/tile_schematic.tcl nosuch_tile $point $scratch/nosuch.spice
+} error "*'nosuch_tile' is not a tile*"
+test "schematic script refuses a point of another tile" {
+    run tclsh $root/scripts/tile_schematic.tcl resistor_pair $point $scratch/other.spice
+} error "*is a point of unit_hbt, not of resistor_pair*"
 test "device script refuses an unknown point" {
-    run tclsh $root/scripts/unit_devices.tcl unit_hbt_nosuch $scratch/nosuch.devices
-} error "*give a point of the swept set*"
+    run tclsh $root/scripts/tile_devices.tcl unit_hbt unit_hbt_nosuch $scratch/nosuch.devices
+} error "*'unit_hbt_nosuch' is not a point*"
+test "device script refuses an unknown tile" {
+    run tclsh $root/scripts/tile_devices.tcl nosuch_tile $point $scratch/nosuch.devices
+} error "*give a tile*"
+test "bench script refuses a tile without a bench" {
+    run tclsh $root/scripts/tile_bench.tcl guard_ring $scratch/ring.sp
+} error "*the tile guard_ring has no bench*"
 
 # Fail an xschem run that writes no netlist
 test "schematic script fails when xschem writes nothing" {
     set saved $env(PATH)
     set env(PATH) $root/tests/cases/fake_tools:$saved
-    set code [catch {run tclsh $root/scripts/unit_schematic.tcl $point $scratch/empty.spice} message]
+    set code [catch {run tclsh $root/scripts/tile_schematic.tcl unit_hbt $point $scratch/empty.spice} message]
     set env(PATH) $saved
     if {$code} {
         error $message
@@ -81,24 +93,35 @@ test "schematic script fails when xschem writes nothing" {
 } error "*wrote no netlist*"
 
 # Fail a Magic build of an unknown point or without its device GDS
-proc magic_build {name devices} {
+# Magic exits 0 when its script is missing, so each case also asks for the script's last line.
+proc magic_build {tile name devices} {
     global root env scratch
     set magicrc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set env(MELTAP_TILE) $tile
     set env(MELTAP_POINT) $name
     set env(MELTAP_DEVICES) $devices
     set env(MELTAP_OUTPUT) $scratch/$name.gds
-    set code [catch {exec sh -c "cd $scratch && magic -dnull -noconsole -rcfile $magicrc $root/scripts/unit_hbt.tcl </dev/null" 2>@1} output]
-    unset env(MELTAP_POINT) env(MELTAP_DEVICES) env(MELTAP_OUTPUT)
+    set code [catch {exec sh -c "cd $scratch && magic -dnull -noconsole -rcfile $magicrc $root/scripts/tile_layout.tcl </dev/null" 2>@1} output]
+    unset env(MELTAP_TILE) env(MELTAP_POINT) env(MELTAP_DEVICES) env(MELTAP_OUTPUT)
     if {$code} {
-        error "exit non-zero: [lindex [regexp -all -inline {unit_hbt.tcl: [^\n]*} $output] end]"
+        error "exit non-zero: [lindex [regexp -all -inline {tile_layout.tcl: [^\n]*} $output] end]"
+    }
+    if {![string match "*tile_layout.tcl: wrote*" $output]} {
+        error "exit 0 without a layout: [string range $output end-300 end]"
     }
     return $output
 }
+test "magic build draws a point" {
+    magic_build unit_hbt $point $root/build/devices/$point.gds
+} ok
 test "magic build refuses an unknown point" {
-    magic_build unit_hbt_nosuch $root/build/devices/$point.gds
+    magic_build unit_hbt unit_hbt_nosuch $root/build/devices/$point.gds
 } error "*exit non-zero*unit_hbt_nosuch*"
+test "magic build refuses an unknown tile" {
+    magic_build nosuch_tile $point $root/build/devices/$point.gds
+} error "*exit non-zero*'nosuch_tile' is not a tile*"
 test "magic build fails without its device GDS" {
-    magic_build $point $scratch/none.gds
+    magic_build unit_hbt $point $scratch/none.gds
 } error "*exit non-zero*no device GDS*"
 
 # Keep the sign-off cells equal to the swept set
@@ -107,8 +130,8 @@ test "tiles.toml lists the swept set" {
     set text [read $channel]
     close $channel
     regexp {cells = \[([^\]]*)\]} $text -> listed
-    set listed [lsort [regexp -all -inline {unit_hbt_\w+} $listed]]
-    set swept [lsort [dict keys $meltap::points::unit_hbt]]
+    set listed [lsort [regexp -all -inline {\w+} $listed]]
+    set swept [lsort [meltap::points::names]]
     if {$listed ne $swept} {
         error "tiles.toml lists '$listed', the swept set is '$swept'"
     }

@@ -8,7 +8,8 @@ T {Sizes come from the Tcl dict meltap_sizes, which scripts/tile_schematic.tcl
 sets from meltap::resistor_pair::geometry for one point.
 Each resistor is a chain of up to eight rppd segments, and the segments past
 the point's count are left out, and every wire after the last one carries the
-resistor's second port. The two dummies have both ends on vss.} 380 -300 0 0 0.3 0.3 {}
+resistor's second port. The two dummies have both ends on vss. The CDL leaves them out, because the kit's
+KLayout LVS deck drops a shorted device from the layout.} 380 -300 0 0 0.3 0.3 {}
 N 100 -60 100 -30 {lab=a1}
 C {iopin.sym} 100 -60 3 0 {name=pa1 lab=a1}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RA1
@@ -218,6 +219,7 @@ spice_ignore="tcleval([expr \{[dict get $meltap_sizes segments] < 8 ? \{true\} :
 N 260 590 260 620 {lab=b2}
 C {iopin.sym} 260 620 1 0 {name=pb2 lab=b2}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RD1
+lvs_ignore=true
 lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
@@ -232,6 +234,7 @@ N 420 30 420 60 {lab=vss}
 C {lab_pin.sym} 420 -60 0 0 {name=ld1t lab=vss}
 C {lab_pin.sym} 420 60 0 0 {name=ld1b lab=vss}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RD2
+lvs_ignore=true
 lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"

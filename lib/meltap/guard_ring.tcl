@@ -37,12 +37,12 @@ proc meltap::guard_ring::check {ring} {
     set least_ring [expr {$contact + 2 * $enclosure}]
     set least_side [expr {max($contact + 2 * $corner_gap, sqrt($implant_hole) + 2 * $implant_enclosure)}]
     if {[dict get $ring ring] < $least_ring - 1e-9} {
-        error "guard_ring: key 'ring' is [dict get $ring ring] um, narrower than the $least_ring um that holds a contact in its Activ"
+        error "guard_ring: key 'ring' is [dict get $ring ring] um, narrower than the [format %g $least_ring] um that holds a contact in its Activ"
     }
     foreach key {width height} {
         set value [dict get $ring $key]
         if {$value < $least_side - 1e-9} {
-            error "guard_ring: key '$key' is $value um, too small for the ring's own contacts and the hole in its pSD ($least_side um at least)"
+            error "guard_ring: key '$key' is $value um, too small for the ring's own contacts and the hole in its pSD ([format %g $least_side] um at least)"
         }
         if {$value > $largest} {
             error "guard_ring: key '$key' is $value um, above the $largest um of the tile"

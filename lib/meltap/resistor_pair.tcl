@@ -48,7 +48,8 @@ proc meltap::resistor_pair::geometry {pair} {
     }
     set each [expr {double($value) / $segments}]
     if {[catch {meltap::unit_hbt::rppd_length value $each $width resistor_pair} length]} {
-        error "$length, since each of the $segments segments carries [format %g $each] ohm"
+        regsub {^.*? ohm, } $length {} limit
+        error "resistor_pair: key 'value' is $value ohm in $segments segments of [format %g $each] ohm each, $limit"
     }
     dict create width $width length $length segments $segments
 }
@@ -87,8 +88,11 @@ proc meltap::resistor_pair::netlist {pair lvs} {
             dict set devices ${prefix}R$name$index [list [list $from $to vss] rppd $rppd]
         }
     }
-    foreach index {1 2} {
-        dict set devices ${prefix}RD$index [list {vss vss vss} rppd $rppd]
+    # Leave the shorted dummies out of the CDL, since the kit's KLayout LVS deck drops them from the layout
+    if {!$lvs} {
+        foreach index {1 2} {
+            dict set devices ${prefix}RD$index [list {vss vss vss} rppd $rppd]
+        }
     }
     dict create ports {a1 a2 b1 b2 vss} devices $devices sizes $sizes
 }

@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds the first tile, the unit HBT, and the driver's sizing script. The driver, its testbenches and the other tiles are still open, and signoff/pending lists each of them.
+This landing holds three tiles, the unit HBT, the guard ring and the resistor pair, with the first two parts of the project's Tcl layout check, and the driver's sizing script. The driver, its testbenches and the other tiles are still open, and signoff/pending lists each of them.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds the swept unit HBT tiles into build/ and prints their dicts |
+| `make` | builds every swept tile into build/ and prints their dicts and device sizes |
 | `make test` | runs the unit tests, the kit's KLayout LVS over the swept set and the whole sign-off, as CI does |
 
 The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -46,6 +46,10 @@ The four points sit at the corners of the box that the sizing may ask for. The b
 | unit_hbt_e4_b700_s1000_c1p25 | 4 | 700 ohm | 1.25 pF | 1000 ohm |
 | unit_hbt_e4_b2400_s100 | 4 | 2400 ohm | none | 100 ohm |
 
+## Guard ring and resistor pair
+
+The guard ring draws a closed p+ substrate ring, with an optional n-well ring outside it, round a box given by its dict. The resistor pair places two matched rppd resistors in an ABBA row with a dummy at each end, inside a guard ring. doc/tiles.md gives their ports, dicts, swept sets, testbench rows and results, and the one build path that every tile shares.
+
 ## The driver sizing
 
 `make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the dict, the method, the values and the refusals.
@@ -54,15 +58,17 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 ## Checks
 
-`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
+`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC benches on the extracted netlist. It ends SIGNOFF OPEN, because a lone guard ring holds no device for LVS and no wire resistance for its bench, which signoff/pending lists as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every unit and pair point and fails on any summary but a match.
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
+
+`make layout-check` runs the project's Tcl layout check in Magic on the built GDS of every resistor pair point. It finds from the geometry every device that must be ringed, every npn13G2 and every device of a resistor pair or mirror, and requires each to lie inside a closed p+ ring tied to vss. It also requires the A and B devices of each pair to share one centroid within 5 nm, with a dummy at each end of the row. The unit HBT tile alone has no ring by design, and a lone guard ring has no device, so the check runs on the pair points now and on the array, the mirror and the driver as they come.
 
 `make test` also runs the sizing's own tests in tests/test_sizing.tcl. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass and node X with hand values, and size the released dict once. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 
 ## Results
 
-The figures below come from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit a605383. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point.
+The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit a605383. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
 
 | cell | area | wiring capacitance |
 |---|---|---|

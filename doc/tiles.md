@@ -1,0 +1,106 @@
+# Guard ring and resistor pair tiles
+
+The guard ring ties the substrate round a box with a closed p+ ring, and the resistor pair places two matched rppd resistors in a common-centroid row inside such a ring. R2 and R3 of the bias are the pair's first users, and every npn13G2 array and mirror of the driver will stand inside a guard ring. Both tiles are Tcl procedures that take a dict and draw into the current Magic cell, like the unit HBT tile.
+
+## Building a tile
+
+Every tile goes through the same four scripts, each named by the tile and the point.
+
+| script | what it writes |
+|---|---|
+| `tclsh scripts/tile_devices.tcl TILE POINT FILE` | the list of kit PCells that scripts/devices.py turns into build/devices/POINT.gds |
+| scripts/tile_layout.tcl, run in Magic with MELTAP_TILE and MELTAP_POINT set | build/gds/POINT.gds |
+| `tclsh scripts/tile_schematic.tcl TILE POINT FILE` | the xschem netlist, in SPICE (.spice) or in CDL for the kit's KLayout LVS deck (.cdl) |
+| `tclsh scripts/tile_bench.tcl TILE FILE` | the DC testbench of the tile's swept set |
+
+A tile adds its dict check, its device list, its netlist description and its bench to lib/meltap/TILE.tcl, its drawing to lib/meltap/TILE_layout.tcl, its schematic and symbol to xschem/, and its swept set to lib/meltap/points.tcl. `make` builds every point of every tile.
+
+## Guard ring
+
+The ring is Activ with pSD, a contact strip along each side and metal1 over the whole loop, round a box whose lower-left corner is the cell's origin. It ties the substrate to vss, and the vss port sits on the lower-left corner. With `well 1` an n-well ring with its own n+ tie runs outside it and ties the well to vcc. The ring holds no kit device, and the tile draws every shape itself.
+
+| port | net |
+|---|---|
+| vss | the p+ ring and the substrate |
+| vcc | the n-well ring, on points with `well 1` only |
+
+| key | meaning | accepted |
+|---|---|---|
+| width, height | the inner box, um | 0.56 to 1000 um, on the 5 nm grid |
+| ring | width of the p+ ring, um | 0.3 um or more |
+| well | n-well ring outside, optional | 0 or 1 |
+
+The least ring, 0.3 um, holds a 0.16 um contact with 0.07 um of Activ on each side. The least box, 0.56 um, leaves the pSD hole its 0.25 um2 (pSD.l) and each side strip room for its own contact. The tile refuses a missing key, an unknown key, a value that is not a number and each value outside these ranges, with a message that names the key.
+
+| point | inner box | ring | n-well ring |
+|---|---|---|---|
+| guard_ring_0p56x0p56_r0p3 | 0.56 x 0.56 um | 0.3 um | no |
+| guard_ring_20x10_r0p6_well | 20 x 10 um | 0.6 um | yes |
+| guard_ring_100x100_r1 | 100 x 100 um, round a 64-unit array of 8 by 8 units | 1 um | no |
+
+### Ring resistance
+
+The ring's resistance from its lower-left corner to its upper-right one is the two halves of the metal1 loop in parallel. Each half runs (W + H + 2r)/r squares of metal1 at 0.135 ohm a square, the typical value of the kit's Magic extraction rules. The contacts and the p+ Activ under them form a parallel path of far higher resistance, which the hand value leaves out.
+
+| point | squares a half | hand value |
+|---|---|---|
+| guard_ring_0p56x0p56_r0p3 | 5.7 | 0.39 ohm |
+| guard_ring_20x10_r0p6_well | 52 | 3.5 ohm |
+| guard_ring_100x100_r1 | 202 | 13.6 ohm |
+
+The row ring_resistance in signoff/tiles.toml holds the extracted value within 25 % of the hand value. It stays open with a 'tool:' row in signoff/pending, because signoff's extraction gives no wire resistance to a net that reaches no device, so no bench can measure a lone ring. For the same reason of a cell with no device, signoff's LVS refuses the ring points ("the schematic holds no device"), and the kit's KLayout LVS deck cannot compare them either. The ring is compared in LVS wherever it stands round devices, as in every resistor pair point.
+
+## Resistor pair
+
+The pair is two equal rppd resistors, A and B, each a chain of series segments, in one row. The row reads ABBA, repeated for four segments and more, so A and B share one centroid, and a dummy segment stands at each end. Both heads of each dummy are shorted to the guard ring, so the dummies sit on vss and carry no current. The whole row stands inside a 0.6 um guard ring drawn by the guard ring tile.
+
+Neighbouring segments of one resistor join at their heads. A join over three pitches runs on metal1 one level further out, with a stub down to each head, so that the nested joins never cross. No join passes through a via, because a Via1 of the kit's extraction rules adds 20 ohm, which put 4.6 % between A and B when the longer joins ran on metal2.
+
+| port | net |
+|---|---|
+| a1, a2 | the ends of resistor A, on the bottom heads of its outer segments |
+| b1, b2 | the ends of resistor B |
+| vss | the guard ring, the dummies and the rppd bodies |
+
+| key | meaning | accepted |
+|---|---|---|
+| width | rppd width, um | 0.5 to 10 um, on the 5 nm grid |
+| value | resistance of A and of B, ohm | each segment between the shortest and the longest straight rppd at that width |
+| segments | segments of each resistor | an even whole number from 2 to 8 |
+
+| point | width | value | segments | segment length |
+|---|---|---|---|---|
+| resistor_pair_w1_r400_s2 | 1 um | 400 ohm, R3 | 2 | 0.505 um |
+| resistor_pair_w2_r1500_s4 | 2 um | 1500 ohm, near R1 | 4 | 2.625 um |
+| resistor_pair_w5_r3200_s4 | 5 um | 3200 ohm, R2 | 4 | 15.135 um |
+
+The schematic holds eight segments for each resistor and leaves out those past the point's count. The CDL for the kit's KLayout LVS deck leaves out the dummies too, because that deck drops a shorted device from the layout.
+
+### Testbench
+
+The DC bench forces 100 uA through A and through B of each point, with their second ports and vss grounded, on the netlist that signoff extracts with wire resistance (parasitics "rc"). It prints A less B over their mean, and the mean against the dict's value.
+
+| row | limit | why |
+|---|---|---|
+| pair_mismatch | within 0.25 % | At two segments A holds one more join over three pitches than B. A hand count puts the difference near 5 squares of metal1, 0.7 ohm or 0.17 % of 400 ohm. |
+| pair_value_typical | within 2 % at typical | the dict gives the typical value |
+| pair_value | within 12 % | the kit moves the rppd sheet resistance by 10 % at wcs and bcs, and temperature adds about 1 % |
+
+## Results
+
+These figures come from `signoff run signoff/tiles.toml` on the working tree of this change, before its commit. Every point passed DRC, the pair points passed LVS in sign-off and in the kit's KLayout LVS deck, and the ring points stayed open in LVS for the reason above.
+
+| cell | area |
+|---|---|
+| guard_ring_0p56x0p56_r0p3 | 1.5 um2 |
+| guard_ring_20x10_r0p6_well | 370 um2 |
+| guard_ring_100x100_r1 | 10,416 um2 |
+| resistor_pair_w1_r400_s2 | 88 um2 |
+| resistor_pair_w2_r1500_s4 | 258 um2 |
+| resistor_pair_w5_r3200_s4 | 1,275 um2 |
+
+| row | limit | least | greatest | worst corner |
+|---|---|---|---|---|
+| pair_mismatch | within 0.25 % | 0.017 % | 0.085 % | fast_cold, at 400 ohm |
+| pair_value_typical | within 2 % | 0.16 % | 0.58 % | typical |
+| pair_value | within 12 % | -10.40 % | 11.10 % | slow_hot |
