@@ -31,8 +31,10 @@ build/devices/%.devices: $(LIBRARY) scripts/tile_devices.tcl
 	@mkdir -p $(@D)
 	tclsh scripts/tile_devices.tcl $(call tile_of,$*) $* $@
 
+# The kit's PCell library writes fixed names into the temporary folder, so each run gets its own
 build/devices/%.gds: build/devices/%.devices scripts/devices.py
-	klayout -zz -rd devices=$< -rd output=$@ -r scripts/devices.py
+	@mkdir -p build/devices/$*.tmp
+	TMPDIR=build/devices/$*.tmp klayout -zz -rd devices=$< -rd output=$@ -r scripts/devices.py
 
 # Tile layout in Magic
 build/gds/%.gds: build/devices/%.gds $(LIBRARY) scripts/tile_layout.tcl

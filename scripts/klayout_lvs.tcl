@@ -20,6 +20,10 @@ foreach {what path} [list deck $deck layout $layout netlist $netlist] {
 file delete -force $folder
 file mkdir $folder
 set log [file join $folder run_lvs.out]
+
+# Give the deck a temporary folder of its own, since the kit's PCell library writes fixed names there
+file mkdir [file join $folder tmp]
+set env(TMPDIR) [file normalize [file join $folder tmp]]
 puts "klayout_lvs.tcl: $cell: running the kit's LVS deck"
 set failed [catch {
     exec $python $deck --layout=$layout --netlist=$netlist --run_dir=$folder --topcell=$cell >& $log
