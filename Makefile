@@ -10,6 +10,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 TILE_NAMES := unit_hbt guard_ring resistor_pair
 POINTS := $(shell tclsh scripts/points.tcl names)
+PAIRS := $(filter resistor_pair_%,$(POINTS))
 LIBRARY := $(wildcard lib/meltap/*.tcl)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := tiles driver crossings
@@ -18,7 +19,7 @@ tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1))
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
 BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/.spiceinit
 
-.PHONY: all tiles sizing test unit-tests klayout-lvs signoff lock clean
+.PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean
 .SECONDARY:
 
 all: tiles
@@ -64,6 +65,16 @@ klayout-lvs: $(POINTS:%=build/klayout_lvs/%.pass)
 build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs.tcl
 	@rm -f $@
 	tclsh scripts/klayout_lvs.tcl $* build/gds/$*.gds build/xschem/$*.cdl build/klayout_lvs/$*
+	@touch $@
+
+# Layout check of the resistor pairs in Magic: common centroid, dummies and guard rings
+layout-check: $(PAIRS:%=build/layout_check/%.pass)
+
+build/layout_check/%.pass: build/gds/%.gds scripts/layout_check.tcl
+	@rm -f $@
+	@mkdir -p build/layout_check/$*
+	cd build/layout_check/$* && MELTAP_LAYOUT=../../gds/$*.gds MELTAP_CELL=$* MELTAP_SCRATCH=. \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/layout_check.tcl </dev/null
 	@touch $@
 
 # Tests and sign-off as CI runs them

@@ -56,6 +56,8 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 `signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in a DC bench on the extracted netlist. The bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point and fails on any summary but a match.
 
+`make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it requires the centroids of the A and B bounding boxes to agree within one 5 nm grid step in x and in y, and a dummy beyond each end of the row. It then requires every device of such a group, and every npn13G2 found by its emitter, to lie inside a closed p+ substrate diffusion loop tied through contacts and metal1 to a vss label. It tests each device's own enclosure by flooding the area outside the tied p+ from beyond the layout. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile; it fails with "no ring" on the unit HBT tile, which has no ring by design. Neither tile is in the target.
+
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 
 `make test` also runs the sizing's own tests in tests/test_sizing.tcl. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass and node X with hand values, and size the released dict once. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
