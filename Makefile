@@ -61,7 +61,7 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 sizing:
 	tclsh scripts/sizing.tcl build/sizing
 
-# Kit KLayout LVS over the swept set, save the lone guard rings, which hold no device to compare
+# Kit KLayout LVS over the swept set, except the lone guard rings, which hold no device to compare
 LVS_POINTS := $(filter-out guard_ring_%,$(POINTS))
 klayout-lvs: $(LVS_POINTS:%=build/klayout_lvs/%.pass)
 
@@ -84,6 +84,7 @@ build/layout_check/%.pass: build/gds/%.gds scripts/layout_check.tcl
 test: tiles
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory klayout-lvs
+	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff
 
 signoff: tiles

@@ -64,8 +64,6 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 
-`make layout-check` runs the project's Tcl layout check in Magic on the built GDS of every resistor pair point. It finds from the geometry every device that must be ringed, every npn13G2 and every device of a resistor pair or mirror, and requires each to lie inside a closed p+ ring tied to vss. It also requires the A and B devices of each pair to share one centroid within 5 nm, with a dummy at each end of the row. The unit HBT tile alone has no ring by design, and a lone guard ring has no device, so the check runs on the pair points now and on the array, the mirror and the driver as they come.
-
 `make test` also runs the sizing's own tests in tests/test_sizing.tcl. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass and node X with hand values, and size the released dict once. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 
 ## Results
