@@ -8,7 +8,7 @@ export PDK_ROOT PDK PYTHON_EXE
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-TILE_NAMES := unit_hbt guard_ring resistor_pair
+TILE_NAMES := $(shell tclsh scripts/points.tcl tiles)
 POINTS := $(shell tclsh scripts/points.tcl names)
 PAIRS := $(filter resistor_pair_%,$(POINTS))
 LIBRARY := $(wildcard lib/meltap/*.tcl)

@@ -8,6 +8,9 @@ foreach tile $meltap::points::tiles {
 
 # List the names, or print each tile's dicts with their device sizes
 switch -- [lindex $argv 0] {
+    tiles {
+        puts $meltap::points::tiles
+    }
     names {
         puts [meltap::points::names]
     }
@@ -31,7 +34,7 @@ switch -- [lindex $argv 0] {
         }
     }
     default {
-        puts stderr "points.tcl: say names or table"
+        puts stderr "points.tcl: say tiles, names or table"
         exit 1
     }
 }

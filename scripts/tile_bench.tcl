@@ -14,8 +14,14 @@ if {[info commands meltap::${tile}::bench] eq ""} {
     exit 1
 }
 
-# Write the deck
-set lines [meltap::${tile}::bench [set meltap::points::$tile]]
+# Write the deck round the tile's circuit and measures
+lassign [meltap::${tile}::bench [set meltap::points::$tile]] title circuit measures
+set lines [concat \
+    [list "* $title (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
+        ".param vdd=1.2" \
+        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        "Vcc vcc 0 {vdd}"] \
+    $circuit [list ".control" "op"] $measures [list ".endc" ".end"]]
 file mkdir [file dirname $output]
 set channel [open $output w]
 puts $channel [join $lines \n]

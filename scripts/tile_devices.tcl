@@ -11,10 +11,7 @@ if {[llength $argv] != 3 || $tile ni $meltap::points::tiles} {
 }
 if {[catch {
     source $root/lib/meltap/$tile.tcl
-    if {[meltap::points::tile $point] ne $tile} {
-        error "'$point' is a point of [meltap::points::tile $point], not of $tile"
-    }
-    set values [meltap::${tile}::check [meltap::points::dict_of $point]]
+    set values [meltap::${tile}::check [meltap::points::dict_of $point $tile]]
 } message]} {
     puts stderr "tile_devices.tcl: $message"
     exit 1

@@ -19,13 +19,10 @@ if {[catch {
     foreach file [glob $root/lib/meltap/*_layout.tcl] {
         source $file
     }
-    if {[meltap::points::tile $point] ne $tile} {
-        error "'$point' is a point of [meltap::points::tile $point], not of $tile"
-    }
+    set values [meltap::points::dict_of $point $tile]
     if {![file readable $devices]} {
         error "no device GDS $devices"
     }
-    set values [meltap::points::dict_of $point]
     puts "tile_layout.tcl: $point $values"
     if {[dict size [meltap::${tile}::devices $values]]} {
         gds readonly true

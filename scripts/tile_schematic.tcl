@@ -32,10 +32,7 @@ if {$tile ni $meltap::points::tiles} {
 }
 source $root/lib/meltap/$tile.tcl
 if {[catch {
-    if {[meltap::points::tile $point] ne $tile} {
-        error "'$point' is a point of [meltap::points::tile $point], not of $tile"
-    }
-    set values [meltap::${tile}::check [meltap::points::dict_of $point]]
+    set values [meltap::${tile}::check [meltap::points::dict_of $point $tile]]
 
     # List the devices the netlist must hold, in SPICE for simulation or in CDL for the kit's KLayout LVS deck
     set lvs [string equal [file extension $output] .cdl]

@@ -49,10 +49,7 @@ proc meltap::guard_ring::check {ring} {
         }
     }
     foreach key {width height ring} {
-        set value [dict get $ring $key]
-        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-            error "guard_ring: key '$key' is $value um, off the $grid um grid"
-        }
+        meltap::keys::on_grid guard_ring $key [dict get $ring $key] $grid
     }
     if {[dict exists $ring well] && [dict get $ring well] ni {0 1}} {
         error "guard_ring: key 'well' is [dict get $ring well]; give 1 for an n-well ring outside, 0 for none"

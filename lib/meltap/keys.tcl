@@ -26,4 +26,11 @@ proc meltap::keys::check {prefix noun dict required optional} {
     }
 }
 
+# Refuse a length off the layout grid
+proc meltap::keys::on_grid {prefix key value {grid 0.005}} {
+    if {abs($value / $grid - round($value / $grid)) > 1e-6} {
+        error "$prefix: key '$key' is $value um, off the $grid um grid"
+    }
+}
+
 package provide meltap::keys 0.1

@@ -49,9 +49,12 @@ proc meltap::points::tile {point} {
     error "'$point' is not a point of any tile ([join [names] {, }])"
 }
 
-# Give the dict of a point
-proc meltap::points::dict_of {point} {
+# Give the dict of a point, refusing a point of another tile
+proc meltap::points::dict_of {point {expected ""}} {
     set tile [tile $point]
+    if {$expected ne "" && $tile ne $expected} {
+        error "'$point' is a point of $tile, not of $expected"
+    }
     variable $tile
     dict get [set $tile] $point
 }

@@ -27,9 +27,7 @@ proc meltap::resistor_pair::check {pair} {
     if {$width < $least_width || $width > $widest} {
         error "resistor_pair: key 'width' is $width um; rppd takes $least_width to $widest um here"
     }
-    if {abs($width / 0.005 - round($width / 0.005)) > 1e-6} {
-        error "resistor_pair: key 'width' is $width um, off the 0.005 um grid"
-    }
+    meltap::keys::on_grid resistor_pair width $width
     set segments [dict get $pair segments]
     if {![string is integer -strict $segments] || $segments < 2 || $segments > $most_segments || $segments % 2} {
         error "resistor_pair: key 'segments' is $segments; give an even whole number from 2 to $most_segments, so that the row is ABBA repeated"
@@ -97,14 +95,10 @@ proc meltap::resistor_pair::netlist {pair lvs} {
     dict create ports {a1 a2 b1 b2 vss} devices $devices sizes $sizes
 }
 
-# Write the DC bench: 100 uA through A and through B, each against the other and against the dict
+# Give the DC bench's title, circuit and measures: 100 uA through A and through B, each against the other and against the dict
 proc meltap::resistor_pair::bench {points} {
-    set lines [list \
-        "* Resistor pairs at DC (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
-        ".param vdd=1.2" \
-        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
-        "Vcc vcc 0 {vdd}"]
-    set control [list ".control" "op"]
+    set lines {}
+    set control {}
     set index 0
     dict for {point pair} $points {
         incr index
@@ -122,7 +116,7 @@ proc meltap::resistor_pair::bench {points} {
             "let value_error_pct = 100 * ((v(a1_$index) + v(b1_$index)) / 2 / 100u / $value - 1)" \
             "print value_error_pct"
     }
-    concat $lines $control [list ".endc" ".end"]
+    list "Resistor pairs at DC" $lines $control
 }
 
 package provide meltap::resistor_pair 0.1

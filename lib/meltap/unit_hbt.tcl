@@ -186,14 +186,10 @@ proc meltap::unit_hbt::netlist {unit lvs} {
     dict create ports {c b e vss} devices $devices sizes $sizes
 }
 
-# Write the DC bench: 100 uA through each ballast and each stopper, the drop against the dict
+# Give the DC bench's title, circuit and measures: 100 uA through each ballast and each stopper, the drop against the dict
 proc meltap::unit_hbt::bench {points} {
-    set lines [list \
-        "* Unit HBT tiles, ballast and stopper at DC (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
-        ".param vdd=1.2" \
-        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
-        "Vcc vcc 0 {vdd}"]
-    set control [list ".control" "op"]
+    set lines {}
+    set control {}
     set index 0
     dict for {point unit} $points {
         incr index
@@ -215,7 +211,7 @@ proc meltap::unit_hbt::bench {points} {
             "let stopper_error_pct = 100 * ((v(base$index) - v(xstopper$index.bi)) / 100u / $stopper - 1)" \
             "print stopper_error_pct"
     }
-    concat $lines $control [list ".endc" ".end"]
+    list "Unit HBT tiles, ballast and stopper at DC" $lines $control
 }
 
 package provide meltap::unit_hbt 0.1
