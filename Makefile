@@ -61,9 +61,8 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 sizing:
 	tclsh scripts/sizing.tcl build/sizing
 
-# Kit KLayout LVS over the swept set, except the lone guard rings, which hold no device to compare
-LVS_POINTS := $(filter-out guard_ring_%,$(POINTS))
-klayout-lvs: $(LVS_POINTS:%=build/klayout_lvs/%.pass)
+# Kit KLayout LVS over the swept set
+klayout-lvs: $(POINTS:%=build/klayout_lvs/%.pass)
 
 build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs.tcl
 	@rm -f $@

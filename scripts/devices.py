@@ -27,8 +27,20 @@ library = pya.Library.library_by_name("SG13_dev")
 if library is None:
     sys.exit("devices.py: the SG13_dev PCell library is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
+# Write each label cell as one text on the kit's TEXT layer (63/0), which Magic's own GDS output never writes
+text_layer = layout.layer(63, 0)
+for name, pcell, parameters in wanted:
+    if pcell != "label":
+        continue
+    if set(parameters) != {"text"}:
+        sys.exit(f"devices.py: the label cell {name} takes text= alone, got {', '.join(sorted(parameters))}")
+    layout.create_cell(name).shapes(text_layer).insert(pya.Text(parameters["text"], pya.Trans()))
+    print(f"devices.py: {name}, the text '{parameters['text']}' on TEXT 63/0")
+
 # Copy each PCell variant into a static cell of its own name
 for name, pcell, parameters in wanted:
+    if pcell == "label":
+        continue
     declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
         sys.exit(f"devices.py: SG13_dev has no PCell {pcell}")
@@ -52,4 +64,4 @@ for name, pcell, parameters in wanted:
 
 # Write a tile that draws every shape itself as a layout with no cell
 layout.write(output)
-print(f"devices.py: wrote {output} with {len(wanted)} devices")
+print(f"devices.py: wrote {output} with {len(wanted)} cells")

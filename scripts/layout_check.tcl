@@ -4,9 +4,9 @@ namespace eval layout_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell [expr {[info exists ::env(MELTAP_CELL)] ? $::env(MELTAP_CELL) : ""}]
 
-    # Magic type names as a saved .mag file spells them
-    variable substrate_types {psubdiff psubdiffcont}
-    variable substrate_contact psubdiffcont
+    # Magic type names as a saved .mag file spells them; ptap is p+ under the kit's substrate marker
+    variable substrate_types {psubdiff psubdiffcont ptapdiff ptapdiffcont}
+    variable substrate_contacts {psubdiffcont ptapdiffcont}
     variable metal1_types {
         metal1 via1 polycont ndiffc pdiffc nsubdiffcont psubdiffcont ndiodecont pdiodecont
         schottkycont nemitterc ntapdiffcont ptapdiffcont varcontact hvndiffc hvpdiffc
@@ -509,7 +509,7 @@ proc layout_check::check_rings {devices shapes} {
     variable parent
     variable bin
     variable substrate_types
-    variable substrate_contact
+    variable substrate_contacts
     variable metal1_types
     variable tie_label
     set rects [dict get $shapes rects]
@@ -518,7 +518,7 @@ proc layout_check::check_rings {devices shapes} {
     # only open a ring, never close one
     set substrate [merge [of_types $rects $substrate_types]]
     set metal1 [merge [of_types $rects $metal1_types]]
-    set contacts [of_types $rects [list $substrate_contact]]
+    set contacts [of_types $rects $substrate_contacts]
     say "p+ substrate diffusion in [llength $substrate] pieces with [llength $contacts] contacts"
     if {![llength $substrate]} {
         return [list "no ring: $cell holds no p+ substrate diffusion[bare $devices]"]

@@ -96,10 +96,10 @@ test "layout check fails a cell that the layout lacks" {
     layout_check $root/build/gds/$layout_point.gds resistor_pair_nosuch
 } error "*FAIL, no cell resistor_pair_nosuch in*"
 
-# Fail a lone ring, which holds no device, and the unit HBT, which has no ring by design
+# Fail a lone ring, which holds no device, and the unit HBT, whose ptap1 tap is no ring
 test "layout check fails a lone guard ring for want of a device" {
     layout_check $root/build/gds/guard_ring_20x10_r0p6_well.gds guard_ring_20x10_r0p6_well
 } error "*FAIL, no device: guard_ring_20x10_r0p6_well holds no npn13G2*"
 test "layout check fails the unit HBT for want of a ring" {
     layout_check $root/build/gds/unit_hbt_e1_b700_s100.gds unit_hbt_e1_b700_s100
-} error "*FAIL, no ring: unit_hbt_e1_b700_s100 holds no p+ substrate diffusion with contacts, so q1 (npn13G2_nx1) is not ringed*"
+} error "*FAIL, outside its ring: q1 (npn13G2_nx1) in unit_hbt_e1_b700_s100 lies outside every closed p+ ring*"

@@ -83,3 +83,34 @@ test "pair segment length matches a hand value" {
     set length [dict get [meltap::resistor_pair::geometry $pair] length]
     near $length [expr {(375 - 70.0 / 2) * 2.006 / 260}] 0.005
 } ok
+
+# Compare the ring's ptap1 with hand values: a 1.16 um square less its 0.56 um hole
+test "ring tap area and perimeter match a hand value" {
+    set tap [meltap::guard_ring::tap 0.56 0.56 0.3]
+    near [dict get $tap area] [expr {1.16 * 1.16 - 0.56 * 0.56}] 1e-9
+    near [dict get $tap perimeter] [expr {4 * 1.16 + 4 * 0.56}] 1e-9
+} ok
+test "ring tap resistance matches the kit's ptap1 default" {
+    near [meltap::guard_ring::tap_ohms [expr {0.78 * 0.78}] [expr {4 * 0.78}]] 262.8 0.1
+} ok
+
+# Hold the pair's ring to the kit's KLayout LVS extraction of the w1 point, 23.19 um2 and 77.3 um
+test "pair ring tap matches the kit's extraction" {
+    lassign [meltap::resistor_pair::ring_box {width 1 value 400 segments 2}] x1 y1 x2 y2
+    set tap [meltap::guard_ring::tap [expr {$x2 - $x1}] [expr {$y2 - $y1}] $meltap::resistor_pair::ring]
+    near [dict get $tap area] 23.19 1e-6
+    near [dict get $tap perimeter] 77.3 1e-6
+} ok
+
+# Put one ptap1 from vss to the substrate in both netlists of the ring and the pair
+foreach {tile values} [list guard_ring $ring resistor_pair $pair] {
+    foreach {lvs name parameters} {1 RRT {A P} 0 XRT R} {
+        test "$tile [expr {$lvs ? {CDL} : {SPICE}}] holds its ring's ptap1" {
+            set devices [dict get [meltap::${tile}::netlist $values $lvs] devices]
+            lassign [dict get $devices $name] nodes model sizes
+            if {$nodes ne {vss sub} || $model ne "ptap1" || [dict keys $sizes] ne $parameters} {
+                error "$name is '$nodes $model $sizes'"
+            }
+        } ok
+    }
+}

@@ -16,10 +16,13 @@ proc run {args} {
     return $output
 }
 
-# Run the KLayout LVS check on one input pair
-proc klayout_lvs {layout netlist folder} {
+# Run the KLayout LVS check on one input pair, of the unit point unless a cell is named
+proc klayout_lvs {layout netlist folder {cell ""}} {
     global root point
-    run tclsh $root/scripts/klayout_lvs.tcl $point $layout $netlist $folder
+    if {$cell eq ""} {
+        set cell $point
+    }
+    run tclsh $root/scripts/klayout_lvs.tcl $cell $layout $netlist $folder
 }
 
 # Pass the built tile
@@ -39,6 +42,19 @@ test "klayout lvs fails a bypass on vss" {
 test "klayout lvs fails a cut emitter wire" {
     run klayout -zz -rd source=$root/build/gds/$point.gds -rd output=$scratch/cut_emitter.gds -r $root/tests/cases/cut_emitter.py
     klayout_lvs $scratch/cut_emitter.gds $root/build/xschem/$point.cdl $scratch/cut_emitter
+} error "*FAIL*netlists do not match*"
+
+# Pass the smallest guard ring as one ptap1, and fail it with the tap's area doubled or its text gone
+set ring_point guard_ring_0p56x0p56_r0p3
+test "klayout lvs passes the built guard ring" {
+    klayout_lvs $root/build/gds/$ring_point.gds $root/build/xschem/$ring_point.cdl $scratch/ring_good $ring_point
+} ok
+test "klayout lvs fails a ring tap of twice the area" {
+    klayout_lvs $root/build/gds/$ring_point.gds $root/tests/cases/${ring_point}_double_tap.cdl $scratch/ring_double $ring_point
+} error "*FAIL*netlists do not match*"
+test "klayout lvs fails a ring without its sub! text" {
+    run klayout -zz -rd source=$root/build/gds/$ring_point.gds -rd output=$scratch/ring_no_text.gds -r $root/tests/cases/drop_tap_text.py
+    klayout_lvs $scratch/ring_no_text.gds $root/build/xschem/$ring_point.cdl $scratch/ring_no_text $ring_point
 } error "*FAIL*netlists do not match*"
 
 # Fail missing and garbled inputs

@@ -8,8 +8,10 @@ T {Sizes come from the Tcl dict meltap_sizes, which scripts/tile_schematic.tcl
 sets from meltap::resistor_pair::geometry for one point.
 Each resistor is a chain of up to eight rppd segments, and the segments past
 the point's count are left out, and every wire after the last one carries the
-resistor's second port. The two dummies have both ends on vss. The CDL leaves them out, because the kit's
-KLayout LVS deck drops a shorted device from the layout.} 380 -300 0 0 0.3 0.3 {}
+resistor's second port. The two dummies have both ends on vss.
+Every body sits on the substrate, which the guard ring ties to vss as one ptap1,
+so the kit's KLayout LVS deck keeps the dummies and compares them too.
+Its area, perimeter and resistance come from meltap::guard_ring::tap_device.} 380 -340 0 0 0.3 0.3 {}
 N 100 -60 100 -30 {lab=a1}
 C {iopin.sym} 100 -60 3 0 {name=pa1 lab=a1}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RA1
@@ -17,7 +19,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -29,7 +31,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -41,7 +43,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -54,7 +56,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -67,7 +69,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -80,7 +82,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -93,7 +95,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -106,7 +108,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -121,7 +123,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -133,7 +135,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -145,7 +147,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -158,7 +160,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -171,7 +173,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -184,7 +186,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -197,7 +199,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -210,7 +212,7 @@ lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -219,12 +221,11 @@ spice_ignore="tcleval([expr \{[dict get $meltap_sizes segments] < 8 ? \{true\} :
 N 260 590 260 620 {lab=b2}
 C {iopin.sym} 260 620 1 0 {name=pb2 lab=b2}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RD1
-lvs_ignore=true
 lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -234,12 +235,11 @@ N 420 30 420 60 {lab=vss}
 C {lab_pin.sym} 420 -60 0 0 {name=ld1t lab=vss}
 C {lab_pin.sym} 420 60 0 0 {name=ld1b lab=vss}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RD2
-lvs_ignore=true
 lvs_format="R@name @pinlist @body @model w=@w l=@l b=@b m=@m"
 w="tcleval([dict get $meltap_sizes width]u)"
 l="tcleval([dict get $meltap_sizes length]u)"
 model=rppd
-body=vss
+body=sub
 spiceprefix=X
 b=0
 m=1
@@ -249,3 +249,16 @@ N 520 30 520 60 {lab=vss}
 C {lab_pin.sym} 520 -60 0 0 {name=ld2t lab=vss}
 C {lab_pin.sym} 520 60 0 0 {name=ld2b lab=vss}
 C {iopin.sym} 420 -140 0 0 {name=pvss lab=vss}
+N 620 -30 620 0 {lab=vss}
+N 620 60 620 90 {lab=sub}
+C {lab_pin.sym} 620 -30 0 0 {name=lt1 lab=vss}
+C {lab_pin.sym} 620 90 0 0 {name=lt2 lab=sub}
+C {sg13g2_pr/ptap1.sym} 620 30 0 0 {name=RT
+model=ptap1
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model R=@R"
+lvs_format="R@name @pinlist @model A=@A P=@P"
+R="tcleval([dict get $meltap_sizes tap_ohms])"
+A="tcleval([dict get $meltap_sizes tap_area]e-12)"
+P="tcleval([dict get $meltap_sizes tap_perimeter]e-6)"
+}

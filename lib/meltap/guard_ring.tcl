@@ -19,6 +19,14 @@ namespace eval meltap::guard_ring {
     variable well_space 0.62
     variable largest 1000.0
     variable grid 0.005
+
+    # The kit's LVS extracts a ptap1 where its substrate marker, which Magic writes for ptap,
+    # covers p+ Activ and meets a "sub!" text on TEXT; the tap's resistance is 980 ohm um2 over
+    # its area in parallel with 980 ohm um over its perimeter, as in the kit's ptap1 symbol
+    variable label_cell substrate_label
+    variable label_text sub!
+    variable tap_area_ohms 980.0
+    variable tap_edge_ohms 980.0
 }
 
 # Refuse a dict that the tile cannot draw
@@ -73,9 +81,41 @@ proc meltap::guard_ring::reach {ring} {
     return $reach
 }
 
-# List the kit PCells of a ring, which draws every shape itself
+# List the cells that a ring places: no PCell, only the text cell that names its tap
 proc meltap::guard_ring::devices {ring} {
-    dict create
+    variable label_cell
+    variable label_text
+    dict create label [list $label_cell label [list text $label_text]]
+}
+
+# Give the area in um2 and perimeter in um of the p+ diffusion round a box
+proc meltap::guard_ring::tap {width height ring} {
+    set outer_width [expr {$width + 2.0 * $ring}]
+    set outer_height [expr {$height + 2.0 * $ring}]
+    dict create \
+        area [format %.10g [expr {$outer_width * $outer_height - $width * $height}]] \
+        perimeter [format %.10g [expr {2.0 * ($outer_width + $outer_height + $width + $height)}]]
+}
+
+# Give the kit's ptap1 resistance in ohm of a tap of given area in um2 and perimeter in um
+proc meltap::guard_ring::tap_ohms {area perimeter} {
+    variable tap_area_ohms
+    variable tap_edge_ohms
+    expr {1.0 / ($area / $tap_area_ohms + $perimeter / $tap_edge_ohms)}
+}
+
+# Give the ptap1 of a ring round a box, from vss to the substrate, with the schematic's sizes
+proc meltap::guard_ring::tap_device {width height ring lvs} {
+    set tap [tap $width $height $ring]
+    set area [dict get $tap area]
+    set perimeter [dict get $tap perimeter]
+    set ohms [format %.10g [tap_ohms $area $perimeter]]
+    if {$lvs} {
+        set device [list RRT [list {vss sub} ptap1 [list A ${area}e-12 P ${perimeter}e-6]]]
+    } else {
+        set device [list XRT [list {vss sub} ptap1 [list R $ohms]]]
+    }
+    list $device [dict create tap_area $area tap_perimeter $perimeter tap_ohms $ohms]
 }
 
 # Give the ports, the netlist's devices and the schematic's sizes
@@ -84,7 +124,9 @@ proc meltap::guard_ring::netlist {ring lvs} {
     if {[well $ring]} {
         lappend ports vcc
     }
-    dict create ports $ports devices [dict create] sizes [dict create well [well $ring]]
+    lassign [tap_device [dict get $ring width] [dict get $ring height] [dict get $ring ring] $lvs] device sizes
+    dict set sizes well [well $ring]
+    dict create ports $ports devices [dict create {*}$device] sizes $sizes
 }
 
 package provide meltap::guard_ring 0.1

@@ -10,11 +10,15 @@ proc meltap::guard_ring::draw {ring} {
 proc meltap::guard_ring::around {x1 y1 x2 y2 width {with_well 0}} {
     variable well_enclosure
     variable well_space
+    variable label_cell
     namespace import -force ::meltap::magic::*
 
-    # Tie the substrate with the p+ ring
-    loop psd psc $x1 $y1 $x2 $y2 $width
+    # Tie the substrate with the p+ ring, drawn as the kit's ptap1 tap
+    loop ptap ptapc $x1 $y1 $x2 $y2 $width
     port vss metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] $x1 $y1
+
+    # Name the tap for the kit's LVS
+    place $label_cell [expr {$x1 - $width / 2.0}] [expr {$y1 - $width / 2.0}]
 
     # Tie the n-well ring outside it
     if {$with_well} {

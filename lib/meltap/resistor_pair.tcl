@@ -12,6 +12,14 @@ namespace eval meltap::resistor_pair {
     variable least_width 0.5
     variable widest 10.0
     variable most_segments 8
+
+    # The row's pitch beyond the segment width, the rppd PCell's implant margins, and the
+    # clearance and width of the guard ring round them, in um
+    variable gap 0.8
+    variable implant_side 0.2
+    variable implant_end 0.61
+    variable clearance 1.5
+    variable ring 0.6
 }
 
 # Refuse a dict that the tile cannot draw
@@ -61,16 +69,33 @@ proc meltap::resistor_pair::row {pair} {
     lappend order dummy2
 }
 
-# List the kit PCells of a pair by role
+# Give the inner box of the guard ring round the row, with the first segment's lower left at the origin
+proc meltap::resistor_pair::ring_box {pair} {
+    variable gap
+    variable implant_side
+    variable implant_end
+    variable clearance
+    set sizes [geometry $pair]
+    set w [dict get $sizes width]
+    set last [expr {[llength [row $pair]] - 1}]
+    list [expr {-$implant_side - $clearance}] [expr {-$implant_end - $clearance}] \
+        [expr {$last * ($w + $gap) + $w + $implant_side + $clearance}] \
+        [expr {[dict get $sizes length] + $implant_end + $clearance}]
+}
+
+# List the kit PCells of a pair by role, and the ring's text cell
 proc meltap::resistor_pair::devices {pair} {
     set sizes [geometry $pair]
     set w [dict get $sizes width]
     set l [dict get $sizes length]
-    dict create segment [list rppd_w[meltap::unit_hbt::tag $w]_l[meltap::unit_hbt::tag $l] rppd [list w ${w}u l ${l}u b 0]]
+    dict create \
+        segment [list rppd_w[meltap::unit_hbt::tag $w]_l[meltap::unit_hbt::tag $l] rppd [list w ${w}u l ${l}u b 0]] \
+        {*}[meltap::guard_ring::devices {}]
 }
 
 # Give the ports, the netlist's devices and the schematic's sizes
 proc meltap::resistor_pair::netlist {pair lvs} {
+    variable ring
     set sizes [geometry $pair]
     set segments [dict get $sizes segments]
     set rppd [list w [dict get $sizes width]e-6 l [dict get $sizes length]e-6 b 0 m 1]
@@ -83,16 +108,20 @@ proc meltap::resistor_pair::netlist {pair lvs} {
         for {set index 1} {$index <= $segments} {incr index} {
             set from [expr {$index == 1 ? "${resistor}1" : "*"}]
             set to [expr {$index == $segments ? "${resistor}2" : "*"}]
-            dict set devices ${prefix}R$name$index [list [list $from $to vss] rppd $rppd]
+            dict set devices ${prefix}R$name$index [list [list $from $to sub] rppd $rppd]
         }
     }
-    # Leave the shorted dummies out of the CDL, since the kit's KLayout LVS deck drops them from the layout
-    if {!$lvs} {
-        foreach index {1 2} {
-            dict set devices ${prefix}RD$index [list {vss vss vss} rppd $rppd]
-        }
+
+    # Short each dummy's ends to vss over the substrate
+    foreach index {1 2} {
+        dict set devices ${prefix}RD$index [list {vss vss sub} rppd $rppd]
     }
-    dict create ports {a1 a2 b1 b2 vss} devices $devices sizes $sizes
+
+    # Tie the substrate under the row through the ring's ptap1
+    lassign [ring_box $pair] x1 y1 x2 y2
+    lassign [meltap::guard_ring::tap_device [expr {$x2 - $x1}] [expr {$y2 - $y1}] $ring $lvs] tap tap_sizes
+    dict set devices {*}$tap
+    dict create ports {a1 a2 b1 b2 vss} devices $devices sizes [dict merge $sizes $tap_sizes]
 }
 
 # Give the DC bench's title, circuit and measures: 100 uA through A and through B, each against the other and against the dict

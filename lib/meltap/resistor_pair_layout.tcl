@@ -1,17 +1,12 @@
 # Resistor pair tile layout
 
-# Offsets in um from the rppd PCell as drawn: its metal1 heads and its implant margins
+# Offsets in um from the rppd PCell as drawn: its metal1 heads
 namespace eval meltap::resistor_pair {
     variable head_low 0.13
     variable head_high 0.43
     variable head_inset 0.02
-    variable implant_side 0.2
-    variable implant_end 0.61
-    variable gap 0.8
-    variable clearance 1.5
     variable strap_gap 0.3
     variable strap_width 0.6
-    variable ring 0.6
 }
 
 # Draw one pair into the current cell, segments standing in a row from the origin
@@ -19,10 +14,7 @@ proc meltap::resistor_pair::draw {pair} {
     variable head_low
     variable head_high
     variable head_inset
-    variable implant_side
-    variable implant_end
     variable gap
-    variable clearance
     variable strap_gap
     variable strap_width
     variable ring
@@ -34,7 +26,6 @@ proc meltap::resistor_pair::draw {pair} {
     set l [dict get $sizes length]
     set pitch [expr {$w + $gap}]
     set order [row $pair]
-    set last [expr {[llength $order] - 1}]
 
     # Place the row
     set position 0
@@ -89,10 +80,7 @@ proc meltap::resistor_pair::draw {pair} {
     }
 
     # Ring the row
-    set x1 [expr {-$implant_side - $clearance}]
-    set y1 [expr {-$implant_end - $clearance}]
-    set x2 [expr {$last * $pitch + $w + $implant_side + $clearance}]
-    set y2 [expr {$l + $implant_end + $clearance}]
+    lassign [ring_box $pair] x1 y1 x2 y2
     meltap::guard_ring::around $x1 $y1 $x2 $y2 $ring
 
     # Short each dummy's heads onto the ring

@@ -1,6 +1,7 @@
 # Unit HBT tile: dict check and device sizes
 
 source [file join [file dirname [info script]] keys.tcl]
+source [file join [file dirname [info script]] guard_ring.tcl]
 
 namespace eval meltap::unit_hbt {
     namespace export check geometry
@@ -171,7 +172,7 @@ proc meltap::unit_hbt::netlist {unit lvs} {
             RRT [list {vss sub} ptap1 [list A [expr {$tap_w * $tap_l}] P [expr {2 * ($tap_w + $tap_l)}]]]]
         set bypass CCB
     } else {
-        set tap_ohms [expr {1.0 / (1.0 / (9.8e-10 / ($tap_w * $tap_l)) + 1.0 / (9.8e-4 / (2.0 * ($tap_w + $tap_l))))}]
+        set tap_ohms [meltap::guard_ring::tap_ohms [expr {$tap_w * $tap_l * 1e12}] [expr {2e6 * ($tap_w + $tap_l)}]]
         set devices [dict create \
             XQ1 [list {c bi ei sub} npn13G2 [list Nx $emitters]] \
             XRS [list {b bi sub} rppd $stopper] \

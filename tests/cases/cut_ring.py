@@ -19,8 +19,8 @@ for corner in ring[0].each_point_hole(0):
 middle = outer.center().x
 cut = pya.Box(middle - pitch // 2, inner.top - pitch, middle + pitch // 2, outer.top + pitch)
 
-# Cut Activ, pSD and Metal1, and drop each contact that the cut touches; texts stay
-for layer_number, datatype in [(1, 0), (14, 0), (8, 0), (6, 0)]:
+# Cut Activ, pSD, the substrate marker and Metal1, and drop each contact that the cut touches; texts stay
+for layer_number, datatype in [(1, 0), (14, 0), (40, 0), (8, 0), (6, 0)]:
     shapes = top.shapes(layout.find_layer(layer_number, datatype))
     texts = [shape.text for shape in shapes.each() if shape.is_text()]
     polygons = [shape.polygon for shape in shapes.each() if not shape.is_text()]

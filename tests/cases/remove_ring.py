@@ -6,13 +6,13 @@ layout = pya.Layout()
 layout.read(source)
 top = layout.top_cell()
 
-# Delete the top cell's Activ, pSD and Cont; the devices keep theirs in their own cells
+# Delete the top cell's Activ, pSD, substrate marker and Cont; the devices keep theirs in their own cells
 removed = 0
-for layer_number, datatype in [(1, 0), (14, 0), (6, 0)]:
+for layer_number, datatype in [(1, 0), (14, 0), (40, 0), (6, 0)]:
     shapes = top.shapes(layout.find_layer(layer_number, datatype))
     removed += shapes.size()
     shapes.clear()
 if not removed:
     raise SystemExit(f"remove_ring.py: no ring shapes in the top cell of {top.name}")
 layout.write(output)
-print(f"remove_ring.py: removed {removed} Activ, pSD and Cont shapes from {top.name}")
+print(f"remove_ring.py: removed {removed} Activ, pSD, substrate marker and Cont shapes from {top.name}")

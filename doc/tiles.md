@@ -8,7 +8,7 @@ Every tile goes through the same four scripts, each named by the tile and the po
 
 | script | what it writes |
 |---|---|
-| `tclsh scripts/tile_devices.tcl TILE POINT FILE` | the list of kit PCells that scripts/devices.py turns into build/devices/POINT.gds |
+| `tclsh scripts/tile_devices.tcl TILE POINT FILE` | the list of kit PCells and text cells that scripts/devices.py turns into build/devices/POINT.gds |
 | scripts/tile_layout.tcl, run in Magic with MELTAP_TILE and MELTAP_POINT set | build/gds/POINT.gds |
 | `tclsh scripts/tile_schematic.tcl TILE POINT FILE` | the xschem netlist, in SPICE (.spice) or in CDL for the kit's KLayout LVS deck (.cdl) |
 | `tclsh scripts/tile_bench.tcl TILE FILE` | the DC testbench of the tile's swept set |
@@ -17,11 +17,11 @@ A tile adds its dict check, its device list, its netlist description and its ben
 
 ## Guard ring
 
-The ring is Activ with pSD, a contact strip along each side and metal1 over the whole loop, round a box whose lower-left corner is the cell's origin. It ties the substrate to vss, and the vss port sits on the lower-left corner. With `well 1` an n-well ring with its own n+ tie runs outside it and ties the well to vcc. The ring holds no kit device, and the tile draws every shape itself.
+The ring is Activ with pSD under the kit's substrate marker, a contact strip along each side and metal1 over the whole loop, round a box whose lower-left corner is the cell's origin. It ties the substrate to vss, and the vss port sits on the lower-left corner. With `well 1` an n-well ring with its own n+ tie runs outside it and ties the well to vcc. The tile draws every shape itself, with Magic's ptap type for the p+ ring, and places one text cell that carries the ring's "sub!" text.
 
 | port | net |
 |---|---|
-| vss | the p+ ring and the substrate |
+| vss | the p+ ring, which ties the substrate |
 | vcc | the n-well ring, on points with `well 1` only |
 
 | key | meaning | accepted |
@@ -38,6 +38,20 @@ The least ring, 0.3 um, holds a 0.16 um contact with 0.07 um of Activ on each si
 | guard_ring_20x10_r0p6_well | 20 x 10 um | 0.6 um | yes |
 | guard_ring_100x100_r1 | 100 x 100 um, round a 64-unit array of 8 by 8 units | 1 um | no |
 
+### The ring in LVS
+
+The kit's KLayout LVS deck extracts a ptap1 device wherever its substrate marker (Substrate, 40/0) covers p+ Activ and meets a "sub!" text on TEXT (63/0). Magic's ptap type writes the marker, but Magic writes no text on TEXT, so scripts/devices.py writes a cell that holds only that text, and the ring places it on its lower-left corner. The deck then sees the whole ring as one ptap1 from vss to the substrate, and it compares the ring's Activ area and perimeter with the schematic's. The schematic holds that ptap1 with the area and perimeter of the drawn ring, from meltap::guard_ring::tap_device. Its SPICE netlist gives the kit's ptap1 resistance, 980 ohm um2 over the area in parallel with 980 ohm um over the perimeter.
+
+| point | area | perimeter | ptap1 resistance |
+|---|---|---|---|
+| guard_ring_0p56x0p56_r0p3 | 1.032 um2 | 6.88 um | 123.9 ohm |
+| guard_ring_20x10_r0p6_well | 37.44 um2 | 124.8 um | 6.04 ohm |
+| guard_ring_100x100_r1 | 404 um2 | 808 um | 0.81 ohm |
+
+`make klayout-lvs` runs the kit's deck on every guard ring point. The unit tests hold it against a ring whose schematic tap has twice the drawn area and against a ring whose "sub!" text is removed, and both must fail.
+
+signoff's LVS takes every ptap1 for a wire, so it still finds no device in a lone ring and refuses the ring points ("the schematic holds no device"). signoff/pending keeps that item open as a 'tool:' row, and the kit's deck stands in for it.
+
 ### Ring resistance
 
 The ring's resistance from its lower-left corner to its upper-right one is the two halves of the metal1 loop in parallel. Each half runs (W + H + 2r)/r squares of metal1 at 0.135 ohm a square, the typical value of the kit's Magic extraction rules. The contacts and the p+ Activ under them form a parallel path of far higher resistance, which the hand value leaves out.
@@ -48,11 +62,11 @@ The ring's resistance from its lower-left corner to its upper-right one is the t
 | guard_ring_20x10_r0p6_well | 52 | 3.5 ohm |
 | guard_ring_100x100_r1 | 202 | 13.6 ohm |
 
-The row ring_resistance in signoff/tiles.toml holds the extracted value within 25 % of the hand value. It stays open with a 'tool:' row in signoff/pending, because signoff's extraction gives no wire resistance to a net that reaches no device, so no bench can measure a lone ring. For the same reason of a cell with no device, signoff's LVS refuses the ring points ("the schematic holds no device"), and the kit's KLayout LVS deck cannot compare them either. The ring is compared in LVS wherever it stands round devices, as in every resistor pair point.
+The row ring_resistance in signoff/tiles.toml holds the extracted value within 25 % of the hand value. It stays open with a 'tool:' row in signoff/pending, because signoff's extraction gives no wire resistance to a net that reaches no device. With the ring drawn as a ptap1 its net still reaches none there, since the extraction takes the ptap1 for a wire, so no bench can measure a lone ring.
 
 ## Resistor pair
 
-The pair is two equal rppd resistors, A and B, each a chain of series segments, in one row. The row reads ABBA, repeated for four segments and more, so A and B share one centroid, and a dummy segment stands at each end. Both heads of each dummy are shorted to the guard ring, so the dummies sit on vss and carry no current. The whole row stands inside a 0.6 um guard ring drawn by the guard ring tile.
+The pair is two equal rppd resistors, A and B, each a chain of series segments, in one row. The row reads ABBA, repeated for four segments and more, so A and B share one centroid, and a dummy segment stands at each end. Both heads of each dummy are shorted to the guard ring, so the dummies sit on vss and carry no current. The whole row stands inside a 0.6 um guard ring drawn by the guard ring tile, and every rppd body sits on the substrate that the ring's ptap1 ties to vss.
 
 Neighbouring segments of one resistor join at their heads. A join over three pitches runs on metal1 one level further out, with a stub down to each head, so that the nested joins never cross. No join passes through a via, because a Via1 of the kit's extraction rules adds 20 ohm, which put 4.6 % between A and B when the longer joins ran on metal2.
 
@@ -60,7 +74,7 @@ Neighbouring segments of one resistor join at their heads. A join over three pit
 |---|---|
 | a1, a2 | the ends of resistor A, on the bottom heads of its outer segments |
 | b1, b2 | the ends of resistor B |
-| vss | the guard ring, the dummies and the rppd bodies |
+| vss | the guard ring and the dummies' heads |
 
 | key | meaning | accepted |
 |---|---|---|
@@ -74,7 +88,7 @@ Neighbouring segments of one resistor join at their heads. A join over three pit
 | resistor_pair_w2_r1500_s4 | 2 um | 1500 ohm, near R1 | 4 | 2.625 um |
 | resistor_pair_w5_r3200_s4 | 5 um | 3200 ohm, R2 | 4 | 15.135 um |
 
-The schematic holds eight segments for each resistor and leaves out those past the point's count. The CDL for the kit's KLayout LVS deck leaves out the dummies too, because that deck drops a shorted device from the layout.
+The schematic holds eight segments for each resistor and leaves out those past the point's count. It also holds the ring's ptap1, sized from the ring's inner box by meltap::resistor_pair::ring_box, and the kit's deck compares the dummies too, because their bodies sit on the substrate and not on vss.
 
 ### Testbench
 
