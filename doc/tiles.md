@@ -102,7 +102,7 @@ The DC bench forces 100 uA through A and through B of each point, with their sec
 
 ## Results
 
-These figures come from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit b2f27b8. Every point passed DRC, the pair points passed LVS in sign-off and in the kit's KLayout LVS deck, and the ring points stayed open in LVS for the reason above. The fault that removes a pair's guard ring made the layout check fail with "no ring", as it must.
+These figures come from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit dcea4d9. Every point passed DRC. The pair points passed LVS in sign-off, the ring points stayed open there for the reason above, and every ring and pair point passed the kit's KLayout LVS deck in the same run. The fault that removes a pair's guard ring made the layout check fail with "no ring", as it must.
 
 | cell | area |
 |---|---|
