@@ -11,7 +11,7 @@ the point's count are left out, and every wire after the last one carries the
 resistor's second port. The two dummies have both ends on vss.
 Every body sits on the substrate, which the guard ring ties to vss as one ptap1,
 so the kit's KLayout LVS deck keeps the dummies and compares them too.
-Its area, perimeter and resistance come from meltap::guard_ring::tap_device.} 380 -340 0 0 0.3 0.3 {}
+The ptap1 takes its area, perimeter and resistance from meltap::guard_ring::tap_device.} 380 -340 0 0 0.3 0.3 {}
 N 100 -60 100 -30 {lab=a1}
 C {iopin.sym} 100 -60 3 0 {name=pa1 lab=a1}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RA1
