@@ -10,12 +10,14 @@ architecture document.
 Findings of the review
 ======================
 
-The unit HBT tile is built. It is a Tcl generator for Magic whose swept set
-of four points is signed off by ``signoff run signoff/tiles.toml``, and the
-kit's KLayout LVS runs over the same set from ``make test``. The sizing
-script is written, and it refuses the released dict because its load window
-is empty, which is case 2 of the second table. The driver, its testbenches,
-the faults and the Tcl layout check are not built yet. The last column
+The unit HBT, guard ring and resistor pair tiles are built. They are Tcl
+generators for Magic whose swept sets are judged by ``signoff run
+signoff/tiles.toml``, and the kit's KLayout LVS runs over the same sets from
+``make test``. The sizing script is written, and it refuses the released dict
+because its load window is empty, which is case 2 of the second table. The
+ring and matching parts of the Tcl layout check and the fault
+``ring_removed`` are built. The driver, its testbenches, the other faults and
+the tree balance part of the layout check are not built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
 the finding open.
 
@@ -132,9 +134,10 @@ the finding open.
        device from the geometry, and requires each inside a closed p+ loop
        on vss. It fails when it finds no ring or no device, or cannot read
        the layout.
-     - The fault ``ring_removed`` against the Tcl check, and the check's own
-       tests. Neither is written yet. ``release:check:layout`` and
-       ``release:fault:ring_removed`` hold it open.
+     - The fault ``ring_removed`` in ``signoff/tiles.toml``, which the Tcl
+       check fails with "no ring", and the check's own tests in
+       ``tests/test_layout_check.tcl``. ``release:check:layout`` holds the
+       check's unwritten tree balance part open.
    * - 9
      - CI overruns 60 minutes on 2 cores. A ramped pcomp makes about 184
        CPU-minutes, 92 minutes on 2 cores, and one 2.4 GHz ramp comes near

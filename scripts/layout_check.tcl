@@ -4,15 +4,21 @@ namespace eval layout_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell [expr {[info exists ::env(MELTAP_CELL)] ? $::env(MELTAP_CELL) : ""}]
 
-    # Magic type names as a saved .mag file spells them; ptap is p+ under the kit's substrate marker
-    variable substrate_types {psubdiff psubdiffcont ptapdiff ptapdiffcont}
-    variable substrate_contacts {psubdiffcont ptapdiffcont}
+    # Magic type names as a saved .mag file spells them. ptap is p+ under the kit's substrate
+    # marker, and the hv types are p+ under thick oxide.
+    variable substrate_types {
+        psubdiff psubdiffcont ptapdiff ptapdiffcont
+        hvpsubdiff hvpsubdiffcont hvptapdiff hvptapdiffcont
+    }
+    variable substrate_contacts {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
     variable metal1_types {
         metal1 via1 polycont ndiffc pdiffc nsubdiffcont psubdiffcont ndiodecont pdiodecont
         schottkycont nemitterc ntapdiffcont ptapdiffcont varcontact hvndiffc hvpdiffc
         hvnsubdiffcont hvpsubdiffcont hvntapdiffcont hvptapdiffcont hvnemitterc
     }
+    variable metal2_types {metal2 via1 via2}
     variable emitter_types {nemitter nemitterc gemitterc hvnemitter hvnemitterc}
+    variable resistor_types {ppolyres npolyres xpolyres}
     variable tie_label vss
     variable grid_um 0.005
 }
@@ -266,7 +272,8 @@ proc layout_check::lay_grid {rects} {
     }
 }
 
-# Flood the grid from its outer corner round the barrier rectangles, into an array of reached cells
+# Flood the grid from its outer corner round the barrier rectangles, into an array of reached cells.
+# The flood also steps diagonally, so that barrier pieces meeting only at a corner leave a gap.
 proc layout_check::flood {barrier reached_name} {
     variable xs
     variable ys
@@ -290,7 +297,7 @@ proc layout_check::flood {barrier reached_name} {
     while {$head < [llength $queue]} {
         lassign [lindex $queue $head] i j
         incr head
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
@@ -321,20 +328,23 @@ proc layout_check::reaches {reached_name rect} {
     return 0
 }
 
-# Find where the flood crosses into a box: a reached cell inside it beside a reached cell outside
-proc layout_check::crossing {reached_name box} {
+# List where the flood crosses into a box, a point for each gap: reached cells inside it beside
+# reached cells outside it, gathered when they lie within 1 um of each other
+proc layout_check::gaps {reached_name box} {
     variable xs
     variable ys
+    variable scale
     upvar 1 $reached_name reached
     lassign $box x1 y1 x2 y2
-    foreach name [lsort -dictionary [array names reached]] {
+    set points {}
+    foreach name [array names reached] {
         lassign [split $name ,] i j
         set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
         set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
         if {$x <= $x1 || $x >= $x2 || $y <= $y1 || $y >= $y2} {
             continue
         }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {![info exists reached($ni,$nj)]} {
@@ -343,57 +353,139 @@ proc layout_check::crossing {reached_name box} {
             set nx [expr {([lindex $xs $ni] + [lindex $xs $ni+1]) / 2.0}]
             set ny [expr {([lindex $ys $nj] + [lindex $ys $nj+1]) / 2.0}]
             if {$nx <= $x1 || $nx >= $x2 || $ny <= $y1 || $ny >= $y2} {
-                return [point $x $y]
+                lappend points [list $x $y]
+                break
             }
         }
     }
-    return "an unknown place"
+
+    # Gather the points into gaps, each named by its lowest point
+    set clusters {}
+    foreach point [lsort -real -index 1 [lsort -real -index 0 $points]] {
+        lassign $point x y
+        set home -1
+        set number 0
+        foreach cluster $clusters {
+            foreach member $cluster {
+                lassign $member mx my
+                if {hypot($x - $mx, $y - $my) <= $scale} {
+                    set home $number
+                    break
+                }
+            }
+            if {$home >= 0} {
+                break
+            }
+            incr number
+        }
+        if {$home < 0} {
+            lappend clusters [list $point]
+        } else {
+            lset clusters $home end+1 $point
+        }
+    }
+    lmap cluster $clusters {point {*}[lindex $cluster 0]}
+}
+
+# Find each member's device body: the bounds of its emitter windows, or else of its resistor bodies.
+# A body shape belongs to the smallest member box that holds it.
+proc layout_check::bodies {members shapes} {
+    variable emitter_types
+    variable resistor_types
+    foreach kind {emitter resistor} types [list $emitter_types $resistor_types] {
+        set rects [concat [of_types [dict get $shapes rects] $types] [of_types [dict get $shapes triangles] $types]]
+        foreach rect $rects {
+            set owner ""
+            set least Inf
+            foreach member $members {
+                lassign $member path box
+                lassign $box x1 y1 x2 y2
+                set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
+                if {$area < $least && [holds $box $rect]} {
+                    set least $area
+                    set owner $path
+                }
+            }
+            if {$owner ne ""} {
+                lappend held($kind,$owner) $rect
+            }
+        }
+    }
+    set bodies [dict create]
+    foreach member $members {
+        set path [lindex $member 0]
+        foreach kind {emitter resistor} {
+            if {[info exists held($kind,$path)]} {
+                dict set bodies $path [bounds $held($kind,$path)]
+                break
+            }
+        }
+    }
+    return $bodies
+}
+
+# Give the centre of a box
+proc layout_check::centre {box} {
+    lassign $box x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 
 # Check the common centroid and the dummies of every group; give the problems found
-proc layout_check::check_centroids {instances} {
+proc layout_check::check_centroids {instances shapes} {
     variable cell
     variable scale
     variable grid_um
     variable matched 0
     set groups [dict create]
+    set members {}
     foreach instance $instances {
         lassign $instance path celldef box
         set parent [file dirname $path]
         if {[regexp {^(.+)_(a|b|dummy)(\d+)$} [file tail $path] -> group role]} {
             set key [expr {$parent eq "." ? $group : "$parent/$group"}]
             dict lappend groups $key [list $role $path $box]
+            lappend members [list $path $box]
         }
     }
+    set bodies [bodies $members $shapes]
 
     set problems {}
-    dict for {group members} $groups {
-        set boxes [dict create a {} b {} dummy {}]
-        foreach member $members {
-            lassign $member role path box
-            dict lappend boxes $role [list $path $box]
+    dict for {group entries} $groups {
+        set paths [dict create a {} b {} dummy {}]
+        set bare {}
+        foreach entry $entries {
+            lassign $entry role path box
+            if {[dict exists $bodies $path]} {
+                dict lappend paths $role $path
+            } else {
+                lappend bare $path
+            }
         }
-        set counts "[llength [dict get $boxes a]] A, [llength [dict get $boxes b]] B, [llength [dict get $boxes dummy]] dummies"
-        if {![llength [dict get $boxes a]] || ![llength [dict get $boxes b]]} {
+        set counts "[llength [dict get $paths a]] A, [llength [dict get $paths b]] B, [llength [dict get $paths dummy]] dummies"
+        if {[llength $bare]} {
+            lappend problems "group $group in $cell: [join $bare {, }] [expr {[llength $bare] > 1 ? "hold" : "holds"}] no emitter and no resistor body, so [expr {[llength $bare] > 1 ? "they have" : "it has"}] no centre"
+            continue
+        }
+        if {![llength [dict get $paths a]] || ![llength [dict get $paths b]]} {
             say "group $group: $counts, no pair to match"
             continue
         }
 
-        # Average the box centres of each side
+        # Average the body centres of each side
         foreach role {a b} {
             set sum_x 0
             set sum_y 0
-            foreach entry [dict get $boxes $role] {
-                lassign [lindex $entry 1] x1 y1 x2 y2
-                set sum_x [expr {$sum_x + ($x1 + $x2) / 2.0}]
-                set sum_y [expr {$sum_y + ($y1 + $y2) / 2.0}]
+            foreach path [dict get $paths $role] {
+                lassign [centre [dict get $bodies $path]] x y
+                set sum_x [expr {$sum_x + $x}]
+                set sum_y [expr {$sum_y + $y}]
             }
-            set count [llength [dict get $boxes $role]]
-            set centre($role) [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+            set count [llength [dict get $paths $role]]
+            set centroid($role) [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
         }
         incr matched
-        lassign $centre(a) ax ay
-        lassign $centre(b) bx by
+        lassign $centroid(a) ax ay
+        lassign $centroid(b) bx by
         set off_x [expr {abs($ax - $bx) / $scale}]
         set off_y [expr {abs($ay - $by) / $scale}]
         say "group $group: $counts; centroid of A [point $ax $ay], of B [point $bx $by], apart by [format %.4f $off_x], [format %.4f $off_y] um"
@@ -403,32 +495,50 @@ proc layout_check::check_centroids {instances} {
             lappend problems "group $group in $cell: centroid of A [point $ax $ay] and of B [point $bx $by] are [format %.4f $off_x], [format %.4f $off_y] um apart, more than one grid step ($grid_um um)"
         }
 
-        # Find a dummy beyond each end of the row
-        set left ""
-        set right ""
-        set row_x1 Inf
-        set row_x2 -Inf
-        foreach entry [concat [dict get $boxes a] [dict get $boxes b]] {
-            lassign [lindex $entry 1] x1 y1 x2 y2
-            set row_x1 [expr {min($row_x1, $x1)}]
-            set row_x2 [expr {max($row_x2, $x2)}]
+        # Take the row along the axis in which the A and B centres spread more
+        set matched_paths [concat [dict get $paths a] [dict get $paths b]]
+        lassign [bounds [lmap path $matched_paths {concat [centre [dict get $bodies $path]] [centre [dict get $bodies $path]]}]] cx1 cy1 cx2 cy2
+        if {$cx2 - $cx1 >= $cy2 - $cy1} {
+            set along 0
+            set ends {left right}
+            set beyond {"left of" "right of"}
+            set across y
+        } else {
+            set along 1
+            set ends {bottom top}
+            set beyond {below above}
+            set across x
         }
-        foreach entry [dict get $boxes dummy] {
-            lassign $entry path box
-            lassign $box x1 y1 x2 y2
-            set x [expr {($x1 + $x2) / 2.0}]
-            if {$x < $row_x1} {
-                set left $path
+        set row [bounds [lmap path $matched_paths {dict get $bodies $path}]]
+        set low [lindex $row $along]
+        set high [lindex $row [expr {$along + 2}]]
+        set band_low [lindex $row [expr {1 - $along}]]
+        set band_high [lindex $row [expr {3 - $along}]]
+
+        # Find a dummy beyond each end of the row, its centre within the row's span across it
+        set found(0) ""
+        set found(1) ""
+        foreach path [dict get $paths dummy] {
+            set position [centre [dict get $bodies $path]]
+            set a [lindex $position $along]
+            set b [lindex $position [expr {1 - $along}]]
+            if {$b < $band_low || $b > $band_high} {
+                say "group $group: dummy $path lies off the row, its centre at [point {*}$position]"
+                continue
             }
-            if {$x > $row_x2} {
-                set right $path
+            if {$a < $low} {
+                set found(0) $path
+            }
+            if {$a > $high} {
+                set found(1) $path
             }
         }
-        foreach side {left right} {
-            if {[set $side] eq ""} {
-                lappend problems "group $group in $cell has no $side dummy: no dummy's centre lies $side of every A and B instance"
+        foreach end {0 1} {
+            set side [lindex $ends $end]
+            if {$found($end) eq ""} {
+                lappend problems "group $group in $cell has no $side dummy: no dummy's centre lies [lindex $beyond $end] every A and B body within the row's span in $across"
             } else {
-                say "group $group: [set $side] is the $side dummy"
+                say "group $group: $found($end) is the $side dummy"
             }
         }
     }
@@ -503,14 +613,43 @@ proc layout_check::bare {devices} {
     return ", so [join $names {, }] [expr {[llength $names] > 1 ? "are" : "is"}] not ringed"
 }
 
+# Give the loops whose contacted p+ lies on all four sides of a box, or none when a side has none
+proc layout_check::surrounding {box nodes rects} {
+    variable loop
+    lassign $box bx1 by1 bx2 by2
+    set sides [dict create]
+    foreach node $nodes rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set overlap_x [expr {min($x2, $bx2) - max($x1, $bx1)}]
+        set overlap_y [expr {min($y2, $by2) - max($y1, $by1)}]
+        foreach side {left right below above} seen [list \
+                [expr {$overlap_y > 0 && $x2 <= $bx1}] [expr {$overlap_y > 0 && $x1 >= $bx2}] \
+                [expr {$overlap_x > 0 && $y2 <= $by1}] [expr {$overlap_x > 0 && $y1 >= $by2}]] {
+            if {$seen} {
+                dict set sides $side $loop($node) 1
+            }
+        }
+    }
+    if {[dict size $sides] < 4} {
+        return {}
+    }
+    set roots {}
+    dict for {side found} $sides {
+        lappend roots {*}[dict keys $found]
+    }
+    lsort -unique $roots
+}
+
 # Check that each device lies inside a closed p+ ring tied to vss; give the problems found
 proc layout_check::check_rings {devices shapes} {
     variable cell
     variable parent
+    variable loop
     variable bin
     variable substrate_types
     variable substrate_contacts
     variable metal1_types
+    variable metal2_types
     variable tie_label
     set rects [dict get $shapes rects]
 
@@ -518,36 +657,38 @@ proc layout_check::check_rings {devices shapes} {
     # only open a ring, never close one
     set substrate [merge [of_types $rects $substrate_types]]
     set metal1 [merge [of_types $rects $metal1_types]]
+    set metal2 [merge [of_types $rects $metal2_types]]
     set contacts [of_types $rects $substrate_contacts]
+    set vias [of_types $rects via1]
     say "p+ substrate diffusion in [llength $substrate] pieces with [llength $contacts] contacts"
     if {![llength $substrate]} {
         return [list "no ring: $cell holds no p+ substrate diffusion[bare $devices]"]
     }
 
-    # Join the p+ pieces into loops
+    # Join the p+ pieces into loops; pieces that meet only at a corner stay apart
     array unset parent
-    set substrate_nodes {}
-    set metal1_nodes {}
-    for {set number 0} {$number < [llength $substrate]} {incr number} {
-        set parent(s$number) s$number
-        lappend substrate_nodes s$number
+    array unset loop
+    foreach kind {s m n} pieces [list $substrate $metal1 $metal2] {
+        set nodes($kind) {}
+        for {set number 0} {$number < [llength $pieces]} {incr number} {
+            set parent($kind$number) $kind$number
+            lappend nodes($kind) $kind$number
+        }
     }
-    for {set number 0} {$number < [llength $metal1]} {incr number} {
-        set parent(m$number) m$number
-        lappend metal1_nodes m$number
-    }
-    join_touching $substrate_nodes $substrate
+    join_touching $nodes(s) $substrate
     set loops [dict create]
-    foreach node $substrate_nodes rect $substrate {
+    foreach node $nodes(s) rect $substrate {
         set loop($node) [root_of $node]
         dict lappend loops $loop($node) $rect
     }
 
-    # Join the loops to metal1 through their contacts
-    join_touching $metal1_nodes $metal1
+    # Join the loops to metal1 through their contacts, and metal1 to metal2 through via1
+    join_touching $nodes(m) $metal1
+    join_touching $nodes(n) $metal2
     set bin 2000
     set substrate_index [index_pieces $substrate]
     set metal1_index [index_pieces $metal1]
+    set metal2_index [index_pieces $metal2]
     set contacted [dict create]
     foreach contact $contacts {
         set piece [holder $substrate_index $substrate $contact]
@@ -555,8 +696,12 @@ proc layout_check::check_rings {devices shapes} {
         dict set contacted $loop(s$piece) 1
         unite s$piece m$wire
     }
+    foreach via $vias {
+        unite m[holder $metal1_index $metal1 $via] n[holder $metal2_index $metal2 $via]
+    }
 
-    # Tie what reaches a vss label; a subcell's own vss port comes out of the flattening as path.vss
+    # Tie what reaches a vss label on its own layer; a subcell's own vss port comes out of the
+    # flattening as path.vss
     set tied_roots [dict create]
     set labels 0
     foreach label [dict get $shapes labels] {
@@ -564,24 +709,32 @@ proc layout_check::check_rings {devices shapes} {
         if {$text ne $tie_label && ![string match *.$tie_label $text]} {
             continue
         }
+        if {$layer in $substrate_types} {
+            set kind s
+        } elseif {$layer in $metal1_types} {
+            set kind m
+        } elseif {$layer in $metal2_types} {
+            set kind n
+        } else {
+            say "a '$text' label on $layer at [point {*}[lrange $box 0 1]] ties nothing"
+            continue
+        }
         incr labels
-        foreach kind {s m} pieces [list $substrate $metal1] {
-            set number 0
-            foreach piece $pieces {
-                if {[meet $piece $box]} {
-                    dict set tied_roots [root_of $kind$number] 1
-                }
-                incr number
+        foreach node $nodes($kind) piece [dict get [dict create s $substrate m $metal1 n $metal2] $kind] {
+            if {[meet $piece $box]} {
+                dict set tied_roots [root_of $node] 1
             }
         }
     }
     set tied {}
+    set contacted_nodes {}
     set contacted_rects {}
-    foreach node $substrate_nodes rect $substrate {
+    foreach node $nodes(s) rect $substrate {
         if {[dict exists $tied_roots [root_of $node]]} {
             lappend tied $rect
         }
         if {[dict exists $contacted $loop($node)]} {
+            lappend contacted_nodes $node
             lappend contacted_rects $rect
         }
     }
@@ -591,12 +744,29 @@ proc layout_check::check_rings {devices shapes} {
             incr tied_loops
         }
     }
-    say "[dict size $loops] p+ loops, [dict size $contacted] with contacts, $tied_loops tied through contacts and metal1 to $labels '$tie_label' labels"
+    say "[dict size $loops] p+ loops, [dict size $contacted] with contacts, $tied_loops tied through contacts, metal1 and metal2 to $labels '$tie_label' labels"
     if {![dict size $contacted]} {
         return [list "no ring: $cell holds no p+ substrate diffusion with contacts[bare $devices]"]
     }
     if {![llength $devices]} {
         return {}
+    }
+    set problems {}
+
+    # Fail a device whose box meets, along an edge or over an area, p+ of a loop that the box does
+    # not wholly hold; a unit's own tap is held. Magic gives a device's poly precedence over the ring's
+    # diffusion, so a device drawn over the ring shows only as p+ that ends at the device's edge.
+    foreach device $devices {
+        lassign $device name box
+        lassign $box bx1 by1 bx2 by2
+        foreach node $nodes(s) rect $substrate {
+            if {![touch $rect $box] || [holds $box [bounds [dict get $loops $loop($node)]]]} {
+                continue
+            }
+            lassign $rect x1 y1 x2 y2
+            lappend problems "device on its ring: $name in $cell meets p+ substrate diffusion at [point [expr {max($x1, $bx1)}] [expr {max($y1, $by1)}]], where it must stand clear of its ring"
+            break
+        }
     }
 
     # Flood the outside round the tied p+ from beyond the layout; a device the flood reaches is not ringed
@@ -613,7 +783,7 @@ proc layout_check::check_rings {devices shapes} {
             continue
         }
 
-        # Tell a ring without a tie, a ring with a gap and a device outside its ring apart
+        # Tell a ring without a tie, a ring with gaps and a device outside its ring apart
         if {![info exists outside_contacted]} {
             flood $contacted_rects outside_contacted
         }
@@ -621,13 +791,8 @@ proc layout_check::check_rings {devices shapes} {
             lappend untied $name
             continue
         }
-        set around ""
-        dict for {root pieces} $loops {
-            if {[dict exists $contacted $root] && [holds [bounds $pieces] $box]} {
-                set around $root
-            }
-        }
-        if {$around ne ""} {
+        set around [surrounding $box $contacted_nodes $contacted_rects]
+        if {[llength $around]} {
             dict lappend open $around $name
         } else {
             lappend beyond $name
@@ -635,16 +800,27 @@ proc layout_check::check_rings {devices shapes} {
     }
     say "$ringed of [llength $devices] devices inside a closed p+ ring tied to $tie_label"
 
-    set problems {}
-    dict for {root names} $open {
-        set where [crossing outside [bounds [dict get $loops $root]]]
-        lappend problems "ring open: the p+ ring round [join $names {, }] in $cell has a gap near $where"
+    dict for {roots names} $open {
+        set pieces {}
+        foreach root $roots {
+            lappend pieces {*}[dict get $loops $root]
+        }
+        set where [gaps outside_contacted [bounds $pieces]]
+        set count [llength $where]
+        if {$count == 1} {
+            set holes "a gap near [lindex $where 0]"
+        } elseif {$count} {
+            set holes "$count gaps, near [join $where {, }]"
+        } else {
+            set holes "a gap that the check could not place"
+        }
+        lappend problems "ring open: the p+ ring round [join $names {, }] in $cell has $holes"
     }
     if {[llength $beyond]} {
         lappend problems "outside its ring: [join $beyond {, }] in $cell [expr {[llength $beyond] > 1 ? "lie" : "lies"}] outside every closed p+ ring"
     }
     if {[llength $untied]} {
-        lappend problems "ring not tied: the closed p+ ring round [join $untied {, }] in $cell has no path through contacts and metal1 to a '$tie_label' label"
+        lappend problems "ring not tied: the closed p+ ring round [join $untied {, }] in $cell has no path through contacts, metal1 and metal2 to a '$tie_label' label"
     }
     return $problems
 }
@@ -701,7 +877,7 @@ proc layout_check::run {} {
     }
 
     # Check the centroids, then the rings
-    set problems [check_centroids $instances]
+    set problems [check_centroids $instances $shapes]
     lappend problems {*}[check_rings $devices $shapes]
     if {![llength $devices]} {
         lappend problems "no device: $cell holds no npn13G2 and no A, B or dummy instance to ring"

@@ -41,7 +41,7 @@ proc broken_pair {name script args} {
     return $output
 }
 
-# Pass the built pair
+# Pass the built pair, whose ring is the kit's ptap1 tied on metal1
 test "layout check passes the built pair" {
     layout_check $root/build/gds/$layout_point.gds
 } ok
@@ -66,12 +66,48 @@ test "layout check fails A's centroid 10 nm low" {
     layout_check [broken_pair a_low_10nm shift_centroid.py side a axis y offset -0.010]
 } error "*FAIL, group r in *: centroid of A*0.0000, 0.0100 um apart*"
 
+# Take each centre from the device body, so that a longer lead moves nothing and a body moved inside an unmoved box is caught
+test "layout check passes a lead 80 nm longer on the left of r_a1" {
+    layout_check [broken_pair lead_80nm add_lead.py name r_a1 length 0.080 shift 0]
+} ok
+test "layout check fails r_a1's body 40 nm right inside a box whose centre stays" {
+    layout_check [broken_pair lead_80nm_shift_40nm add_lead.py name r_a1 length 0.080 shift 0.040]
+} error "*FAIL, group r in *: centroid of A*0.0100, 0.0000 um apart*"
+test "layout check passes r_a1's body 20 nm right inside a box whose centre stays" {
+    layout_check [broken_pair lead_40nm_shift_20nm add_lead.py name r_a1 length 0.040 shift 0.020]
+} ok
+
 # Fail a pair that lacks a dummy at either end
 test "layout check fails a pair without its left dummy" {
     layout_check [broken_pair no_left_dummy drop_dummy.py side left]
 } error "*FAIL, group r in * has no left dummy*"
 test "layout check fails a pair without its right dummy" {
     layout_check [broken_pair no_right_dummy drop_dummy.py side right]
+} error "*FAIL, group r in * has no right dummy*"
+
+# Find the dummies along the row, whichever axis it runs in, and only on the row's line
+test "layout check passes the pair turned to stand in a column" {
+    layout_check [broken_pair column rotate_pair.py drop none]
+} ok
+test "layout check fails the column without its bottom dummy" {
+    layout_check [broken_pair column_no_bottom rotate_pair.py drop bottom]
+} error "*FAIL, group r in * has no bottom dummy*"
+test "layout check fails the column without its top dummy" {
+    layout_check [broken_pair column_no_top rotate_pair.py drop top]
+} error "*FAIL, group r in * has no top dummy*"
+test "layout check passes the left dummy raised 1.310 um, its centre still within the row" {
+    layout_check [broken_pair dummy_up_1p310 move_instance.py name r_dummy1 dx 0 dy 1.310]
+} ok
+test "layout check fails the left dummy raised 1.315 um, its centre above the row" {
+    layout_check [broken_pair dummy_up_1p315 move_instance.py name r_dummy1 dx 0 dy 1.315]
+} error "*FAIL, group r in * has no left dummy*"
+test "layout check fails the right dummy lowered 1.315 um, its centre below the row" {
+    layout_check [broken_pair dummy_down_1p315 move_instance.py name r_dummy2 dx 0 dy -1.315]
+} error "*FAIL, group r in * has no right dummy*"
+
+# Hold each dummy next to the row's end; the check does not yet, so this case is a listed miss
+test "layout check fails the right dummy 1.5 um farther out" {
+    layout_check [broken_pair dummy_right_1p5 move_instance.py name r_dummy2 dx 1.5 dy 0]
 } error "*FAIL, group r in * has no right dummy*"
 
 # Fail a ring with a gap, a device outside its ring and a pair without a ring
@@ -84,6 +120,50 @@ test "layout check fails a device moved out of its ring" {
 test "layout check fails a pair without its ring" {
     layout_check [broken_pair no_ring remove_ring.py]
 } error "*FAIL, no ring: * holds no p+ substrate diffusion, so *r_a1* are not ringed*"
+
+# Fail a ring cut in two as open, naming both gaps
+test "layout check fails a ring cut across its left and right sides as open" {
+    layout_check [broken_pair ring_cut_in_two cut_ring.py sides left,right]
+} error "*FAIL, ring open: the p+ ring round *r_a1* has 2 gaps, near (-2.000, 1.310) um, (29.200, 1.310) um*"
+
+# Join p+ strips only where they share an edge of positive length
+test "layout check fails ring strips that meet only at a corner" {
+    layout_check [broken_pair notch_0nm notch_ring.py overlap 0]
+} error "*FAIL, ring open: the p+ ring round *r_a1* has a gap near (29.200, 5.035) um*"
+test "layout check passes ring strips that share 5 nm of edge" {
+    layout_check [broken_pair notch_5nm notch_ring.py overlap 0.005]
+} ok
+
+# Keep each device clear of its ring, the dummy moved left to 5 nm from it, onto its edge and 5 nm over it
+test "layout check passes a dummy 5 nm clear of its ring" {
+    layout_check [broken_pair dummy_left_1p695 move_instance.py name r_dummy1 dx -1.695 dy 0]
+} ok
+test "layout check fails a dummy on the inner edge of its ring" {
+    layout_check [broken_pair dummy_left_1p700 move_instance.py name r_dummy1 dx -1.700 dy 0]
+} error "*FAIL, device on its ring: r_dummy1 in * meets p+ substrate diffusion at (-1.700, *"
+test "layout check fails a dummy 5 nm over its ring" {
+    layout_check [broken_pair dummy_left_1p705 move_instance.py name r_dummy1 dx -1.705 dy 0]
+} error "*FAIL, device on its ring: r_dummy1 in * meets p+ substrate diffusion at (-1.705, *"
+
+# Take a ring in plain p+ or under thick oxide, and a tie through Via1 and Metal2, but not a vss text on Metal2 alone
+test "layout check passes a ring without the substrate marker" {
+    layout_check [broken_pair plain_p_ring remove_marker.py]
+} ok
+test "layout check passes a ring under thick gate oxide" {
+    layout_check [broken_pair thick_oxide_ring thick_oxide_ring.py]
+} ok
+test "layout check passes a ring tied to vss through Via1 and Metal2" {
+    layout_check [broken_pair metal2_tie metal2_tie.py via yes]
+} ok
+test "layout check fails a ring whose vss text sits on Metal2 with no Via1" {
+    layout_check [broken_pair metal2_no_via metal2_tie.py via no]
+} error "*FAIL, ring not tied: the closed p+ ring round *r_a1* has no path through contacts, metal1 and metal2 to a 'vss' label*"
+
+# Refuse a ring tied only to a subcell's own vss port, which the top cell leaves unconnected; the check
+# takes such a port as a tie, so this case is a listed miss
+test "layout check fails a pair whose vss port is left unconnected in a new top cell" {
+    layout_check [broken_pair wrapped_pair wrap_pair.py top wrapped_pair] wrapped_pair
+} error "*FAIL, ring not tied*"
 
 # Fail missing, garbled and wrong inputs
 test "layout check fails a missing layout" {

@@ -60,7 +60,7 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 `signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points.
 
-`make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it requires the centroids of the A and B bounding boxes to agree within one 5 nm grid step in x and in y, and a dummy beyond each end of the row. It then requires every device of such a group, and every npn13G2 found by its emitter, to lie inside a closed loop of p+ substrate diffusion, in Magic's psd or ptap type, tied through contacts and metal1 to a vss label. It tests each device's own enclosure by flooding the area outside the tied p+ from beyond the layout. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile; it fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target.
+`make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it takes each device's centre from its emitter windows or its resistor body, requires the centroids of A and B to agree within one 5 nm grid step in x and in y, and requires a dummy beyond each end of the row, whichever axis the row runs in. It then requires every device of such a group, and every npn13G2 found by its emitter, to stand clear of and inside a closed loop of p+ substrate diffusion tied through contacts, metal1, Via1 and metal2 to a vss label. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile. It fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target. doc/layout_check.md gives its rules, messages, test cases and known limits.
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 

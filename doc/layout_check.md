@@ -1,0 +1,76 @@
+# Layout check
+
+scripts/layout_check.tcl is the project's own check of matching and guard rings. It runs inside Magic on a built GDS and reads only its geometry, never the generator's numbers. `make layout-check` runs it on every resistor pair point, and the fault ring_removed in signoff/tiles.toml must make it fail. The tree balance part, which comes with the tree array, is not written yet.
+
+You run it on one layout as the Makefile does.
+
+```
+MELTAP_LAYOUT=build/gds/resistor_pair_w2_r1500_s4.gds MELTAP_CELL=resistor_pair_w2_r1500_s4 \
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/layout_check.tcl </dev/null
+```
+
+It prints its progress and ends with a PASS or FAIL line. A missing or garbled GDS, a missing cell and any crash end in FAIL.
+
+## Matching
+
+The check gathers instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>` into groups. It takes each device's centre from the device's own body, so a strap or a longer lead on one side of one device moves nothing. The body is the bounds of the emitter windows where the instance holds an npn13G2, and otherwise the bounds of its rppd, rsil or rhigh body between the contacts. A body shape belongs to the smallest group instance that holds it.
+
+| requirement | fails with |
+|---|---|
+| every instance of a group holds an emitter or a resistor body | group G in CELL: ... no centre |
+| the centroids of A and B agree within one 5 nm grid step in x and in y | group G in CELL: centroid of A ... apart |
+| a dummy beyond each end of the row, its centre within the row's span across it | group G in CELL has no left (right, bottom, top) dummy |
+
+The row runs along the axis in which the A and B centres spread more, so a row in x has left and right ends and a column has bottom and top ends.
+
+## Guard rings
+
+The check finds what must be ringed from the geometry: every instance of a group, by its box, and every npn13G2, by its emitter. p+ substrate diffusion is any of Magic's psd, ptap, hvpsd and hvptap types, so a ring drawn as plain p+, as the kit's ptap1 or under thick gate oxide counts. p+ pieces join only where they share an edge of positive length. A ring is tied when a path through its substrate contacts, metal1, Via1 and metal2 reaches a vss label on the layer of the label.
+
+| requirement | fails with |
+|---|---|
+| the layout holds p+ substrate diffusion with contacts | no ring |
+| it holds a device to ring | no device |
+| no device box meets p+ of a loop that the box does not wholly hold | device on its ring |
+| each device lies inside closed p+ that is tied to vss | ring open, outside its ring, or ring not tied |
+
+The check floods the area outside the tied p+ from beyond the layout, stepping diagonally as well, so p+ that meets only at a corner leaves a gap. A device that the flood reaches is not ringed. The check then tells the three faults apart. If a second flood round all contacted p+ does not reach the device, the ring is closed but not tied. If contacted p+ lies on all four sides of the device, the ring is open, and the message names one point for each gap. A ring cut in two is reported this way. Otherwise the device is outside its ring.
+
+A unit's own tap lies inside the unit's box, so it does not count as meeting the device. Magic gives a device's poly precedence over the ring's diffusion where they overlap, so a device drawn over its ring shows only as p+ that ends at the device's edge. The check therefore fails a device box that meets the ring along an edge, as well as one that overlaps it.
+
+## Test cases
+
+tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s4 and on copies of it that a script in tests/cases changes. The table gives each copy's verdict under the check before this version (commit 2269875) and under this one. Both columns come from one run of each check on the copies that the layout check tests wrote into build/tests/layout_check. The tests themselves run only the current check.
+
+| copy | change | before | now |
+|---|---|---|---|
+| lead_80nm | metal1 lead 80 nm longer on the left of r_a1 | fail, centroid 10 nm off | pass |
+| lead_80nm_shift_40nm | the same lead, r_a1 moved 40 nm right, so its box centre stays | pass | fail, centroid 10 nm off |
+| lead_40nm_shift_20nm | lead 40 nm, r_a1 moved 20 nm right | pass | pass |
+| column | the pair turned a quarter turn | fail, no left and no right dummy | pass |
+| column_no_bottom | the column without its bottom dummy | fail, no left and no right dummy | fail, no bottom dummy |
+| column_no_top | the column without its top dummy | fail, no left and no right dummy | fail, no top dummy |
+| dummy_up_1p310 | left dummy 1.310 um up, centre still on the row | pass | pass |
+| dummy_up_1p315 | left dummy 1.315 um up, centre above the row | pass | fail, no left dummy |
+| dummy_down_1p315 | right dummy 1.315 um down | pass | fail, no right dummy |
+| notch_0nm | ring's upper right corner cut, strips meeting at a point | pass | fail, ring open |
+| notch_5nm | the same corner, strips sharing 5 nm of edge | pass | pass |
+| dummy_left_1p695 | left dummy 5 nm clear of the ring | pass | pass |
+| dummy_left_1p700 | left dummy on the ring's inner edge | pass | fail, device on its ring |
+| dummy_left_1p705 | left dummy 5 nm over the ring | pass | fail, device on its ring |
+| plain_p_ring | ring without the substrate marker | pass | pass |
+| thick_oxide_ring | ring under ThickGateOx | fail, no ring | pass |
+| metal2_tie | vss text on Metal2, joined through one Via1 | pass | pass |
+| metal2_no_via | vss text on Metal2 with no Via1 | pass | fail, ring not tied |
+| ring_cut_in_two | ring cut across its left and right sides | fail, outside its ring | fail, ring open with 2 gaps |
+
+The earlier check passed metal2_tie only because it took a vss label on any layer as a tie to whatever it touched. For that reason it also passed metal2_no_via. The earlier cases, which shift a centroid by 5 and 10 nm, drop a dummy, cut the ring once, move a dummy out of the ring and remove the ring, give the same verdicts under both.
+
+## Known limits
+
+Two cases fail and stay listed in tests/misses.txt.
+
+- The check takes a dummy at any distance beyond the row's end on the row's line. A right dummy moved 1.5 um farther out still passes.
+- The check takes a subcell's own vss label, which Magic's flattening names path.vss, as a tie, without tracing that port to the top cell's vss. A pair placed alone in a new top cell still passes.
+
+Two more limits can only fail a good layout, not pass a bad one. The check traces ties through metal1 and metal2 only, so a ring tied to vss through metal3 or higher fails with "ring not tied". A unit whose tap joins a p+ rail shared with its neighbours fails with "device on its ring", because the rail's loop runs beyond the unit's box.
