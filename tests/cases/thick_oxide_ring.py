@@ -1,19 +1,18 @@
 # Copy of a resistor pair with its guard ring under thick gate oxide, a test input that must pass
 
+import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from ring_shapes import ring_boxes
 
 layout = pya.Layout()
 layout.read(source)
 top = layout.top_cell()
-activ = layout.find_layer(1, 0)
-
-# Take the ring as the top cell's Activ with a hole
-ring = [polygon for polygon in pya.Region(top.shapes(activ)).merged().each() if polygon.holes()]
-if not ring:
-    raise SystemExit(f"thick_oxide_ring.py: no Activ ring in {top.name}")
+ring, outer, inner = ring_boxes(layout, top, "thick_oxide_ring.py")
 
 # Cover the ring, and no more than 0.2 um round it, with ThickGateOx
-oxide = pya.Region(ring[0]).sized(round(0.2 / layout.dbu))
-top.shapes(layout.layer(44, 0)).insert(oxide)
+top.shapes(layout.layer(44, 0)).insert(pya.Region(ring).sized(round(0.2 / layout.dbu)))
 layout.write(output)
 print(f"thick_oxide_ring.py: drew ThickGateOx over the ring of {top.name}")
