@@ -668,9 +668,10 @@ proc layout_check::check_rings {devices shapes} {
     # Join the p+ pieces into loops; pieces that meet only at a corner stay apart
     array unset parent
     array unset loop
-    foreach kind {s m n} pieces [list $substrate $metal1 $metal2] {
+    array set pieces [list s $substrate m $metal1 n $metal2]
+    foreach kind {s m n} {
         set nodes($kind) {}
-        for {set number 0} {$number < [llength $pieces]} {incr number} {
+        for {set number 0} {$number < [llength $pieces($kind)]} {incr number} {
             set parent($kind$number) $kind$number
             lappend nodes($kind) $kind$number
         }
@@ -720,7 +721,7 @@ proc layout_check::check_rings {devices shapes} {
             continue
         }
         incr labels
-        foreach node $nodes($kind) piece [dict get [dict create s $substrate m $metal1 n $metal2] $kind] {
+        foreach node $nodes($kind) piece $pieces($kind) {
             if {[meet $piece $box]} {
                 dict set tied_roots [root_of $node] 1
             }
@@ -801,11 +802,11 @@ proc layout_check::check_rings {devices shapes} {
     say "$ringed of [llength $devices] devices inside a closed p+ ring tied to $tie_label"
 
     dict for {roots names} $open {
-        set pieces {}
+        set ring_rects {}
         foreach root $roots {
-            lappend pieces {*}[dict get $loops $root]
+            lappend ring_rects {*}[dict get $loops $root]
         }
-        set where [gaps outside_contacted [bounds $pieces]]
+        set where [gaps outside_contacted [bounds $ring_rects]]
         set count [llength $where]
         if {$count == 1} {
             set holes "a gap near [lindex $where 0]"
