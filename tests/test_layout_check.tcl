@@ -27,18 +27,24 @@ proc layout_check {layout {cell ""}} {
     return $verdict
 }
 
-# Write a broken copy of the built pair with a case script, each setting given as key value
-proc broken_pair {name script args} {
-    global root layout_scratch layout_point
+# Write a changed copy of a built point with a case script, each setting given as key value
+proc changed_copy {point name script args} {
+    global root layout_scratch
     set output $layout_scratch/$name.gds
     set settings {}
     foreach {key value} $args {
         lappend settings -rd $key=$value
     }
-    if {[catch {exec klayout -zz -rd source=$root/build/gds/$layout_point.gds -rd output=$output {*}$settings -r $root/tests/cases/$script 2>@1} message]} {
+    if {[catch {exec klayout -zz -rd source=$root/build/gds/$point.gds -rd output=$output {*}$settings -r $root/tests/cases/$script 2>@1} message]} {
         error "case script $script stopped: $message"
     }
     return $output
+}
+
+# Write a broken copy of the built pair
+proc broken_pair {name script args} {
+    global layout_point
+    changed_copy $layout_point $name $script {*}$args
 }
 
 # Pass the built pair, whose ring is the kit's ptap1 tied on metal1
@@ -76,6 +82,16 @@ test "layout check fails r_a1's body 40 nm right inside a box whose centre stays
 test "layout check passes r_a1's body 20 nm right inside a box whose centre stays" {
     layout_check [broken_pair lead_40nm_shift_20nm add_lead.py name r_a1 length 0.040 shift 0.020]
 } ok
+
+# Take a unit HBT's centre from its emitter: a row of units without a ring fails only for the ring,
+# until one A unit is mirrored inside its own box. The emitter sits at x = 0 in a unit box from
+# -5.380 to 5.750 um, so the mirror moves it 0.370 um and A's centroid 0.185 um (hand value).
+test "layout check finds the centroids of an ABBA row of unit HBTs in common" {
+    layout_check [changed_copy unit_hbt_e1_b700_s100 unit_row unit_row.py top unit_row flip none] unit_row
+} error "*FAIL, outside its ring: q_a1, *"
+test "layout check fails an ABBA row of unit HBTs with q_a1 mirrored in its box" {
+    layout_check [changed_copy unit_hbt_e1_b700_s100 unit_row_flipped unit_row.py top unit_row flip q_a1] unit_row
+} error "*FAIL, group q in unit_row: centroid of A*0.1850, 0.0000 um apart*"
 
 # Fail a pair that lacks a dummy at either end
 test "layout check fails a pair without its left dummy" {

@@ -40,7 +40,7 @@ A unit's own tap lies inside the unit's box, so it does not count as meeting the
 
 ## Test cases
 
-tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s4 and on copies of it that a script in tests/cases changes. The table gives each copy's verdict under the check before this version (commit 2269875) and under this one. Both columns come from one run of each check on the copies that the layout check tests wrote into build/tests/layout_check. The tests themselves run only the current check.
+tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s4 and on copies of it that a script in tests/cases changes. Two more cases place six copies of the built unit_hbt_e1_b700_s100 in an ABBA row between dummies, without a ring, so that the emitter's centre is tested before the mirror tile exists. The table gives each copy's verdict under the check before this version (commit 2269875) and under this one. Both columns come from one run of each check on the copies that the layout check tests wrote into build/tests/layout_check. The tests themselves run only the current check.
 
 | copy | change | before | now |
 |---|---|---|---|
@@ -63,8 +63,10 @@ tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s
 | metal2_tie | vss text on Metal2, joined through one Via1 | pass | pass |
 | metal2_no_via | vss text on Metal2 with no Via1 | pass | fail, ring not tied |
 | ring_cut_in_two | ring cut across its left and right sides | fail, outside its ring | fail, ring open with 2 gaps |
+| unit_row | six unit HBTs in an ABBA row, no ring | fail, outside its ring | fail, outside its ring |
+| unit_row_flipped | the same row with q_a1 mirrored inside its own box | fail, centroid 0.150 um off | fail, centroid 0.185 um off |
 
-The earlier check passed metal2_tie only because it took a vss label on any layer as a tie to whatever it touched. For that reason it also passed metal2_no_via. The earlier cases, which shift a centroid by 5 and 10 nm, drop a dummy, cut the ring once, move a dummy out of the ring and remove the ring, give the same verdicts under both.
+In unit_row_flipped the mirror moves q_a1's emitter from x = 0 to 0.370 um in a unit box from -5.380 to 5.750 um, so A's centroid moves 0.185 um by hand, as the check now finds. The earlier check measured 0.150 um from Magic's instance boxes. The earlier check passed metal2_tie only because it took a vss label on any layer as a tie to whatever it touched. For that reason it also passed metal2_no_via. The earlier cases, which shift a centroid by 5 and 10 nm, drop a dummy, cut the ring once, move a dummy out of the ring and remove the ring, give the same verdicts under both.
 
 ## Known limits
 
