@@ -21,6 +21,9 @@ namespace eval layout_check {
     variable resistor_types {ppolyres npolyres xpolyres}
     variable tie_label vss
     variable grid_um 0.005
+
+    # Steps to the eight neighbours of a grid cell, diagonals included
+    variable steps {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1}
 }
 
 # Magic's commands are called here as ::magic::NAME, since Magic refuses them as ::NAME
@@ -160,6 +163,28 @@ proc layout_check::meet {a b} {
     expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
 }
 
+# Give the shapes of some types, rectangles and the bounds of triangles alike
+proc layout_check::all_of_types {shapes types} {
+    concat [of_types [dict get $shapes rects] $types] [of_types [dict get $shapes triangles] $types]
+}
+
+# Give the index of the smallest of some boxes that holds a rectangle, or -1
+proc layout_check::smallest_holder {boxes rect} {
+    set found -1
+    set least Inf
+    set index 0
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        if {$area < $least && [holds $box $rect]} {
+            set least $area
+            set found $index
+        }
+        incr index
+    }
+    return $found
+}
+
 # Tell whether a rectangle holds another
 proc layout_check::holds {outer inner} {
     lassign $outer ox1 oy1 ox2 oy2
@@ -275,6 +300,7 @@ proc layout_check::lay_grid {rects} {
 # Flood the grid from its outer corner round the barrier rectangles, into an array of reached cells.
 # The flood also steps diagonally, so that barrier pieces meeting only at a corner leave a gap.
 proc layout_check::flood {barrier reached_name} {
+    variable steps
     variable xs
     variable ys
     variable x_index
@@ -297,7 +323,7 @@ proc layout_check::flood {barrier reached_name} {
     while {$head < [llength $queue]} {
         lassign [lindex $queue $head] i j
         incr head
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+        foreach {di dj} $steps {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} {
@@ -331,6 +357,7 @@ proc layout_check::reaches {reached_name rect} {
 # List where the flood crosses into a box, a point for each gap: reached cells inside it beside
 # reached cells outside it, gathered when they lie within 1 um of each other
 proc layout_check::gaps {reached_name box} {
+    variable steps
     variable xs
     variable ys
     variable scale
@@ -344,7 +371,7 @@ proc layout_check::gaps {reached_name box} {
         if {$x <= $x1 || $x >= $x2 || $y <= $y1 || $y >= $y2} {
             continue
         }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+        foreach {di dj} $steps {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {![info exists reached($ni,$nj)]} {
@@ -392,22 +419,12 @@ proc layout_check::gaps {reached_name box} {
 proc layout_check::bodies {members shapes} {
     variable emitter_types
     variable resistor_types
+    set boxes [lmap member $members {lindex $member 1}]
     foreach kind {emitter resistor} types [list $emitter_types $resistor_types] {
-        set rects [concat [of_types [dict get $shapes rects] $types] [of_types [dict get $shapes triangles] $types]]
-        foreach rect $rects {
-            set owner ""
-            set least Inf
-            foreach member $members {
-                lassign $member path box
-                lassign $box x1 y1 x2 y2
-                set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
-                if {$area < $least && [holds $box $rect]} {
-                    set least $area
-                    set owner $path
-                }
-            }
-            if {$owner ne ""} {
-                lappend held($kind,$owner) $rect
+        foreach rect [all_of_types $shapes $types] {
+            set owner [smallest_holder $boxes $rect]
+            if {$owner >= 0} {
+                lappend held($kind,[lindex $members $owner 0]) $rect
             }
         }
     }
@@ -560,7 +577,7 @@ proc layout_check::devices {instances shapes} {
     }
 
     # Find each HBT by its emitter and name it by the smallest instance that holds it
-    set emitters [concat [of_types [dict get $shapes rects] $emitter_types] [of_types [dict get $shapes triangles] $emitter_types]]
+    set emitters [all_of_types $shapes $emitter_types]
     array unset parent
     set nodes {}
     set number 0
@@ -575,20 +592,14 @@ proc layout_check::devices {instances shapes} {
         dict lappend pieces [root_of $node] $rect
     }
     set named [dict create]
+    set boxes [lmap instance $instances {lindex $instance 2}]
     foreach rects [dict values $pieces] {
         set box [bounds $rects]
-        set name ""
-        set least Inf
-        foreach instance $instances {
-            lassign $instance path celldef holder
-            lassign $holder x1 y1 x2 y2
-            set area [expr {double($x2 - $x1) * ($y2 - $y1)}]
-            if {[holds $holder $box] && $area < $least} {
-                set least $area
-                set name "$path ($celldef)"
-            }
-        }
-        if {$name eq ""} {
+        set owner [smallest_holder $boxes $box]
+        if {$owner >= 0} {
+            lassign [lindex $instances $owner] path celldef
+            set name "$path ($celldef)"
+        } else {
             lassign $box x1 y1
             set name "HBT emitter at [point $x1 $y1]"
         }
