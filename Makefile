@@ -10,14 +10,14 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 TILE_NAMES := $(shell tclsh scripts/points.tcl tiles)
 POINTS := $(shell tclsh scripts/points.tcl names)
-PAIRS := $(filter resistor_pair_%,$(POINTS))
+CHECKED := $(filter resistor_pair_% tree_array_% cc_mirror_%,$(POINTS))
 LIBRARY := $(wildcard lib/meltap/*.tcl)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := tiles driver crossings
 tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1)),$(tile))))
 
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
-BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/.spiceinit
+BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp build/benches/.spiceinit
 
 .PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean
 .SECONDARY:
@@ -69,8 +69,8 @@ build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs
 	tclsh scripts/klayout_lvs.tcl $* build/gds/$*.gds build/xschem/$*.cdl build/klayout_lvs/$*
 	@touch $@
 
-# Layout check of the resistor pairs in Magic: common centroid, dummies and guard rings
-layout-check: $(PAIRS:%=build/layout_check/%.pass)
+# Layout check in Magic of the pairs, arrays and mirrors: common centroid, dummies, tree balance and guard rings
+layout-check: $(CHECKED:%=build/layout_check/%.pass)
 
 build/layout_check/%.pass: build/gds/%.gds scripts/layout_check.tcl
 	@rm -f $@

@@ -1,4 +1,4 @@
-# Layout check of a built GDS in Magic: common centroid and guard rings
+# Layout check of a built GDS in Magic: common centroid, tree balance and guard rings
 
 namespace eval layout_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,6 +21,23 @@ namespace eval layout_check {
     variable resistor_types {ppolyres npolyres xpolyres}
     variable tie_label vss
     variable grid_um 0.005
+
+    # Conductor types of each metal as a saved .mag file spells them. A via lies on both metals
+    # that it joins, and the contacts down to diffusion and poly lie on metal1 alone.
+    variable conductors {
+        metal1 {
+            metal1 rmetal1 via1 polycont ndiffc pdiffc nsubdiffcont psubdiffcont ndiodecont pdiodecont
+            schottkycont nemitterc gemitterc pbasec ntapdiffcont ptapdiffcont varcontact hvndiffc hvpdiffc
+            hvnsubdiffcont hvpsubdiffcont hvntapdiffcont hvptapdiffcont hvnemitterc
+        }
+        metal2 {metal2 rmetal2 via1 via2}
+        metal3 {metal3 rmetal3 via2 via3}
+        metal4 {metal4 rmetal4 via3 via4}
+        metal5 {metal5 rm5 via4 via5}
+        metal6 {metal6 rm6 via5 via6 mimcapcontact}
+        metal7 {metal7 rm7 via6}
+    }
+    variable trees {b e c}
 
     # Steps to the eight neighbours of a grid cell, diagonals included
     variable steps {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1}
@@ -562,6 +579,364 @@ proc layout_check::check_centroids {instances shapes} {
     return $problems
 }
 
+# Find the tree arrays: instances named <array>_unit<k>, each of the cell <parent>_unit, gathered by parent
+proc layout_check::tree_arrays {instances} {
+    variable cell
+    set celldefs [dict create . $cell]
+    foreach instance $instances {
+        lassign $instance path celldef
+        dict set celldefs $path $celldef
+    }
+    set arrays [dict create]
+    foreach instance $instances {
+        lassign $instance path celldef
+        set parent [file dirname $path]
+        if {![regexp {^(.+)_unit(\d+)$} [file tail $path] -> array digits]
+            || $celldef ne "[dict get $celldefs $parent]_unit"} {
+            continue
+        }
+        set number [scan $digits %d]
+        set key [expr {$parent eq "." ? $array : "$parent/$array"}]
+        dict set arrays $key parent $parent
+        dict set arrays $key parent_cell [dict get $celldefs $parent]
+        dict set arrays $key units $number $path
+    }
+    return $arrays
+}
+
+# Give the bins of the conductor index that a box spans
+proc layout_check::bins_of {box} {
+    variable bin_size
+    lassign $box x1 y1 x2 y2
+    set found {}
+    for {set i [expr {$x1 / $bin_size}]} {$i <= $x2 / $bin_size} {incr i} {
+        for {set j [expr {$y1 / $bin_size}]} {$j <= $y2 / $bin_size} {incr j} {
+            lappend found $i,$j
+        }
+    }
+    return $found
+}
+
+# Index every conductor rectangle as a piece on its metals, in square bins 5 um wide. Each type's
+# rectangles are merged first, since Magic splits a via where the metal round it changes width and
+# the split would move the node where a path leaves the via.
+proc layout_check::index_conductors {shapes} {
+    variable conductors
+    variable scale
+    variable bin_size
+    variable type_layers
+    variable piece
+    variable piece_layers
+    variable piece_bins
+    array unset piece
+    array unset piece_layers
+    array unset piece_bins
+    set bin_size [expr {5 * $scale}]
+    set type_layers [dict create]
+    dict for {layer types} $conductors {
+        foreach type $types {
+            dict lappend type_layers $type $layer
+        }
+    }
+    set rects [dict get $shapes rects]
+    set number 0
+    dict for {type layers} $type_layers {
+        foreach rect [merge [of_types $rects $type]] {
+            set piece($number) $rect
+            set piece_layers($number) $layers
+            foreach layer $layers {
+                foreach bin [bins_of $rect] {
+                    lappend piece_bins($layer,$bin) $number
+                }
+            }
+            incr number
+        }
+    }
+    return $number
+}
+
+# Give the pieces on some metals that a box touches, by a test of touch or meet
+proc layout_check::touching {box layers test {skip ""}} {
+    variable piece
+    variable piece_bins
+    set found {}
+    set seen($skip) 1
+    foreach layer $layers {
+        foreach bin [bins_of $box] {
+            if {![info exists piece_bins($layer,$bin)]} {
+                continue
+            }
+            foreach number $piece_bins($layer,$bin) {
+                if {[info exists seen($number)]} {
+                    continue
+                }
+                set seen($number) 1
+                if {[$test $box $piece($number)]} {
+                    lappend found $number
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Give the centre of the overlap or shared edge of two boxes, in half internal units
+proc layout_check::meeting_centre {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    list [expr {max($ax1, $bx1) + min($ax2, $bx2)}] [expr {max($ay1, $by1) + min($ay2, $by2)}]
+}
+
+# Trace one tree from its root label to the port labels and give each reached port's least length,
+# in half internal units, and the number of pieces visited. The nodes are the overlaps and shared
+# edges where two pieces meet, a label box counting as a piece. A via is a piece on both its metals,
+# so stepping from one metal to the other adds no length.
+proc layout_check::trace {root ports} {
+    variable piece
+    variable piece_layers
+
+    # Place the root and the ports on the pieces that their boxes meet
+    set pending 0
+    set number 0
+    foreach label [concat [list $root] $ports] {
+        lassign $label layers box
+        set name [expr {$number ? "port$number" : "root"}]
+        lassign [meeting_centre $box $box] label_x($name) label_y($name)
+        foreach other [touching $box $layers meet] {
+            set key $name:$other
+            set region_ends($key) [list $name $other]
+            set region_centre($key) [meeting_centre $box $piece($other)]
+            lappend piece_regions($other) $key
+            if {$name eq "root"} {
+                lassign $region_centre($key) x y
+                set distance($key) [expr {abs($x - $label_x(root)) + abs($y - $label_y(root))}]
+                lappend bucket($distance($key)) $key
+                incr pending
+            }
+        }
+        incr number
+    }
+
+    # Take the regions in order of length. Every length is a whole number of half units, so a
+    # bucket for each length serves as the queue.
+    set lengths [dict create]
+    for {set length 0} {$pending} {incr length} {
+        while {[info exists bucket($length)]} {
+            set keys $bucket($length)
+            unset bucket($length)
+            foreach key $keys {
+                incr pending -1
+                if {$distance($key) != $length || [info exists done($key)]} {
+                    continue
+                }
+                set done($key) 1
+                lassign $region_centre($key) x y
+                foreach end $region_ends($key) {
+                    if {$end eq "root"} {
+                        continue
+                    }
+
+                    # End the path at a port's centre
+                    if {[string match port* $end]} {
+                        set port [string range $end 4 end]
+                        set total [expr {$length + abs($x - $label_x($end)) + abs($y - $label_y($end))}]
+                        if {![dict exists $lengths $port] || $total < [dict get $lengths $port]} {
+                            dict set lengths $port $total
+                        }
+                        continue
+                    }
+
+                    # Find the regions of a piece on its first visit
+                    if {![info exists expanded($end)]} {
+                        set expanded($end) 1
+                        foreach other [touching $piece($end) $piece_layers($end) touch $end] {
+                            set pair [expr {$end < $other ? "$end:$other" : "$other:$end"}]
+                            if {[info exists region_ends($pair)]} {
+                                continue
+                            }
+                            set region_ends($pair) [list $end $other]
+                            set region_centre($pair) [meeting_centre $piece($end) $piece($other)]
+                            lappend piece_regions($end) $pair
+                            lappend piece_regions($other) $pair
+                        }
+                    }
+
+                    # Step to every other region of the piece, in and out across its middle line and along
+                    # its longer side. A turn out of a wide branch then costs the same to either side of it,
+                    # as it does along the drawn centre lines.
+                    lassign $piece($end) x1 y1 x2 y2
+                    set middle_x [expr {$x1 + $x2}]
+                    set middle_y [expr {$y1 + $y2}]
+                    set wide [expr {$x2 - $x1 >= $y2 - $y1}]
+                    foreach other $piece_regions($end) {
+                        if {[info exists done($other)]} {
+                            continue
+                        }
+                        lassign $region_centre($other) other_x other_y
+                        if {$wide} {
+                            set next [expr {$length + abs($x - $other_x) + abs($y - $middle_y) + abs($other_y - $middle_y)}]
+                        } else {
+                            set next [expr {$length + abs($y - $other_y) + abs($x - $middle_x) + abs($other_x - $middle_x)}]
+                        }
+                        if {![info exists distance($other)] || $next < $distance($other)} {
+                            set distance($other) $next
+                            lappend bucket($next) $other
+                            incr pending
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $lengths [array size expanded]
+}
+
+# Name some units, the first eight and a count of the rest
+proc layout_check::name_list {names} {
+    if {[llength $names] <= 8} {
+        return [join $names {, }]
+    }
+    return "[join [lrange $names 0 7] {, }] and [expr {[llength $names] - 8}] more"
+}
+
+# Check that each tree of every tree array reaches its units along paths that agree to one grid step;
+# give the problems found
+proc layout_check::check_trees {instances shapes} {
+    variable cell
+    variable scale
+    variable grid_um
+    variable trees
+    variable type_layers
+    variable balanced 0
+    set arrays [tree_arrays $instances]
+    if {![dict size $arrays]} {
+        say "no tree array: no instance named <array>_unit<k> of a cell named <parent>_unit"
+        return {}
+    }
+    set count [index_conductors $shapes]
+    say "[dict size $arrays] [expr {[dict size $arrays] == 1 ? "tree array" : "tree arrays"}], $count conductor pieces on metal1 to metal7 and their vias"
+
+    # Gather the labels on conductors by text
+    set labelled [dict create]
+    foreach label [dict get $shapes labels] {
+        lassign $label text layer box
+        if {[dict exists $type_layers $layer]} {
+            dict lappend labelled $text [list [dict get $type_layers $layer] $box $layer]
+        }
+    }
+
+    set problems {}
+    dict for {array entry} $arrays {
+        set parent [dict get $entry parent]
+        set parent_cell [dict get $entry parent_cell]
+        set prefix [expr {$parent eq "." ? "" : "[string map {/ .} $parent]."}]
+        set numbers [lsort -integer [dict keys [dict get $entry units]]]
+        set paths [lmap number $numbers {dict get $entry units $number}]
+        say "tree array $array: [llength $paths] units, [lindex $paths 0] to [lindex $paths end], each of the cell ${parent_cell}_unit"
+        set good 1
+        foreach tree $trees {
+
+            # Find the root, one label or several on the same box
+            set root_text $prefix$tree
+            set roots {}
+            if {[dict exists $labelled $root_text]} {
+                set roots [lsort -unique [dict get $labelled $root_text]]
+            }
+            if {![llength $roots]} {
+                lappend problems "no root: the $tree tree of $array in $cell has no '$root_text' label on metal in its parent cell $parent_cell to mark its root"
+                set good 0
+                continue
+            }
+            if {[llength $roots] > 1} {
+                set where [lmap root $roots {point {*}[centre [lindex $root 1]]}]
+                lappend problems "more than one root: the $tree tree of $array in $cell has [llength $roots] '$root_text' labels on metal in its parent cell $parent_cell, at [join $where {, }], where one must mark its root"
+                set good 0
+                continue
+            }
+            set root [lindex $roots 0]
+
+            # Find each unit's port
+            set ports {}
+            set owners {}
+            set unlabelled {}
+            set unread {}
+            foreach path $paths {
+                set port_text [string map {/ .} $path].$tree
+                if {![dict exists $labelled $port_text]} {
+                    lappend unlabelled [file tail $path]
+                    lappend unread $port_text
+                    continue
+                }
+                foreach port [dict get $labelled $port_text] {
+                    lappend ports $port
+                    lappend owners [file tail $path]
+                }
+            }
+            if {[llength $unlabelled]} {
+                lappend problems "no port: [name_list $unlabelled] of $array in $cell [expr {[llength $unlabelled] > 1 ? "carry" : "carries"}] no '$tree' port label on metal, which would read '[lindex $unread 0]' once flattened"
+                set good 0
+            }
+
+            # Trace the tree and keep each unit's shortest port
+            lassign [trace $root $ports] reached visited
+            set lengths [dict create]
+            dict for {port length} $reached {
+                set unit [lindex $owners $port-1]
+                if {![dict exists $lengths $unit] || $length < [dict get $lengths $unit]} {
+                    dict set lengths $unit $length
+                }
+            }
+            set lost {}
+            foreach path $paths {
+                set unit [file tail $path]
+                if {$unit ni $unlabelled && ![dict exists $lengths $unit]} {
+                    lappend lost $unit
+                }
+            }
+            set where "[lindex $root 2] at [point {*}[centre [lindex $root 1]]]"
+            if {[llength $lost]} {
+                lappend problems "no path: [name_list $lost] of $array in $cell [expr {[llength $lost] > 1 ? "have" : "has"}] no path through metal and vias from the root of the $tree tree, on $where, to [expr {[llength $lost] > 1 ? "their" : "its"}] '$tree' port"
+                set good 0
+            }
+            if {![dict size $lengths]} {
+                say "tree array $array: $tree tree from its root on $where reaches no unit through $visited pieces"
+                continue
+            }
+
+            # Compare the longest and the shortest path, the first unit in order naming each tie
+            set longest ""
+            set shortest ""
+            foreach path $paths {
+                set unit [file tail $path]
+                if {![dict exists $lengths $unit]} {
+                    continue
+                }
+                set length [dict get $lengths $unit]
+                if {$longest eq "" || $length > [dict get $lengths $longest]} {
+                    set longest $unit
+                }
+                if {$shortest eq "" || $length < [dict get $lengths $shortest]} {
+                    set shortest $unit
+                }
+            }
+            set long_um [expr {[dict get $lengths $longest] / (2.0 * $scale)}]
+            set short_um [expr {[dict get $lengths $shortest] / (2.0 * $scale)}]
+            set spread [expr {([dict get $lengths $longest] - [dict get $lengths $shortest]) / (2.0 * $scale)}]
+            say "tree array $array: $tree tree from its root on $where reaches [dict size $lengths] units through $visited pieces, from [format %.4f $short_um] um ($shortest) to [format %.4f $long_um] um ($longest), a spread of [format %.4f $spread] um"
+
+            # Allow one grid step, with a margin for rounding
+            if {$spread > $grid_um + 1e-6} {
+                lappend problems "tree out of balance: in the $tree tree of $array in $cell, $longest is the longest at [format %.4f $long_um] um and $shortest the shortest at [format %.4f $short_um] um, [format %.4f $spread] um apart, more than one grid step ($grid_um um)"
+                set good 0
+            }
+        }
+        if {$good} {
+            incr balanced
+        }
+    }
+    return $problems
+}
+
 # List the devices that must be ringed, each as a name and a box
 proc layout_check::devices {instances shapes} {
     variable emitter_types
@@ -843,6 +1218,7 @@ proc layout_check::run {} {
     variable cell
     variable scale
     variable matched
+    variable balanced
     if {![info exists ::env(MELTAP_LAYOUT)] || $cell eq ""} {
         error "give the GDS in MELTAP_LAYOUT and its top cell in MELTAP_CELL"
     }
@@ -888,8 +1264,9 @@ proc layout_check::run {} {
         say "[llength $devices] devices to ring: [join [lmap device $devices {lindex $device 0}] {, }]"
     }
 
-    # Check the centroids, then the rings
+    # Check the centroids, the trees and then the rings
     set problems [check_centroids $instances $shapes]
+    lappend problems {*}[check_trees $instances $shapes]
     lappend problems {*}[check_rings $devices $shapes]
     if {![llength $devices]} {
         lappend problems "no device: $cell holds no npn13G2 and no A, B or dummy instance to ring"
@@ -902,7 +1279,7 @@ proc layout_check::run {} {
     if {[llength $problems]} {
         error [join $problems "; "]
     }
-    say "PASS, [llength $devices] devices ringed, $matched [expr {$matched == 1 ? "group" : "groups"}] of A and B in common centroid between dummies"
+    say "PASS, [llength $devices] devices ringed, $matched [expr {$matched == 1 ? "group" : "groups"}] of A and B in common centroid between dummies, $balanced [expr {$balanced == 1 ? "tree array" : "tree arrays"}] balanced"
 }
 
 if {[catch {layout_check::run} message]} {

@@ -15,13 +15,16 @@ if {[info commands meltap::${tile}::bench] eq ""} {
 }
 
 # Write the deck round the tile's circuit and measures
-lassign [meltap::${tile}::bench [set meltap::points::$tile]] title circuit measures
+lassign [meltap::${tile}::bench [set meltap::points::$tile]] title circuit measures options
+if {$options eq ""} {
+    set options "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+}
 set lines [concat \
     [list "* $title (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
         ".param vdd=1.2" \
-        ".option reltol=1e-6 vntol=1e-9 abstol=1e-15" \
+        ".option $options" \
         "Vcc vcc 0 {vdd}"] \
-    $circuit [list ".control" "op"] $measures [list ".endc" ".end"]]
+    $circuit [list ".control" "set num_threads=1" "op"] $measures [list ".endc" ".end"]]
 file mkdir [file dirname $output]
 set channel [open $output w]
 puts $channel [join $lines \n]

@@ -41,6 +41,7 @@ if {[catch {
     fail $message
 }
 set ports [dict get $description ports]
+set inner [expr {[dict exists $description inner] ? [dict get $description inner] : {}}]
 set expected [dict get $description devices]
 set sizes [dict get $description sizes]
 
@@ -55,7 +56,9 @@ file delete $netlist
 # Run xschem in batch mode
 # Several runs may start together, so each keeps its undo buffer in memory
 # and the scratch HOME keeps them out of the user's own .xschem folder.
-# xschem exits 0 after most errors, so the netlist itself is checked below.
+# xschem exits 0 after most errors, so the netlist itself is checked below. Its -q exit gives
+# status 10 on a sound netlist that holds three instance vectors of one symbol, so the run
+# ends with its own exit instead.
 if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
@@ -67,9 +70,10 @@ set setup [join [list \
     [list set lvs_netlist $lvs] \
     [list set meltap_sizes $sizes]] {; }]
 set env(HOME) $home
+set env(XSCHEM_USER_LIBRARY_PATH) $root/xschem
 if {[catch {
-    exec xschem -n -s -q -x --rcfile $kit/xschemrc --tcl $setup \
-        -o $scratch -N [file tail $output] $root/xschem/$tile.sch >& $log
+    exec xschem -n -s -x --rcfile $kit/xschemrc --tcl $setup --command {exit 0} \
+        -o $scratch -N [file tail $output] $root/xschem/$tile.sch < /dev/null >& $log
 } message]} {
     if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
         set message "exit status [lindex $::errorCode 2]"
@@ -80,29 +84,41 @@ if {![file exists $netlist] || [file size $netlist] == 0} {
     fail "xschem wrote no netlist for $point, see $log"
 }
 
-# Rename the subckt and collect its devices
+# Rename the top subckt and collect its devices; the subckts of its tiles follow it unchanged
 set channel [open $netlist]
 set lines [split [string trim [read $channel]] \n]
 close $channel
 set text {}
 set found [dict create]
 set header 0
+set top 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     switch -glob -- [string tolower [lindex $words 0]] {
         .subckt {
+            incr header
+            if {$header > 1} {
+                lappend text $line
+                continue
+            }
             set symbol_ports [lrange $words 2 end]
             set kept [lmap port $symbol_ports {expr {$port in $ports ? $port : [continue]}}]
             if {$kept ne $ports} {
                 fail "the subckt ports are '$symbol_ports', which do not hold '$ports' in that order"
             }
             lappend text ".subckt $point $ports"
-            incr header
+            set top 1
+        }
+        .ends {
+            set top 0
+            lappend text $line
         }
         *.pininfo {
         }
         x* - q* - r* - c* {
-            dict set found [lindex $words 0] $words
+            if {$top} {
+                dict set found [lindex $words 0] $words
+            }
             lappend text $line
         }
         * {
@@ -110,13 +126,13 @@ foreach line $lines {
         }
     }
 }
-if {$header != 1} {
-    fail "the netlist holds $header subckt headers, not one"
+if {$header < 1} {
+    fail "the netlist holds no subckt header"
 }
 
-# Drop a port of the symbol that the point leaves out, once no device uses it
+# Drop a port of the symbol that the point leaves out, once no device uses it, unless it is an inner net of the point
 foreach port $symbol_ports {
-    if {$port ni $ports} {
+    if {$port ni $ports && $port ni $inner} {
         dict for {name words} $found {
             if {$port in [lrange $words 1 end]} {
                 fail "$name uses the port $port, which $point leaves out"

@@ -1,4 +1,4 @@
-# Layout check on the built resistor pair and on broken copies of it
+# Layout check on the built resistor pair and tree arrays, and on broken copies of them
 
 set layout_point resistor_pair_w2_r1500_s4
 set layout_scratch $root/build/tests/layout_check
@@ -199,3 +199,42 @@ test "layout check fails a lone guard ring for want of a device" {
 test "layout check fails the unit HBT for want of a ring" {
     layout_check $root/build/gds/unit_hbt_e1_b700_s100.gds unit_hbt_e1_b700_s100
 } error "*FAIL, outside its ring: q1 (npn13G2_nx1) in unit_hbt_e1_b700_s100 lies outside every closed p+ ring*"
+
+# Pass the built tree arrays, whose three trees are balanced by symmetry
+foreach tree_point {tree_array_u4 tree_array_u16 tree_array_u64} {
+    test "layout check passes the built $tree_point" {
+        layout_check $root/build/gds/$tree_point.gds $tree_point
+    } ok
+}
+
+# Hold every unit's path to one grid step, a unit moved outward along its last branch. In a 2 by 2
+# array array_unit1 and array_unit3 share the left column's branch, so moving array_unit1 down puts
+# the longer path first and moving array_unit3 up puts it second.
+test "layout check passes array_unit1 moved 5 nm down its last branch" {
+    layout_check [changed_copy tree_array_u4 unit1_down_5nm move_instance.py name array_unit1 dx 0 dy -0.005] tree_array_u4
+} ok
+test "layout check fails array_unit1 moved 10 nm down its last branch" {
+    layout_check [changed_copy tree_array_u4 unit1_down_10nm move_instance.py name array_unit1 dx 0 dy -0.010] tree_array_u4
+} error "*FAIL, tree out of balance: in the b tree of array in tree_array_u4, array_unit1 is the longest at * um and array_unit2 the shortest at * um, 0.0100 um apart*"
+test "layout check passes array_unit3 moved 5 nm up its last branch" {
+    layout_check [changed_copy tree_array_u4 unit3_up_5nm move_instance.py name array_unit3 dx 0 dy 0.005] tree_array_u4
+} ok
+test "layout check fails array_unit3 moved 10 nm up its last branch" {
+    layout_check [changed_copy tree_array_u4 unit3_up_10nm move_instance.py name array_unit3 dx 0 dy 0.010] tree_array_u4
+} error "*FAIL, tree out of balance: in the b tree of array in tree_array_u4, array_unit3 is the longest at * um and array_unit1 the shortest at * um, 0.0100 um apart*"
+
+# Fail a unit cut off from its tree, at a via of its leaf stack and at the metal that joins its port to the stack
+test "layout check fails array_unit2's base stack without its Via2" {
+    layout_check [changed_copy tree_array_u4 unit2_no_via2 cut_leaf.py unit array_unit2 port b layer Via2] tree_array_u4
+} error "*FAIL, no path: array_unit2 of array in tree_array_u4 has no path through metal and vias from the root of the b tree*"
+test "layout check fails array_unit4 without the Metal1 that joins its emitter port to its stack" {
+    layout_check [changed_copy tree_array_u4 unit4_no_emitter_metal1 cut_leaf.py unit array_unit4 port e layer Metal1] tree_array_u4
+} error "*FAIL, no path: array_unit4 of array in tree_array_u4 has no path through metal and vias from the root of the e tree*"
+
+# Fail a tree whose root is not labelled, and units whose port is not
+test "layout check fails a tree array without the e text at its emitter tree's root" {
+    layout_check [changed_copy tree_array_u4 no_emitter_root drop_label.py text e] tree_array_u4
+} error "*FAIL, no root: the e tree of array in tree_array_u4 has no 'e' label on metal in its parent cell tree_array_u4*"
+test "layout check fails a tree array whose unit cell lacks its c text" {
+    layout_check [changed_copy tree_array_u4 no_collector_port drop_label.py cell tree_array_u4_unit text c] tree_array_u4
+} error "*FAIL, no port: array_unit1, array_unit2, array_unit3, array_unit4 of array in tree_array_u4 carry no 'c' port label on metal, which would read 'array_unit1.c' once flattened*"

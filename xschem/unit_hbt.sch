@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Sizes come from the Tcl dict meltap_sizes, which scripts/unit_schematic.tcl
+T {Sizes come from the Tcl dict meltap_sizes, which scripts/tile_schematic.tcl
 sets from meltap::unit_hbt::geometry for one point.
 The npn13G2 and rppd carry their own lvs_format, because the kit's KLayout LVS
 deck reads Nx=4 where the symbol writes m=4, and cannot parse the rppd value.} 80 -280 0 0 0.3 0.3 {}
@@ -27,7 +27,7 @@ C {ipin.sym} 120 0 0 0 {name=p2 lab=b}
 C {iopin.sym} 320 210 1 0 {name=p3 lab=e}
 C {iopin.sym} 520 -30 3 0 {name=p4 lab=vss}
 C {lab_pin.sym} 360 0 2 0 {name=p7 lab=sub}
-C {lab_pin.sym} 520 90 0 0 {name=p8 lab=sub}
+C {iopin.sym} 520 90 1 0 {name=p8 lab=sub}
 C {lab_wire.sym} 260 0 0 0 {name=p5 lab=bi}
 C {lab_wire.sym} 380 60 0 0 {name=p6 lab=ei}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1

@@ -1,7 +1,10 @@
 # Drawing helpers for Magic, in um
 
 namespace eval meltap::magic {
-    namespace export box rect pad stack place port
+    namespace export box rect pad stack place port subcell recording
+    variable recorded {}
+    variable ported {}
+    variable recording 0
 }
 
 # Set the box to a rectangle
@@ -11,8 +14,45 @@ proc meltap::magic::box {x1 y1 x2 y2} {
 
 # Paint one layer over a rectangle
 proc meltap::magic::rect {layer x1 y1 x2 y2} {
+    variable recording
+    variable recorded
     box $x1 $y1 $x2 $y2
     ::magic::paint $layer
+    if {$recording} {
+        lappend recorded [list $layer $x1 $y1 $x2 $y2]
+    }
+}
+
+# Run a script and give the rectangles that it painted, each as layer and corners, and its ports
+proc meltap::magic::recording {script} {
+    variable recording
+    variable recorded
+    variable ported
+    set recorded {}
+    set ported {}
+    set recording 1
+    set code [catch {uplevel 1 $script} message options]
+    set recording 0
+    if {$code} {
+        return -options $options $message
+    }
+    dict create shapes $recorded ports $ported
+}
+
+# Draw a script into a fresh cell of its own, then return to the cell being drawn
+proc meltap::magic::subcell {name script} {
+    set parent [::magic::cellname list self]
+    if {[::magic::cellname list exists $name] ne "0"} {
+        error "meltap: cell '$name' is drawn already"
+    }
+    file delete $name.mag
+    ::magic::load $name
+    set code [catch {uplevel 1 $script} message options]
+    ::magic::load $parent
+    if {$code} {
+        return -options $options $message
+    }
+    return $message
 }
 
 # Paint a metal rectangle around a centre
@@ -47,7 +87,12 @@ proc meltap::magic::place {device x y {name ""}} {
 
 # Paint a metal patch in the top cell and label it as a port
 proc meltap::magic::port {name layer x1 y1 x2 y2} {
+    variable recording
+    variable ported
     rect $layer $x1 $y1 $x2 $y2
+    if {$recording} {
+        dict set ported $name [list $layer $x1 $y1 $x2 $y2]
+    }
     ::magic::label $name c $layer
     ::magic::port make
 }

@@ -1,7 +1,7 @@
 # Swept sets of the tiles
 
 namespace eval meltap::points {
-    variable tiles {unit_hbt guard_ring resistor_pair}
+    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror}
 
     # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
     # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
@@ -24,6 +24,20 @@ namespace eval meltap::points {
         resistor_pair_w1_r400_s2       {width 1 value 400 segments 2} \
         resistor_pair_w2_r1500_s4      {width 2 value 1500 segments 4} \
         resistor_pair_w5_r3200_s4      {width 5 value 3200 segments 4}]
+
+    # The unit of the sizing in doc/sizing.md, 1954.4 ohm of ballast, 0.613 pF of bypass and 500 ohm
+    # of stopper, in arrays of 4, 16 and 64
+    variable tree_array [dict create \
+        tree_array_u4                  {units 4 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
+        tree_array_u16                 {units 16 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
+        tree_array_u64                 {units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500}]
+
+    # The replicas of both halves for the ratios of the sizing study, 4, 8 and 16, over an array of
+    # 64 units, each the tree array's unit with its bypass
+    variable cc_mirror [dict create \
+        cc_mirror_n4                   {ratio 4 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
+        cc_mirror_n8                   {ratio 8 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
+        cc_mirror_n16                  {ratio 16 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500}]
 }
 
 # List every point of every tile

@@ -26,6 +26,21 @@ namespace eval meltap::unit_hbt {
     variable grid 0.005
 }
 
+# Offsets in um from the kit PCells as drawn: the npn13G2 emitter pitch and pins,
+# the rppd contact heads and implant margins, the cmim bottom-plate margin and the ptap1 edge.
+namespace eval meltap::unit_hbt {
+    variable pitch 1.85
+    variable npn_half_width 3.35
+    variable npn_bottom -3.33
+    variable npn_top 3.78
+    variable rppd_head 0.43
+    variable rppd_margin 0.61
+    variable rppd_side 0.2
+    variable plate_margin 0.6
+    variable tap_margin 0.13
+    variable gap 1.0
+}
+
 # Refuse a dict that the tile cannot draw
 proc meltap::unit_hbt::check {unit} {
     variable required
@@ -130,6 +145,38 @@ proc meltap::unit_hbt::geometry {unit} {
     return $sizes
 }
 
+# Give the box that a unit's drawn shapes fill, implants left out, with the transistor at the origin
+proc meltap::unit_hbt::footprint {unit} {
+    variable pitch
+    variable npn_half_width
+    variable npn_bottom
+    variable npn_top
+    variable rppd_head
+    variable rppd_margin
+    variable rppd_side
+    variable plate_margin
+    variable tap_margin
+    variable gap
+    set sizes [geometry $unit]
+    set right [expr {$npn_half_width + $pitch * ([dict get $sizes emitters] - 1)}]
+    set x1 [expr {-$npn_half_width - $gap - [dict get $sizes tap_w] - $tap_margin}]
+    set ballast_x [expr {$right + $gap + $rppd_side}]
+    set ballast_right [expr {$ballast_x + [dict get $sizes ballast_w]}]
+    set stopper_bottom [expr {$npn_bottom - $gap - $rppd_margin - [dict get $sizes stopper_l] - $rppd_head}]
+    set ballast_bottom [expr {-[dict get $sizes ballast_l] - 1.5 * $rppd_head}]
+    set x2 $ballast_right
+    set y1 [expr {min($stopper_bottom, $ballast_bottom, -[dict get $sizes tap_l] / 2.0)}]
+    set y2 [expr {max($npn_top + $gap, [dict get $sizes tap_l] / 2.0)}]
+    set side [dict get $sizes bypass_side]
+    if {$side > 0} {
+        set cap_x [expr {$ballast_right + $rppd_side + $gap + 3.0}]
+        set x2 [expr {$cap_x + $side + $plate_margin}]
+        set y1 [expr {min($y1, -$side / 2.0 - $plate_margin)}]
+        set y2 [expr {max($y2, $side / 2.0 + $plate_margin)}]
+    }
+    list $x1 $y1 $x2 $y2
+}
+
 # Name a length for a cell name, as 2p44 for 2.44 um
 proc meltap::unit_hbt::tag {um} {
     string map {. p} [format %g $um]
@@ -184,7 +231,7 @@ proc meltap::unit_hbt::netlist {unit lvs} {
     if {$side > 0} {
         dict set devices $bypass [list {ei e} cap_cmim [list w ${side}e-6 l ${side}e-6 m 1]]
     }
-    dict create ports {c b e vss} devices $devices sizes $sizes
+    dict create ports {c b e vss} inner {sub} devices $devices sizes $sizes
 }
 
 # Give the DC bench's title, circuit and measures: 100 uA through each ballast and each stopper, the drop against the dict

@@ -1,4 +1,4 @@
-# Copy of a resistor pair with one instance moved, a deliberately broken test input
+# Copy of a tile with one instance of its top cell moved, a deliberately broken test input
 
 import pya
 

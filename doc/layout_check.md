@@ -1,6 +1,6 @@
 # Layout check
 
-scripts/layout_check.tcl is the project's own check of matching and guard rings. It runs inside Magic on a built GDS and reads only its geometry, never the generator's numbers. `make layout-check` runs it on every resistor pair point, and the fault ring_removed in signoff/tiles.toml must make it fail. The tree balance part, which comes with the tree array, is not written yet.
+scripts/layout_check.tcl is the project's own check of matching, tree balance and guard rings. It runs inside Magic on a built GDS and reads only its geometry, never the generator's numbers. `make layout-check` runs it on every resistor pair, tree array and cc_mirror point, and the fault ring_removed in signoff/tiles.toml must make it fail.
 
 You run it on one layout as the Makefile does.
 
@@ -22,6 +22,41 @@ The check gathers instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_du
 | a dummy beyond each end of the row, its centre within the row's span across it | group G in CELL has no left (right, bottom, top) dummy |
 
 The row runs along the axis in which the A and B centres spread more, so a row in x has left and right ends and a column has bottom and top ends.
+
+## Tree balance
+
+The tree array feeds its units through three balanced H-trees, each on a metal of its own. The check finds each tree array by its names. A parent cell, the top cell or any cell below it, holds unit instances named `<array>_unit<k>`, each an instance of the cell `<parent>_unit`, where `<parent>` is the parent cell's name. In a built array these are `array_unit1` to `array_unitN` of the cell `tree_array_u<N>_unit`. The parent cell labels the root of each tree on a pad, and each unit labels its ports on metal1.
+
+| tree | root label in the parent cell | tree metal | port label in each unit |
+|---|---|---|---|
+| base feed | b on metal3 | Metal3 | b on metal1 |
+| emitter return | e on metal4 | Metal4 | e on metal1 |
+| collector | c on metal7 | TopMetal2 | c on metal1 |
+
+Each leaf of a tree goes down a via stack to the unit's port. After flattening, the port of the third unit reads `array_unit3.b`. In an array placed below the top cell, the parent's path comes first in dots, so the root reads `pair.b` and the port `pair.array_unit3.b`. The check takes the root and the ports by these texts alone, so it would trace a tree drawn on any metal.
+
+The check traces each tree from its root label through metal1 to metal7 and the vias between them, and gives each unit the length of its shortest path from the centre of the root label to the centre of its port label. Magic's flattened layout comes back as rectangles split at vias, pads and every change of width, so a drawn wire may come back in several pieces. The check merges the pieces of one type that share a whole edge and takes each via as a piece on both metals that it joins. The nodes of its graph are the overlaps and shared edges where two pieces meet, the two label boxes counting as pieces. Within a piece, a path goes in from its node to the piece's middle line, runs along the piece's longer side and comes out to the next node. A step from one metal to the next through a via adds no length, and a run across a via's area counts as metal. Dijkstra's method then gives the shortest path to every port.
+
+The middle line matters at the junctions of an H-tree, where the path enters a branch from one side and leaves it to both. A straight run between node centres would count the branch's full width for the turn out of the far side and nothing for the near side, so two sibling units would differ by up to a branch width. The middle line counts half the width on each side, as the drawn centre lines do.
+
+| requirement | fails with |
+|---|---|
+| one label with the tree's name on metal in the parent cell | no root, or more than one root |
+| each unit carries the tree's port label on metal | no port |
+| a path through metal and vias from the root to every unit's port | no path |
+| the longest and the shortest path of each tree agree within one 5 nm grid step | tree out of balance |
+
+"No path" names the units and the tree. "Tree out of balance" names the tree and the longest and the shortest unit with their lengths in um. The limit has a margin for rounding, as in the centroid check. For each tree the progress lines give the root's layer and place, the units reached, the pieces visited, the shortest and the longest length and the spread. The PASS line counts the balanced tree arrays.
+
+The three trees of each built array come out with a spread of 0.0000 um.
+
+| point | b | e | c |
+|---|---|---|---|
+| tree_array_u4 | 30.6750 um | 32.6750 um | 35.7600 um |
+| tree_array_u16 | 92.0250 um | 94.0250 um | 97.1100 um |
+| tree_array_u64 | 214.7250 um | 216.7250 um | 219.8100 um |
+
+The whole check takes about 3.3 s on tree_array_u64 on one core, of which the tree balance part takes about 1 s.
 
 ## Guard rings
 
@@ -68,6 +103,21 @@ tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s
 
 In unit_row_flipped the mirror moves q_a1's emitter from x = 0 to 0.370 um in a unit box from -5.380 to 5.750 um, so A's centroid moves 0.185 um by hand, as the check now finds. The earlier check measured 0.150 um from Magic's instance boxes. The earlier check passed metal2_tie only because it took a vss label on any layer as a tie to whatever it touched. For that reason it also passed metal2_no_via. The earlier cases, which shift a centroid by 5 and 10 nm, drop a dummy, cut the ring once, move a dummy out of the ring and remove the ring, give the same verdicts under both.
 
+The tree array cases run the check on the three built arrays, which pass, and on copies of tree_array_u4. move_instance.py moves a unit's instance along the last branch of its trees, away from its sibling, while its leaf stacks, drawn in the parent cell, stay. The path from each stack to the port then grows or shrinks by the move. The table gives each copy's verdict under the check before the tree balance part (commit 46c7cbd) and under this one, from one run of each on the copies in build/tests/layout_check.
+
+| copy | change | before | now |
+|---|---|---|---|
+| unit1_down_5nm | array_unit1 moved 5 nm down | pass | pass, a spread of 0.0050 um in each tree |
+| unit1_down_10nm | array_unit1 moved 10 nm down | pass | fail, 0.0100 um out of balance in each tree |
+| unit3_up_5nm | array_unit3, the sibling of array_unit1, moved 5 nm up | pass | pass, a spread of 0.0050 um in each tree |
+| unit3_up_10nm | array_unit3 moved 10 nm up | pass | fail, 0.0100 um out of balance in each tree |
+| unit2_no_via2 | the Via2 of array_unit2's base stack deleted | pass | fail, no path in the b tree |
+| unit4_no_emitter_metal1 | the Metal1 between array_unit4's emitter port and its stack deleted | pass | fail, no path in the e tree |
+| no_emitter_root | the e text at the root of the emitter tree deleted | pass | fail, no root |
+| no_collector_port | the c text of the unit cell deleted | pass | fail, no port for all four units |
+
+Moving array_unit1 down lengthens its b and c paths and shortens its e path, whose stack lies below the port. It is then the longest unit of the b and c trees, named before its sibling, and the shortest of the e tree. Moving array_unit3 up lengthens all three, so the longer path is the sibling's. The cases of a missing and a garbled layout above cover the tree array too, since the check refuses such a file before it reads any cell.
+
 ## Known limits
 
 Two cases fail and stay listed in tests/misses.txt.
@@ -76,3 +126,5 @@ Two cases fail and stay listed in tests/misses.txt.
 - The check takes a subcell's own vss label, which Magic's flattening names path.vss, as a tie, without tracing that port to the top cell's vss. A pair placed alone in a new top cell still passes.
 
 Two more limits can only fail a good layout, not pass a bad one. The check traces ties through metal1 and metal2 only, so a ring tied to vss through metal3 or higher fails with "ring not tied". A unit whose tap joins a p+ rail shared with its neighbours fails with "device on its ring", because the rail's loop runs beyond the unit's box.
+
+The tree balance part has limits of its own. It finds a tree array only by the names that Tree balance gives. An array whose units are named otherwise, or whose unit cell is not named after its parent, is not checked, and the progress line says "no tree array". It compares lengths only, so a branch drawn narrower than its sibling passes as long as the lengths agree. A unit joined to its tree by two routes is measured along the shorter one. The part leaves out non-Manhattan metal, so an angled branch fails with "no path", which can only fail a good layout.
