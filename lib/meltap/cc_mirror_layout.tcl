@@ -3,6 +3,7 @@
 # Each net climbs from its port on a Metal2 stub to its rail on Metal3, and the rails of all rows
 # meet on a Metal4 spine at the pattern's centre column, where the net's port is labelled.
 namespace eval meltap::cc_mirror {
+    namespace import -force ::meltap::magic::*
     variable stub_width 0.4
     variable via 0.3
     variable spine_space 0.5
@@ -12,18 +13,6 @@ namespace eval meltap::cc_mirror {
     # other way, so A's spine between two rows is two slot pitches shorter than B's. The emitter
     # spines are twice as wide as their rails to halve that difference, near 0.01 % of the current.
     variable spine_widths {c 1.2 b 0.6 e 3.0}
-    variable planes {
-        metal2 metal2 metal3 metal3 metal4 metal4 metal5 metal5 metal6 metal6 metal7 metal7
-        via1 metal2 via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}
-        via5 {metal5 metal6} via6 {metal6 metal7}
-    }
-    variable spacing {metal2 0.25 metal3 0.25 metal4 0.25 metal5 0.25 metal6 1.7 metal7 2.0}
-}
-
-# Give a square round a centre
-proc meltap::cc_mirror::square {x y size} {
-    set half [expr {$size / 2.0}]
-    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Give the centre of a port
@@ -44,36 +33,6 @@ proc meltap::cc_mirror::stub {ports net rail_y} {
         [list via2 {*}[square $x $rail_y $via]]
 }
 
-# Move a shape by an offset
-proc meltap::cc_mirror::moved {shape dx dy} {
-    lassign $shape layer x1 y1 x2 y2
-    list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-}
-
-# Refuse shapes of different nets that come closer on a metal than its spacing
-proc meltap::cc_mirror::clear {shapes others} {
-    variable planes
-    variable spacing
-    foreach shape $shapes {
-        lassign $shape net layer x1 y1 x2 y2
-        foreach other $others {
-            lassign $other other_net other_layer ox1 oy1 ox2 oy2
-            if {$net eq $other_net || ![dict exists $planes $layer] || ![dict exists $planes $other_layer]} {
-                continue
-            }
-            foreach plane [dict get $planes $layer] {
-                if {$plane ni [dict get $planes $other_layer]} {
-                    continue
-                }
-                set space [dict get $spacing $plane]
-                if {$ox1 < $x2 + $space && $x1 < $ox2 + $space && $oy1 < $y2 + $space && $y1 < $oy2 + $space} {
-                    error "cc_mirror: the $net wiring's $layer at ($x1, $y1) to ($x2, $y2) comes within $space um of $other_net's $other_layer at ($ox1, $oy1) to ($ox2, $oy2)"
-                }
-            }
-        }
-    }
-}
-
 # Draw one mirror into the current cell, the rows' bands from the origin
 proc meltap::cc_mirror::draw {mirror} {
     variable ring
@@ -82,7 +41,6 @@ proc meltap::cc_mirror::draw {mirror} {
     variable spine_order
     variable spine_widths
     variable via
-    namespace import -force ::meltap::magic::*
 
     check $mirror
     set unit [unit_of $mirror]
@@ -91,23 +49,10 @@ proc meltap::cc_mirror::draw {mirror} {
     lassign [pitch $mirror] pitch_x pitch_y
     set parent [::magic::cellname list self]
 
-    # Draw the unit once in a cell of its own, and hold its box to the unit's footprint. The unit's
-    # own port labels go, because the kit's LVS joins them to the mirror's nets as c|ca and finds no port ca.
+    # Draw the unit once in a cell of its own, without its port labels, because the kit's LVS
+    # joins them to the mirror's nets as c|ca and finds no port ca
     set unit_cell ${parent}_unit
-    set drawn [subcell $unit_cell {
-        set recorded [recording {meltap::unit_hbt::draw $unit}]
-        ::magic::select top cell
-        set box [::magic::box values]
-        ::magic::erase labels
-        set recorded
-    }]
-    lassign [meltap::unit_hbt::footprint $unit] fx1 fy1 fx2 fy2
-    ::magic::box values 0 0 1um 1um
-    set scale [lindex [::magic::box values] 2]
-    lassign [lmap value $box {expr {$value / double($scale)}}] bx1 by1 bx2 by2
-    if {$bx1 < $fx1 - 0.01 || $by1 < $fy1 - 0.01 || $bx2 > $fx2 + 0.01 || $by2 > $fy2 + 0.01} {
-        error "cc_mirror: the unit spans ($bx1, $by1) to ($bx2, $by2), beyond its footprint ($fx1, $fy1) to ($fx2, $fy2)"
-    }
+    set drawn [meltap::unit_hbt::draw_cell $unit_cell $unit cc_mirror drop]
     set ports [dict get $drawn ports]
 
     # Place the units
@@ -194,8 +139,8 @@ proc meltap::cc_mirror::draw {mirror} {
             lappend units [list unit {*}[moved $shape $x $y]]
         }
     }
-    clear $wiring $units
-    clear $wiring $wiring
+    clear cc_mirror $wiring $units
+    clear cc_mirror $wiring $wiring
 
     # Draw the wiring and label each net on its spine
     foreach shape $wiring {

@@ -1,10 +1,18 @@
 # Drawing helpers for Magic, in um
 
 namespace eval meltap::magic {
-    namespace export box rect pad stack place port subcell recording
+    namespace export box rect pad stack place port subcell recording square moved clear
     variable recorded {}
     variable ported {}
     variable recording 0
+
+    # Metals that each type occupies, and the spacing that a generator keeps between nets on each
+    variable planes {
+        metal2 metal2 metal3 metal3 metal4 metal4 metal5 metal5 metal6 metal6 metal7 metal7
+        via1 metal2 via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}
+        via5 {metal5 metal6} via6 {metal6 metal7}
+    }
+    variable spacing {metal2 0.25 metal3 0.25 metal4 0.25 metal5 0.25 metal6 1.7 metal7 2.0}
 }
 
 # Set the box to a rectangle
@@ -95,6 +103,43 @@ proc meltap::magic::port {name layer x1 y1 x2 y2} {
     }
     ::magic::label $name c $layer
     ::magic::port make
+}
+
+# Give a square round a centre
+proc meltap::magic::square {x y size} {
+    set half [expr {$size / 2.0}]
+    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Move a shape, given as layer and corners, by an offset
+proc meltap::magic::moved {shape dx dy} {
+    lassign $shape layer x1 y1 x2 y2
+    list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+# Refuse shapes of different nets, each given as net, layer and corners, that come closer on a
+# metal than its spacing
+proc meltap::magic::clear {tile shapes others} {
+    variable planes
+    variable spacing
+    foreach shape $shapes {
+        lassign $shape net layer x1 y1 x2 y2
+        foreach other $others {
+            lassign $other other_net other_layer ox1 oy1 ox2 oy2
+            if {$net eq $other_net || ![dict exists $planes $layer] || ![dict exists $planes $other_layer]} {
+                continue
+            }
+            foreach plane [dict get $planes $layer] {
+                if {$plane ni [dict get $planes $other_layer]} {
+                    continue
+                }
+                set space [dict get $spacing $plane]
+                if {$ox1 < $x2 + $space && $x1 < $ox2 + $space && $oy1 < $y2 + $space && $y1 < $oy2 + $space} {
+                    error "$tile: the $net wiring's $layer at ($x1, $y1) to ($x2, $y2) comes within $space um of $other_net's $other_layer at ($ox1, $oy1) to ($ox2, $oy2)"
+                }
+            }
+        }
+    }
 }
 
 package provide meltap::magic 0.1

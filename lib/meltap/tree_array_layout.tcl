@@ -3,13 +3,8 @@
 # Each tree runs on a metal of its own: the base feed on Metal3, the emitter return on Metal4 and
 # the collector on TopMetal2. A branch is as wide as the units below it need, within the limits given.
 namespace eval meltap::tree_array {
+    namespace import -force ::meltap::magic::*
     variable trees {b metal3 0.6 0.6 0.6  e metal4 1.0 3.0 0.1  c metal7 2.0 4.0 0.1}
-    variable planes {
-        metal2 metal2 metal3 metal3 metal4 metal4 metal5 metal5 metal6 metal6 metal7 metal7
-        via1 metal2 via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}
-        via5 {metal5 metal6} via6 {metal6 metal7}
-    }
-    variable spacing {metal2 0.25 metal3 0.25 metal4 0.25 metal5 0.25 metal6 1.7 metal7 2.0}
 
     # Offsets of the leaves from their ports: the collector's stack stands left of its port and
     # the emitter's below its port, clear of the unit's own bypass stack
@@ -31,7 +26,12 @@ proc meltap::tree_array::width {tree units} {
 # Give the layer of a tree
 proc meltap::tree_array::layer {tree} {
     variable trees
-    dict get [dict create {*}[concat {*}[lmap {name layer least most per_unit} $trees {list $name $layer}]]] $tree
+    foreach {name layer least most per_unit} $trees {
+        if {$name eq $tree} {
+            return $layer
+        }
+    }
+    error "tree_array: no tree $tree"
 }
 
 # Give the leaf points of the three trees and the shapes that bring each port up to its tree, in unit coordinates
@@ -71,12 +71,6 @@ proc meltap::tree_array::leaves {ports} {
     dict create points [dict create b $b e $e c $c] shapes [array get shapes]
 }
 
-# Give a square round a centre
-proc meltap::tree_array::square {x y size} {
-    set half [expr {$size / 2.0}]
-    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Give the rectangles of one tree, from the branches between its leaves
 proc meltap::tree_array::tree_shapes {tree points columns rows} {
     set layer [layer $tree]
@@ -109,40 +103,9 @@ proc meltap::tree_array::tree_shapes {tree points columns rows} {
     return $shapes
 }
 
-# Move a shape by an offset
-proc meltap::tree_array::moved {shape dx dy} {
-    lassign $shape layer x1 y1 x2 y2
-    list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-}
-
-# Refuse shapes of different nets that come closer on a metal than its spacing
-proc meltap::tree_array::clear {shapes others} {
-    variable planes
-    variable spacing
-    foreach shape $shapes {
-        lassign $shape net layer x1 y1 x2 y2
-        foreach other $others {
-            lassign $other other_net other_layer ox1 oy1 ox2 oy2
-            if {$net eq $other_net || ![dict exists $planes $layer] || ![dict exists $planes $other_layer]} {
-                continue
-            }
-            foreach plane [dict get $planes $layer] {
-                if {$plane ni [dict get $planes $other_layer]} {
-                    continue
-                }
-                set space [dict get $spacing $plane]
-                if {$ox1 < $x2 + $space && $x1 < $ox2 + $space && $oy1 < $y2 + $space && $y1 < $oy2 + $space} {
-                    error "tree_array: the $net tree's $layer at ($x1, $y1) to ($x2, $y2) comes within $space um of $other_net's $other_layer at ($ox1, $oy1) to ($ox2, $oy2)"
-                }
-            }
-        }
-    }
-}
-
 # Draw one array into the current cell, the units' boxes from the origin
 proc meltap::tree_array::draw {array} {
     variable ring
-    namespace import -force ::meltap::magic::*
 
     check $array
     set unit [unit_of $array]
@@ -150,27 +113,15 @@ proc meltap::tree_array::draw {array} {
     set origins [origins $array]
     set parent [::magic::cellname list self]
 
-    # Draw the unit once in a cell of its own, and hold its box to the unit's footprint
+    # Draw the unit once in a cell of its own
     set unit_cell ${parent}_unit
-    set drawn [subcell $unit_cell {
-        set recorded [recording {meltap::unit_hbt::draw $unit}]
-        ::magic::select top cell
-        set box [::magic::box values]
-        set recorded
-    }]
-    lassign [meltap::unit_hbt::footprint $unit] fx1 fy1 fx2 fy2
-    ::magic::box values 0 0 1um 1um
-    set scale [lindex [::magic::box values] 2]
-    lassign [lmap value $box {expr {$value / double($scale)}}] bx1 by1 bx2 by2
-    if {$bx1 < $fx1 - 0.01 || $by1 < $fy1 - 0.01 || $bx2 > $fx2 + 0.01 || $by2 > $fy2 + 0.01} {
-        error "tree_array: the unit spans ($bx1, $by1) to ($bx2, $by2), beyond its footprint ($fx1, $fy1) to ($fx2, $fy2)"
-    }
+    set drawn [meltap::unit_hbt::draw_cell $unit_cell $unit tree_array]
 
     # Find the leaves and hold them clear of the unit's own metal
     set leaves [leaves [dict get $drawn ports]]
     set unit_shapes [lmap shape [dict get $drawn shapes] {list unit {*}$shape}]
     dict for {tree shapes} [dict get $leaves shapes] {
-        clear [lmap shape $shapes {list $tree {*}$shape}] $unit_shapes
+        clear tree_array [lmap shape $shapes {list $tree {*}$shape}] $unit_shapes
     }
 
     # Place the units
@@ -198,7 +149,7 @@ proc meltap::tree_array::draw {array} {
         set points [lmap origin $origins {list [expr {[lindex $origin 0] + $lx}] [expr {[lindex $origin 1] + $ly}]}]
         set branches($tree) [lmap shape [tree_shapes $tree $points $columns $rows] {list $tree {*}$shape}]
         set root($tree) [centre $points $columns 0 0 $columns $rows]
-        clear $branches($tree) $all
+        clear tree_array $branches($tree) $all
         lappend all {*}$branches($tree)
     }
 

@@ -91,3 +91,27 @@ proc meltap::unit_hbt::draw {unit} {
         rect metal1 $ballast_mid [expr {$e_y - 0.2}] [expr {$cap_x - 1.6}] [expr {$e_y + 0.2}]
     }
 }
+
+# Draw one unit into a cell of its own for a tile that places it, and give its shapes and ports.
+# A tile whose own port labels would meet the unit's asks for the unit's labels to go.
+proc meltap::unit_hbt::draw_cell {name unit tile {labels keep}} {
+    set drawn [meltap::magic::subcell $name {
+        set recorded [meltap::magic::recording {draw $unit}]
+        ::magic::select top cell
+        set box [::magic::box values]
+        if {$labels ne "keep"} {
+            ::magic::erase labels
+        }
+        set recorded
+    }]
+
+    # Hold the drawn box to the unit's footprint
+    lassign [footprint $unit] fx1 fy1 fx2 fy2
+    ::magic::box values 0 0 1um 1um
+    set scale [lindex [::magic::box values] 2]
+    lassign [lmap value $box {expr {$value / double($scale)}}] bx1 by1 bx2 by2
+    if {$bx1 < $fx1 - 0.01 || $by1 < $fy1 - 0.01 || $bx2 > $fx2 + 0.01 || $by2 > $fy2 + 0.01} {
+        error "$tile: the unit spans ($bx1, $by1) to ($bx2, $by2), beyond its footprint ($fx1, $fy1) to ($fx2, $fy2)"
+    }
+    return $drawn
+}
