@@ -10,14 +10,15 @@ architecture document.
 Findings of the review
 ======================
 
-The unit HBT, guard ring and resistor pair tiles are built. They are Tcl
+The unit HBT, guard ring, resistor pair, tree-fed array and common-centroid
+mirror tiles are built. They are Tcl
 generators for Magic whose swept sets are judged by ``signoff run
 signoff/tiles.toml``, and the kit's KLayout LVS runs over the same sets from
 ``make test``. The sizing script is written, and it refuses the released dict
 because its load window is empty, which is case 2 of the second table. The
-ring and matching parts of the Tcl layout check and the fault
-``ring_removed`` are built. The driver, its testbenches, the other faults and
-the tree balance part of the layout check are not built yet. The last column
+ring, matching and tree balance parts of the Tcl layout check and the fault
+``ring_removed`` are built. The driver, its testbenches and the other faults
+are not built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
 the finding open.
 
@@ -122,9 +123,9 @@ the finding open.
      - Major
      - The via is opened in the trunk of one half's tree. That cuts the
        whole half, and the gain falls by about 6 dB.
-     - Fault entries that must fail lvs and the spec row gain. The fault and
-       the tree array are not built yet. ``release:fault:tree_via``
-       and ``release:cell:tree_array`` hold it open.
+     - Fault entries that must fail lvs and the spec row gain. The tree
+       array is built, but the fault needs the driver's testbenches.
+       ``release:fault:tree_via`` holds it open.
    * - 8
      - A ring check of closure alone cannot catch a removed ring. With one
        ring deleted, every remaining ring is still closed, so the check
@@ -137,7 +138,7 @@ the finding open.
      - The fault ``ring_removed`` in ``signoff/tiles.toml``, which the Tcl
        check fails with "no ring", and the check's own tests in
        ``tests/test_layout_check.tcl``. ``release:check:layout`` holds the
-       check's unwritten tree balance part open.
+       check's two listed misses open.
    * - 9
      - CI overruns 60 minutes on 2 cores. A ramped pcomp makes about 184
        CPU-minutes, 92 minutes on 2 cores, and one 2.4 GHz ramp comes near

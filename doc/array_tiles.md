@@ -99,3 +99,27 @@ The DC bench holds ba and bb of every point at 1.046 V, where an operating point
 | mirror_mismatch | within 0.05 % | On average each unit sees 2 um more of the emitter spine on one side, 0.67 squares of Metal4 at 0.088 ohm carrying one row's 0.51 mA. That is 30 uV over the 2.2 kohm of ballast and 1/gm, a hand value of 0.011 % (0.005 % at n = 16). The band holds four times that for the spread of the metal and the emitter over the corners. |
 
 One unit moved from A to B moves the figure by 200/m %, 12.5 % at 16 replicas a side, which a second simulation confirmed, and a replica set at n/2 moves it by about 67 %.
+
+## Results
+
+These figures come from `.ci/run` on a clean clone of commit c200d21, which passed in 356 s on 2 cores. Every array and mirror point was DRC and LVS clean in `signoff run signoff/tiles.toml`, the kit's KLayout LVS deck matched every point, and the layout check passed every point. It found every tree of every array balanced with a spread of 0.0000 um, and the centroids of A and B of every mirror 0.0000 um apart. signoff checks DRC on all points in one run, which took 20 s. Run alone with `--only drc` on two cores, the two largest points, tree_array_u64 and cc_mirror_n4, took 9 s each.
+
+| cell | area | wiring capacitance |
+|---|---|---|
+| tree_array_u4 | 4,064 um2 | 93 fF |
+| tree_array_u16 | 15,212 um2 | 415 fF |
+| tree_array_u64 | 58,806 um2 | 1,759 fF |
+| cc_mirror_n4 | 44,086 um2 | 1,348 fF |
+| cc_mirror_n8 | 22,823 um2 | 664 fF |
+| cc_mirror_n16 | 13,790 um2 | 308 fF |
+
+| row | point | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| unit_spread | tree_array_u4 | 5.9e-9 % | 3.6e-8 % | 4.2e-9 % |
+| unit_spread | tree_array_u16 | 4.0e-6 % | 3.6e-6 % | 4.4e-6 % |
+| unit_spread | tree_array_u64 | 1.6e-6 % | 1.4e-6 % | 1.8e-6 % |
+| mirror_mismatch | cc_mirror_n4 | -0.0106 % | -0.0096 % | -0.0119 % |
+| mirror_mismatch | cc_mirror_n8 | 0.0104 % | 0.0094 % | 0.0116 % |
+| mirror_mismatch | cc_mirror_n16 | 0.0053 % | 0.0048 % | 0.0060 % |
+
+The spread of the arrays is the extraction's rounding, since the trees are balanced. The mean emitter current at typical was 127 uA a unit in the 4-unit array and 119 uA in the 64-unit array, where the root of the emitter tree carries 7.6 mA, as scripts/unit_spread.tcl printed in the run's post.log. The sign of the mirror's figure follows the four-row order at n = 4, as the hand count of its spines predicts.
