@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 namespace eval meltap::cc_mirror {
     variable required {ratio units emitters ballast bypass stopper}
     variable optional {vcc vbias}
-    variable unit_keys {emitters ballast bypass stopper}
     variable most_units 256
 
     # Replica units a side: two rows up to 12, four rows from 16, each row whole ABBA groups
@@ -59,16 +58,8 @@ proc meltap::cc_mirror::check {mirror} {
     if {$replicas < $least_replicas || $replicas > $most_replicas || $replicas % (2 * $rows)} {
         error "cc_mirror: ratio $ratio leaves $replicas replica units a side; the pattern holds $least_replicas to $most_replicas, a multiple of 4 in two rows below $four_rows and a multiple of 8 in four rows from $four_rows, so that every row is whole ABBA groups"
     }
-    if {[catch {meltap::unit_hbt::check [unit_of $mirror]} message]} {
-        error [string map {unit_hbt: cc_mirror:} $message]
-    }
+    meltap::unit_hbt::check_within cc_mirror $mirror
     return $mirror
-}
-
-# Give the unit's own dict
-proc meltap::cc_mirror::unit_of {mirror} {
-    variable unit_keys
-    dict filter $mirror key {*}$unit_keys
 }
 
 # Give the replica units of one side
@@ -111,7 +102,7 @@ proc meltap::cc_mirror::rails {mirror} {
 # Give the bottom of the lowest port, the base's or the emitter's, and the top of the collector port,
 # from the unit tile's own offsets
 proc meltap::cc_mirror::port_reach {mirror} {
-    set sizes [meltap::unit_hbt::geometry [unit_of $mirror]]
+    set sizes [meltap::unit_hbt::geometry [meltap::unit_hbt::unit_of $mirror]]
     set head $meltap::unit_hbt::rppd_head
     set stopper_bottom [expr {$meltap::unit_hbt::npn_bottom - $meltap::unit_hbt::gap - $meltap::unit_hbt::rppd_margin \
         - [dict get $sizes stopper_l] - $head}]
@@ -135,7 +126,7 @@ proc meltap::cc_mirror::rail_span {mirror} {
 
 # Give the band that a row fills from the unit's origin: its box and its rails, in um
 proc meltap::cc_mirror::band {mirror} {
-    lassign [meltap::unit_hbt::footprint [unit_of $mirror]] x1 y1 x2 y2
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $mirror]] x1 y1 x2 y2
     lassign [rail_span $mirror] low high
     list [expr {min($y1, $low)}] [expr {max($y2, $high)}]
 }
@@ -143,7 +134,7 @@ proc meltap::cc_mirror::band {mirror} {
 # Give the pitch in x and y, from the unit's box, the rails and the space between rows
 proc meltap::cc_mirror::pitch {mirror} {
     variable space
-    lassign [meltap::unit_hbt::footprint [unit_of $mirror]] x1 y1 x2 y2
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $mirror]] x1 y1 x2 y2
     lassign [band $mirror] low high
     list [expr {$x2 - $x1 + $space}] [expr {$high - $low + $space}]
 }
@@ -152,7 +143,7 @@ proc meltap::cc_mirror::pitch {mirror} {
 # left; the rows' bands start at the origin
 proc meltap::cc_mirror::placement {mirror} {
     lassign [pitch $mirror] pitch_x pitch_y
-    lassign [meltap::unit_hbt::footprint [unit_of $mirror]] x1
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $mirror]] x1
     lassign [band $mirror] low
     set count [dict create a 0 b 0 dummy 0]
     set placed {}
@@ -199,13 +190,13 @@ proc meltap::cc_mirror::ring_box {mirror} {
 
 # List the kit PCells of a mirror by role: the unit's and the ring's text cell
 proc meltap::cc_mirror::devices {mirror} {
-    dict merge [meltap::unit_hbt::devices [unit_of $mirror]] [meltap::guard_ring::devices {}]
+    dict merge [meltap::unit_hbt::devices [meltap::unit_hbt::unit_of $mirror]] [meltap::guard_ring::devices {}]
 }
 
 # Give the ports, the netlist's devices and the schematic's sizes
 proc meltap::cc_mirror::netlist {mirror lvs} {
     variable ring
-    set unit [unit_of $mirror]
+    set unit [meltap::unit_hbt::unit_of $mirror]
     set replicas [replicas $mirror]
     set dummies [expr {2 * [rows $mirror]}]
     set sizes [dict merge [meltap::unit_hbt::geometry $unit] \

@@ -43,7 +43,7 @@ proc meltap::cc_mirror::draw {mirror} {
     variable via
 
     check $mirror
-    set unit [unit_of $mirror]
+    set unit [meltap::unit_hbt::unit_of $mirror]
     set placed [placement $mirror]
     set rails [rails $mirror]
     lassign [pitch $mirror] pitch_x pitch_y

@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 namespace eval meltap::tree_array {
     variable required {units emitters ballast bypass stopper}
     variable optional {ratio vcc vbias}
-    variable unit_keys {emitters ballast bypass stopper}
     variable most_units 256
 
     # Space between neighbouring unit boxes, clearance of the ring round them and the ring's width, in um
@@ -31,16 +30,8 @@ proc meltap::tree_array::check {array} {
     if {![string is integer -strict $units] || $units < 2 || $units > $most_units || ($units & ($units - 1))} {
         error "tree_array: key 'units' is $units; give a power of two from 2 to $most_units, so that every branch of the tree splits in two"
     }
-    if {[catch {meltap::unit_hbt::check [unit_of $array]} message]} {
-        error [string map {unit_hbt: tree_array:} $message]
-    }
+    meltap::unit_hbt::check_within tree_array $array
     return $array
-}
-
-# Give the unit's own dict
-proc meltap::tree_array::unit_of {array} {
-    variable unit_keys
-    dict filter $array key {*}$unit_keys
 }
 
 # Give the columns and rows, with no more rows than columns
@@ -53,7 +44,7 @@ proc meltap::tree_array::shape {array} {
 # Give the pitch in x and y, from the unit's box and the space between boxes
 proc meltap::tree_array::pitch {array} {
     variable space
-    lassign [meltap::unit_hbt::footprint [unit_of $array]] x1 y1 x2 y2
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1 x2 y2
     list [expr {$x2 - $x1 + $space}] [expr {$y2 - $y1 + $space}]
 }
 
@@ -61,7 +52,7 @@ proc meltap::tree_array::pitch {array} {
 proc meltap::tree_array::origins {array} {
     lassign [shape $array] columns rows
     lassign [pitch $array] pitch_x pitch_y
-    lassign [meltap::unit_hbt::footprint [unit_of $array]] x1 y1
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1
     set origins {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
@@ -121,13 +112,13 @@ proc meltap::tree_array::centre {points columns column row width height} {
 
 # List the kit PCells of an array by role: the unit's and the ring's text cell
 proc meltap::tree_array::devices {array} {
-    dict merge [meltap::unit_hbt::devices [unit_of $array]] [meltap::guard_ring::devices {}]
+    dict merge [meltap::unit_hbt::devices [meltap::unit_hbt::unit_of $array]] [meltap::guard_ring::devices {}]
 }
 
 # Give the ports, the netlist's devices and the schematic's sizes
 proc meltap::tree_array::netlist {array lvs} {
     variable ring
-    set unit [unit_of $array]
+    set unit [meltap::unit_hbt::unit_of $array]
     set units [dict get $array units]
     set sizes [dict merge [meltap::unit_hbt::geometry $unit] [dict create units $units]]
 

@@ -108,7 +108,7 @@ proc meltap::tree_array::draw {array} {
     variable ring
 
     check $array
-    set unit [unit_of $array]
+    set unit [meltap::unit_hbt::unit_of $array]
     lassign [shape $array] columns rows
     set origins [origins $array]
     set parent [::magic::cellname list self]

@@ -64,6 +64,19 @@ proc meltap::unit_hbt::check {unit} {
     return $unit
 }
 
+# Give the unit's own dict out of the dict of a tile that places the unit
+proc meltap::unit_hbt::unit_of {values} {
+    variable required
+    dict filter $values key {*}$required
+}
+
+# Refuse the unit of a tile's dict as the unit tile would, under the tile's name
+proc meltap::unit_hbt::check_within {tile values} {
+    if {[catch {check [unit_of $values]} message]} {
+        error [string map [list unit_hbt: $tile:] $message]
+    }
+}
+
 # Size one straight rppd for a resistance
 proc meltap::unit_hbt::rppd_length {key ohms width {prefix unit_hbt}} {
     variable rppd_sheet

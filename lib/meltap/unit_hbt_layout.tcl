@@ -1,19 +1,5 @@
 # Unit HBT tile layout
 
-# Offsets in um from the kit PCells as drawn: the npn13G2 emitter pitch and pins,
-# the rppd contact heads and implant margins, and the cmim bottom-plate margin.
-namespace eval meltap::unit_hbt {
-    variable pitch 1.85
-    variable npn_half_width 3.35
-    variable npn_bottom -3.33
-    variable npn_top 3.78
-    variable rppd_head 0.43
-    variable rppd_margin 0.61
-    variable rppd_side 0.2
-    variable plate_margin 0.6
-    variable gap 1.0
-}
-
 # Draw one unit into the current cell
 proc meltap::unit_hbt::draw {unit} {
     variable pitch
