@@ -158,8 +158,8 @@ proc meltap::unit_hbt::geometry {unit} {
     return $sizes
 }
 
-# Give the box that a unit's drawn shapes fill, implants left out, with the transistor at the origin
-proc meltap::unit_hbt::footprint {unit} {
+# Give where the unit's parts stand, in um, with the transistor at the origin
+proc meltap::unit_hbt::places {unit} {
     variable pitch
     variable npn_half_width
     variable npn_bottom
@@ -167,23 +167,39 @@ proc meltap::unit_hbt::footprint {unit} {
     variable rppd_head
     variable rppd_margin
     variable rppd_side
-    variable plate_margin
-    variable tap_margin
     variable gap
     set sizes [geometry $unit]
-    set right [expr {$npn_half_width + $pitch * ([dict get $sizes emitters] - 1)}]
-    set x1 [expr {-$npn_half_width - $gap - [dict get $sizes tap_w] - $tap_margin}]
-    set ballast_x [expr {$right + $gap + $rppd_side}]
-    set ballast_right [expr {$ballast_x + [dict get $sizes ballast_w]}]
-    set stopper_bottom [expr {$npn_bottom - $gap - $rppd_margin - [dict get $sizes stopper_l] - $rppd_head}]
-    set ballast_bottom [expr {-[dict get $sizes ballast_l] - 1.5 * $rppd_head}]
-    set x2 $ballast_right
-    set y1 [expr {min($stopper_bottom, $ballast_bottom, -[dict get $sizes tap_l] / 2.0)}]
-    set y2 [expr {max($npn_top + $gap, [dict get $sizes tap_l] / 2.0)}]
+    set span [expr {$pitch * ([dict get $sizes emitters] - 1)}]
+    set ballast_x [expr {$npn_half_width + $span + $gap + $rppd_side}]
+    set ballast_y [expr {-[dict get $sizes ballast_l] - $rppd_head / 2.0}]
+    dict create \
+        span $span \
+        tap_x [expr {-$npn_half_width - $gap - [dict get $sizes tap_w]}] \
+        top [expr {$npn_top + $gap}] \
+        stopper_x [expr {-[dict get $sizes stopper_w] / 2.0}] \
+        stopper_y [expr {$npn_bottom - $gap - $rppd_margin - [dict get $sizes stopper_l]}] \
+        ballast_x $ballast_x \
+        ballast_y $ballast_y \
+        ballast_mid [expr {$ballast_x + [dict get $sizes ballast_w] / 2.0}] \
+        e_y [expr {$ballast_y - $rppd_head / 2.0}] \
+        cap_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $gap + 3.0}]
+}
+
+# Give the box that a unit's drawn shapes fill, implants left out, with the transistor at the origin
+proc meltap::unit_hbt::footprint {unit} {
+    variable rppd_head
+    variable plate_margin
+    variable tap_margin
+    set sizes [geometry $unit]
+    set places [places $unit]
+    set x1 [expr {[dict get $places tap_x] - $tap_margin}]
+    set x2 [expr {[dict get $places ballast_x] + [dict get $sizes ballast_w]}]
+    set y1 [expr {min([dict get $places stopper_y], [dict get $places ballast_y]) - $rppd_head}]
+    set y1 [expr {min($y1, -[dict get $sizes tap_l] / 2.0)}]
+    set y2 [expr {max([dict get $places top], [dict get $sizes tap_l] / 2.0)}]
     set side [dict get $sizes bypass_side]
     if {$side > 0} {
-        set cap_x [expr {$ballast_right + $rppd_side + $gap + 3.0}]
-        set x2 [expr {$cap_x + $side + $plate_margin}]
+        set x2 [expr {[dict get $places cap_x] + $side + $plate_margin}]
         set y1 [expr {min($y1, -$side / 2.0 - $plate_margin)}]
         set y2 [expr {max($y2, $side / 2.0 + $plate_margin)}]
     }

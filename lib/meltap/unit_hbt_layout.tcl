@@ -2,24 +2,16 @@
 
 # Draw one unit into the current cell
 proc meltap::unit_hbt::draw {unit} {
-    variable pitch
-    variable npn_half_width
-    variable npn_bottom
-    variable npn_top
     variable rppd_head
-    variable rppd_margin
-    variable rppd_side
     variable plate_margin
-    variable gap
     namespace import -force ::meltap::magic::*
 
     set sizes [geometry [check $unit]]
     dict for {role device} [devices $unit] {
         set cell($role) [lindex $device 0]
     }
-    set emitters [dict get $sizes emitters]
-    set span [expr {$pitch * ($emitters - 1)}]
-    set right [expr {$npn_half_width + $span}]
+    set places [places $unit]
+    dict with places {}
 
     # Place the transistor at the origin
     place $cell(transistor) 0 0 q1
@@ -27,40 +19,30 @@ proc meltap::unit_hbt::draw {unit} {
     # Tie the substrate on the left
     set tap_w [dict get $sizes tap_w]
     set tap_l [dict get $sizes tap_l]
-    set tap_x [expr {-$npn_half_width - $gap - $tap_w}]
     place $cell(tap) $tap_x [expr {-$tap_l / 2.0}] tap
     port vss metal1 [expr {$tap_x + 0.08}] [expr {0.08 - $tap_l / 2.0}] [expr {$tap_x + $tap_w - 0.08}] [expr {$tap_l / 2.0 - 0.08}]
 
     # Bring the collector up
-    set top [expr {$npn_top + $gap}]
     rect metal1 -0.925 1.05 [expr {0.925 + $span}] $top
     port c metal1 -0.925 [expr {$top - 0.5}] [expr {0.925 + $span}] $top
 
     # Hang the base stopper below the transistor
     set stopper_l [dict get $sizes stopper_l]
     set stopper_w [dict get $sizes stopper_w]
-    set stopper_y [expr {$npn_bottom - $gap - $rppd_margin - $stopper_l}]
-    set stopper_x [expr {-$stopper_w / 2.0}]
     place $cell(stopper) $stopper_x $stopper_y rs
     rect metal1 -0.5 [expr {$stopper_y + $stopper_l + 0.1}] 0.5 -1.1
     port b metal1 [expr {$stopper_x + 0.02}] [expr {$stopper_y - $rppd_head}] [expr {$stopper_x + $stopper_w - 0.02}] $stopper_y
 
     # Put the emitter ballast on the right, its upper head on the emitter wire
-    set ballast_l [dict get $sizes ballast_l]
     set ballast_w [dict get $sizes ballast_w]
-    set ballast_x [expr {$right + $gap + $rppd_side}]
-    set ballast_y [expr {-$ballast_l - $rppd_head / 2.0}]
-    set ballast_mid [expr {$ballast_x + $ballast_w / 2.0}]
     place $cell(ballast) $ballast_x $ballast_y re
     rect metal2 [expr {0.5 + $span}] -0.3 [expr {$ballast_mid + 0.3}] 0.3
     stack 1 2 $ballast_mid 0
-    set e_y [expr {$ballast_y - $rppd_head / 2.0}]
     port e metal1 [expr {$ballast_x + 0.02}] [expr {$ballast_y - $rppd_head}] [expr {$ballast_x + $ballast_w - 0.02}] $ballast_y
 
     # Bypass the ballast with the cmim, top plate on the emitter node
     set side [dict get $sizes bypass_side]
     if {$side > 0} {
-        set cap_x [expr {$ballast_x + $ballast_w + $rppd_side + $gap + 3.0}]
         set cap_y [expr {-$side / 2.0}]
         place $cell(bypass) $cap_x $cap_y cb
 
