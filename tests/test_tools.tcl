@@ -152,3 +152,12 @@ test "tiles.toml lists the swept set" {
         error "tiles.toml lists '$listed', the swept set is '$swept'"
     }
 } ok
+
+# Fail the device GDS on an unknown PCell and a garbled list, since KLayout exits 0 on a bare sys.exit
+test "devices.py fails a list with a PCell that SG13_dev lacks" {
+    run env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd devices=$root/tests/cases/devices/unknown_pcell.txt -rd output=$scratch/unknown.gds -r $root/scripts/devices.py
+} error "*exit non-zero*SG13_dev has no PCell nokit_rppd*"
+test "devices.py fails a garbled list" {
+    run env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd devices=$root/tests/cases/devices/garbled.txt -rd output=$scratch/garbled.gds -r $root/scripts/devices.py
+} error "*exit non-zero*garbled.txt:2: expected NAME PCELL KEY=VALUE*"
+

@@ -1,6 +1,13 @@
 # Copy of a resistor pair with a longer metal1 lead on one device, a deliberately broken test input
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -13,7 +20,7 @@ for instance in top.each_inst():
     if str(instance.property(61)) == name:
         break
 else:
-    raise SystemExit(f"add_lead.py: no instance {name} in {top.name}")
+    fail(f"add_lead.py: no instance {name} in {top.name}")
 
 # Give the instance its own copy of its cell
 original = instance.cell
@@ -27,7 +34,7 @@ for layer in (poly, metal1):
     drawn += copy.bbox_per_layer(layer)
 heads = [shape.bbox() for shape in copy.shapes(metal1).each() if not shape.is_text()]
 if not heads:
-    raise SystemExit(f"add_lead.py: {original.name} holds no metal1 head")
+    fail(f"add_lead.py: {original.name} holds no metal1 head")
 head = min(heads, key=lambda box: box.bottom)
 reach = round(float(length) / layout.dbu)
 copy.shapes(metal1).insert(pya.Box(drawn.left - reach, head.bottom, head.right, head.top))

@@ -1,6 +1,13 @@
 # Copy of a tile with the emitter wire cut, a deliberately broken test input
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -11,6 +18,6 @@ for shape in list(top.shapes(metal2).each()):
     shape.delete()
     removed += 1
 if not removed:
-    raise SystemExit("cut_emitter.py: no Metal2 in the top cell to cut")
+    fail("cut_emitter.py: no Metal2 in the top cell to cut")
 layout.write(output)
 print(f"cut_emitter.py: removed {removed} Metal2 shapes from {top.name}")

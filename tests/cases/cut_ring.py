@@ -4,6 +4,11 @@ import os
 import sys
 import pya
 
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ring_shapes import cut_ring, ring_boxes
 
@@ -26,7 +31,7 @@ for side in sides:
         x1, x2 = (outer.left - pitch, inner.left + pitch) if side == "left" else (inner.right - pitch, outer.right + pitch)
         cuts.insert(pya.Box(x1, middle - pitch // 2, x2, middle + pitch // 2))
     else:
-        raise SystemExit(f"cut_ring.py: no side {side}; give top, bottom, left or right")
+        fail(f"cut_ring.py: no side {side}; give top, bottom, left or right")
 
 cut_ring(layout, top, cuts)
 layout.write(output)

@@ -1,6 +1,13 @@
 # Copy of a resistor pair whose guard ring reaches its vss text through Via1 and Metal2, a test input; without the via it must fail
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -10,7 +17,7 @@ metal1_text = layout.find_layer(8, 25)
 # Take the vss text off Metal1
 texts = [shape for shape in top.shapes(metal1_text).each() if shape.is_text() and shape.text_string == "vss"]
 if not texts:
-    raise SystemExit(f"metal2_tie.py: no vss text on Metal1 in {top.name}")
+    fail(f"metal2_tie.py: no vss text on Metal1 in {top.name}")
 place = texts[0].text.trans.disp
 for shape in texts:
     top.shapes(metal1_text).erase(shape)

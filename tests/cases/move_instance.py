@@ -1,6 +1,13 @@
 # Copy of a tile with one instance of its top cell moved, a deliberately broken test input
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -13,6 +20,6 @@ for instance in top.each_inst():
         instance.transform(pya.Trans(vector))
         break
 else:
-    raise SystemExit(f"move_instance.py: no instance {name} in {top.name}")
+    fail(f"move_instance.py: no instance {name} in {top.name}")
 layout.write(output)
 print(f"move_instance.py: moved {name} by ({vector.x * layout.dbu:.3f}, {vector.y * layout.dbu:.3f}) um")

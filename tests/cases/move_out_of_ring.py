@@ -1,6 +1,13 @@
 # Copy of a resistor pair with one instance moved out of its ring, a deliberately broken test input
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -14,6 +21,6 @@ for instance in top.each_inst():
         instance.transform(pya.Trans(pya.Vector(step, 0)))
         break
 else:
-    raise SystemExit(f"move_out_of_ring.py: no instance {name} in {top.name}")
+    fail(f"move_out_of_ring.py: no instance {name} in {top.name}")
 layout.write(output)
 print(f"move_out_of_ring.py: moved {name} by {step * layout.dbu:.3f} um in x")

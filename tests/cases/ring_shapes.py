@@ -1,13 +1,20 @@
 # Guard ring shapes of a built tile, for the case scripts that change them
 
+import sys
+
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 
 # Find the ring as the top cell's Activ with a hole; give its outer and inner boxes
 def ring_boxes(layout, top, script):
     ring = [polygon for polygon in pya.Region(top.shapes(layout.find_layer(1, 0))).merged().each() if polygon.holes()]
     if not ring:
-        raise SystemExit(f"{script}: no Activ ring in {top.name}")
+        fail(f"{script}: no Activ ring in {top.name}")
     inner = pya.Box()
     for corner in ring[0].each_point_hole(0):
         inner += corner

@@ -1,7 +1,14 @@
 # Copy of a resistor pair turned to stand in a column, without one dummy when asked, a deliberately broken test input
 
+import sys
+
 import re
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -18,7 +25,7 @@ for instance in list(top.each_inst()):
 if drop != "none":
     dummies = [instance for instance in top.each_inst() if re.search(r"_dummy\d+$", str(instance.property(61)))]
     if not dummies:
-        raise SystemExit(f"rotate_pair.py: no dummy in {top.name}")
+        fail(f"rotate_pair.py: no dummy in {top.name}")
     centre = lambda instance: instance.bbox().center().y
     dropped = min(dummies, key=centre) if drop == "bottom" else max(dummies, key=centre)
     print(f"rotate_pair.py: deleted the {drop} dummy {dropped.property(61)}")

@@ -1,7 +1,14 @@
 # Copy of a resistor pair with one side's centroid moved, a deliberately broken test input
 
+import sys
+
 import re
 import pya
+
+# Stop with a message and a non-zero status, since KLayout exits 0 on sys.exit with a message
+def fail(message):
+    print(message, file=sys.stderr)
+    sys.exit(1)
 
 layout = pya.Layout()
 layout.read(source)
@@ -14,7 +21,7 @@ for instance in top.each_inst():
     if name and re.search(rf"_{side}\d+$", str(name)):
         members.append((str(name), instance))
 if not members:
-    raise SystemExit(f"shift_centroid.py: no instance of side {side} in {top.name}")
+    fail(f"shift_centroid.py: no instance of side {side} in {top.name}")
 
 # Move one instance by the offset times the count, so that the side's centroid moves by the offset
 name, instance = sorted(members)[0]
