@@ -579,7 +579,8 @@ proc layout_check::check_centroids {instances shapes} {
     return $problems
 }
 
-# Find the tree arrays: instances named <array>_unit<k>, each of the cell <parent>_unit, gathered by parent
+# Find the tree arrays: instances named <array>_unit<k>, each of the cell <parent>_unit, gathered by
+# parent. An instance of another cell under an array's unit name is kept apart, to be refused.
 proc layout_check::tree_arrays {instances} {
     variable cell
     set celldefs [dict create . $cell]
@@ -588,18 +589,31 @@ proc layout_check::tree_arrays {instances} {
         dict set celldefs $path $celldef
     }
     set arrays [dict create]
+    set strays {}
     foreach instance $instances {
         lassign $instance path celldef
         set parent [file dirname $path]
-        if {![regexp {^(.+)_unit(\d+)$} [file tail $path] -> array digits]
-            || $celldef ne "[dict get $celldefs $parent]_unit"} {
+        if {![regexp {^(.+)_unit(\d+)$} [file tail $path] -> array digits]} {
+            continue
+        }
+        set key [expr {$parent eq "." ? $array : "$parent/$array"}]
+        if {$celldef ne "[dict get $celldefs $parent]_unit"} {
+            lappend strays [list $key $path $celldef]
             continue
         }
         set number [scan $digits %d]
-        set key [expr {$parent eq "." ? $array : "$parent/$array"}]
         dict set arrays $key parent $parent
         dict set arrays $key parent_cell [dict get $celldefs $parent]
         dict set arrays $key units $number $path
+    }
+
+    # Attach the other cells' instances to the arrays whose names they carry
+    foreach stray $strays {
+        lassign $stray key path celldef
+        if {[dict exists $arrays $key]} {
+            set others [expr {[dict exists $arrays $key others] ? [dict get $arrays $key others] : {}}]
+            dict set arrays $key others [linsert $others end [list [file tail $path] $celldef]]
+        }
     }
     return $arrays
 }
@@ -834,6 +848,13 @@ proc layout_check::check_trees {instances shapes} {
         set paths [lmap number $numbers {dict get $entry units $number}]
         say "tree array $array: [llength $paths] units, [lindex $paths 0] to [lindex $paths end], each of the cell ${parent_cell}_unit"
         set good 1
+
+        # Refuse a unit of another cell, whose trees the check would not trace
+        if {[dict exists $entry others]} {
+            set named [lmap other [dict get $entry others] {format "%s (%s)" {*}$other}]
+            lappend problems "unit of another cell: [join $named {, }] of $array in $cell [expr {[llength $named] > 1 ? "are instances" : "is an instance"}] of another cell than ${parent_cell}_unit, which every unit of the array must place"
+            set good 0
+        }
         foreach tree $trees {
 
             # Find the root, one label or several on the same box

@@ -207,15 +207,16 @@ foreach tree_point {tree_array_u4 tree_array_u16 tree_array_u64} {
     } ok
 }
 
-# Hold every unit's path to one grid step, a unit moved outward along its last branch. In a 2 by 2
-# array array_unit1 and array_unit3 share the left column's branch, so moving array_unit1 down puts
-# the longer path first and moving array_unit3 up puts it second.
+# Hold every unit's path to one grid step, a unit moved along its last branch. In a 2 by 2 array
+# array_unit1 and array_unit3 share the left column's branch. A moved unit takes its ports but not
+# its leaf stacks, which the top cell draws, so moving array_unit1 down lengthens its e path and
+# puts the longer path first, and moving array_unit3 up lengthens its b path and puts it second.
 test "layout check passes array_unit1 moved 5 nm down its last branch" {
     layout_check [changed_copy tree_array_u4 unit1_down_5nm move_instance.py name array_unit1 dx 0 dy -0.005] tree_array_u4
 } ok
 test "layout check fails array_unit1 moved 10 nm down its last branch" {
     layout_check [changed_copy tree_array_u4 unit1_down_10nm move_instance.py name array_unit1 dx 0 dy -0.010] tree_array_u4
-} error "*FAIL, tree out of balance: in the b tree of array in tree_array_u4, array_unit1 is the longest at * um and array_unit2 the shortest at * um, 0.0100 um apart*"
+} error "*FAIL, *tree out of balance: in the e tree of array in tree_array_u4, array_unit1 is the longest at * um and array_unit2 the shortest at * um, 0.0100 um apart*"
 test "layout check passes array_unit3 moved 5 nm up its last branch" {
     layout_check [changed_copy tree_array_u4 unit3_up_5nm move_instance.py name array_unit3 dx 0 dy 0.005] tree_array_u4
 } ok
@@ -223,13 +224,21 @@ test "layout check fails array_unit3 moved 10 nm up its last branch" {
     layout_check [changed_copy tree_array_u4 unit3_up_10nm move_instance.py name array_unit3 dx 0 dy 0.010] tree_array_u4
 } error "*FAIL, tree out of balance: in the b tree of array in tree_array_u4, array_unit3 is the longest at * um and array_unit1 the shortest at * um, 0.0100 um apart*"
 
-# Fail a unit cut off from its tree, at a via of its leaf stack and at the metal that joins its port to the stack
+# Fail a unit cut off from its tree at the via box of its base stack, and pass the stack with one
+# cut of its array taken out. The Metal1 that joins the emitter port to its via box lies in the unit
+# cell, so cutting it cuts every unit, and a unit given a copy of the cell with the cut is refused.
 test "layout check fails array_unit2's base stack without its Via2" {
     layout_check [changed_copy tree_array_u4 unit2_no_via2 cut_leaf.py unit array_unit2 port b layer Via2] tree_array_u4
 } error "*FAIL, no path: array_unit2 of array in tree_array_u4 has no path through metal and vias from the root of the b tree*"
-test "layout check fails array_unit4 without the Metal1 that joins its emitter port to its stack" {
-    layout_check [changed_copy tree_array_u4 unit4_no_emitter_metal1 cut_leaf.py unit array_unit4 port e layer Metal1] tree_array_u4
-} error "*FAIL, no path: array_unit4 of array in tree_array_u4 has no path through metal and vias from the root of the e tree*"
+test "layout check passes array_unit2's base stack with one Via2 cut taken out" {
+    layout_check [changed_copy tree_array_u4 unit2_one_via2 cut_leaf.py unit array_unit2 port b layer Via2 count 1] tree_array_u4
+} ok
+test "layout check fails a unit cell without the Metal1 that joins its emitter port to its via box" {
+    layout_check [changed_copy tree_array_u4 unit_no_emitter_metal1 cut_unit.py unit array_unit4 port e layer Metal1] tree_array_u4
+} error "*FAIL, no path: array_unit1, array_unit2, array_unit3, array_unit4 of array in tree_array_u4 have no path through metal and vias from the root of the e tree*"
+test "layout check fails array_unit4 placing its own copy of the unit cell" {
+    layout_check [changed_copy tree_array_u4 unit4_own_cell cut_unit.py unit array_unit4 port e layer Metal1 own_cell yes] tree_array_u4
+} error "*FAIL, unit of another cell: array_unit4 (tree_array_u4_unit_array_unit4) of array in tree_array_u4 is an instance of another cell than tree_array_u4_unit*"
 
 # Fail a tree whose root is not labelled, and units whose port is not
 test "layout check fails a tree array without the e text at its emitter tree's root" {

@@ -26,12 +26,13 @@ foreach {units shape} {2 {2 1} 4 {2 2} 8 {4 2} 16 {4 4} 64 {8 8}} {
     test "array of $units units is $shape" [list string equal [meltap::tree_array::shape [dict replace $array units $units]] $shape] ok
 }
 
-# Hold every unit at the same length of tree from the root, counted branch by branch
-proc leaf_lengths {units} {
+# Hold every unit at the same length of each tree from the root, counted branch by branch
+proc leaf_lengths {units {tree e}} {
     global array
     set values [dict replace $array units $units]
     lassign [meltap::tree_array::shape $values] columns rows
-    set points [meltap::tree_array::origins $values]
+    lassign [dict get [meltap::tree_array::leaves $values] points $tree] lx ly
+    set points [lmap origin [meltap::tree_array::origins $values] {meltap::tree_array::placed $origin $lx $ly}]
     set branches [meltap::tree_array::branches $points $columns $rows]
     if {[llength $branches] != $units - 1} {
         error "[llength $branches] branches for $units units"
@@ -64,21 +65,45 @@ proc tree_length {branches point} {
     return $length
 }
 foreach units {2 4 8 16 64} {
-    test "array of $units units has every leaf at one length" [list leaf_lengths $units] ok
+    foreach tree {b e c} {
+        test "array of $units units has every $tree leaf at one length" [list leaf_lengths $units $tree] ok
+    }
 }
 
-# Compare the 4-unit tree with a hand value: half a pitch in x and half in y
-test "array of 4 units has a tree of half a pitch each way" {
-    lassign [meltap::tree_array::pitch [dict replace $array units 4]] pitch_x pitch_y
-    near [leaf_lengths 4] [expr {($pitch_x + $pitch_y) / 2.0}] 1e-9
+# Compare the 4-unit emitter tree with a hand value. Column 0 is mirrored, so the two leaves
+# of a row stand the gap plus twice the leaf's reach from the unit's left edge apart, and the
+# two rows one unit height and one gap apart.
+test "array of 4 units has an emitter tree of half each leaf spacing" {
+    set values [dict replace $array units 4]
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $values]] x1 y1 x2 y2
+    lassign [dict get [meltap::tree_array::leaves $values] points e] lx ly
+    lassign [meltap::tree_array::gaps $values] column_gaps row_gaps
+    set across [expr {[lindex $column_gaps 0] + 2.0 * ($lx - $x1)}]
+    set up [expr {$y2 - $y1 + [lindex $row_gaps 0]}]
+    near [leaf_lengths 4 e] [expr {($across + $up) / 2.0}] 1e-9
+} ok
+
+# Widen the gap under the emitter return's branch by the plates' spacing on both sides
+test "array of 4 units leaves 2.3 um beside its 3 um emitter branch" {
+    set values [dict replace $array units 4]
+    lassign [meltap::tree_array::gaps $values] column_gaps row_gaps
+    near [lindex $column_gaps 0] 2.0 1e-9
+    near [lindex $row_gaps 0] [expr {3.0 + 2.3}] 1e-9
+} ok
+
+# Mirror the even columns only
+test "array of 16 units mirrors columns 0 and 2" {
+    set orientations [lmap origin [lrange [meltap::tree_array::origins [dict replace $array units 16]] 0 3] {lindex $origin 2}]
+    string equal $orientations {mirrored normal mirrored normal}
 } ok
 
 # Ring the units with the clearance on every side
 test "array of 4 units has its ring 2 um clear of the units" {
     set values [dict replace $array units 4]
-    lassign [meltap::tree_array::pitch $values] pitch_x pitch_y
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $values]] fx1 fy1 fx2 fy2
+    lassign [meltap::tree_array::gaps $values] column_gaps row_gaps
     lassign [meltap::tree_array::ring_box $values] x1 y1 x2 y2
     near $x1 -2.0 1e-9
-    near [expr {$x2 - $x1}] [expr {2 * $pitch_x - 2.0 + 4.0}] 1e-9
-    near [expr {$y2 - $y1}] [expr {2 * $pitch_y - 2.0 + 4.0}] 1e-9
+    near [expr {$x2 - $x1}] [expr {2 * ($fx2 - $fx1) + [lindex $column_gaps 0] + 4.0}] 1e-9
+    near [expr {$y2 - $y1}] [expr {2 * ($fy2 - $fy1) + [lindex $row_gaps 0] + 4.0}] 1e-9
 } ok

@@ -56,7 +56,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 440 110 0 0 {name=CB
+C {sg13g2_pr/cap_cmim.sym} 440 110 2 0 {name=CB
 model=cap_cmim
 w="tcleval([dict get $meltap_sizes bypass_side]u)"
 l="tcleval([dict get $meltap_sizes bypass_side]u)"

@@ -1,7 +1,7 @@
 # Drawing helpers for Magic, in um
 
 namespace eval meltap::magic {
-    namespace export box rect pad stack place port subcell recording square moved clear
+    namespace export box rect pad stack vias place port subcell recording square moved clear
     variable recorded {}
     variable ported {}
     variable recording 0
@@ -82,12 +82,29 @@ proc meltap::magic::stack {from to x y} {
     }
 }
 
-# Place a loaded cell with its origin at a point
-proc meltap::magic::place {device x y {name ""}} {
+# Draw a via array from one metal to another over a box, one via box a level, which Magic
+# cuts into an array. TopVia1 needs 0.42 um of TopMetal1 round its cuts, more than the
+# cut's border in the box gives, so its TopMetal1 is padded by 0.32 um.
+proc meltap::magic::vias {from to x1 y1 x2 y2} {
+    set vias {via1 via2 via3 via4 via5 via6}
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    if {$from <= 5 && $to >= 6} {
+        rect metal6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+    }
+}
+
+# Place a loaded cell with its origin at a point, mirrored left to right where asked
+proc meltap::magic::place {device x y {name ""} {orientation ""}} {
     if {[::magic::cellname list exists $device] eq "0"} {
         error "meltap: cell '$device' is not loaded; read its device GDS first"
     }
-    ::magic::getcell $device child 0 0 parent ${x}um ${y}um
+    if {$orientation eq "mirrored"} {
+        ::magic::getcell $device h child 0 0 parent ${x}um ${y}um
+    } else {
+        ::magic::getcell $device child 0 0 parent ${x}um ${y}um
+    }
     if {$name ne ""} {
         ::magic::identify $name
     }

@@ -125,7 +125,7 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
         [rppd_line XRE ei e ballast [dict get $values ballast]]
     if {$signal} {
         set side [meltap::unit_hbt::cmim_side [dict get $values bypass]]
-        lappend lines "XCB ei e cap_cmim w=${side}u l=${side}u m=1"
+        lappend lines "XCB e ei cap_cmim w=${side}u l=${side}u m=1"
     }
     lappend lines ".ends"
 

@@ -14,6 +14,25 @@ namespace eval meltap::tree_array {
     variable clearance 2.0
     variable ring 1.0
 
+    # Trees as name, layer, least and most width, width a unit served and width at a unit, in um.
+    # The emitter return's width at a unit keeps the TopMetal1 spacing to the unit's own plate.
+    variable trees {b metal3 0.6 10.0 0.3 0.6  e metal6 2.4 30.0 1.5 2.57  c metal7 2.0 2.0 0.0 2.0}
+
+    # TopMetal1 spacing that a passing branch keeps to the bypass plates, which stand this far
+    # inside the unit's box
+    variable plate_spacing 1.75
+    variable plate_inset 0.6
+
+    # Side of the base feed's via boxes below the stopper, how far they reach into the stopper's
+    # head, and how far right of the stopper its Metal3 line rises, clear of the collector's via box
+    variable base_via 1.5
+    variable base_overlap 0.2
+    variable base_offset 2.7
+
+    # Side of the Via3 box that lifts the base feed's root to Metal4. It carries the whole feed, so
+    # its 144 cuts keep it to 0.06 ohm, 4 ohm of the 128 ohm budget at 64 units.
+    variable root_via 6.0
+
     # Base feed of the DC bench, which an operating point of one unit of the swept set puts at
     # 130 uA at typical, near the sizing's 128 uA a unit
     variable base_feed 1.05
@@ -41,35 +60,180 @@ proc meltap::tree_array::shape {array} {
     list [expr {1 << (($power + 1) / 2)}] [expr {1 << ($power / 2)}]
 }
 
-# Give the pitch in x and y, from the unit's box and the space between boxes
-proc meltap::tree_array::pitch {array} {
-    variable space
-    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1 x2 y2
-    list [expr {$x2 - $x1 + $space}] [expr {$y2 - $y1 + $space}]
+# Give the width of a branch of one tree above a number of units
+proc meltap::tree_array::width {tree units} {
+    variable trees
+    foreach {name layer least most per_unit leaf} $trees {
+        if {$name eq $tree} {
+            if {$units == 1} {
+                return $leaf
+            }
+            return [expr {min($most, max($least, $per_unit * $units))}]
+        }
+    }
+    error "tree_array: no tree $tree"
 }
 
-# Give the origin of each unit, row by row from the lower left, with the units' boxes from the origin
-proc meltap::tree_array::origins {array} {
+# Give the layer of a tree
+proc meltap::tree_array::layer {tree} {
+    variable trees
+    foreach {name layer least most per_unit leaf} $trees {
+        if {$name eq $tree} {
+            return $layer
+        }
+    }
+    error "tree_array: no tree $tree"
+}
+
+# Give the space after each column and each row but the last. A boundary that carries a branch of
+# the emitter return gets the branch's width and the TopMetal1 spacing to the bypass plates on
+# both sides, since the plates are the emitter net but must not join a branch that passes by.
+proc meltap::tree_array::gaps {array} {
+    variable space
+    variable plate_spacing
+    variable plate_inset
     lassign [shape $array] columns rows
-    lassign [pitch $array] pitch_x pitch_y
-    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1
+    set column_need [lrepeat [expr {$columns - 1}] 0.0]
+    set row_need [lrepeat [expr {max($rows - 1, 0)}] 0.0]
+    set groups [list [list 0 0 $columns $rows]]
+    while {[llength $groups]} {
+        set groups [lassign $groups group]
+        lassign $group column row group_width group_height
+        if {$group_width * $group_height == 1} {
+            continue
+        }
+        set branch [width e [expr {$group_width * $group_height / 2}]]
+        if {$group_width >= $group_height} {
+            if {$group_height >= 2} {
+                set index [expr {$row + $group_height / 2 - 1}]
+                lset row_need $index [expr {max([lindex $row_need $index], $branch)}]
+            }
+            set half [expr {$group_width / 2}]
+            lappend groups [list $column $row $half $group_height] [list [expr {$column + $half}] $row $half $group_height]
+        } else {
+            if {$group_width >= 2} {
+                set index [expr {$column + $group_width / 2 - 1}]
+                lset column_need $index [expr {max([lindex $column_need $index], $branch)}]
+            }
+            set half [expr {$group_height / 2}]
+            lappend groups [list $column $row $group_width $half] [list $column [expr {$row + $half}] $group_width $half]
+        }
+    }
+    set margin [expr {2.0 * ($plate_spacing - $plate_inset)}]
+    foreach name {column_need row_need} {
+        set $name [lmap need [set $name] {expr {$need > 0 ? max($space, ceil(($need + $margin) * 100.0) / 100.0) : $space}}]
+    }
+    list $column_need $row_need
+}
+
+# Give the left and lower edge of each column's and row's unit boxes
+proc meltap::tree_array::edges {array} {
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1 x2 y2
+    lassign [gaps $array] column_gaps row_gaps
+    set columns [list 0.0]
+    foreach gap $column_gaps {
+        lappend columns [expr {[lindex $columns end] + $x2 - $x1 + $gap}]
+    }
+    set rows [list 0.0]
+    foreach gap $row_gaps {
+        lappend rows [expr {[lindex $rows end] + $y2 - $y1 + $gap}]
+    }
+    list $columns $rows
+}
+
+# Give the origin and orientation of each unit, row by row from the lower left. Even columns are
+# mirrored, so that each pair of columns faces with its transistors and the pairs meet at their
+# bypass plates.
+proc meltap::tree_array::origins {array} {
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1 x2 y2
+    lassign [edges $array] columns rows
     set origins {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend origins [list [expr {$column * $pitch_x - $x1}] [expr {$row * $pitch_y - $y1}]]
+    foreach bottom $rows {
+        set column 0
+        foreach left $columns {
+            if {$column % 2 == 0} {
+                lappend origins [list [expr {$left + $x2}] [expr {$bottom - $y1}] mirrored]
+            } else {
+                lappend origins [list [expr {$left - $x1}] [expr {$bottom - $y1}] normal]
+            }
+            incr column
         }
     }
     return $origins
 }
 
+# Move a point of the unit to its place in the array
+proc meltap::tree_array::placed {origin x y} {
+    lassign $origin ox oy orientation
+    if {$orientation eq "mirrored"} {
+        return [list [expr {$ox - $x}] [expr {$oy + $y}]]
+    }
+    list [expr {$ox + $x}] [expr {$oy + $y}]
+}
+
 # Give the inner box of the guard ring round the units
 proc meltap::tree_array::ring_box {array} {
-    variable space
     variable clearance
-    lassign [shape $array] columns rows
-    lassign [pitch $array] pitch_x pitch_y
+    lassign [meltap::unit_hbt::footprint [meltap::unit_hbt::unit_of $array]] x1 y1 x2 y2
+    lassign [edges $array] columns rows
     list [expr {-$clearance}] [expr {-$clearance}] \
-        [expr {$columns * $pitch_x - $space + $clearance}] [expr {$rows * $pitch_y - $space + $clearance}]
+        [expr {[lindex $columns end] + $x2 - $x1 + $clearance}] [expr {[lindex $rows end] + $y2 - $y1 + $clearance}]
+}
+
+# Give each tree's leaf point and the shapes that bring the unit's port up to it, in unit
+# coordinates. The base feed climbs from its stopper to Metal3 and runs to the unit's middle
+# height, and the emitter return starts on the unit's TopMetal1 tab there, so that both trees run
+# along the gaps between rows. The collector climbs to TopMetal2 beside its port and stays off the
+# emitter return's lines.
+proc meltap::tree_array::leaves {array} {
+    variable base_via
+    variable base_overlap
+    variable base_offset
+    variable plate_spacing
+    set unit [meltap::unit_hbt::unit_of $array]
+    set sizes [meltap::unit_hbt::geometry $unit]
+    set places [meltap::unit_hbt::places $unit]
+    lassign [meltap::unit_hbt::footprint $unit] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    if {abs($middle) > 0.005 || [dict get $sizes bypass_side] == 0} {
+        error "tree_array: the unit's box runs from $y1 to $y2 um, not centred on its bypass, so its emitter return cannot meet the gaps between rows"
+    }
+    set head $meltap::unit_hbt::rppd_head
+    set half [expr {$base_via / 2.0}]
+
+    # Take the base down from its stopper, up to Metal3 and over to its line. The via box reaches
+    # into the stopper's head rather than abutting it, so that the join holds a grid step's move.
+    set stopper_x [dict get $places stopper_x]
+    set stopper_y [dict get $places stopper_y]
+    set bx [expr {$stopper_x + [dict get $sizes stopper_w] / 2.0}]
+    set by [expr {$stopper_y - $head - $half + $base_overlap}]
+    set line [expr {$bx + $base_offset}]
+    set shapes(b) [list \
+        [list via1 [expr {$bx - $half}] [expr {$by - $half}] [expr {$bx + $half}] [expr {$by + $half}]] \
+        [list via2 [expr {$bx - $half}] [expr {$by - $half}] [expr {$bx + $half}] [expr {$by + $half}]] \
+        [list metal3 [expr {$bx - 0.3}] $by [expr {$bx + 0.3}] 0.3] \
+        [list metal3 [expr {$bx - 0.3}] -0.3 [expr {$line + 0.3}] 0.3]]
+
+    # Start the emitter return on the unit's TopMetal1 tab
+    set tab_x1 [expr {[dict get $places tree_via_x] - $meltap::unit_hbt::tree_via / 2.0 - 0.32}]
+    set tab_x2 [expr {[dict get $places cap_x] - $plate_spacing}]
+    set shapes(e) {}
+
+    # Climb from the collector port to TopMetal2 in one via box, wide enough for two TopVia2 cuts
+    set span [dict get $places span]
+    set top [dict get $places top]
+    set cx [expr {$span / 2.0}]
+    set cy1 [expr {$top - 0.5}]
+    set cy2 [expr {$cy1 + 2.0}]
+    set shapes(c) [list [list via1 [expr {$cx - 1.93}] $cy1 [expr {$cx + 1.93}] $cy2]]
+    foreach layer {via2 via3 via4 via5 via6} {
+        lappend shapes(c) [list $layer [expr {$cx - 1.93}] $cy1 [expr {$cx + 1.93}] $cy2]
+    }
+    lappend shapes(c) [list metal6 [expr {$cx - 2.25}] [expr {$cy1 - 0.32}] [expr {$cx + 2.25}] [expr {$cy2 + 0.32}]]
+
+    dict create \
+        points [dict create b [list $line 0.0] e [list [expr {($tab_x1 + $tab_x2) / 2.0}] 0.0] c [list $cx [expr {($cy1 + $cy2) / 2.0}]]] \
+        shapes [array get shapes]
 }
 
 # Give the branches of a balanced tree over the units, each as the two points it joins and the units

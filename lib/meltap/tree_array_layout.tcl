@@ -1,80 +1,15 @@
 # Tree-fed array tile layout
 
-# Each tree runs on a metal of its own: the base feed on Metal3, the emitter return on Metal4 and
-# the collector on TopMetal2. A branch is as wide as the units below it need, within the limits given.
+# The base feed runs on Metal3, the emitter return on TopMetal1 along the gaps between the bypass
+# plates, and the collector on TopMetal2. A branch is as wide as the units below it need, within
+# the limits that tree_array.tcl gives.
 namespace eval meltap::tree_array {
     namespace import -force ::meltap::magic::*
-    variable trees {b metal3 0.6 0.6 0.6  e metal4 1.0 3.0 0.1  c metal7 2.0 4.0 0.1}
-
-    # Offsets of the leaves from their ports: the collector's stack stands left of its port and
-    # the emitter's below its port, clear of the unit's own bypass stack
-    variable collector_offset 1.2
-    variable emitter_drop 2.0
 }
 
-# Give the width of a branch of one tree above a number of units
-proc meltap::tree_array::width {tree units} {
-    variable trees
-    foreach {name layer least most per_unit} $trees {
-        if {$name eq $tree} {
-            return [expr {min($most, max($least, $per_unit * $units))}]
-        }
-    }
-    error "tree_array: no tree $tree"
-}
-
-# Give the layer of a tree
-proc meltap::tree_array::layer {tree} {
-    variable trees
-    foreach {name layer least most per_unit} $trees {
-        if {$name eq $tree} {
-            return $layer
-        }
-    }
-    error "tree_array: no tree $tree"
-}
-
-# Give the leaf points of the three trees and the shapes that bring each port up to its tree, in unit coordinates
-proc meltap::tree_array::leaves {ports} {
-    variable collector_offset
-    variable emitter_drop
-    lassign [lrange [dict get $ports b] 1 end] x1 y1 x2 y2
-    set b [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    set shapes(b) [list [list via1 {*}[square {*}$b 0.3]] [list metal2 {*}[square {*}$b 0.4]] [list via2 {*}[square {*}$b 0.3]]]
-
-    # Drop the emitter below its port on metal1, then stack it to Metal4
-    lassign [lrange [dict get $ports e] 1 end] x1 y1 x2 y2
-    set e [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0 - $emitter_drop}]]
-    set shapes(e) [list [list metal1 $x1 [expr {[lindex $e 1] - 0.25}] $x2 $y2]]
-    foreach {layer size} {via1 0.3 metal2 0.4 via2 0.3 metal3 0.4 via3 0.3} {
-        lappend shapes(e) [list $layer {*}[square {*}$e $size]]
-    }
-
-    # Lead the collector left of its port on metal1, stack it to Metal5, and go on through
-    # TopVia1 and TopVia2, each set beside the one below
-    lassign [lrange [dict get $ports c] 1 end] x1 y1 x2 y2
-    set x [expr {$x1 - $collector_offset}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    set shapes(c) [list [list metal1 [expr {$x - 0.3}] $y1 $x1 $y2]]
-    foreach {layer size} {via1 0.3 metal2 0.4 via2 0.3 metal3 0.4 via3 0.3 metal4 0.4 via4 0.3} {
-        lappend shapes(c) [list $layer {*}[square $x $y $size]]
-    }
-    set top_via1 [expr {$y + 1.2}]
-    set top_via2 [expr {$top_via1 + 1.76}]
-    lappend shapes(c) \
-        [list metal5 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$top_via1 + 0.31}]] \
-        [list via5 {*}[square $x $top_via1 0.62]] \
-        [list metal6 [expr {$x - 0.95}] [expr {$top_via1 - 0.82}] [expr {$x + 0.95}] [expr {$top_via2 + 0.95}]] \
-        [list via6 {*}[square $x $top_via2 1.9]] \
-        [list metal7 {*}[square $x $top_via2 2.0]]
-    set c [list $x $top_via2]
-    dict create points [dict create b $b e $e c $c] shapes [array get shapes]
-}
-
-# Give the rectangles of one tree, from the branches between its leaves
+# Give the rectangles of one tree, from the branches between its leaves, each with the units it serves
 proc meltap::tree_array::tree_shapes {tree points columns rows} {
     set layer [layer $tree]
-    set leaf_half [expr {[width $tree 1] / 2.0}]
     set branches [branches $points $columns $rows]
 
     # Find the width of the branch that meets each inner end
@@ -95,80 +30,125 @@ proc meltap::tree_array::tree_shapes {tree points columns rows} {
         lassign $from x1 y1
         lassign $to x2 y2
         if {abs($y1 - $y2) < 1e-9} {
-            lappend shapes [list $layer [expr {min($x1, $x2) - [lindex $reach 0]}] [expr {$y1 - $half}] [expr {max($x1, $x2) + [lindex $reach 1]}] [expr {$y1 + $half}]]
+            lappend shapes [list $units $layer [expr {min($x1, $x2) - [lindex $reach 0]}] [expr {$y1 - $half}] [expr {max($x1, $x2) + [lindex $reach 1]}] [expr {$y1 + $half}]]
         } else {
-            lappend shapes [list $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - [lindex $reach 0]}] [expr {$x1 + $half}] [expr {max($y1, $y2) + [lindex $reach 1]}]]
+            lappend shapes [list $units $layer [expr {$x1 - $half}] [expr {min($y1, $y2) - [lindex $reach 0]}] [expr {$x1 + $half}] [expr {max($y1, $y2) + [lindex $reach 1]}]]
         }
     }
     return $shapes
 }
 
+# Move a shape of the unit to its place in the array
+proc meltap::tree_array::placed_shape {origin shape} {
+    lassign $shape layer x1 y1 x2 y2
+    lassign [placed $origin $x1 $y1] ax ay
+    lassign [placed $origin $x2 $y2] bx by
+    list $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
+}
+
 # Draw one array into the current cell, the units' boxes from the origin
 proc meltap::tree_array::draw {array} {
     variable ring
+    variable root_via
 
     check $array
     set unit [meltap::unit_hbt::unit_of $array]
     lassign [shape $array] columns rows
     set origins [origins $array]
     set parent [::magic::cellname list self]
+    set leaves [leaves $array]
 
     # Draw the unit once in a cell of its own
     set unit_cell ${parent}_unit
     set drawn [meltap::unit_hbt::draw_cell $unit_cell $unit tree_array]
 
-    # Find the leaves and hold them clear of the unit's own metal
-    set leaves [leaves [dict get $drawn ports]]
+    # Take the bypass plates as shapes too, since the unit draws them as a kit PCell: the top plate
+    # on TopMetal1 is the emitter net but must not join a branch that passes by
+    set places [meltap::unit_hbt::places $unit]
+    set side [dict get [meltap::unit_hbt::geometry $unit] bypass_side]
+    set cap_x [dict get $places cap_x]
+    set plates [list \
+        [list plate metal6 $cap_x [expr {-$side / 2.0}] [expr {$cap_x + $side}] [expr {$side / 2.0}]] \
+        [list unit metal5 [expr {$cap_x - 0.6}] [expr {-$side / 2.0 - 0.6}] [expr {$cap_x + $side + 0.6}] [expr {$side / 2.0 + 0.6}]]]
+
+    # Hold the leaves clear of the unit's own metal
     set unit_shapes [lmap shape [dict get $drawn shapes] {list unit {*}$shape}]
     dict for {tree shapes} [dict get $leaves shapes] {
-        clear tree_array [lmap shape $shapes {list $tree {*}$shape}] $unit_shapes
+        clear tree_array [lmap shape $shapes {list $tree {*}$shape}] [concat $unit_shapes $plates]
     }
 
     # Place the units
     set index 0
     foreach origin $origins {
         incr index
-        place $unit_cell {*}$origin array_unit$index
+        place $unit_cell [lindex $origin 0] [lindex $origin 1] array_unit$index [lindex $origin 2]
     }
 
-    # Build each tree over the leaves and hold it clear of every unit and of the other trees
+    # Gather every placed shape of the units and leaves, and the plates apart
     set all {}
+    set placed_plates {}
+    set leaf_shapes {}
     foreach origin $origins {
-        lassign $origin dx dy
-        foreach shape [dict get $drawn shapes] {
-            lappend all [list unit {*}[moved $shape $dx $dy]]
+        foreach shape $unit_shapes {
+            lappend all [list unit {*}[placed_shape $origin [lrange $shape 1 end]]]
+        }
+        foreach shape $plates {
+            lappend placed_plates [list [lindex $shape 0] {*}[placed_shape $origin [lrange $shape 1 end]]]
         }
         dict for {tree shapes} [dict get $leaves shapes] {
             foreach shape $shapes {
-                lappend all [list $tree {*}[moved $shape $dx $dy]]
+                lappend leaf_shapes [list $tree {*}[placed_shape $origin $shape]]
             }
         }
     }
+    lappend all {*}$placed_plates {*}$leaf_shapes
+
+    # Build each tree over the leaves and hold it clear of the units and the other trees. The
+    # emitter return's branch at a unit runs on that unit's own tab and joins its plate, so it
+    # is held clear of the leaves only.
+    set drawn_trees {}
     foreach tree {b e c} {
         lassign [dict get $leaves points $tree] lx ly
-        set points [lmap origin $origins {list [expr {[lindex $origin 0] + $lx}] [expr {[lindex $origin 1] + $ly}]}]
-        set branches($tree) [lmap shape [tree_shapes $tree $points $columns $rows] {list $tree {*}$shape}]
+        set points [lmap origin $origins {placed $origin $lx $ly}]
+        set branches($tree) {}
+        foreach shape [tree_shapes $tree $points $columns $rows] {
+            set shape [lassign $shape units]
+            set tagged [list $tree {*}$shape]
+            if {$tree eq "e" && $units == 1} {
+                clear tree_array [list $tagged] [concat $leaf_shapes $drawn_trees]
+            } else {
+                clear tree_array [list $tagged] [concat $all $drawn_trees]
+            }
+            lappend branches($tree) $tagged
+        }
         set root($tree) [centre $points $columns 0 0 $columns $rows]
-        clear tree_array $branches($tree) $all
-        lappend all {*}$branches($tree)
+        lappend drawn_trees {*}$branches($tree)
     }
 
     # Draw the leaves of every unit
-    foreach origin $origins {
-        lassign $origin dx dy
-        dict for {tree shapes} [dict get $leaves shapes] {
-            foreach shape $shapes {
-                rect {*}[moved $shape $dx $dy]
-            }
-        }
+    foreach shape $leaf_shapes {
+        rect {*}[lrange $shape 1 end]
     }
+
+    # Lift the base feed's root to Metal4 through one Via3 box, the box that cuts a half's base
+    # feed when it is taken out. Its metals reach 0.1 um past it, for the endcap rule at its corners.
+    lassign [square {*}$root(b) $root_via] vx1 vy1 vx2 vy2
+    lassign [square {*}$root(b) [expr {$root_via + 0.2}]] rx1 ry1 rx2 ry2
+    set lift [list [list b metal3 $rx1 $ry1 $rx2 $ry2] [list b metal4 $rx1 $ry1 $rx2 $ry2]]
+    clear tree_array $lift [concat $all $drawn_trees]
 
     # Draw the trees, each labelled at its root
     foreach tree {b e c} {
         foreach shape $branches($tree) {
             rect {*}[lrange $shape 1 end]
         }
-        set half [expr {[width $tree 1] / 2.0}]
+        if {$tree eq "b"} {
+            rect metal3 $rx1 $ry1 $rx2 $ry2
+            vias 3 4 $vx1 $vy1 $vx2 $vy2
+            port b metal4 $rx1 $ry1 $rx2 $ry2
+            continue
+        }
+        set half [expr {[width $tree 2] / 2.0}]
         lassign $root($tree) x y
         port $tree [layer $tree] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -179,8 +159,8 @@ proc meltap::tree_array::draw {array} {
 
     # Tie each column's unit taps to the ring on a Metal1 rail
     lassign [lrange [dict get $drawn ports vss] 1 end] vx1 vy1 vx2 vy2
-    for {set column 0} {$column < $columns} {incr column} {
-        set dx [lindex $origins $column 0]
-        rect metal1 [expr {$vx1 + $dx}] $y1 [expr {$vx2 + $dx}] $y2
+    foreach origin [lrange $origins 0 [expr {$columns - 1}]] {
+        lassign [placed_shape $origin [list metal1 $vx1 $vy1 $vx2 $vy2]] layer rx1 ry1 rx2 ry2
+        rect metal1 $rx1 $y1 $rx2 $y2
     }
 }

@@ -39,6 +39,12 @@ namespace eval meltap::unit_hbt {
     variable plate_margin 0.6
     variable tap_margin 0.13
     variable gap 1.0
+
+    # Sides of the via arrays that join the emitter to the bypass's bottom plate and the e port to
+    # its top plate, and the half height of the TopVia1 array: 16 and 84 cuts a level, 10 of TopVia1
+    variable emitter_via 2.0
+    variable tree_via 2.9
+    variable tree_via_rise 2.0
 }
 
 # Refuse a dict that the tile cannot draw
@@ -168,6 +174,7 @@ proc meltap::unit_hbt::places {unit} {
     variable rppd_margin
     variable rppd_side
     variable gap
+    variable tree_via
     set sizes [geometry $unit]
     set span [expr {$pitch * ([dict get $sizes emitters] - 1)}]
     set ballast_x [expr {$npn_half_width + $span + $gap + $rppd_side}]
@@ -182,6 +189,7 @@ proc meltap::unit_hbt::places {unit} {
         ballast_y $ballast_y \
         ballast_mid [expr {$ballast_x + [dict get $sizes ballast_w] / 2.0}] \
         e_y [expr {$ballast_y - $rppd_head / 2.0}] \
+        tree_via_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $tree_via / 2.0}] \
         cap_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $gap + 3.0}]
 }
 
@@ -258,7 +266,7 @@ proc meltap::unit_hbt::netlist {unit lvs} {
     }
     set side [dict get $sizes bypass_side]
     if {$side > 0} {
-        dict set devices $bypass [list {ei e} cap_cmim [list w ${side}e-6 l ${side}e-6 m 1]]
+        dict set devices $bypass [list {e ei} cap_cmim [list w ${side}e-6 l ${side}e-6 m 1]]
     }
     dict create ports {c b e vss} inner {sub} devices $devices sizes $sizes
 }

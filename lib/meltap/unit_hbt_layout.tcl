@@ -4,6 +4,9 @@
 proc meltap::unit_hbt::draw {unit} {
     variable rppd_head
     variable plate_margin
+    variable emitter_via
+    variable tree_via
+    variable tree_via_rise
     namespace import -force ::meltap::magic::*
 
     set sizes [geometry [check $unit]]
@@ -40,23 +43,35 @@ proc meltap::unit_hbt::draw {unit} {
     stack 1 2 $ballast_mid 0
     port e metal1 [expr {$ballast_x + 0.02}] [expr {$ballast_y - $rppd_head}] [expr {$ballast_x + $ballast_w - 0.02}] $ballast_y
 
-    # Bypass the ballast with the cmim, top plate on the emitter node
+    # Bypass the ballast with the cmim, bottom plate on the emitter node
     set side [dict get $sizes bypass_side]
     if {$side > 0} {
         set cap_y [expr {-$side / 2.0}]
         place $cell(bypass) $cap_x $cap_y cb
 
-        # Feed the top plate from a TopVia1 island left of the bottom plate
-        rect metal5 [expr {$cap_x - 3.0}] -0.41 [expr {$cap_x - 1.39}] 0.41
-        pad via5 [expr {$cap_x - 1.8}] 0 0.62 0.62
-        rect metal6 [expr {$cap_x - 2.5}] -1.0 [expr {$cap_x + 1.5}] 1.0
-        rect metal2 [expr {$ballast_mid + 0.3}] -0.3 [expr {$cap_x - 2.5}] 0.3
-        stack 2 5 [expr {$cap_x - 2.7}] 0
+        # Carry the emitter wire under the bottom plate and drop onto it through via arrays
+        set half [expr {$emitter_via / 2.0}]
+        set via_x [expr {$cap_x + $half + 0.4}]
+        rect metal2 [expr {$ballast_mid + 0.3}] -0.6 [expr {$via_x + $half}] 0.6
+        vias 2 5 [expr {$via_x - $half}] -$half [expr {$via_x + $half}] $half
 
-        # Return the bottom plate to the e port
-        rect metal5 [expr {$cap_x - 2.2}] [expr {$e_y - 0.4}] [expr {$cap_x - $plate_margin}] [expr {$e_y + 0.4}]
-        stack 1 5 [expr {$cap_x - 1.8}] $e_y
-        rect metal1 $ballast_mid [expr {$e_y - 0.2}] [expr {$cap_x - 1.6}] [expr {$e_y + 0.2}]
+        # Lift the e port through via arrays to Metal5, and join it to the top plate through a
+        # TopVia1 array at the unit's middle height, where the array's emitter tree meets the
+        # unit from above or below alike. Metal5 enters the TopVia1 array only from its side at
+        # that height, so that a path from above and one from below cross it alike. The tab
+        # runs 1 um onto the plate, since TopMetal1 that only meets the plate's edge keeps no
+        # space to the MIM.
+        set half [expr {$tree_via / 2.0}]
+        set x1 [expr {$tree_via_x - $half}]
+        set x2 [expr {$tree_via_x + $half}]
+        set rise [expr {-$tree_via_rise - 0.3}]
+        set side_x [expr {$x1 + 0.5}]
+        rect metal1 [expr {$ballast_x + [dict get $sizes ballast_w] - 0.02}] [expr {$e_y - 0.2}] $x1 [expr {$e_y + 0.2}]
+        vias 1 5 $x1 [expr {$e_y - $half}] $x2 $rise
+        rect metal5 [expr {$x1 - 0.95}] $rise $side_x 0.5
+        rect metal5 $side_x -0.5 [expr {$side_x + 0.5}] 0.5
+        vias 5 6 [expr {$side_x + 0.5}] -$tree_via_rise $x2 $tree_via_rise
+        rect metal6 [expr {$x1 - 0.32}] [expr {-$tree_via_rise - 0.32}] [expr {$cap_x + 1.0}] [expr {$tree_via_rise + 0.32}]
     }
 }
 
