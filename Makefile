@@ -19,7 +19,7 @@ tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1))
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
 BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp build/benches/.spiceinit
 
-.PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean
+.PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:
 
 all: tiles
@@ -97,3 +97,23 @@ lock:
 
 clean:
 	rm -rf build
+
+# The arrays' common resistance at the kit's high-resistance wiring values, outside CI
+HRHC := $(filter tree_array_%,$(POINTS))
+hrhc: $(HRHC:%=build/hrhc/%.figures)
+
+build/hrhc/%.figures: build/gds/%.gds scripts/flat_layout.py scripts/hrhc_extract.tcl scripts/common_resistance.tcl
+	@mkdir -p build/hrhc/$*
+	klayout -zz -rd source=build/gds/$*.gds -rd cell=$* -rd output=build/hrhc/$*/$*_flat.gds -r scripts/flat_layout.py
+	cd build/hrhc/$* && MELTAP_POINT=$* MELTAP_LAYOUT=$*_flat.gds MELTAP_OUTPUT=$*_flat.spice \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/hrhc_extract.tcl </dev/null > extract.log 2>&1
+	sed 's/^\.subckt $*_flat /.subckt $* /' build/hrhc/$*/$*_flat.spice > build/hrhc/$*/$*.spice
+	SIGNOFF_NETLIST=build/hrhc/$*/$*.spice SIGNOFF_DIR=build/hrhc/$* tclsh scripts/common_resistance.tcl $* > $@
+	@cat $@
+
+# The arrays' study on the netlists that the last signoff run of the tiles extracted, outside CI
+study:
+	@test -f build/signoff/tiles/netlists/tree_array_u64.spice || { echo "make study: run signoff run signoff/tiles.toml first"; exit 1; }
+	@mkdir -p build/study
+	tclsh scripts/array_study.tcl build/signoff/tiles/netlists build/signoff/tiles/spec/rf_u64/typical/header.spice build/study > build/study/array_study.txt
+	@cat build/study/array_study.txt

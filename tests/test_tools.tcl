@@ -161,3 +161,15 @@ test "devices.py fails a garbled list" {
     run env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd devices=$root/tests/cases/devices/garbled.txt -rd output=$scratch/garbled.gds -r $root/scripts/devices.py
 } error "*exit non-zero*garbled.txt:2: expected NAME PCELL KEY=VALUE*"
 
+# Flatten a point for the extraction outside signoff, and fail a cell that the layout lacks
+test "flat_layout.py flattens a point with its top cell's labels alone" {
+    run klayout -zz -rd source=$root/build/gds/tree_array_u4.gds -rd cell=tree_array_u4 -rd output=$scratch/flat.gds -r $root/scripts/flat_layout.py
+    set listing [run klayout -zz -rd source=$scratch/flat.gds -r $root/tests/cases/list_texts.py]
+    set cells [regexp -all -inline -line {^cell .*$} $listing]
+    if {[llength $cells] != 1 || ![string match "cell tree_array_u4_flat: b c e vss" [lindex $cells 0]]} {
+        error "the flat copy is not one cell with the top cell's four labels: $listing"
+    }
+} ok
+test "flat_layout.py fails a cell that the layout lacks" {
+    run klayout -zz -rd source=$root/build/gds/tree_array_u4.gds -rd cell=tree_array_nosuch -rd output=$scratch/none.gds -r $root/scripts/flat_layout.py
+} error "*exit non-zero*no cell tree_array_nosuch*"
