@@ -1,11 +1,14 @@
 # Study of the tree-fed arrays: hand values of the trees and simulations of the extracted arrays
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
 source $root/lib/meltap/magic.tcl
 source $root/lib/meltap/tree_array.tcl
 source $root/lib/meltap/tree_array_layout.tcl
 source $root/lib/meltap/cc_mirror.tcl
+namespace import meltap::script::*
+set meltap::script::name array_study.tcl
 
 namespace eval study {
     # Magic's wiring values of the kit, nominal and hrhc: ohm a square and ohm a cut
@@ -35,38 +38,9 @@ namespace eval study {
     variable base_voltage 1.046
 }
 
-# Stop with a message
-proc fail {message} {
-    puts stderr "array_study.tcl: FAIL, $message"
-    exit 1
-}
-
-# Report progress
-proc say {message} {
-    puts stderr "array_study.tcl: $message"
-}
-
 # Print one figure of the study
 proc figure {name value} {
     puts [format "%s = %.4g" $name $value]
-}
-
-# Read a whole file
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a whole file
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Give the cuts that Magic puts in a via box
@@ -115,12 +89,7 @@ proc study::path_pieces {array corner tree} {
     set pieces {}
     set group [list 0 0 $columns $rows]
     while {[lindex $group 2] * [lindex $group 3] > 1} {
-        lassign $group column row width height
-        if {$width >= $height} {
-            set halves [list [list $column $row [expr {$width / 2}] $height] [list [expr {$column + $width / 2}] $row [expr {$width / 2}] $height]]
-        } else {
-            set halves [list [list $column $row $width [expr {$height / 2}]] [list $column [expr {$row + $height / 2}] $width [expr {$height / 2}]]]
-        }
+        set halves [meltap::tree_array::halves $group]
         lassign [lmap half $halves {meltap::tree_array::centre $points $columns {*}$half}] from to
         set served [expr {[lindex $halves 0 2] * [lindex $halves 0 3]}]
         set length [expr {hypot([lindex $to 0] - [lindex $from 0], [lindex $to 1] - [lindex $from 1]) / 2.0}]

@@ -1,29 +1,10 @@
 # Common resistance of a tree-fed array's emitter-return and base-feed trees
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
-
-# Stop with a message
-proc fail {message} {
-    puts stderr "common_resistance.tcl: FAIL, $message"
-    exit 1
-}
-
-# Report progress
-proc say {message} {
-    puts stderr "common_resistance.tcl: $message"
-}
-
-# Read a whole file
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace import meltap::script::*
+set meltap::script::name common_resistance.tcl
 
 # Give the lines of a netlist with continuation lines joined
 proc card_lines {text} {
@@ -125,60 +106,6 @@ proc reach {resistors port} {
         }
     }
     return [array names seen]
-}
-
-# Read an ASCII raw file of one operating point into a dict of name and value
-proc read_raw {path} {
-    set count ""
-    set points ""
-    set names {}
-    set values {}
-    set section header
-    foreach line [split [slurp $path] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        switch -- $section {
-            header {
-                regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
-                regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
-                if {[string trim $line] eq "Variables:"} {
-                    set section variables
-                }
-            }
-            variables {
-                if {[string trim $line] eq "Values:"} {
-                    set section values
-                } elseif {[regexp {^\s*\d+\s+(\S+)\s+\S+\s*$} $line -> name]} {
-                    lappend names [string tolower $name]
-                } else {
-                    fail "$path: unparsed variable line '$line'"
-                }
-            }
-            values {
-                set words [regexp -all -inline {\S+} $line]
-                set value [lindex $words end]
-                if {[llength $words] > 2 || ![string is double -strict $value]} {
-                    fail "$path: unparsed value line '$line'"
-                }
-                lappend values $value
-            }
-        }
-    }
-    if {$section ne "values"} {
-        fail "$path has no Values section"
-    }
-    if {$points ne "1"} {
-        fail "$path holds '$points' points, not the one of an operating point"
-    }
-    if {$count eq "" || [llength $names] != $count || [llength $values] != $count} {
-        fail "$path names '$count' variables, lists [llength $names] and gives [llength $values] values"
-    }
-    set raw [dict create]
-    foreach name $names value $values {
-        dict set raw $name $value
-    }
-    return $raw
 }
 
 # Solve a tree with 1/N A into each port and give the port voltages

@@ -1,37 +1,11 @@
 # RF loss of an extracted tree-fed array against its schematic
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
 source $root/lib/meltap/tree_array.tcl
-
-# Stop with a message
-proc fail {message} {
-    puts stderr "rf_loss.tcl: FAIL, $message"
-    exit 1
-}
-
-# Report progress
-proc say {message} {
-    puts stderr "rf_loss.tcl: $message"
-}
-
-# Read a whole file
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a whole file
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import meltap::script::*
+set meltap::script::name rf_loss.tcl
 
 # Give the names and ports of a netlist's subckts, in lower case as ngspice takes them
 proc subckts {text} {

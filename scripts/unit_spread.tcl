@@ -1,84 +1,11 @@
 # Spread of the emitter current over the units of each tree-fed array
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
 source $root/lib/meltap/tree_array.tcl
-
-# Stop with a message
-proc fail {message} {
-    puts stderr "unit_spread.tcl: FAIL, $message"
-    exit 1
-}
-
-# Read a whole file
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Read an ASCII raw file of one operating point into a dict of name and value
-proc read_raw {path} {
-    set lines [split [slurp $path] \n]
-    set count ""
-    set points ""
-    set names {}
-    set values {}
-    set section header
-    foreach line $lines {
-        switch -- $section {
-            header {
-                regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
-                regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
-                if {[string trim $line] eq "Variables:"} {
-                    set section variables
-                } elseif {[string trim $line] eq "Values:"} {
-                    fail "$path has values before its variables"
-                }
-            }
-            variables {
-                if {[string trim $line] eq "Values:"} {
-                    set section values
-                } elseif {[string trim $line] eq ""} {
-                    continue
-                } elseif {[regexp {^\s*(\d+)\s+(\S+)\s+\S+\s*$} $line -> index name]} {
-                    lappend names $name
-                } else {
-                    fail "$path: unparsed variable line '$line'"
-                }
-            }
-            values {
-                if {[string trim $line] eq ""} {
-                    continue
-                }
-                set words [regexp -all -inline {\S+} $line]
-                set value [lindex $words end]
-                if {[llength $words] > 2 || ![string is double -strict $value]} {
-                    fail "$path: unparsed value line '$line'"
-                }
-                lappend values $value
-            }
-        }
-    }
-    if {$section ne "values"} {
-        fail "$path has no Values section"
-    }
-    if {$points ne "1"} {
-        fail "$path holds '$points' points, not the one of an operating point"
-    }
-    if {$count eq "" || [llength $names] != $count || [llength $values] != $count} {
-        fail "$path names '$count' variables, lists [llength $names] and gives [llength $values] values"
-    }
-    set raw [dict create]
-    foreach name $names value $values {
-        dict set raw $name $value
-    }
-    return $raw
-}
+namespace import meltap::script::*
+set meltap::script::name unit_spread.tcl
 
 # Give the spread in percent of some currents over their mean
 proc spread {currents} {

@@ -103,21 +103,14 @@ proc meltap::tree_array::gaps {array} {
             continue
         }
         set branch [width e [expr {$group_width * $group_height / 2}]]
-        if {$group_width >= $group_height} {
-            if {$group_height >= 2} {
-                set index [expr {$row + $group_height / 2 - 1}]
-                lset row_need $index [expr {max([lindex $row_need $index], $branch)}]
-            }
-            set half [expr {$group_width / 2}]
-            lappend groups [list $column $row $half $group_height] [list [expr {$column + $half}] $row $half $group_height]
-        } else {
-            if {$group_width >= 2} {
-                set index [expr {$column + $group_width / 2 - 1}]
-                lset column_need $index [expr {max([lindex $column_need $index], $branch)}]
-            }
-            set half [expr {$group_height / 2}]
-            lappend groups [list $column $row $group_width $half] [list $column [expr {$row + $half}] $group_width $half]
+        if {$group_width >= $group_height && $group_height >= 2} {
+            set index [expr {$row + $group_height / 2 - 1}]
+            lset row_need $index [expr {max([lindex $row_need $index], $branch)}]
+        } elseif {$group_width < $group_height && $group_width >= 2} {
+            set index [expr {$column + $group_width / 2 - 1}]
+            lset column_need $index [expr {max([lindex $column_need $index], $branch)}]
         }
+        lappend groups {*}[halves $group]
     }
     set margin [expr {2.0 * ($plate_spacing - $plate_inset)}]
     foreach name {column_need row_need} {
@@ -236,6 +229,18 @@ proc meltap::tree_array::leaves {array} {
         shapes [array get shapes]
 }
 
+# Split a group of units, given as its first column and row, width and height, across its longer
+# side into two halves, x first
+proc meltap::tree_array::halves {group} {
+    lassign $group column row width height
+    if {$width >= $height} {
+        set half [expr {$width / 2}]
+        return [list [list $column $row $half $height] [list [expr {$column + $half}] $row $half $height]]
+    }
+    set half [expr {$height / 2}]
+    list [list $column $row $width $half] [list $column [expr {$row + $half}] $width $half]
+}
+
 # Give the branches of a balanced tree over the units, each as the two points it joins and the units
 # below each end, the root first. A group splits across its longer side, x first.
 proc meltap::tree_array::branches {points columns rows} {
@@ -247,11 +252,7 @@ proc meltap::tree_array::branches {points columns rows} {
         if {$width * $height == 1} {
             continue
         }
-        if {$width >= $height} {
-            set halves [list [list $column $row [expr {$width / 2}] $height] [list [expr {$column + $width / 2}] $row [expr {$width / 2}] $height]]
-        } else {
-            set halves [list [list $column $row $width [expr {$height / 2}]] [list $column [expr {$row + $height / 2}] $width [expr {$height / 2}]]]
-        }
+        set halves [halves $group]
         set ends [lmap half $halves {centre $points $columns {*}$half}]
         lappend branches [list {*}$ends [expr {[lindex $halves 0 2] * [lindex $halves 0 3]}]]
         lappend groups {*}$halves
