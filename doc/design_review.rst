@@ -246,6 +246,95 @@ Cases from the second review
        ``crossings:spec:vce_peak``, ``driver:spec:p1db`` and
        ``driver:spec:vce_peak``
 
+Findings on the built tree-fed array
+====================================
+
+The tree-fed array of the first layout passed every check of its tiles and
+still could not carry the half's RF. These findings come from its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 1
+     - The trees were balanced but sized for DC alone. At commit 2b758c9
+       the emitter return held 36.5, 71 and 182 ohm times the units at 4,
+       16 and 64 units and the base feed 27.7, 86 and 550 ohm, most of it
+       in single-via stacks. Lumped into one schematic half, the 64-unit
+       figures cost 2.9 to 5.0 dB of gain over the band.
+     - Fixed at 4 and 16 units. At 64 units the RF loss stays out of reach
+       (finding 3).
+     - The emitter return moves to TopMetal1 and the base feed widens with
+       the units that a branch serves, and every stack level is a via
+       array. The figures now are 6.37, 7.18 and 9.69 ohm on the emitter
+       return and 10.1, 32.6 and 85.9 ohm on the base feed.
+     - The rows ``emitter_common_u4``, ``_u16``, ``_u64``,
+       ``base_common_u4``, ``_u16``, ``_u64``, ``rf_loss_u4`` and
+       ``rf_loss_u16``. The common-resistance tests keep the extraction of
+       the first 4-unit array as a case that gives 36.5 and 27.7 ohm.
+   * - 2
+     - A single-via stack is opened by one missing cut, and a stack drawn
+       as many separate vias is not opened by the loss of one. A fault that
+       removes one via from an array therefore proves nothing.
+     - Fixed
+     - Each level of a stack is one via box, which Magic cuts into an
+       array, so that removing the box opens the branch. The base feed's
+       root rises through one 6 um Via3 box, which the driver's tree_via
+       fault takes out to cut one half.
+     - The layout check's cases: one Via2 cut of a base stack removed
+       passes, the whole box removed fails with no path.
+       ``release:fault:tree_via`` holds the fault open.
+   * - 3
+     - The collector tree loads the half. At 64 units the collector's
+       wiring holds 512 fF, 374 fF by hand from the tree's length and the
+       stacks. In the array's AC bench, whose 90 ohm load is resistive,
+       each 0.1 pF costs about 0.7 dB at 2.4 GHz, and the extracted array
+       loses 3.98 dB there at typical and 4.25 dB at fast_cold.
+     - Open, out of reach in this bench
+     - None in the tile. The edges of a minimum 2 um TopMetal2 tree alone
+       hold 167 fF, twice what 0.6 dB allows, and three layouts lost 7.85,
+       3.84 and 3.98 dB at typical. The driver's match is to absorb the
+       capacitance.
+     - The stretch row ``rf_loss_u64``, which signoff prints as missed,
+       since the lock admits no new row of the tiles in signoff/pending.
+       ``driver:spec:gain`` carries the figure.
+   * - 4
+     - signoff extracts the wires at the kit's nominal values only, so a
+       budget met there may not hold at high via resistance. With the hrhc
+       variant of Magic's extraction the emitter return holds 8.88, 9.82
+       and 12.75 ohm times the units at 4, 16 and 64 units, and the base
+       feed 14.7, 41.9 and 108 ohm.
+     - Open at 64 units on the emitter return
+     - Via arrays of 84 cuts a level at each unit. At 64 units the
+       ballast's head contact alone takes 6.67 of the 10 ohm, and that
+       head belongs to the unit's 1 um ballast of the released dict.
+     - ``make hrhc``, outside CI, and the hand calculation of the array
+       tiles' document, "Trees by hand". ``driver:spec:gain`` carries the
+       figure.
+   * - 5
+     - The array and the mirror must run one current density. At typical
+       and 1.046 V, a unit of the extracted 64-unit array carries 126.8 uA
+       and a replica of the extracted cc_mirror_n8 125.4 uA, 1.1 % apart,
+       most of it in the mirror's own wiring.
+     - Open
+     - None in this repair. The mirror's wiring takes 1.9 % and the
+       array's 0.8 %.
+     - ``make study``, outside CI. ``driver:spec:iq`` carries the figure.
+
+Two faults of the project's own tools came to light on the way. KLayout
+exits 0 and prints nothing when a script calls sys.exit with a message, so
+scripts/devices.py and the case scripts of the tests went on as if they had
+written their layout. They now print the message and exit 1, and two tests
+hold devices.py to it. The layout check left out of its trees a unit that
+placed another cell than its array's unit, and passed an array whose
+fourth unit was cut off that way. It now fails such a unit with "unit of
+another cell".
+
 What was run for this document
 ==============================
 
@@ -256,3 +345,9 @@ figures. The sizing figures in the last column of findings 1, 10 and 11 and
 in case 2 come from ``make sizing`` and scripts/sizing.tcl at commit c8e993e,
 and the transients of case 2 from scripts/load_check.tcl at commit 9637bc6.
 The sizing document gives each run.
+
+The findings on the built tree-fed array come from ``signoff run
+signoff/tiles.toml``, ``make hrhc`` and ``make study`` on commit d280939. The
+figures of commit 2b758c9 in finding 1 are those of the repair's issue, which
+the common-resistance tests reproduce at 4 units, and the three layouts of
+finding 3 were extracted and measured while the repair was drawn.

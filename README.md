@@ -17,7 +17,7 @@ The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit unde
 
 ## The unit HBT tile
 
-`meltap::unit_hbt::draw` takes a dict and draws into the current Magic cell. The tile holds one npn13G2, its rppd emitter ballast, an optional cap_cmim that bypasses the ballast, a base stopper in rppd and a ptap1 substrate tie. The devices come from the kit's SG13_dev PCells, which scripts/devices.py writes into build/devices/ and Magic reads after `gds readonly true`. The tile draws all wires, vias and port patches itself.
+`meltap::unit_hbt::draw` takes a dict and draws into the current Magic cell. The tile holds one npn13G2, its rppd emitter ballast, an optional cap_cmim that bypasses the ballast, a base stopper in rppd and a ptap1 substrate tie. The devices come from the kit's SG13_dev PCells, which scripts/devices.py writes into build/devices/ and Magic reads after `gds readonly true`. The tile draws all wires, vias and port patches itself. The bypass's bottom plate, on Metal5, sits on the emitter side of the ballast and its top plate, on TopMetal1, on e, where a tile's emitter tree meets it. Each level of a via stack is one via box, which Magic cuts into an array.
 
 | port | net |
 |---|---|
@@ -52,7 +52,7 @@ The guard ring draws a closed p+ substrate ring, with an optional n-well ring ou
 
 ## Tree-fed array and common-centroid mirror
 
-The tree-fed array places 4, 16 or 64 unit HBT tiles at one pitch on three balanced trees, for the base feed, the collector and the emitter return, so that every unit sees the same path from each tree's root. The common-centroid mirror places the replica units of both halves, A and B, in rows of ABBA and BAAB with a dummy unit at each end. Both place the unit HBT tile as a subcell and stand in one guard ring. doc/array_tiles.md gives their ports, dicts, swept sets, testbench rows and results.
+The tree-fed array places 4, 16 or 64 unit HBT tiles at one pitch on three balanced trees, for the base feed, the collector and the emitter return, so that every unit sees the same path from each tree's root. The common-centroid mirror places the replica units of both halves, A and B, in rows of ABBA and BAAB with a dummy unit at each end. Both place the unit HBT tile as a subcell and stand in one guard ring. The array's trees are sized for the half's RF current as well as its DC, and signoff holds their common resistance and the extracted array's RF loss in rows of their own. doc/array_tiles.md gives their ports, dicts, swept sets, testbench rows and results.
 
 ## The driver sizing
 
@@ -62,9 +62,11 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 ## Checks
 
-`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points.
+`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC and AC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points.
 
 `make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair, tree-fed array and mirror point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it takes each device's centre from its emitter windows or its resistor body, requires the centroids of A and B to agree within one 5 nm grid step in x and in y, and requires a dummy beyond each end of the row, whichever axis the row runs in. For each tree-fed array, found by its units named `<array>_unit<k>`, it traces the base-feed, collector and emitter trees from their root labels through the drawn metal and vias to every unit's port, and requires every unit's path length to agree within one grid step. It then requires every device of such a group, and every npn13G2 found by its emitter, to stand clear of and inside a closed loop of p+ substrate diffusion tied through contacts, metal1, Via1 and metal2 to a vss label. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile. It fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target. doc/layout_check.md gives its rules, messages, test cases and known limits.
+
+The tiles' sign-off also runs two benches of the project's own on each extracted array. scripts/common_resistance.tcl solves the emitter return and the base feed with one ampere shared by the units and prints their common resistance times the units, and scripts/rf_loss.tcl compares one half's AC gain on the extracted array with the tile's schematic. The 64-unit array misses its RF-loss row to its collector's capacitance, and signoff prints that stretch row as missed. Two make targets run outside CI. `make hrhc` extracts each array with the kit's high-resistance wiring values and prints the same common resistance, and `make study`, after a sign-off run of the tiles, works out the trees by hand and simulates the extracted 64-unit array against the mirror and a lumped schematic.
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 
@@ -72,13 +74,13 @@ signoff/driver.toml and signoff/crossings.toml hold the driver with the locked s
 
 ## Results
 
-The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` in `.ci/run` on a clean clone of commit a605383. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
+The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit d280939. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
 
 | cell | area | wiring capacitance |
 |---|---|---|
 | unit_hbt_e1_b700_s100 | 121 um2 | 3.8 fF |
-| unit_hbt_e1_b2400_s1000_c1p25 | 1,337 um2 | 23.3 fF |
-| unit_hbt_e4_b700_s1000_c1p25 | 1,504 um2 | 24.9 fF |
+| unit_hbt_e1_b2400_s1000_c1p25 | 1,337 um2 | 29.6 fF |
+| unit_hbt_e4_b700_s1000_c1p25 | 1,504 um2 | 27.9 fF |
 | unit_hbt_e4_b2400_s100 | 244 um2 | 7.7 fF |
 
 | row | limit | least | greatest | worst corner |

@@ -29,8 +29,8 @@ The tree array feeds its units through three balanced H-trees, each on a metal o
 
 | tree | root label in the parent cell | tree metal | port label in each unit |
 |---|---|---|---|
-| base feed | b on metal3 | Metal3 | b on metal1 |
-| emitter return | e on metal4 | Metal4 | e on metal1 |
+| base feed | b on metal4, over the root's Via3 box | Metal3 | b on metal1 |
+| emitter return | e on metal6 | TopMetal1 | e on metal1 |
 | collector | c on metal7 | TopMetal2 | c on metal1 |
 
 Each leaf of a tree goes down a via stack to the unit's port. After flattening, the port of the third unit reads `array_unit3.b`. In an array placed below the top cell, the parent's path comes first in dots, so the root reads `pair.b` and the port `pair.array_unit3.b`. The check takes the root and the ports by these texts alone, so it would trace a tree drawn on any metal.
@@ -41,6 +41,7 @@ The middle line matters at the junctions of an H-tree, where the path enters a b
 
 | requirement | fails with |
 |---|---|
+| every instance under an array's unit name places the cell `<parent>_unit` | unit of another cell |
 | one label with the tree's name on metal in the parent cell | no root, or more than one root |
 | each unit carries the tree's port label on metal | no port |
 | a path through metal and vias from the root to every unit's port | no path |
@@ -103,20 +104,22 @@ tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s
 
 In unit_row_flipped the mirror moves q_a1's emitter from x = 0 to 0.370 um in a unit box from -5.380 to 5.750 um, so A's centroid moves 0.185 um by hand, as the check now finds. The earlier check measured 0.150 um from Magic's instance boxes. The earlier check passed metal2_tie only because it took a vss label on any layer as a tie to whatever it touched. For that reason it also passed metal2_no_via. The earlier cases, which shift a centroid by 5 and 10 nm, drop a dummy, cut the ring once, move a dummy out of the ring and remove the ring, give the same verdicts under both.
 
-The tree array cases run the check on the three built arrays, which pass, and on copies of tree_array_u4. move_instance.py moves a unit's instance along the last branch of its trees, away from its sibling, while its leaf stacks, drawn in the parent cell, stay. The path from each stack to the port then grows or shrinks by the move. The table gives each copy's verdict under the check before the tree balance part (commit 46c7cbd) and under this one, from one run of each on the copies in build/tests/layout_check.
+The tree array cases run the check on the three built arrays, which pass, and on copies of tree_array_u4. move_instance.py moves a unit's instance along the last branch of its trees, away from its sibling, while its base and collector stacks and its emitter branch, drawn in the parent cell, stay. The path from each to the port then grows or shrinks by the move. cut_leaf.py deletes one layer's cuts inside a unit's base stack, all of them or the first few, and cut_unit.py deletes the Metal1 at a port of the unit cell, or of a copy of it that one unit alone places. The table gives each copy's verdict under this check, from one run on the copies in build/tests/layout_check. The comparison with the check before the tree balance part (commit 46c7cbd) was made on the array of that commit and is not repeated on this layout.
 
-| copy | change | before | now |
-|---|---|---|---|
-| unit1_down_5nm | array_unit1 moved 5 nm down | pass | pass, a spread of 0.0050 um in each tree |
-| unit1_down_10nm | array_unit1 moved 10 nm down | pass | fail, 0.0100 um out of balance in each tree |
-| unit3_up_5nm | array_unit3, the sibling of array_unit1, moved 5 nm up | pass | pass, a spread of 0.0050 um in each tree |
-| unit3_up_10nm | array_unit3 moved 10 nm up | pass | fail, 0.0100 um out of balance in each tree |
-| unit2_no_via2 | the Via2 of array_unit2's base stack deleted | pass | fail, no path in the b tree |
-| unit4_no_emitter_metal1 | the Metal1 between array_unit4's emitter port and its stack deleted | pass | fail, no path in the e tree |
-| no_emitter_root | the e text at the root of the emitter tree deleted | pass | fail, no root |
-| no_collector_port | the c text of the unit cell deleted | pass | fail, no port for all four units |
+| copy | change | verdict |
+|---|---|---|
+| unit1_down_5nm | array_unit1 moved 5 nm down | pass, a spread of 0.0050 um in each tree |
+| unit1_down_10nm | array_unit1 moved 10 nm down | fail, 0.0100 um out of balance in each tree |
+| unit3_up_5nm | array_unit3, the sibling of array_unit1, moved 5 nm up | pass, a spread of 0.0050 um in each tree |
+| unit3_up_10nm | array_unit3 moved 10 nm up | fail, 0.0100 um out of balance in each tree |
+| unit2_no_via2 | every Via2 cut of array_unit2's base stack deleted | fail, no path in the b tree |
+| unit2_one_via2 | one of the 9 Via2 cuts of that stack deleted | pass |
+| unit_no_emitter_metal1 | the Metal1 between the emitter port and its via box deleted in the unit cell | fail, no path in the e tree for all four units |
+| unit4_own_cell | array_unit4 given its own copy of the unit cell, with that Metal1 deleted | fail, unit of another cell |
+| no_emitter_root | the e text at the root of the emitter tree deleted | fail, no root |
+| no_collector_port | the c text of the unit cell deleted | fail, no port for all four units |
 
-Moving array_unit1 down lengthens its b and c paths and shortens its e path, whose stack lies below the port. It is then the longest unit of the b and c trees, named before its sibling, and the shortest of the e tree. Moving array_unit3 up lengthens all three, so the longer path is the sibling's. The cases of a missing and a garbled layout above cover the tree array too, since the check refuses such a file before it reads any cell.
+Moving array_unit1 down lengthens its e and c paths and shortens its b path, whose stack lies below the port. It is then the longest unit of the e tree, named before its sibling. Moving array_unit3 up lengthens its b and e paths and shortens its c path, so in the b tree the longer path is the sibling's. Before the unit of another cell was refused, the check left array_unit4 of unit4_own_cell out of its trees and passed the copy with three units. The cases of a missing and a garbled layout above cover the tree array too, since the check refuses such a file before it reads any cell.
 
 ## Known limits
 
