@@ -187,7 +187,7 @@ proc meltap::sizing::loaded_netlist {driver values load} {
 proc meltap::sizing::op_deck {driver values name} {
     set lines [head $driver $name "MELTAP sizing, one half at $name (written by scripts/sizing.tcl)"]
     lappend lines {*}[half_netlist $driver $values]
-    lappend lines ".control" "op" \
+    lappend lines ".control" "set num_threads=1" "op" \
         "let q0_ma = 1000 * i(vq0)" \
         "let q1_ma = 1000 * i(vq1)" \
         "let q2_ma = 1000 * i(vq2)" \
@@ -218,7 +218,7 @@ proc meltap::sizing::input_deck {driver values centre} {
         "C1 x 0 [dict get $values c1]" \
         "Cblock inp b0 [dict get $values block]" \
         "Iin 0 inp dc 0 ac 1"
-    lappend lines ".control" "ac lin 1 $centre $centre" \
+    lappend lines ".control" "set num_threads=1" "ac lin 1 $centre $centre" \
         "let input_re_ohm = real(v(inp))" "let input_im_ohm = imag(v(inp))" \
         "print input_re_ohm" "print input_im_ohm" ".endc" ".end"
     return [join $lines \n]
@@ -237,7 +237,7 @@ proc meltap::sizing::device_deck {driver current vce} {
 
     # Device at twice the unit current, its collector swept down to find the knee
     lappend lines "Vc c 0 $vce" "Vb b 0 0.8" "XK c b 0 0 npn13G2 Nx=$emitters"
-    lappend lines ".control" "op" "let vbe_v = v(d)" "print vbe_v" \
+    lappend lines ".control" "set num_threads=1" "op" "let vbe_v = v(d)" "print vbe_v" \
         "dc Vb 0.6 1.1 0.0005" \
         "meas dc vbe_peak find v(b) when i(vc)=-$peak" \
         "alter Vb dc = vbe_peak" \
