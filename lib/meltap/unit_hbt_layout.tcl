@@ -3,7 +3,6 @@
 # Draw one unit into the current cell
 proc meltap::unit_hbt::draw {unit} {
     variable rppd_head
-    variable plate_margin
     variable emitter_via
     variable tree_via
     variable tree_via_rise
@@ -55,12 +54,11 @@ proc meltap::unit_hbt::draw {unit} {
         rect metal2 [expr {$ballast_mid + 0.3}] -0.6 [expr {$via_x + $half}] 0.6
         vias 2 5 [expr {$via_x - $half}] -$half [expr {$via_x + $half}] $half
 
-        # Lift the e port through via arrays to Metal5, and join it to the top plate through a
+        # Lift the e port through via arrays to Metal5 and join it to the top plate through a
         # TopVia1 array at the unit's middle height, where the array's emitter tree meets the
-        # unit from above or below alike. Metal5 enters the TopVia1 array only from its side at
-        # that height, so that a path from above and one from below cross it alike. The tab
-        # runs 1 um onto the plate, since TopMetal1 that only meets the plate's edge keeps no
-        # space to the MIM.
+        # unit. Metal5 enters that array only from its side at that height, so that a tree path
+        # from above and one from below cross it alike. The tab runs 1 um onto the plate, since
+        # TopMetal1 that only meets the plate's edge keeps no space to the MIM.
         set half [expr {$tree_via / 2.0}]
         set x1 [expr {$tree_via_x - $half}]
         set x2 [expr {$tree_via_x + $half}]
