@@ -89,7 +89,7 @@ proc study::path_pieces {array corner tree} {
     set pieces {}
     set group [list 0 0 $columns $rows]
     while {[lindex $group 2] * [lindex $group 3] > 1} {
-        set halves [meltap::tree_array::halves $group]
+        set halves [meltap::tree_array::halves $group [dict get $meltap::tree_array::first_split $tree]]
         lassign [lmap half $halves {meltap::tree_array::centre $points $columns {*}$half}] from to
         set served [expr {[lindex $halves 0 2] * [lindex $halves 0 3]}]
         set length [expr {hypot([lindex $to 0] - [lindex $from 0], [lindex $to 1] - [lindex $from 1]) / 2.0}]

@@ -33,7 +33,7 @@ proc leaf_lengths {units {tree e}} {
     lassign [meltap::tree_array::shape $values] columns rows
     lassign [dict get [meltap::tree_array::leaves $values] points $tree] lx ly
     set points [lmap origin [meltap::tree_array::origins $values] {meltap::tree_array::placed $origin $lx $ly}]
-    set branches [meltap::tree_array::branches $points $columns $rows]
+    set branches [meltap::tree_array::branches $points $columns $rows [dict get $meltap::tree_array::first_split $tree]]
     if {[llength $branches] != $units - 1} {
         error "[llength $branches] branches for $units units"
     }
@@ -82,6 +82,27 @@ test "array of 4 units has an emitter tree of half each leaf spacing" {
     set up [expr {$y2 - $y1 + [lindex $row_gaps 0]}]
     near [leaf_lengths 4 e] [expr {($across + $up) / 2.0}] 1e-9
 } ok
+
+# Split the collector tree across the rows first, and the emitter return across the columns, so
+# that their root branches cross
+proc root_branch {units tree} {
+    global array
+    set values [dict replace $array units $units]
+    lassign [meltap::tree_array::shape $values] columns rows
+    lassign [dict get [meltap::tree_array::leaves $values] points $tree] lx ly
+    set points [lmap origin [meltap::tree_array::origins $values] {meltap::tree_array::placed $origin $lx $ly}]
+    lindex [meltap::tree_array::branches $points $columns $rows [dict get $meltap::tree_array::first_split $tree]] 0
+}
+foreach units {4 16 64} {
+    test "array of $units units runs its collector root branch along the columns" {
+        lassign [root_branch $units c] from to
+        near [lindex $from 0] [lindex $to 0] 1e-9
+    } ok
+    test "array of $units units runs its emitter root branch along the rows" {
+        lassign [root_branch $units e] from to
+        near [lindex $from 1] [lindex $to 1] 1e-9
+    } ok
+}
 
 # Widen the gap under the emitter return's branch by the plates' spacing on both sides
 test "array of 4 units leaves 2.3 um beside its 3 um emitter branch" {

@@ -18,6 +18,11 @@ namespace eval meltap::tree_array {
     # The emitter return's width at a unit keeps the TopMetal1 spacing to the unit's own plate.
     variable trees {b metal3 0.6 10.0 0.3 0.6  e metal6 2.4 30.0 1.5 2.57  c metal7 2.0 2.0 0.0 2.0}
 
+    # Side across which each tree splits a square group. The collector splits across the rows
+    # first, so that its branches cross the emitter return's wide branches instead of running
+    # over them.
+    variable first_split {b x e x c y}
+
     # TopMetal1 spacing that a passing branch keeps to the bypass plates, which stand this far
     # inside the unit's box
     variable plate_spacing 1.75
@@ -230,10 +235,10 @@ proc meltap::tree_array::leaves {array} {
 }
 
 # Split a group of units, given as its first column and row, width and height, across its longer
-# side into two halves, x first
-proc meltap::tree_array::halves {group} {
+# side into two halves, across the given side first where the group is square
+proc meltap::tree_array::halves {group {first x}} {
     lassign $group column row width height
-    if {$width >= $height} {
+    if {$width > $height || ($width == $height && $first eq "x")} {
         set half [expr {$width / 2}]
         return [list [list $column $row $half $height] [list [expr {$column + $half}] $row $half $height]]
     }
@@ -242,8 +247,8 @@ proc meltap::tree_array::halves {group} {
 }
 
 # Give the branches of a balanced tree over the units, each as the two points it joins and the units
-# below each end, the root first. A group splits across its longer side, x first.
-proc meltap::tree_array::branches {points columns rows} {
+# below each end, the root first. A group splits across its longer side, the given side first.
+proc meltap::tree_array::branches {points columns rows {first x}} {
     set branches {}
     set groups [list [list 0 0 $columns $rows]]
     while {[llength $groups]} {
@@ -252,7 +257,7 @@ proc meltap::tree_array::branches {points columns rows} {
         if {$width * $height == 1} {
             continue
         }
-        set halves [halves $group]
+        set halves [halves $group $first]
         set ends [lmap half $halves {centre $points $columns {*}$half}]
         lappend branches [list {*}$ends [expr {[lindex $halves 0 2] * [lindex $halves 0 3]}]]
         lappend groups {*}$halves

@@ -9,8 +9,9 @@ namespace eval meltap::tree_array {
 
 # Give the rectangles of one tree, from the branches between its leaves, each with the units it serves
 proc meltap::tree_array::tree_shapes {tree points columns rows} {
+    variable first_split
     set layer [layer $tree]
-    set branches [branches $points $columns $rows]
+    set branches [branches $points $columns $rows [dict get $first_split $tree]]
 
     # Find the width of the branch that meets each inner end
     foreach branch $branches {
