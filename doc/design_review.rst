@@ -291,15 +291,17 @@ still could not carry the half's RF. These findings come from its repair.
        ``release:fault:tree_via`` holds the fault open.
    * - 3
      - The collector tree loads the half. At 64 units the collector's
-       wiring holds 512 fF, 374 fF by hand from the tree's length and the
+       wiring holds 517 fF, 366 fF by hand from the tree's length and the
        stacks. In the array's AC bench, whose 90 ohm load is resistive,
        each 0.1 pF costs about 0.7 dB at 2.4 GHz, and the extracted array
        loses 3.98 dB there at typical and 4.25 dB at fast_cold.
      - Open, out of reach in this bench
      - None in the tile. The edges of a minimum 2 um TopMetal2 tree alone
-       hold 167 fF, twice what 0.6 dB allows, and three layouts lost 7.85,
-       3.84 and 3.98 dB at typical. The driver's match is to absorb the
-       capacitance.
+       hold 167 fF, twice what 0.6 dB allows, and four layouts lost 7.85,
+       3.84, 3.98 and 3.98 dB at typical. Drawing the collector off the
+       emitter return's centre lines cut its overlap with the return by
+       42 % and left the extracted capacitance as it was. The driver's
+       match is to absorb the capacitance.
      - The stretch row ``rf_loss_u64``, which signoff prints as missed,
        since the lock admits no new row of the tiles in signoff/pending.
        ``driver:spec:gain`` carries the figure.
@@ -347,7 +349,7 @@ and the transients of case 2 from scripts/load_check.tcl at commit 9637bc6.
 The sizing document gives each run.
 
 The findings on the built tree-fed array come from ``signoff run
-signoff/tiles.toml``, ``make hrhc`` and ``make study`` on commit d280939. The
+signoff/tiles.toml``, ``make hrhc`` and ``make study`` on commit 75eb835. The
 figures of commit 2b758c9 in finding 1 are those of the repair's issue, which
 the common-resistance tests reproduce at 4 units, and the three layouts of
 finding 3 were extracted and measured while the repair was drawn.

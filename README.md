@@ -74,7 +74,7 @@ signoff/driver.toml and signoff/crossings.toml hold the driver with the locked s
 
 ## Results
 
-The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit d280939. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
+The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit 75eb835. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
 
 | cell | area | wiring capacitance |
 |---|---|---|

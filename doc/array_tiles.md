@@ -18,7 +18,7 @@ The tiles take the unit's box from meltap::unit_hbt::footprint, which repeats th
 | emitter return | e | TopMetal1 | 1.5 um times n, from 2.4 to 30 um, and 2.57 um where it meets a unit |
 | collector | c | TopMetal2 | 2 um |
 
-A tree splits each group of units across its longer side into two halves and joins the centres of the halves with one straight branch, down to single units. Every unit therefore sees the same path from the root, and the root sits at the centre of the array. The space between two columns or two rows is 2 um, unless an emitter branch runs along it. Such a space is as wide as the branch and 2.3 um more, since a passing branch must keep the TopMetal1 spacing of 1.75 um to the bypass plates, which stand 0.6 um inside the units' boxes. The generator refuses a layout in which a shape comes closer than its metal's spacing to a shape of another net, the unit's own shapes and plates included.
+A tree splits each group of units across its longer side into two halves and joins the centres of the halves with one straight branch, down to single units. The base feed and the emitter return split a square group across the columns first and the collector across the rows first, so that the collector's branches cross the emitter return's wide branches instead of running over them. Every unit therefore sees the same path from the root, and the root sits at the centre of the array. The space between two columns or two rows is 2 um, unless an emitter branch runs along it. Such a space is as wide as the branch and 2.3 um more, since a passing branch must keep the TopMetal1 spacing of 1.75 um to the bypass plates, which stand 0.6 um inside the units' boxes. The generator refuses a layout in which a shape comes closer than its metal's spacing to a shape of another net, the unit's own shapes and plates included.
 
 Each unit meets its trees through one stack, and each level of a stack is one via box that Magic cuts into an array.
 
@@ -100,23 +100,26 @@ The same sum for the base feed at 64 units holds 80.8 ohm of Metal3 branches and
 
 All figures are in ohm times the units. The hand values land within 11 % of the extraction. At the kit's high-resistance values the base feed holds its budget at every point, and the emitter return holds it at 4 and 16 units. At 64 units it misses by 2.75 ohm. The ballast head alone takes 6.67 of the 10 ohm there, and holding the rest to 3.3 ohm would need the TopMetal1 branches about 2.5 times as wide, with the spaces, the area and the collector's capacitance over them growing to match. The head is the unit's, set by the ballast's 1 um width in the released dict, so this tile cannot reach the budget, and the driver's gain row in signoff/pending carries the figure.
 
-The collector tree carries the half's whole RF current into the load. signoff's extraction gives no resistance to a net that meets only npn13G2 collectors, so its common resistance is a hand value alone. With the same sum, divided by the units, it is 0.52, 0.29 and 0.44 ohm at 4, 16 and 64 units at nominal, and 1.07, 0.48 and 0.62 ohm at hrhc, under 1.2 % of the 90 ohm load at every point. At 64 units 0.41 ohm of it lies in the TopMetal2 branches and 0.03 ohm in the units' stacks.
+The collector tree carries the half's whole RF current into the load. signoff's extraction gives no resistance to a net that meets only npn13G2 collectors, so its common resistance is a hand value alone. With the same sum, divided by the units, it is 0.53, 0.28 and 0.40 ohm at 4, 16 and 64 units at nominal, and 1.09, 0.47 and 0.57 ohm at hrhc, under 1.3 % of the 90 ohm load at every point. At 64 units 0.37 ohm of it lies in the TopMetal2 branches and 0.03 ohm in the units' stacks.
 
 ### Collector capacitance
 
-At 64 units the collector tree is 2,687 um of 2 um TopMetal2, 5,373 um2, of which 3,656 um2 lies over the emitter return's TopMetal1. Taking the kit's 3.23 aF/um2 and 31.2 aF/um of TopMetal2 over the substrate and 13.0 aF/um2 over TopMetal1, the tree holds 220 fF by hand, and the units' 64 stacks add 153 fF more over the substrate. An AC analysis of the extracted tree_array_u64 at typical, base at 1.046 V and collector at vdd, with b, e and vss at AC ground, gives 914 fF at the collector at 2.4 GHz, against 403 fF in the tile's schematic. The wiring thus holds 512 fF, 37 % more than the hand value, which leaves out the units' own collector metal and the coupling to the base and emitter wiring beside the stacks. Because the column pairs are mirrored, every collector branch that runs along the columns lies on the centre line of an emitter branch, and the others run 5.3 um from it, inside the wider emitter branches. Moving the collector off those lines would take a tree of another shape than the emitter's, which this tile does not draw. The driver's match is to absorb this capacitance.
+At 64 units the collector tree is 2,792 um of 2 um TopMetal2, 5,583 um2, of which 2,133 um2 lies over the emitter return's TopMetal1. Taking the kit's 3.23 aF/um2 and 31.2 aF/um of TopMetal2 over the substrate and 13.0 aF/um2 over TopMetal1, the tree holds 213 fF by hand, and the units' 64 stacks add 153 fF more over the substrate. An AC analysis of the extracted tree_array_u64 at typical, base at 1.046 V and collector at vdd, with b, e and vss at AC ground, gives 919 fF at the collector at 2.4 GHz, against 403 fF in the tile's schematic. The wiring thus holds 517 fF, 41 % more than the hand value, which leaves out the units' own collector metal and the coupling to the base and emitter wiring beside the stacks.
+
+With the collector split across the columns first, as the emitter return is, its branches ran on the return's centre lines, and 3,656 um2 of it lay over the return. Splitting it across the rows first took that to 2,133 um2, but the extracted wiring stayed at 517 fF against 512 fF, since the tree now runs over the units' own metal and grew 4 % longer. The driver's match is to absorb this capacitance.
 
 ### RF loss
 
-A second simulation checks the RF-loss figure. The schematic deck with the common resistances of the extraction lumped in, 0.151 ohm from the emitter node to ground and 1.34 ohm in series with the base, loses 0.13, 0.35 and 0.49 dB at 0.8, 1.6 and 2.4 GHz at typical, against 0.55, 2.76 and 3.98 dB for the extracted tree_array_u64. The two differ by far more than 0.2 dB at 2.4 GHz because the loss at 64 units is the collector's capacitance, not the trees' resistance. With the 512 fF of collector wiring added to the lumped deck, it loses 0.78, 2.78 and 3.81 dB, within 0.17 dB of the extracted figure at 2.4 GHz. The 64-unit array's output pole sits near 2.8 GHz in this bench, and each 0.1 pF at the collector costs about 0.7 dB at 2.4 GHz.
+A second simulation checks the RF-loss figure. The schematic deck with the common resistances of the extraction lumped in, 0.151 ohm from the emitter node to ground and 1.34 ohm in series with the base, loses 0.13, 0.35 and 0.49 dB at 0.8, 1.6 and 2.4 GHz at typical, against 0.56, 2.76 and 3.98 dB for the extracted tree_array_u64. The two differ by far more than 0.2 dB at 2.4 GHz because the loss at 64 units is the collector's capacitance, not the trees' resistance. With the 517 fF of collector wiring added to the lumped deck, it loses 0.79, 2.80 and 3.84 dB, within 0.14 dB of the extracted figure at 2.4 GHz. The 64-unit array's output pole sits near 2.8 GHz in this bench, and each 0.1 pF at the collector costs about 0.7 dB at 2.4 GHz.
 
-The row rf_loss_u64 is out of reach in this bench. The TopMetal2 edge capacitance of a 2 um tree over 64 units is 167 fF by hand, whatever its width, and at about 0.7 dB for every 0.1 pF the limit allows under 90 fF even with no loss to the trees' resistance. Three layouts were extracted and measured at typical and 2.4 GHz.
+The row rf_loss_u64 is out of reach in this bench. The TopMetal2 edges of a 2 um tree over 64 units hold 167 to 174 fF by hand, whatever its width, and at about 0.7 dB for every 0.1 pF the limit allows under 90 fF even with no loss to the trees' resistance. Four layouts were extracted and measured at typical and 2.4 GHz.
 
 | layout | loss at 2.4 GHz, typical |
 |---|---|
 | the array of commit 2b758c9, trees sized for DC | -7.85 dB |
 | emitter return on TopMetal1 at 1.0 um a unit served | -3.84 dB |
-| emitter return on TopMetal1 at 1.5 um a unit served, as built | -3.98 dB, and -4.25 dB at fast_cold |
+| emitter return on TopMetal1 at 1.5 um a unit served, collector split across the columns first | -3.98 dB |
+| the same with the collector split across the rows first, as built | -3.98 dB, and -4.25 dB at fast_cold |
 
 ### Collector current against the mirror
 
@@ -164,13 +167,13 @@ One unit moved from A to B moves the figure by 200/m %, 12.5 % at 16 replicas a 
 
 ## Results
 
-These figures come from `signoff run signoff/tiles.toml` on commit d280939, and the hand values, the hrhc figures and the study from `make hrhc` and `make study` on the same commit. Every array and mirror point was DRC and LVS clean in that run, the kit's KLayout LVS deck matched every point in `make klayout-lvs`, and `make layout-check` passed every point. The layout check found every tree of every array balanced with a spread of 0.0000 um, and the centroids of A and B of every mirror 0.0000 um apart. The run ends SIGNOFF OPEN on the guard ring's two 'tool:' rows alone, and it prints rf_loss_u64 as a missed stretch row.
+These figures come from `signoff run signoff/tiles.toml` on commit 75eb835, and the hand values, the hrhc figures and the study from `make hrhc` and `make study` on the same commit. Every array and mirror point was DRC and LVS clean in that run, the kit's KLayout LVS deck matched every point in `make klayout-lvs`, and `make layout-check` passed every point. The layout check found every tree of every array balanced with a spread of 0.0000 um, and the centroids of A and B of every mirror 0.0000 um apart. The run ends SIGNOFF OPEN on the guard ring's two 'tool:' rows alone, and it prints rf_loss_u64 as a missed stretch row.
 
 | cell | area | area at commit c200d21 | wiring capacitance |
 |---|---|---|---|
-| tree_array_u4 | 4,329 um2 | 4,064 um2 | 119 fF |
-| tree_array_u16 | 19,630 um2 | 15,212 um2 | 530 fF |
-| tree_array_u64 | 98,907 um2 | 58,806 um2 | 2,389 fF |
+| tree_array_u4 | 4,329 um2 | 4,064 um2 | 117 fF |
+| tree_array_u16 | 19,630 um2 | 15,212 um2 | 532 fF |
+| tree_array_u64 | 98,907 um2 | 58,806 um2 | 2,395 fF |
 | cc_mirror_n4 | 44,086 um2 | 44,086 um2 | 1,577 fF |
 | cc_mirror_n8 | 22,823 um2 | 22,823 um2 | 779 fF |
 | cc_mirror_n16 | 13,790 um2 | 13,790 um2 | 373 fF |
@@ -195,15 +198,15 @@ The common resistance is the same at every corner, since signoff extracts the wi
 
 | point | corner | loss at 0.8 GHz | at 1.6 GHz | at 2.4 GHz |
 |---|---|---|---|---|
-| tree_array_u4 | typical | +0.03 dB | -0.08 dB | -0.15 dB |
+| tree_array_u4 | typical | +0.03 dB | -0.08 dB | -0.14 dB |
 | tree_array_u4 | slow_hot | 0.00 dB | -0.10 dB | -0.15 dB |
 | tree_array_u4 | fast_cold | +0.07 dB | -0.05 dB | -0.13 dB |
 | tree_array_u16 | typical | +0.02 dB | -0.20 dB | -0.44 dB |
 | tree_array_u16 | slow_hot | -0.02 dB | -0.24 dB | -0.47 dB |
 | tree_array_u16 | fast_cold | +0.06 dB | -0.14 dB | -0.39 dB |
-| tree_array_u64 | typical | -0.55 dB | -2.76 dB | -3.98 dB |
+| tree_array_u64 | typical | -0.56 dB | -2.76 dB | -3.98 dB |
 | tree_array_u64 | slow_hot | -0.70 dB | -2.74 dB | -3.73 dB |
-| tree_array_u64 | fast_cold | -0.40 dB | -2.68 dB | -4.25 dB |
+| tree_array_u64 | fast_cold | -0.41 dB | -2.68 dB | -4.25 dB |
 
 The rows rf_loss_u4 and rf_loss_u16 hold at every corner, the worst at -0.15 and -0.47 dB, both at slow_hot. tree_array_u64 misses its stretch row by 3.65 dB at fast_cold, for the reason that "RF loss" gives.
 
