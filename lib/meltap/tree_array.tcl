@@ -23,10 +23,9 @@ namespace eval meltap::tree_array {
     # over them.
     variable first_split {b x e x c y}
 
-    # TopMetal1 spacing that a passing branch keeps to the bypass plates, which stand this far
-    # inside the unit's box
+    # TopMetal1 spacing that a passing branch keeps to the bypass plates, which stand the unit's
+    # plate margin inside its box
     variable plate_spacing 1.75
-    variable plate_inset 0.6
 
     # Side of the base feed's via boxes below the stopper, how far they reach into the stopper's
     # head, and how far right of the stopper its Metal3 line rises, clear of the collector's via box
@@ -65,29 +64,29 @@ proc meltap::tree_array::shape {array} {
     list [expr {1 << (($power + 1) / 2)}] [expr {1 << ($power / 2)}]
 }
 
-# Give the width of a branch of one tree above a number of units
-proc meltap::tree_array::width {tree units} {
+# Give a tree's entry: layer, least and most width, width a unit served and width at a unit
+proc meltap::tree_array::entry {tree} {
     variable trees
     foreach {name layer least most per_unit leaf} $trees {
         if {$name eq $tree} {
-            if {$units == 1} {
-                return $leaf
-            }
-            return [expr {min($most, max($least, $per_unit * $units))}]
+            return [list $layer $least $most $per_unit $leaf]
         }
     }
     error "tree_array: no tree $tree"
 }
 
+# Give the width of a branch of one tree above a number of units
+proc meltap::tree_array::width {tree units} {
+    lassign [entry $tree] layer least most per_unit leaf
+    if {$units == 1} {
+        return $leaf
+    }
+    expr {min($most, max($least, $per_unit * $units))}
+}
+
 # Give the layer of a tree
 proc meltap::tree_array::layer {tree} {
-    variable trees
-    foreach {name layer least most per_unit leaf} $trees {
-        if {$name eq $tree} {
-            return $layer
-        }
-    }
-    error "tree_array: no tree $tree"
+    lindex [entry $tree] 0
 }
 
 # Give the space after each column and each row but the last. A boundary that carries a branch of
@@ -96,7 +95,7 @@ proc meltap::tree_array::layer {tree} {
 proc meltap::tree_array::gaps {array} {
     variable space
     variable plate_spacing
-    variable plate_inset
+    variable first_split
     lassign [shape $array] columns rows
     set column_need [lrepeat [expr {$columns - 1}] 0.0]
     set row_need [lrepeat [expr {max($rows - 1, 0)}] 0.0]
@@ -107,17 +106,22 @@ proc meltap::tree_array::gaps {array} {
         if {$group_width * $group_height == 1} {
             continue
         }
+        # Put the branch between halves side by side on the group's middle row boundary, and the
+        # one between halves one above the other on its middle column boundary
+        set halves [halves $group [dict get $first_split e]]
         set branch [width e [expr {$group_width * $group_height / 2}]]
-        if {$group_width >= $group_height && $group_height >= 2} {
-            set index [expr {$row + $group_height / 2 - 1}]
-            lset row_need $index [expr {max([lindex $row_need $index], $branch)}]
-        } elseif {$group_width < $group_height && $group_width >= 2} {
+        if {[lindex $halves 1 0] != $column} {
+            if {$group_height >= 2} {
+                set index [expr {$row + $group_height / 2 - 1}]
+                lset row_need $index [expr {max([lindex $row_need $index], $branch)}]
+            }
+        } elseif {$group_width >= 2} {
             set index [expr {$column + $group_width / 2 - 1}]
             lset column_need $index [expr {max([lindex $column_need $index], $branch)}]
         }
-        lappend groups {*}[halves $group]
+        lappend groups {*}$halves
     }
-    set margin [expr {2.0 * ($plate_spacing - $plate_inset)}]
+    set margin [expr {2.0 * ($plate_spacing - $meltap::unit_hbt::plate_margin)}]
     foreach name {column_need row_need} {
         set $name [lmap need [set $name] {expr {$need > 0 ? max($space, ceil(($need + $margin) * 100.0) / 100.0) : $space}}]
     }
@@ -181,8 +185,7 @@ proc meltap::tree_array::ring_box {array} {
 # Give each tree's leaf point and the shapes that bring the unit's port up to it, in unit
 # coordinates. The base feed climbs from its stopper to Metal3 and runs to the unit's middle
 # height, and the emitter return starts on the unit's TopMetal1 tab there, so that both trees run
-# along the gaps between rows. The collector climbs to TopMetal2 beside its port and stays off the
-# emitter return's lines.
+# along the gaps between rows. The collector climbs to TopMetal2 above its port.
 proc meltap::tree_array::leaves {array} {
     variable base_via
     variable base_overlap
@@ -223,10 +226,7 @@ proc meltap::tree_array::leaves {array} {
     set cx [expr {$span / 2.0}]
     set cy1 [expr {$top - 0.5}]
     set cy2 [expr {$cy1 + 2.0}]
-    set shapes(c) [list [list via1 [expr {$cx - 1.93}] $cy1 [expr {$cx + 1.93}] $cy2]]
-    foreach layer {via2 via3 via4 via5 via6} {
-        lappend shapes(c) [list $layer [expr {$cx - 1.93}] $cy1 [expr {$cx + 1.93}] $cy2]
-    }
+    set shapes(c) [lmap layer {via1 via2 via3 via4 via5 via6} {list $layer [expr {$cx - 1.93}] $cy1 [expr {$cx + 1.93}] $cy2}]
     lappend shapes(c) [list metal6 [expr {$cx - 2.25}] [expr {$cy1 - 0.32}] [expr {$cx + 2.25}] [expr {$cy2 + 0.32}]]
 
     dict create \

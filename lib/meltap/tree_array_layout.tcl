@@ -68,9 +68,10 @@ proc meltap::tree_array::draw {array} {
     set places [meltap::unit_hbt::places $unit]
     set side [dict get [meltap::unit_hbt::geometry $unit] bypass_side]
     set cap_x [dict get $places cap_x]
+    set margin $meltap::unit_hbt::plate_margin
     set plates [list \
         [list plate metal6 $cap_x [expr {-$side / 2.0}] [expr {$cap_x + $side}] [expr {$side / 2.0}]] \
-        [list unit metal5 [expr {$cap_x - 0.6}] [expr {-$side / 2.0 - 0.6}] [expr {$cap_x + $side + 0.6}] [expr {$side / 2.0 + 0.6}]]]
+        [list unit metal5 [expr {$cap_x - $margin}] [expr {-$side / 2.0 - $margin}] [expr {$cap_x + $side + $margin}] [expr {$side / 2.0 + $margin}]]]
 
     # Hold the leaves clear of the unit's own metal
     set unit_shapes [lmap shape [dict get $drawn shapes] {list unit {*}$shape}]
@@ -133,7 +134,7 @@ proc meltap::tree_array::draw {array} {
 
     # Lift the base feed's root to Metal4 through one Via3 box, the box that cuts a half's base
     # feed when it is taken out. Its metals reach 0.1 um past it, for the endcap rule at its corners.
-    lassign [square {*}$root(b) $root_via] vx1 vy1 vx2 vy2
+    lassign [square {*}$root(b) $root_via] cut_x1 cut_y1 cut_x2 cut_y2
     lassign [square {*}$root(b) [expr {$root_via + 0.2}]] rx1 ry1 rx2 ry2
     set lift [list [list b metal3 $rx1 $ry1 $rx2 $ry2] [list b metal4 $rx1 $ry1 $rx2 $ry2]]
     clear tree_array $lift [concat $all $drawn_trees]
@@ -145,7 +146,7 @@ proc meltap::tree_array::draw {array} {
         }
         if {$tree eq "b"} {
             rect metal3 $rx1 $ry1 $rx2 $ry2
-            vias 3 4 $vx1 $vy1 $vx2 $vy2
+            vias 3 4 $cut_x1 $cut_y1 $cut_x2 $cut_y2
             port b metal4 $rx1 $ry1 $rx2 $ry2
             continue
         }
