@@ -10,14 +10,15 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 TILE_NAMES := $(shell tclsh scripts/points.tcl tiles)
 POINTS := $(shell tclsh scripts/points.tcl names)
-CHECKED := $(filter resistor_pair_% tree_array_% cc_mirror_%,$(POINTS))
+CHECKED := $(filter resistor_pair_% tree_array_% cc_mirror_% shielded_strap_%,$(POINTS))
 LIBRARY := $(wildcard lib/meltap/*.tcl)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIGS := tiles driver crossings
 tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1)),$(tile))))
 
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
-BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp build/benches/.spiceinit
+BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp \
+	build/benches/shielded_strap_ac.sp build/benches/.spiceinit
 
 .PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:
@@ -53,6 +54,9 @@ build/xschem/%.spice build/xschem/%.cdl: $(SCHEMATICS) $(LIBRARY) scripts/tile_s
 build/benches/%_dc.sp: $(LIBRARY) scripts/tile_bench.tcl
 	tclsh scripts/tile_bench.tcl $* $@
 
+build/benches/%_ac.sp: $(LIBRARY) scripts/tile_bench.tcl
+	tclsh scripts/tile_bench.tcl $* $@
+
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
@@ -61,21 +65,23 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 sizing:
 	tclsh scripts/sizing.tcl build/sizing
 
-# Kit KLayout LVS over the swept set
-klayout-lvs: $(POINTS:%=build/klayout_lvs/%.pass)
+# Kit KLayout LVS over the swept set. The deck extracts no circuit from a strap, which is metal
+# alone, so the layout check compares the straps' nets with their schematics instead.
+KIT_LVS := $(filter-out shielded_strap_%,$(POINTS))
+klayout-lvs: $(KIT_LVS:%=build/klayout_lvs/%.pass)
 
 build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs.tcl
 	@rm -f $@
 	tclsh scripts/klayout_lvs.tcl $* build/gds/$*.gds build/xschem/$*.cdl build/klayout_lvs/$*
 	@touch $@
 
-# Layout check in Magic of the pairs, arrays and mirrors: common centroid, dummies, tree balance and guard rings
+# Layout check in Magic of the pairs, arrays and mirrors (common centroid, dummies, tree balance and guard rings), and of the straps' nets
 layout-check: $(CHECKED:%=build/layout_check/%.pass)
 
-build/layout_check/%.pass: build/gds/%.gds scripts/layout_check.tcl
+build/layout_check/%.pass: build/gds/%.gds build/xschem/%.spice scripts/layout_check.tcl
 	@rm -f $@
 	@mkdir -p build/layout_check/$*
-	cd build/layout_check/$* && MELTAP_LAYOUT=../../gds/$*.gds MELTAP_CELL=$* MELTAP_SCRATCH=. \
+	cd build/layout_check/$* && MELTAP_LAYOUT=../../gds/$*.gds MELTAP_CELL=$* MELTAP_SCRATCH=. MELTAP_SCHEMATIC=../../xschem/$*.spice \
 		magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/layout_check.tcl </dev/null
 	@touch $@
 

@@ -10,15 +10,15 @@ architecture document.
 Findings of the review
 ======================
 
-The unit HBT, guard ring, resistor pair, tree-fed array and common-centroid
-mirror tiles are built. They are Tcl
-generators for Magic whose swept sets are judged by ``signoff run
-signoff/tiles.toml``, and the kit's KLayout LVS runs over the same sets from
-``make test``. The sizing script is written, and it refuses the released dict
-because its load window is empty, which is case 2 of the second table. The
-ring, matching and tree balance parts of the Tcl layout check and the fault
-``ring_removed`` are built. The driver, its testbenches and the other faults
-are not built yet. The last column
+The unit HBT, guard ring, resistor pair, tree-fed array, common-centroid
+mirror and shielded strap tiles are built. They are Tcl generators for Magic
+whose swept sets are judged by ``signoff run signoff/tiles.toml``, and the
+kit's KLayout LVS runs over the same sets but the straps from ``make test``.
+The sizing script is written, and it refuses the released dict because its
+load window is empty, which is case 2 of the second table. The ring, matching,
+tree balance and metal-alone parts of the Tcl layout check and the faults
+``ring_removed`` and ``strap_spacing_halved`` are built. The driver, its
+testbenches and the other faults are not built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
 the finding open.
 

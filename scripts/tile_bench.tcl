@@ -1,4 +1,4 @@
-# DC bench of one tile's swept set
+# Testbench of one tile's swept set
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/meltap/points.tcl
@@ -14,17 +14,20 @@ if {[info commands meltap::${tile}::bench] eq ""} {
     exit 1
 }
 
-# Write the deck round the tile's circuit and measures
-lassign [meltap::${tile}::bench [set meltap::points::$tile]] title circuit measures options
+# Write the deck round the tile's circuit, analysis and measures
+lassign [meltap::${tile}::bench [set meltap::points::$tile]] title circuit measures options analysis
 if {$options eq ""} {
     set options "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+}
+if {$analysis eq ""} {
+    set analysis op
 }
 set lines [concat \
     [list "* $title (written by scripts/tile_bench.tcl from lib/meltap/points.tcl)" \
         ".param vdd=1.2" \
         ".option $options" \
         "Vcc vcc 0 {vdd}"] \
-    $circuit [list ".control" "set num_threads=1" "op"] $measures [list ".endc" ".end"]]
+    $circuit [list ".control" "set num_threads=1" $analysis] $measures [list ".endc" ".end"]]
 file mkdir [file dirname $output]
 set channel [open $output w]
 puts $channel [join $lines \n]

@@ -1,12 +1,13 @@
 # Layout check on the built resistor pair and tree arrays, and on broken copies of them
 
+source $root/lib/meltap/points.tcl
 set layout_point resistor_pair_w2_r1500_s4
 set layout_scratch $root/build/tests/layout_check
 file delete -force $layout_scratch
 file mkdir $layout_scratch
 
 # Run the layout check on one GDS; return its PASS line, or raise its FAIL line
-proc layout_check {layout {cell ""}} {
+proc layout_check {layout {cell ""} {schematic ""}} {
     global root env layout_scratch layout_point
     if {$cell eq ""} {
         set cell $layout_point
@@ -15,8 +16,11 @@ proc layout_check {layout {cell ""}} {
     set env(MELTAP_LAYOUT) $layout
     set env(MELTAP_CELL) $cell
     set env(MELTAP_SCRATCH) $layout_scratch/[file rootname [file tail $layout]]
+    if {$schematic ne ""} {
+        set env(MELTAP_SCHEMATIC) $schematic
+    }
     set code [catch {exec magic -dnull -noconsole -rcfile $magicrc $root/scripts/layout_check.tcl </dev/null 2>@1} output]
-    unset env(MELTAP_LAYOUT) env(MELTAP_CELL) env(MELTAP_SCRATCH)
+    unset -nocomplain env(MELTAP_LAYOUT) env(MELTAP_CELL) env(MELTAP_SCRATCH) env(MELTAP_SCHEMATIC)
     set verdict [lindex [regexp -all -inline -line {^layout_check\.tcl: .*: (?:PASS|FAIL).*$} $output] end]
     if {$code} {
         error "exit non-zero: $verdict"
@@ -247,3 +251,67 @@ test "layout check fails a tree array without the e text at its emitter tree's r
 test "layout check fails a tree array whose unit cell lacks its c text" {
     layout_check [changed_copy tree_array_u4 no_collector_port drop_label.py cell tree_array_u4_unit text c] tree_array_u4
 } error "*FAIL, no port: array_unit1, array_unit2, array_unit3, array_unit4 of array in tree_array_u4 carry no 'c' port label on metal, which would read 'array_unit1.c' once flattened*"
+
+# Compare each built strap, metal alone, with its schematic's ports
+foreach strap_point [dict keys $meltap::points::shielded_strap] {
+    test "layout check passes the built $strap_point against its schematic" {
+        layout_check $root/build/gds/$strap_point.gds $strap_point $root/build/xschem/$strap_point.spice
+    } ok
+}
+
+# Edit a copy of the Metal3 strap over the substrate, or of a copy already edited; the strap runs
+# from 0 to 400 um in x and from 0 to 1 um in y, the shields 1 um beside it, and the Metal2 bridges
+# under its first and last um
+set strap_point shielded_strap_m3_l400
+set strap_schematic $root/build/xschem/$strap_point.spice
+proc edited_strap {name layer box mode {source ""}} {
+    global root layout_scratch strap_point
+    if {$source eq ""} {
+        set source $root/build/gds/$strap_point.gds
+    }
+    set output $layout_scratch/$name.gds
+    if {[catch {exec klayout -zz -rd source=$source -rd output=$output -rd layer=$layer -rd box=$box -rd mode=$mode -r $root/tests/cases/edit_box.py 2>@1} message]} {
+        error "case script edit_box.py stopped: $message"
+    }
+    return $output
+}
+
+# Hold the strap whole, cut across to 5 nm of metal and then right across
+test "layout check passes a strap cut across all but 5 nm of its width" {
+    layout_check [edited_strap strap_nearly_cut 30/0 199,0,201,0.995 clear] $strap_point $strap_schematic
+} ok
+test "layout check fails a strap cut right across" {
+    layout_check [edited_strap strap_cut 30/0 199,0,201,1 clear] $strap_point $strap_schematic
+} error "*FAIL, *open: the label strap lies on 2 nets in $strap_point*"
+
+# Fail a short, a floating piece and shields no longer tied to each other
+test "layout check fails the strap shorted to its upper shield" {
+    layout_check [edited_strap strap_short 30/0 100,0.5,101,2.5 add] $strap_point $strap_schematic
+} error "*FAIL, *short: the labels strap and vss lie on one net*"
+test "layout check fails a floating piece of Metal3 beside the shield" {
+    layout_check [edited_strap strap_floating 30/0 100,4,110,5 add] $strap_point $strap_schematic
+} error "*FAIL, unlabelled net: 1 piece of metal near (100.000, 4.000) um in $strap_point carries no label*"
+test "layout check fails the shields without the bridges that tie them" {
+    set first [edited_strap strap_one_bridge 10/0 0,-2,1,3 clear]
+    layout_check [edited_strap strap_no_bridge 10/0 399,-2,400,3 clear $first] $strap_point $strap_schematic
+} error "*FAIL, unlabelled net: * of metal near * um in $strap_point carr* no label*"
+test "layout check passes the shields tied by one bridge" {
+    layout_check [edited_strap strap_one_bridge 10/0 0,-2,1,3 clear] $strap_point $strap_schematic
+} ok
+
+# Fail a missing label, and schematics that the layout does not match or that cannot be read
+test "layout check fails the strap without its vss label" {
+    layout_check [changed_copy $strap_point strap_no_vss drop_label.py text vss] $strap_point $strap_schematic
+} error "*FAIL, *missing port: the schematic's port vss has no label on the metal of $strap_point*"
+test "layout check fails a strap whose schematic has a third port" {
+    layout_check $root/build/gds/$strap_point.gds $strap_point $root/tests/cases/shielded_strap_three_ports.spice
+} error "*FAIL, missing port: the schematic's port tap has no label on the metal of $strap_point*"
+test "layout check fails a strap whose schematic holds a device" {
+    layout_check $root/build/gds/$strap_point.gds $strap_point $root/tests/cases/shielded_strap_with_device.spice
+} error "*FAIL, the schematic of $strap_point holds 'RR1 strap vss rppd*', but its layout is metal alone*"
+test "layout check fails a strap without its schematic" {
+    layout_check $root/build/gds/$strap_point.gds $strap_point
+} error "*FAIL, $strap_point holds metal alone; give its schematic netlist in MELTAP_SCHEMATIC*"
+test "layout check fails a strap whose schematic is missing" {
+    layout_check $root/build/gds/$strap_point.gds $strap_point $root/tests/cases/no_such_schematic.spice
+} error "*FAIL, no schematic netlist at *no_such_schematic.spice*"

@@ -1,7 +1,7 @@
 # Swept sets of the tiles
 
 namespace eval meltap::points {
-    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror}
+    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror shielded_strap}
 
     # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
     # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
@@ -38,6 +38,14 @@ namespace eval meltap::points {
         cc_mirror_n4                   {ratio 4 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
         cc_mirror_n8                   {ratio 8 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
         cc_mirror_n16                  {ratio 16 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500}]
+
+    # A bias strap on Metal3 and an RF strap on TopMetal2, each 50 and 400 um long, one length of
+    # each over a grounded plane: Metal1 under the Metal3 strap, Metal5 under the TopMetal2 one
+    variable shielded_strap [dict create \
+        shielded_strap_m3_l50_p1       {metal 3 width 1 length 50 spacing 1 shield 1 plane 1} \
+        shielded_strap_m3_l400         {metal 3 width 1 length 400 spacing 1 shield 1} \
+        shielded_strap_tm2_l50         {metal 7 width 4 length 50 spacing 3 shield 3} \
+        shielded_strap_tm2_l400_p5     {metal 7 width 4 length 400 spacing 3 shield 3 plane 5}]
 }
 
 # List every point of every tile

@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds five tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array and the common-centroid mirror, with the project's Tcl layout check and the driver's sizing script. The driver, its testbenches and the shielded strap and enable switch tiles are still open, and signoff/pending lists each of them.
+This landing holds six tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror and the shielded strap, with the project's Tcl layout check and the driver's sizing script. The driver, its testbenches and the enable switch tile are still open, and signoff/pending lists each of them.
 
 ## Set-up
 
@@ -54,6 +54,10 @@ The guard ring draws a closed p+ substrate ring, with an optional n-well ring ou
 
 The tree-fed array places 4, 16 or 64 unit HBT tiles at one pitch on three balanced trees, for the base feed, the collector and the emitter return, so that every unit sees the same path from each tree's root. The common-centroid mirror places the replica units of both halves, A and B, in rows of ABBA and BAAB with a dummy unit at each end. Both place the unit HBT tile as a subcell and stand in one guard ring. The array's trees are sized for the half's RF current as well as its DC, and signoff holds their common resistance and the extracted array's RF loss in rows of their own. doc/array_tiles.md gives their ports, dicts, swept sets, testbench rows and results.
 
+## Shielded strap
+
+The shielded strap runs an RF or bias strap on a chosen metal between two grounded shield lines, tied to each other under both ends or along a grounded plane below. It draws metal and vias alone. Its bench holds the extracted capacitance of each point within 30 % of a hand value from the kit's ITF stack. doc/shielded_strap.md gives its ports, dict, swept set, hand value and results.
+
 ## The driver sizing
 
 `make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the dict, the method, the values and the refusals.
@@ -62,9 +66,9 @@ The sizing of the released dict currently ends in a refusal. Its estimate finds 
 
 ## Checks
 
-`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC and AC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points.
+`signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC and AC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set but the shielded straps and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points. Neither signoff's LVS nor the kit's deck can judge a strap, which is metal alone, so the layout check compares each strap's nets with its schematic's ports, and signoff/pending keeps the straps' LVS open in a 'tool:' row.
 
-`make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair, tree-fed array and mirror point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it takes each device's centre from its emitter windows or its resistor body, requires the centroids of A and B to agree within one 5 nm grid step in x and in y, and requires a dummy beyond each end of the row, whichever axis the row runs in. For each tree-fed array, found by its units named `<array>_unit<k>`, it traces the base-feed, collector and emitter trees from their root labels through the drawn metal and vias to every unit's port, and requires every unit's path length to agree within one grid step. It then requires every device of such a group, and every npn13G2 found by its emitter, to stand clear of and inside a closed loop of p+ substrate diffusion tied through contacts, metal1, Via1 and metal2 to a vss label. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile. It fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target. doc/layout_check.md gives its rules, messages, test cases and known limits.
+`make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair, tree-fed array, mirror and shielded strap point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it takes each device's centre from its emitter windows or its resistor body, requires the centroids of A and B to agree within one 5 nm grid step in x and in y, and requires a dummy beyond each end of the row, whichever axis the row runs in. For each tree-fed array, found by its units named `<array>_unit<k>`, it traces the base-feed, collector and emitter trees from their root labels through the drawn metal and vias to every unit's port, and requires every unit's path length to agree within one grid step. It then requires every device of such a group, and every npn13G2 found by its emitter, to stand clear of and inside a closed loop of p+ substrate diffusion tied through contacts, metal1, Via1 and metal2 to a vss label. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile. It fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target. On a layout of metal and vias alone, such as the strap, it instead requires every piece of metal to lie on a labelled net, each of the schematic's ports on one net and no net to carry two. doc/layout_check.md gives its rules, messages, test cases and known limits.
 
 The tiles' sign-off also runs two benches of the project's own on each extracted array. scripts/common_resistance.tcl solves the emitter return and the base feed with one ampere shared by the units and prints their common resistance times the units, and scripts/rf_loss.tcl compares one half's AC gain on the extracted array with the tile's schematic. The 64-unit array misses its RF-loss row to its collector's capacitance, and signoff prints that stretch row as missed. Two make targets run outside CI. `make hrhc` extracts each array with the kit's high-resistance wiring values and prints the same common resistance, and `make study`, after a sign-off run of the tiles, works out the trees by hand and simulates the extracted 64-unit array against the mirror and a lumped schematic.
 

@@ -1,6 +1,6 @@
 # Layout check
 
-scripts/layout_check.tcl is the project's own check of matching, tree balance and guard rings. It runs inside Magic on a built GDS and reads only its geometry, never the generator's numbers. `make layout-check` runs it on every resistor pair, tree array and cc_mirror point, and the fault ring_removed in signoff/tiles.toml must make it fail.
+scripts/layout_check.tcl is the project's own check of matching, tree balance and guard rings, and of the nets of a layout that is metal alone. It runs inside Magic on a built GDS and reads only its geometry, never the generator's numbers. `make layout-check` runs it on every resistor pair, tree array, cc_mirror and shielded strap point, and the fault ring_removed in signoff/tiles.toml must make it fail.
 
 You run it on one layout as the Makefile does.
 
@@ -73,6 +73,35 @@ The check finds what must be ringed from the geometry: every instance of a group
 The check floods the area outside the tied p+ from beyond the layout, stepping diagonally as well, so p+ that meets only at a corner leaves a gap. A device that the flood reaches is not ringed. The check then tells the three faults apart. If a second flood round all contacted p+ does not reach the device, the ring is closed but not tied. If contacted p+ lies on all four sides of the device, the ring is open, and the message names one point for each gap. A ring cut in two is reported this way. Otherwise the device is outside its ring.
 
 A unit's own tap lies inside the unit's box, so it does not count as meeting the device. Magic gives a device's poly precedence over the ring's diffusion where they overlap, so a device drawn over its ring shows only as p+ that ends at the device's edge. The check therefore fails a device box that meets the ring along an edge, as well as one that overlaps it.
+
+## Metal alone
+
+A layout with no instance and no shape but metal and vias holds no device to match or ring. The check then compares its nets with the ports of its schematic, which MELTAP_SCHEMATIC names, in place of the parts above. It stands in for LVS on the shielded strap, which neither signoff's LVS nor the kit's KLayout deck can judge. Conductor pieces join where they share an edge of positive length on a metal, and a via is a piece on both metals that it joins. A label joins the pieces that its box meets on its own metal.
+
+| requirement | fails with |
+|---|---|
+| the schematic netlist can be read and holds a subckt of the cell with ports | no schematic netlist, or holds no subckt |
+| the schematic holds no device | the schematic of CELL holds ... but its layout is metal alone |
+| every label lies on metal | label off metal |
+| every net carries a label | unlabelled net |
+| no net carries two labels | short |
+| each label lies on one net | open |
+| every label names a port of the schematic | extra label |
+| every port of the schematic has a label | missing port |
+
+tests/test_layout_check.tcl runs this part on the four built strap points, which pass, and on copies of shielded_strap_m3_l400 that tests/cases/edit_box.py changes.
+
+| copy | change | verdict |
+|---|---|---|
+| strap_nearly_cut | Metal3 of the strap cut across all but 5 nm of its width | pass |
+| strap_cut | the strap cut right across | fail, open |
+| strap_short | a Metal3 patch from the strap to the upper shield | fail, short |
+| strap_floating | a loose Metal3 piece 1 um beside the upper shield | fail, unlabelled net |
+| strap_one_bridge | the Metal2 bridge under the first um taken out | pass |
+| strap_no_bridge | both bridges taken out | fail, unlabelled net, the upper shield |
+| strap_no_vss | the vss text deleted | fail, missing port and unlabelled net |
+
+Four more cases give the built strap a schematic with a third port, a schematic that holds a resistor, no schematic, and a schematic file that does not exist, and each must fail.
 
 ## Test cases
 
