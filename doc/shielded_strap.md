@@ -58,7 +58,7 @@ signoff's LVS refuses a cell that is metal alone ("the schematic holds no device
 
 ## Results
 
-The figures come from `signoff run` on the four strap points alone at the three corners of signoff/tiles.toml, on the working copy of this change before it was committed. Every point passed DRC and its layout check. The extraction is the same at every corner, so each figure holds at all three.
+The figures come from `make test`, whose `signoff run signoff/tiles.toml` ran on the working copy that was then committed unchanged as cf11274. Every point passed DRC and its layout check, and the fault strap_spacing_halved made the row fail. The extraction is the same at every corner, so each figure holds at all three.
 
 | point | area | hand value | extracted | against the hand value |
 |---|---|---|---|---|
