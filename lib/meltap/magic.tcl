@@ -95,13 +95,16 @@ proc meltap::magic::vias {from to x1 y1 x2 y2} {
     }
 }
 
-# Place a loaded cell with its origin at a point, mirrored left to right where asked
+# Place a loaded cell with its origin at a point, mirrored left to right or turned a quarter
+# clockwise where asked
 proc meltap::magic::place {device x y {name ""} {orientation ""}} {
     if {[::magic::cellname list exists $device] eq "0"} {
         error "meltap: cell '$device' is not loaded; read its device GDS first"
     }
     if {$orientation eq "mirrored"} {
         ::magic::getcell $device h child 0 0 parent ${x}um ${y}um
+    } elseif {$orientation eq "turned"} {
+        ::magic::getcell $device 90 child 0 0 parent ${x}um ${y}um
     } else {
         ::magic::getcell $device child 0 0 parent ${x}um ${y}um
     }
