@@ -115,7 +115,7 @@ foreach line $lines {
         }
         *.pininfo {
         }
-        x* - q* - r* - c* {
+        x* - m* - q* - r* - c* {
             if {$top} {
                 dict set found [lindex $words 0] $words
             }
