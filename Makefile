@@ -17,7 +17,7 @@ CONFIGS := tiles driver crossings
 tile_of = $(firstword $(foreach tile,$(TILE_NAMES),$(if $(filter $(tile)_%,$(1)),$(tile))))
 
 TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%=build/xschem/%.cdl)
-BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp build/benches/.spiceinit
+BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp build/benches/enable_switch_dc.sp build/benches/.spiceinit
 
 .PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:

@@ -1,7 +1,7 @@
 # Swept sets of the tiles
 
 namespace eval meltap::points {
-    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror}
+    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror enable_switch}
 
     # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
     # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
@@ -38,6 +38,11 @@ namespace eval meltap::points {
         cc_mirror_n4                   {ratio 4 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
         cc_mirror_n8                   {ratio 8 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
         cc_mirror_n16                  {ratio 16 units 64 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500}]
+
+    # The switch of the driver's bias supply: the widest PMOS of one PCell, 7.2 ohm at slow_hot
+    # before its wiring, and 80 kohm of pull-up, which draws 37 uA at typical
+    variable enable_switch [dict create \
+        enable_switch_w1000_r80k       {width 1000 pullup 80000}]
 }
 
 # List every point of every tile
