@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds five tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array and the common-centroid mirror, with the project's Tcl layout check and the driver's sizing script. The driver, its testbenches and the shielded strap and enable switch tiles are still open, and signoff/pending lists each of them.
+This landing holds six tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror and the enable switch, with the project's Tcl layout check and the driver's sizing script. The driver, its testbenches and the shielded strap tile are still open, and signoff/pending lists each of them.
 
 ## Set-up
 
@@ -53,6 +53,10 @@ The guard ring draws a closed p+ substrate ring, with an optional n-well ring ou
 ## Tree-fed array and common-centroid mirror
 
 The tree-fed array places 4, 16 or 64 unit HBT tiles at one pitch on three balanced trees, for the base feed, the collector and the emitter return, so that every unit sees the same path from each tree's root. The common-centroid mirror places the replica units of both halves, A and B, in rows of ABBA and BAAB with a dummy unit at each end. Both place the unit HBT tile as a subcell and stand in one guard ring. The array's trees are sized for the half's RF current as well as its DC, and signoff holds their common resistance and the extracted array's RF loss in rows of their own. doc/array_tiles.md gives their ports, dicts, swept sets, testbench rows and results.
+
+## Enable switch
+
+The enable switch connects vbias to the bias branches of both halves while en is high. An sg13_hv_pmos passes vbias to bias, an rhigh pull-up holds its gate at vbias, and an sg13_lv_nmos gated by en pulls the gate down through an sg13_hv_nmos cascode whose gate sits on vcc. Its dict gives the PMOS's width and the pull-up's value. signoff holds its extracted on-resistance, its off current and its pull-up current at every corner, and doc/tiles.md gives its ports, dict, sizing, rows and results.
 
 ## The driver sizing
 

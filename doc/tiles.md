@@ -1,4 +1,4 @@
-# Guard ring and resistor pair tiles
+# Guard ring, resistor pair and enable switch tiles
 
 The guard ring ties the substrate round a box with a closed p+ ring, and the resistor pair places two matched rppd resistors in a common-centroid row inside such a ring. R2 and R3 of the bias are the pair's first users, and every npn13G2 array and mirror of the driver will stand inside a guard ring. Both tiles are Tcl procedures that take a dict and draw into the current Magic cell, like the unit HBT tile.
 
@@ -118,3 +118,62 @@ These figures come from `signoff run signoff/tiles.toml` in `.ci/run` on a clean
 | pair_mismatch | within 0.25 % | 0.017 % | 0.085 % | fast_cold, at 400 ohm |
 | pair_value_typical | within 2 % | 0.16 % | 0.58 % | typical |
 | pair_value | within 12 % | -10.40 % | 11.10 % | slow_hot |
+
+## Enable switch
+
+The enable switch connects the bias supply, vbias, to the bias branches of both halves of the driver, R1 and the collector branch of Q2, while en is high. An sg13_hv_pmos passes vbias to bias. An rhigh pull-up from vbias holds its gate at vbias, so that the PMOS is off while en is low. With en high, an sg13_lv_nmos pulls the gate down through an sg13_hv_nmos cascode whose gate sits on vcc. The cascode's source cannot rise much above vcc less its threshold, so the thin-oxide switch never sees more than vcc. Like the other tiles, it is a Tcl procedure that takes a dict and draws into the current Magic cell, and its devices come from the kit's SG13_dev PCells.
+
+The PMOS is one PCell of an even number of fingers. Its sources join a metal1 bus below the fingers and its drains a metal1 bus above them, and a poly bar over the fingers' upper ends joins its gates. An n+ strip under the source bus ties the n-well to vbias. The rhigh lies turned under the source bus, with its right head on the bus and its left head on the gate wire, which runs up the left of the n-well to the gate bar's contact. The cascode and the switch stand left of the gate wire, the switch's drain under the cascode's source. A 0.6 um guard ring drawn by the guard ring tile ties the substrate, and with it the NMOS bodies and the rhigh's body, to vss, and the switch's source is wired to the ring. The schematic holds the ring's ptap1, as the resistor pair's does.
+
+| port | net |
+|---|---|
+| vbias | the bias supply, at the middle of the PMOS's source bus |
+| bias | the switched supply of the bias branches, at the middle of the drain bus |
+| en | the switch's gate |
+| vcc | the cascode's gate |
+| vss | the guard ring and the switch's source |
+
+| key | meaning | accepted |
+|---|---|---|
+| width | the PMOS's width, um | 0.6 to 1000 um, in the least even number of fingers of at most 10 um, each finger on the 5 nm grid |
+| pullup | the pull-up at typical, ohm | 3,158 to 148,146 ohm, one straight rhigh 0.5 um wide and 0.96 to 50 um long |
+
+The PMOS takes the kit's least length, 0.4 um. The kit's xschem check takes fingers of 0.3 to 10 um, and the PCell takes at most 100 of them, so one PCell holds 1000 um at most. The tile refuses a width whose fingers fall off the 5 nm grid, such as 333 um in 34 fingers, since the PCell would round them. The pull-up is one straight rhigh at the kit's least width, from the kit's least length to the tile's 50 um, sized with the kit's typical 1360 ohm a square and 160 ohm a head at that width. The tile refuses a missing key, an unknown key, a value that is not a number and each value outside these ranges, with a message that names the key.
+
+| point | PMOS | pull-up |
+|---|---|---|
+| enable_switch_w1000_r80k | 1000 um in 100 fingers of 10 um, 0.4 um long | 80 kohm, rhigh 0.5 by 26.95 um |
+
+### Sizing
+
+The driver's bias branches draw about 1 mA a half at typical, set by R1's 1462.6 ohm with about 1.4 V across it, so about 2 mA pass through the switch, and about 2.5 mA at the fast, hot, high-supply crossing. A drop across the switch moves the bias current by its share of the 1.4 V, so the switch aims at 10 ohm at most at every corner, or 25 mV. An ngspice operating point of the kit's sg13_hv_pmos at 2 mA with its whole gate drive gives 4.8 kohm um at typical and 7.2 kohm um at slow_hot. The widest PMOS of one PCell therefore gives 7.2 ohm at slow_hot before its wiring.
+
+The pull-up draws about 3.3 V over the rhigh from vbias while en is high. rhigh falls by 2300 ppm/K and by 25 % at bcs, so its current is greatest with fast resistors at 85 C. At 80 kohm it stays under the 100 uA that the tile aims at there too, far under the 0.5 mA that the sizing keeps for it. The cascode, 4 by 0.45 um, and the switch, 2 by 0.13 um, carry only that current. At slow_hot they hold the PMOS's gate 81 mV above vss, which costs the PMOS about 1 % of its on-resistance.
+
+### Testbench
+
+The DC bench runs on the netlist that signoff extracts with wire resistance (parasitics "rc"). One copy of the tile has en on vcc, draws 2 mA from bias and prints the resistance from vbias to bias, and the pull-up's current at its own vss. A second copy holds en and bias at 0 V, the drain voltage at which the PMOS leaks most, and prints the current that it draws from vbias, in nA. The tiles' corners set no vbias, and the locked corners scale vcc and vbias alike by 0.95, 1 and 1.05, so the deck sets vbias to 2.75 times vdd.
+
+| row | limit | why |
+|---|---|---|
+| switch_on_resistance | 10 ohm at most | under 2 % of the 1.4 V across R1 at 2.5 mA |
+| switch_off_current | 1000 nA at most | a tenth of the driver's off_current row of 10 uA |
+| switch_off_current_hot | 1000 nA at most, at fast_cold moved to 85 C | fast devices at 85 C and high supply leak most |
+| switch_pullup_current | 100 uA at most | a fifth of the 0.5 mA that the sizing keeps for it |
+
+tests/test_enable_switch.tcl checks the on-resistance with a second simulation. It runs the bench on the schematic at typical, which gives 4.765 ohm, and runs the kit's sg13_hv_pmos alone at the bench's gate and drain voltages. The PMOS's small-signal gds there gives 4.774 ohm, and the test holds the two within 2 %. The same file holds each refusal with a case just past each limit, and the devices and nets of both netlists.
+
+### Results
+
+These figures come from `signoff run signoff/tiles.toml` on commit 6aaccff. The point passed DRC and LVS there, and every row of the switch held. `make klayout-lvs` matched it on the same commit. The extracted on-resistance exceeds the schematic's 4.765 ohm by 0.47 ohm at typical, the metal1 of the fingers and the buses.
+
+| cell | area | wiring capacitance |
+|---|---|---|
+| enable_switch_w1000_r80k | 1,909 um2 | 183 fF |
+
+| corner | on-resistance | off current | pull-up current |
+|---|---|---|---|
+| typical | 5.24 ohm | 0.18 nA | 37.0 uA |
+| slow_hot | 7.65 ohm | 1.46 nA | 31.9 uA |
+| fast_cold | 3.72 ohm | 0.43 nA | 44.7 uA |
+| fast_cold at 85 C | 4.63 ohm | 22.5 nA | 58.7 uA |
