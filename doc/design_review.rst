@@ -11,7 +11,7 @@ Findings of the review
 ======================
 
 The unit HBT, guard ring, resistor pair, tree-fed array, common-centroid
-mirror and shielded strap tiles are built. They are Tcl generators for Magic
+mirror, shielded strap and enable switch tiles are built. They are Tcl generators for Magic
 whose swept sets are judged by ``signoff run signoff/tiles.toml``, and the
 kit's KLayout LVS runs over the same sets but the straps from ``make test``.
 The sizing script is written, and it refuses the released dict because its

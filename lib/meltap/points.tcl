@@ -1,7 +1,7 @@
 # Swept sets of the tiles
 
 namespace eval meltap::points {
-    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror shielded_strap}
+    variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror shielded_strap enable_switch}
 
     # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
     # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
@@ -46,6 +46,11 @@ namespace eval meltap::points {
         shielded_strap_m3_l400         {metal 3 width 1 length 400 spacing 1 shield 1} \
         shielded_strap_tm2_l50         {metal 7 width 4 length 50 spacing 3 shield 3} \
         shielded_strap_tm2_l400_p5     {metal 7 width 4 length 400 spacing 3 shield 3 plane 5}]
+
+    # The switch of the driver's bias supply: the widest PMOS of one PCell, 7.2 ohm at slow_hot
+    # before its wiring, and 80 kohm of pull-up, which draws 37 uA at typical
+    variable enable_switch [dict create \
+        enable_switch_w1000_r80k       {width 1000 pullup 80000}]
 }
 
 # List every point of every tile

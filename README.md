@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds six tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror and the shielded strap, with the project's Tcl layout check and the driver's sizing script. The driver, its testbenches and the enable switch tile are still open, and signoff/pending lists each of them.
+This landing holds seven tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror, the shielded strap and the enable switch, with the project's Tcl layout check and the driver's sizing script. The driver and its testbenches are still open, and signoff/pending lists each of their parts.
 
 ## Set-up
 
@@ -57,6 +57,10 @@ The tree-fed array places 4, 16 or 64 unit HBT tiles at one pitch on three balan
 ## Shielded strap
 
 The shielded strap runs an RF or bias strap on a chosen metal between two grounded shield lines, tied to each other under both ends or along a grounded plane below. It draws metal and vias alone. Its bench holds the extracted capacitance of each point within 30 % of a hand value from the kit's ITF stack. doc/shielded_strap.md gives its ports, dict, swept set, hand value and results.
+
+## Enable switch
+
+The enable switch connects vbias to the bias branches of both halves while en is high. An sg13_hv_pmos passes vbias to bias, an rhigh pull-up holds its gate at vbias, and an sg13_lv_nmos gated by en pulls the gate down through an sg13_hv_nmos cascode whose gate sits on vcc. Its dict gives the PMOS's width and the pull-up's value. signoff holds its extracted on-resistance, its off current and its pull-up current at every corner, and doc/tiles.md gives its ports, dict, sizing, rows and results.
 
 ## The driver sizing
 
