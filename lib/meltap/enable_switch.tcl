@@ -106,16 +106,8 @@ proc meltap::enable_switch::rhigh_length {ohms} {
     variable rhigh_head
     variable rhigh_least_length
     variable rhigh_longest
-    set heads [expr {2.0 * $rhigh_head / ($pullup_w * 1e-6)}]
-    set squares [expr {$rhigh_sheet / ($pullup_w + $rhigh_width_bias)}]
-    set length [expr {($ohms - $heads) / $squares}]
-    if {$length < $rhigh_least_length} {
-        error "enable_switch: key 'pullup' is $ohms ohm, below the [format %.0f [expr {$squares * $rhigh_least_length + $heads}]] ohm of the shortest rhigh ($rhigh_least_length um at $pullup_w um wide)"
-    }
-    if {$length > $rhigh_longest} {
-        error "enable_switch: key 'pullup' is $ohms ohm, above the [format %.0f [expr {$squares * $rhigh_longest + $heads}]] ohm of the longest straight rhigh ($rhigh_longest um at $pullup_w um wide)"
-    }
-    meltap::unit_hbt::snap $length
+    meltap::unit_hbt::straight_length pullup $ohms $pullup_w [dict create name rhigh sheet $rhigh_sheet \
+        end $rhigh_head bias $rhigh_width_bias least $rhigh_least_length longest $rhigh_longest] enable_switch
 }
 
 # Device sizes, in um

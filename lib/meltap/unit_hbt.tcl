@@ -90,15 +90,23 @@ proc meltap::unit_hbt::rppd_length {key ohms width {prefix unit_hbt}} {
     variable rppd_width_bias
     variable rppd_min_length
     variable rppd_max_length
-    set heads [expr {2.0 * $rppd_end / ($width * 1e-6)}]
-    set length [expr {($ohms - $heads) * ($width + $rppd_width_bias) / $rppd_sheet}]
-    if {$length < $rppd_min_length} {
-        set least [expr {$rppd_sheet * $rppd_min_length / ($width + $rppd_width_bias) + $heads}]
-        error "$prefix: key '$key' is $ohms ohm, below the [format %.0f $least] ohm of the shortest rppd ($rppd_min_length um at $width um wide)"
+    straight_length $key $ohms $width [dict create name rppd sheet $rppd_sheet end $rppd_end \
+        bias $rppd_width_bias least $rppd_min_length longest $rppd_max_length] $prefix
+}
+
+# Size a straight resistor of a kit material, given as its name, sheet resistance in ohm a square,
+# head resistance in ohm m, width bias and least and longest length in um, refusing a length out of range
+proc meltap::unit_hbt::straight_length {key ohms width material prefix} {
+    dict with material {}
+    set heads [expr {2.0 * $end / ($width * 1e-6)}]
+    set length [expr {($ohms - $heads) * ($width + $bias) / $sheet}]
+    if {$length < $least} {
+        set lowest [expr {$sheet * $least / ($width + $bias) + $heads}]
+        error "$prefix: key '$key' is $ohms ohm, below the [format %.0f $lowest] ohm of the shortest $name ($least um at $width um wide)"
     }
-    if {$length > $rppd_max_length} {
-        set most [expr {$rppd_sheet * $rppd_max_length / ($width + $rppd_width_bias) + $heads}]
-        error "$prefix: key '$key' is $ohms ohm, above the [format %.0f $most] ohm of the longest straight rppd ($rppd_max_length um at $width um wide)"
+    if {$length > $longest} {
+        set highest [expr {$sheet * $longest / ($width + $bias) + $heads}]
+        error "$prefix: key '$key' is $ohms ohm, above the [format %.0f $highest] ohm of the longest straight $name ($longest um at $width um wide)"
     }
     return [snap $length]
 }
