@@ -166,7 +166,7 @@ tests/test_enable_switch.tcl checks the on-resistance with a second simulation. 
 
 ### Results
 
-These figures come from `signoff run signoff/tiles.toml` on commit 6aaccff. The point passed DRC and LVS there, and every row of the switch held. `make klayout-lvs` matched it on the same commit. The extracted on-resistance exceeds the schematic's 4.765 ohm by 0.47 ohm at typical, the metal1 of the fingers and the buses.
+These figures come from `signoff run signoff/tiles.toml` on commit 6aaccff. The point passed DRC and LVS there, and every row of the switch held. `make klayout-lvs` matched it on the same commit. The extracted on-resistance exceeds the schematic's 4.765 ohm by 0.47 ohm at typical, the metal1 of the fingers and the buses. `make test` on commit caae923 gave the same figures, and there the row switch_pullup_current_hot, added when the tile was merged in f663584, held the pull-up current at 85 C.
 
 | cell | area | wiring capacitance |
 |---|---|---|
