@@ -23,7 +23,7 @@ BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/
 .PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:
 
-all: tiles
+all: tiles sizing
 	@tclsh scripts/points.tcl table
 
 tiles: $(TILES) $(BENCHES)
@@ -61,9 +61,13 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p $(@D)
 	cp $< $@
 
-# Driver sizing, with its table, generated dict and match include
-sizing:
-	tclsh scripts/sizing.tcl build/sizing
+# Driver sizing, with its table, generated dict and match include. JOBS ngspice runs go at a time.
+JOBS ?= 2
+sizing: build/sizing/driver.tcl
+
+build/sizing/driver.tcl: $(LIBRARY) scripts/sizing.tcl
+	@rm -f build/sizing/driver.tcl build/sizing/match.inc
+	JOBS=$(JOBS) tclsh scripts/sizing.tcl build/sizing
 
 # Kit KLayout LVS over the swept set. The deck extracts no circuit from a strap, which is metal
 # alone, so the layout check compares the straps' nets with their schematics instead.
@@ -86,7 +90,7 @@ build/layout_check/%.pass: build/gds/%.gds build/xschem/%.spice scripts/layout_c
 	@touch $@
 
 # Tests and sign-off as CI runs them
-test: tiles
+test: tiles sizing
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory klayout-lvs
 	$(MAKE) --no-print-directory layout-check

@@ -32,6 +32,12 @@ if {![info exists env(PDK_ROOT)]} {
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on the PATH"
 }
+if {[info exists env(JOBS)]} {
+    if {![string is integer -strict $env(JOBS)] || $env(JOBS) < 1} {
+        fail "JOBS is '$env(JOBS)'; give a whole number of ngspice runs at a time"
+    }
+    set meltap::load_check::jobs $env(JOBS)
+}
 
 # Size the block
 puts "sizing: driver dict from $origin"
@@ -55,25 +61,65 @@ set block [dict get $sizing driver]
 puts ""
 puts [format "Q0 %d units, Q1 %d units, Q0 target %.3f mA per half at typical, ballast drop %.3f V" \
     [dict get $block units] [dict get $values q1_units] [expr {[dict get $values target] * 1e3}] [dict get $block drop]]
-puts [format "R1 %.1f ohm (equation (3) gave %.1f ohm), R2 %.1f ohm, R3 %.1f ohm, Q1 collector %.1f ohm" \
-    [dict get $values r1] [dict get $values r1_equation] [dict get $values r2] [dict get $values r3] [dict get $values collector]]
+puts [format "R1 %.1f ohm (equation (3) gave %.1f ohm), R2 %.1f ohm, R3 %.1f ohm, Q1 collector %.1f ohm, Q2 feed %.0f ohm" \
+    [dict get $values r1] [dict get $values r1_equation] [dict get $values r2] [dict get $values r3] [dict get $values collector] [dict get $values q2_feed]]
 puts [format "ballast %.1f ohm and bypass %.3f pF per unit, C1 %.2f pF, DC block %.2f pF, feedback %.0f ohm with %.3f pF" \
     [dict get $values ballast] [expr {[dict get $values bypass] * 1e12}] [expr {[dict get $values c1] * 1e12}] \
     [expr {[dict get $values block] * 1e12}] [dict get $block feedback] [expr {[dict get $values feedback_capacitor] * 1e12}]]
 puts [format "P1dB load: least load for %.1f dBm; VCE load: greatest load for a peak VCE of %.1f V" \
     [expr {$meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db}] $meltap::sizing::vce_peak_target]
 
-# Pick the load and match it, refusing an empty window
+# Pick the load from the transients and match it, refusing an empty window
+puts ""
 if {[catch {meltap::sizing::load $sizing $folder/runs} sizing]} {
     fail $sizing
 }
 dict with sizing {}
-puts [format "load window %.1f ohm (%s) to %.1f ohm (%s), load %.1f ohm per collector" \
-    [dict get $window low] [dict get $window low_corner] [dict get $window high] [dict get $window high_corner] [dict get $values load]]
+
+# Print every transient, the chosen load at each bounding corner and the estimate there
+puts ""
+puts [format "%-16s %8s %8s %8s %8s %8s %8s %10s" corner "load" "P1dB dBm" "Q0 VCE" "Q1 VCE" "Q2 VCE" "diode" "Q2 largest"]
+foreach {title found} [list transients [dict get $transient found] chosen [dict get $transient chosen]] {
+    dict for {name loads} $found {
+        foreach load [lsort -real [dict keys $loads]] {
+            set figures [dict get $loads $load]
+            puts [format "%-16s %8.1f %8.2f %8.3f %8.3f %8.3f %8.3f %4.2f-%4.2f" $name $load [dict get $figures p1db_dbm] \
+                [dict get $figures vce_q0_v] [dict get $figures vce_q1_v] [dict get $figures vce_q2_v] [dict get $figures vce_diode_v] \
+                [dict get $figures largest_q2_least_v] [dict get $figures largest_q2_v]]
+        }
+    }
+}
+set load [dict get $values load]
+puts ""
+puts [format "%-16s %12s %12s %12s %12s" corner "P1dB est." "P1dB tran." "VCE est." "VCE tran."]
+foreach name [concat $meltap::sizing::power_corners $meltap::sizing::vce_corners] {
+    set figures [dict get $transient chosen $name $load]
+    puts [format "%-16s %12.2f %12.2f %12.3f %12.3f" $name [dict get $corners $name p1db_dbm] [dict get $figures p1db_dbm] \
+        [dict get $corners $name vce_peak_v] [dict get $figures vce_q0_v]]
+}
+set limits [dict get $transient limits]
+set margins [dict get $transient margins]
+puts ""
+puts [format "load window at the limits %.1f ohm (%s) to %.1f ohm (%s), at the margins %s, load %.1f ohm per collector" \
+    [dict get $limits low] [expr {[dict get $limits low_corner] eq "" ? "open" : [dict get $limits low_corner]}] \
+    [dict get $limits high] [expr {[dict get $limits high_corner] eq "" ? "open" : [dict get $limits high_corner]}] \
+    [expr {[dict get $margins open] ? [format "%.1f to %.1f ohm" [dict get $margins low] [dict get $margins high]] : "empty"}] $load]
+foreach miss [dict get $transient unmet] {
+    lassign $miss name figure value target by
+    if {$figure eq "p1db_dbm"} {
+        puts [format "margin unmet: P1dB at %s is %.2f dBm, %.2f dB under the plan's %.1f dBm" $name $value $by $target]
+    } else {
+        puts [format "margin unmet: the peak VCE at %s is %.3f V, %.3f V over the plan's %.1f V" $name $value $by $target]
+    }
+}
 puts [format "match Q %.3f at %.4g GHz, output %d sections to %.1f ohm, input %d sections to %.1f ohm" \
     [dict get $match q] [expr {[dict get $match centre] / 1e9}] \
-    [dict get $match output count] [expr {2.0 * [dict get $values load]}] \
+    [dict get $match output count] [expr {2.0 * $load}] \
     [dict get $match input count] [expr {2.0 * [dict get $match input_parallel]}]]
+if {[catch {meltap::load_check::cpu_seconds $folder/runs} cpu]} {
+    fail $cpu
+}
+puts [format "sizing: %.1f CPU-seconds of ngspice" $cpu]
 
 # Write the generated dict and the match include
 file mkdir $folder

@@ -101,7 +101,7 @@ test "gives a larger factor with less degeneration" {
     expr {[meltap::sizing::compression_factor 5] > [meltap::sizing::compression_factor 10] ? 1 : [error "factor does not fall with degeneration"]}
 } ok
 
-# Load window: two crossings a side, just inside and just past, in both orders
+# Estimated load window: two crossings a side, just inside and just past, in both orders
 # At 1.14 V, 0.2 V of drop, 6 mA and a knee of 0.12 V, 6 dBm needs 3.981 mW / (6 mA)^2 = 110.6 ohm.
 # At 1.26 V, 0.25 V of drop and a knee of 0.12 V, the swing is knee-limited at 1.89 V, so 1.5 V allows 0.49 V / I.
 proc swing {vcc emitter q0} {
@@ -110,37 +110,43 @@ proc swing {vcc emitter q0} {
 set power_min [expr {1e-3 * pow(10.0, 0.6)}]
 set slow [swing 1.14 0.2 6e-3]
 set slower [swing 1.14 0.2 5.5e-3]
-test "finds the window just inside" {
-    set window [meltap::sizing::window [list slow $slow] [list hot [swing 1.26 0.25 [expr {0.49 / 111.0}]]] $power_min 1.5]
+test "estimates the window just inside" {
+    set window [meltap::sizing::bounds [list slow $slow] [list hot [swing 1.26 0.25 [expr {0.49 / 111.0}]]] $power_min 1.5]
     near [dict get $window low] 110.58 0.01
     near [dict get $window high] 111.0 0.01
 } ok
-test "refuses the window just past" {
-    meltap::sizing::window [list slow $slow] [list hot [swing 1.26 0.25 [expr {0.49 / 110.5}]]] $power_min 1.5
-} error "*window is empty*at slow needs at least 110.6 ohm*at hot allows at most 110.5 ohm*"
+test "estimates the window empty just past" {
+    set window [meltap::sizing::bounds [list slow $slow] [list hot [swing 1.26 0.25 [expr {0.49 / 110.5}]]] $power_min 1.5]
+    near [dict get $window low] 110.58 0.01
+    near [dict get $window high] 110.5 0.01
+    expr {[dict get $window low_corner] eq "slow" && [dict get $window high_corner] eq "hot" ? 1 : [error "bounds from [dict get $window low_corner] and [dict get $window high_corner]"]}
+} ok
 test "takes the larger lower bound, first given last" {
-    set window [meltap::sizing::window [list slower $slower slow $slow] [list hot [swing 1.26 0.25 2e-3]] $power_min 1.5]
+    set window [meltap::sizing::bounds [list slower $slower slow $slow] [list hot [swing 1.26 0.25 2e-3]] $power_min 1.5]
     expr {[dict get $window low_corner] eq "slower" ? 1 : [error "picked [dict get $window low_corner]"]}
 } ok
 test "takes the larger lower bound, first given first" {
-    set window [meltap::sizing::window [list slow $slow slower $slower] [list hot [swing 1.26 0.25 2e-3]] $power_min 1.5]
+    set window [meltap::sizing::bounds [list slow $slow slower $slower] [list hot [swing 1.26 0.25 2e-3]] $power_min 1.5]
     expr {[dict get $window low_corner] eq "slower" ? 1 : [error "picked [dict get $window low_corner]"]}
 } ok
 test "takes the smaller upper bound, first given first" {
-    set window [meltap::sizing::window [list slow $slow] [list hotter [swing 1.26 0.25 3e-3] hot [swing 1.26 0.25 2.5e-3]] $power_min 1.5]
+    set window [meltap::sizing::bounds [list slow $slow] [list hotter [swing 1.26 0.25 3e-3] hot [swing 1.26 0.25 2.5e-3]] $power_min 1.5]
     expr {[dict get $window high_corner] eq "hotter" ? 1 : [error "picked [dict get $window high_corner]"]}
 } ok
 test "takes the smaller upper bound, first given last" {
-    set window [meltap::sizing::window [list slow $slow] [list hot [swing 1.26 0.25 2.5e-3] hotter [swing 1.26 0.25 3e-3]] $power_min 1.5]
+    set window [meltap::sizing::bounds [list slow $slow] [list hot [swing 1.26 0.25 2.5e-3] hotter [swing 1.26 0.25 3e-3]] $power_min 1.5]
     expr {[dict get $window high_corner] eq "hotter" ? 1 : [error "picked [dict get $window high_corner]"]}
 } ok
 test "sets no upper bound where the knee holds the peak VCE" {
-    set window [meltap::sizing::window [list slow $slow] [list low [swing 1.0 0.25 20e-3]] $power_min 1.5]
+    set window [meltap::sizing::bounds [list slow $slow] [list low [swing 1.0 0.25 20e-3]] $power_min 1.5]
     near [dict get $window high] [expr {0.82 * 0.82 / $power_min}] 0.01
 } ok
-test "refuses a window where no load gives P1dB" {
-    meltap::sizing::window [list starved [swing 1.14 0.2 1e-3]] {} $power_min 1.5
-} error "*window is empty, since at starved no load gives 6.00 dBm*"
+test "finds no load for a corner that never reaches P1dB" {
+    set window [meltap::sizing::bounds [list starved [swing 1.14 0.2 1e-3]] {} $power_min 1.5]
+    lassign [dict get $window starved starved] best
+    near $best [expr {10.0 * log10(0.82e-3 / 1e-3)}] 0.01
+    expr {[dict get $window low] == Inf ? 1 : [error "lower bound [dict get $window low]"]}
+} ok
 
 # Q1's collector resistor and the VCE windows, in both orders
 # VCE with no resistor of 1.6 V and 1.5 V at 1 mA each centres on 0.95 V with 1.55 - R x 1 mA, so R = 600 ohm.
@@ -158,6 +164,149 @@ test "accepts Q1 at 0.5 V" {meltap::sizing::check_vce [vces 0.5 0.7]} ok
 test "refuses Q1 at 0.499 V" {meltap::sizing::check_vce [vces 0.499 0.7]} error "*Q1's VCE is 0.499 V at b*"
 test "refuses Q2 at 0.299 V" {meltap::sizing::check_vce [vces 1.0 0.299]} error "*Q2's VCE is 0.299 V at b*"
 test "refuses Q2 at 1.401 V" {meltap::sizing::check_vce [vces 1.0 1.401]} error "*Q2's VCE is 1.401 V at b*"
+
+# Q2's feed resistor on each side of its VCE window, in both orders of the two corners that bound it
+# With no resistor a reads 1.47 V at 10 uA and b 1.04 V at 25 uA. Centring on 0.85 V needs
+# (1.47 + 1.04 - 1.70) V / 35 uA = 23143 ohm, which puts a at 1.2386 V and b at 0.4614 V.
+proc feed_corners {a b} {
+    dict create a [dict create vce_q2_v 1.47 q2_ma 0.010] b [dict create vce_q2_v $b q2_ma 0.025]
+}
+test "sizes Q2's feed resistor by hand" {near [meltap::sizing::feed_resistor [feed_corners 1.47 1.04]] 23142.9 0.5} ok
+# With b at 0.4785 V, 7100 ohm centres the range from 0.301 to 1.399 V, just inside the window;
+# with b at 0.4715 V, 6900 ohm spreads it from 0.299 to 1.401 V, just past it.
+test "holds Q2's VCE just inside its window" {near [meltap::sizing::feed_resistor [feed_corners 1.47 0.4785]] 7100 0.5} ok
+test "holds Q2's VCE just inside its window, corners in the other order" {
+    set corners [feed_corners 1.47 0.4785]
+    near [meltap::sizing::feed_resistor [dict create b [dict get $corners b] a [dict get $corners a]]] 7100 0.5
+} ok
+test "refuses Q2's VCE just past its window" {
+    meltap::sizing::feed_resistor [feed_corners 1.47 0.4715]
+} error "*no feed resistor holds Q2's VCE between 0.3 and 1.4 V*6900 ohm it is 0.299 V at b and 1.401 V at a*"
+test "refuses Q2's VCE just past its window, corners in the other order" {
+    set corners [feed_corners 1.47 0.4715]
+    meltap::sizing::feed_resistor [dict create b [dict get $corners b] a [dict get $corners a]]
+} error "*6900 ohm it is 0.299 V at b and 1.401 V at a*"
+test "leaves out the feed resistor when Q2 sits low with none" {near [meltap::sizing::feed_resistor [dict create a {vce_q2_v 0.8 q2_ma 0.01} b {vce_q2_v 0.7 q2_ma 0.02}]] 0 0} ok
+
+# Transient window: P1dB of two unequal corners and the peak VCE of a third, at four loads
+# In log load between 60 and 80 ohm, slow crosses 5 dBm at 0.5/0.9 of the step, 70.40 ohm, and slower
+# at half of it, 69.28 ohm, so slow sets the lower edge. Between 100 and 120 ohm, hot crosses 1.6 V at
+# a quarter of the step, 104.66 ohm, before slow falls under 5 dBm at 0.6 of it, 111.56 ohm.
+proc transients {slow slower hot} {
+    set found {}
+    foreach load {60 80 100 120} a $slow b $slower v $hot {
+        dict set found slow $load [dict create p1db_dbm $a vce_peak_v 1.0]
+        dict set found slower $load [dict create p1db_dbm $b vce_peak_v 1.0]
+        dict set found hot $load [dict create p1db_dbm 9.0 vce_peak_v $v]
+    }
+    return $found
+}
+set found [transients {4.5 5.4 5.3 4.8} {4.8 5.2 5.6 5.4} {1.40 1.50 1.58 1.66}]
+foreach order {{slow slower} {slower slow}} {
+    test "picks the transient window's edges, power corners $order" {
+        set window [meltap::sizing::transient_window $found $order hot 5.0 1.6]
+        near [dict get $window low] 70.40 0.15
+        near [dict get $window high] 104.66 0.2
+        if {[dict get $window low_corner] ne "slow" || [dict get $window high_corner] ne "hot"} {
+            error "edges from [dict get $window low_corner] and [dict get $window high_corner]"
+        }
+        near [dict get $window centre] [expr {sqrt(70.40 * 104.66)}] 0.2
+    } ok
+}
+# With slower at 4.6 dBm at 60 ohm and 5.1 dBm at 80 ohm, it crosses at 0.8 of the step, 75.53 ohm, and binds.
+set swapped [transients {4.5 5.4 5.3 4.8} {4.6 5.1 5.6 5.4} {1.40 1.50 1.58 1.66}]
+foreach order {{slow slower} {slower slow}} {
+    test "picks the binding slower corner, power corners $order" {
+        set window [meltap::sizing::transient_window $swapped $order hot 5.0 1.6]
+        near [dict get $window low] 75.53 0.15
+        expr {[dict get $window low_corner] eq "slower" ? 1 : [error "lower edge from [dict get $window low_corner]"]}
+    } ok
+}
+test "leaves an edge open at the last load it ran" {
+    set window [meltap::sizing::transient_window [transients {5.1 5.4 5.3 4.8} {5.2 5.2 5.6 5.4} {1.40 1.50 1.58 1.66}] {slow slower} hot 5.0 1.6]
+    near [dict get $window low] 60 1e-6
+    expr {[dict get $window low_corner] eq "" ? 1 : [error "lower edge from [dict get $window low_corner]"]}
+} ok
+test "finds the window empty when the peak VCE rises first" {
+    set window [meltap::sizing::transient_window [transients {4.5 5.4 5.3 4.8} {4.8 5.2 5.6 5.4} {1.62 1.66 1.70 1.80}] {slow slower} hot 5.0 1.6]
+    if {[dict get $window open]} {
+        error "open from [dict get $window low] to [dict get $window high] ohm"
+    }
+    dict get $window binding
+} ok
+test "refuses transients of a corner missing" {
+    meltap::sizing::transient_window [dict remove $found hot] {slow slower} hot 5.0 1.6
+} error "*no figures for hot*"
+test "refuses transients at different loads" {
+    set uneven $found
+    dict set uneven hot 90 {p1db_dbm 9 vce_peak_v 1.5}
+    meltap::sizing::transient_window $uneven {slow slower} hot 5.0 1.6
+} error "*hot ran at loads 60, 80, 90, 100, 120*"
+
+# Name each corner that misses its goal at a load
+test "names the corners that miss at a load" {
+    set misses {}
+    foreach load {60 80} {
+        foreach {name p1db vce} {slow_hot 4.5 1.2 slow_cold_low 4.8 1.2 fast_hot_low 6.0 1.2 fast_cold 8.0 1.62 fast_hot_high 7.0 1.5} {
+            dict set misses $name $load [dict create p1db_dbm $p1db vce_peak_v $vce]
+        }
+    }
+    set text [meltap::sizing::misses $misses 60 5.0 1.6]
+    expr {$text eq "4.50 dBm at slow_hot, 4.80 dBm at slow_cold_low, 1.620 V at fast_cold" ? 1 : [error $text]}
+} ok
+
+# Hold the chosen load's transients to each limit, just inside and just past
+proc chosen {name key value} {
+    set at_load {}
+    foreach corner [concat $meltap::sizing::power_corners $meltap::sizing::vce_corners] {
+        dict set at_load $corner 90.0 [dict create p1db_dbm 5.5 vce_peak_v 1.5 largest_q2_least_v 0.5 largest_q2_v 1.0 largest_v 0.05]
+    }
+    dict set at_load $name 90.0 $key $value
+    meltap::sizing::check_load $at_load 90.0
+}
+test "accepts P1dB of 5.0 dBm at slow_hot" {chosen slow_hot p1db_dbm 5.0} ok
+test "refuses P1dB of 4.99 dBm at slow_hot" {chosen slow_hot p1db_dbm 4.99} error "*P1dB at slow_hot is 4.99 dBm, under 5.0 dBm*"
+test "accepts a peak VCE of 1.6 V at fast_cold" {chosen fast_cold vce_peak_v 1.6} ok
+test "refuses a peak VCE of 1.601 V at fast_cold" {chosen fast_cold vce_peak_v 1.601} error "*peak VCE at fast_cold is 1.601 V, over 1.6 V*"
+test "accepts Q2 at 0.3 V at the largest drive" {chosen slow_hot largest_q2_least_v 0.3} ok
+test "refuses Q2 at 0.299 V at the largest drive" {chosen slow_hot largest_q2_least_v 0.299} error "*Q2's VCE reaches 0.299 V at slow_hot at the largest drive*"
+test "accepts Q2 at 1.4 V at the largest drive" {chosen fast_cold largest_q2_v 1.4} ok
+test "refuses Q2 at 1.401 V at the largest drive" {chosen fast_cold largest_q2_v 1.401} error "*Q2's VCE reaches 1.401 V at fast_cold*"
+
+# Read the CPU times that each run's shell writes, 5.5 + 0.25 + 62 + 0.25 s, and refuse a garbled one
+test "adds the CPU times of every run" {
+    file mkdir $scratch/cpu/a/b
+    foreach {file text} {cpu/a/cpu.txt "0m0.01s 0m0.00s\n0m5.50s 0m0.25s" cpu/a/b/cpu.txt "0m0.010000s 0m0.000000s\n1m2.000000s 0m0.250000s"} {
+        set channel [open $scratch/$file w]
+        puts $channel $text
+        close $channel
+    }
+    near [meltap::load_check::cpu_seconds $scratch/cpu] 68.0 1e-9
+} ok
+test "refuses a garbled CPU time" {
+    set channel [open $scratch/cpu/a/cpu.txt w]
+    puts $channel "0m0.01s 0m0.00s\nfive seconds"
+    close $channel
+    meltap::load_check::cpu_seconds $scratch/cpu
+} error "*cannot read the CPU times*"
+
+# Find 1 dB of compression between levels given in either order
+# Levels at -0.8 and -1.2 dB put P1dB halfway between them in every figure.
+proc level {amplitude output} {
+    dict create amplitude $amplitude output_v $output vce_q0_v [expr {$amplitude * 10}] vce_q1_v 1.0 vce_q2_v 0.5 vce_q2_least_v 0.4 vce_diode_v 0.7
+}
+set below [level 0.04 [expr {0.4 * pow(10.0, -0.8 / 20.0)}]]
+set past [level 0.05 [expr {0.5 * pow(10.0, -1.2 / 20.0)}]]
+foreach {name levels} [list "in order" [list $below $past] "in reverse" [list $past $below]] {
+    test "interpolates P1dB between two levels $name" {
+        set p1db [meltap::load_check::at_p1db $levels 10.0 100.0]
+        near [dict get $p1db amplitude] 0.045 1e-9
+        near [dict get $p1db vce_q0_v] 0.45 1e-9
+    } ok
+}
+test "finds no P1dB when no level reaches 1 dB" {
+    expr {[meltap::load_check::at_p1db [list $below] 10.0 100.0] eq "" ? 1 : [error "found a P1dB"]}
+} ok
 
 # Fail an ngspice run that errs, prints nothing, prints a word or cannot start
 test "fails an ngspice deck with an error" {
@@ -179,6 +328,51 @@ test "fails when ngspice is missing" {
     }
 } error "*ngspice failed*"
 
+# Fail a load check whose ngspice fails or prints nothing
+test "fails a load check whose ngspice fails" {
+    meltap::load_check::run [list [list $scratch/check_broken "* broken\nX1 a b nosuch\n.end" {output_v}]]
+} error "*ngspice failed in *check_broken with exit code*"
+test "fails a load check whose ngspice prints nothing" {
+    meltap::load_check::run [list [list $scratch/check_silent "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end" {output_v}]]
+} error "*printed no value for output_v*"
+
+# Stand simple decks in for the half's, so that the search meets circuits of known compression
+# The limiter gives 10 a / sqrt(1 + (a / 50 mV)^2), which is 1 dB down at a = 50 mV x sqrt(10^0.1 - 1)
+# = 25.442 mV with 226.75 mV out, -2.889 dBm in 100 ohm.
+set stub_gain "* stub gain\nV1 a 0 dc 0 ac 1\nR1 a 0 1k\n.control\nset num_threads=1\nac lin 1 1e9 1e9\nlet gain_v = 10 * mag(v(a))\nlet vbe_v = 0.01\nlet q0_ma = 8\nprint gain_v vbe_v q0_ma\n.endc\n.end"
+set stub_figures "let vce_q0_v = 1 + v(a)\nlet vce_q1_v = 1\nlet vce_q2_v = 0.5\nlet vce_q2_least_v = 0.4\nlet vce_diode_v = 0.7\nlet q0_average_ma = 8\nprint output_v vce_q0_v vce_q1_v vce_q2_v vce_q2_least_v vce_diode_v q0_average_ma"
+set stub_decks [dict create \
+    limiter "* stub limiter\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a) / sqrt(1 + (v(a) / 0.05)^2)\n$stub_figures\n.endc\n.end" \
+    linear "* stub linear\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a)\n$stub_figures\n.endc\n.end" \
+    broken "* stub broken\nV1 a 0 AMPLITUDE\nX1 a b nosuch\n.end" \
+    silent "* stub silent\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end"]
+rename meltap::load_check::deck meltap::load_check::half_deck
+rename meltap::load_check::gain_deck meltap::load_check::half_gain_deck
+proc meltap::load_check::gain_deck {driver values corner load} {
+    return $::stub_gain
+}
+proc meltap::load_check::deck {driver values corner load amplitude} {
+    string map [list AMPLITUDE $amplitude] [dict get $::stub_decks $corner]
+}
+set stub_swing [dict create vcc 1.2 emitter 0.45 q0 1e-3 factor 1.0 knee 0.12]
+proc stub_search {kind} {
+    global scratch stub_swing
+    meltap::load_check::search {} {} [dict create $kind $stub_swing] [list [list $kind 100.0]] $scratch/stub_$kind
+}
+test "finds P1dB of a limiter by hand" {
+    set p1db [dict get [stub_search limiter] limiter 100.0]
+    near [dict get $p1db amplitude] 0.025442 0.0001
+    near [dict get $p1db p1db_dbm] -2.889 0.02
+    near [dict get $p1db vce_q0_v] 1.025442 0.0001
+} ok
+test "fails a load check that never reaches 1 dB of compression" {stub_search linear} error "*linear at 100.0 ohm never reaches 1 dB of compression in 8 drive levels*"
+test "fails a load check whose drive level ngspice fails" {stub_search broken} error "*ngspice failed in*level_1 with exit code*"
+test "fails a load check whose drive level prints nothing" {stub_search silent} error "*printed no value for output_v*"
+rename meltap::load_check::deck {}
+rename meltap::load_check::gain_deck {}
+rename meltap::load_check::half_deck meltap::load_check::deck
+rename meltap::load_check::half_gain_deck meltap::load_check::gain_deck
+
 # Refuse a vbias without headroom, just past and just inside 2 VBE plus the drop
 # The first step runs Q0 at 24 mA / 2 / (1 + 1/8) / 1.4 = 7.619 mA, so each of 64 units at 119 uA.
 puts "  (reading VBE at the first step's unit current for the headroom cases)"
@@ -199,7 +393,7 @@ test "passes the headroom check 5 mV over 2 VBE plus the drop" {
 } ok
 
 # Size the released dict once, and hold it against hand values
-puts "  (sizing the released dict)"
+puts "  (sizing the released dict at its operating points)"
 set sized [catch {meltap::sizing::size $good $scratch/released} sizing]
 test "sizes the released block" [list if $sized [list error $sizing]] ok
 if {!$sized} {
@@ -210,9 +404,9 @@ if {!$sized} {
     set units [dict get $good units]
     set target [dict get $values target]
 
-    # Q0 within 2 % of its target at typical, and Iq between 23.5 and 24 mA at fast_hot_high
+    # Q0 within 2 % of its target at typical, and Iq between 24.0 and 24.5 mA at fast_hot_high
     test "holds Q0 within 2 % of its target" {near [expr {[dict get $typical q0_ma] * 1e-3 / $target}] 1.0 0.02} ok
-    test "holds Iq at fast_hot_high at or under 24 mA" {near [dict get $corners fast_hot_high iq_ma] 23.75 0.25} ok
+    test "holds Iq at fast_hot_high between 24.0 and 24.5 mA" {near [dict get $corners fast_hot_high iq_ma] 24.25 0.25} ok
 
     # X = 2 VBE + drop, less VT ln(Iu / IQ2) since Q2 carries only the base currents,
     # plus the drops of Q2's own ballast and of R3
@@ -236,68 +430,156 @@ if {!$sized} {
         expr {[dict get $values r1_equation] > 1.05 * [dict get $values r1] ? 1 : [error "R1 by equation (3) is not above the simulated R1"]}
     } ok
 
-    # Q1's VCE centred on 0.95 V over the corners
-    test "centres Q1's VCE over the corners" {
-        set least Inf
-        set most -Inf
-        dict for {name result} $corners {
-            set least [expr {min($least, [dict get $result vce_q1_v])}]
-            set most [expr {max($most, [dict get $result vce_q1_v])}]
-        }
-        near [expr {($least + $most) / 2.0}] 0.95 0.03
+    # Q1's VCE centred on 0.95 V and Q2's on 0.85 V over the corners
+    foreach {device key middle} {Q1 vce_q1_v 0.95 Q2 vce_q2_v 0.85} {
+        test "centres $device's VCE over the corners" {
+            set least Inf
+            set most -Inf
+            dict for {name result} $corners {
+                set least [expr {min($least, [dict get $result $key])}]
+                set most [expr {max($most, [dict get $result $key])}]
+            }
+            near [expr {($least + $most) / 2.0}] $middle 0.03
+        } ok
+    }
+
+    # Small-signal output of the load check against gm RL: the output amplitude per volt of source is
+    # IC0 / VT times the first unit's VBE per volt of source, times the load
+    test "holds the load check's small-signal output against gm RL" {
+        set load 90.0
+        set run [list $scratch/small_signal [meltap::load_check::gain_deck $good $values typical $load] {gain_v vbe_v q0_ma}]
+        set small [dict get [meltap::load_check::run [list $run]] $scratch/small_signal]
+        set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+        set hand [expr {[dict get $small q0_ma] * 1e-3 / $thermal * [dict get $small vbe_v] * $load}]
+        puts [format "  (gain %.3f V/V against gm RL %.3f V/V)" [dict get $small gain_v] $hand]
+        near [expr {[dict get $small gain_v] / $hand}] 1.0 0.3
     } ok
 
-    # The released dict's load window, which the estimate finds empty
-    test "finds a load window for the released dict" {meltap::sizing::load $sizing $scratch/released} ok
-
-    # Open the window by hand at the crossings, to run the load, the input and the match
-    # The slow crossings need 110.58 ohm and allow 0.82^2 / 3.981 mW = 168.90 ohm, and the hot ones set
-    # no bound, so the load is sqrt(110.58 x 168.90) = 136.66 ohm and 50 to 273.3 ohm takes
-    # ceil(ln(5.466) / ln(1.75)) = ceil(3.036) = 4 sections.
-    set opened $sizing
-    foreach name {slow_cold_low fast_hot_low} {
-        dict set opened corners $name swing $slow
-    }
-    foreach name {fast_cold fast_hot_high} {
-        dict set opened corners $name swing [swing 1.0 0.25 20e-3]
-    }
-    set loaded_code [catch {meltap::sizing::load $opened $scratch/opened} loaded]
-    test "picks the load at the window's centre" {
-        if {$loaded_code} {
-            error $loaded
+    # Fundamental of a small drive level against ngspice's own Fourier analysis of the last cycle,
+    # and its gain against the AC analysis that sets the compression's reference
+    test "holds a small drive level's fundamental against ngspice's Fourier and the AC gain" {
+        set deck [string map [list ".endc" "fourier 0.9e9 v(load)\n.endc"] [meltap::load_check::deck $good $values typical 90.0 0.002]]
+        set runs [list [list $scratch/fundamental $deck {output_v}] \
+            [list $scratch/fundamental_gain [meltap::load_check::gain_deck $good $values typical 90.0] {gain_v}]]
+        set results [meltap::load_check::run $runs]
+        set output [dict get $results $scratch/fundamental output_v]
+        set channel [open $scratch/fundamental/run.log]
+        set log [read $channel]
+        close $channel
+        if {![regexp -line {^\s*1\s+9e\+08\s+(\S+)\s} $log -> fourier]} {
+            error "no first harmonic in $scratch/fundamental/run.log"
         }
-        near [dict get $loaded values load] 136.66 0.05
+        puts [format "  (fundamental %.5f V, Fourier %.5f V, AC gain times drive %.5f V)" $output $fourier \
+            [expr {[dict get $results $scratch/fundamental_gain gain_v] * 0.002}]]
+        near [expr {$output / $fourier}] 1.0 0.01
+        near [expr {$output / ([dict get $results $scratch/fundamental_gain gain_v] * 0.002)}] 1.0 0.02
     } ok
-    if {!$loaded_code} {
-        set match [dict get $loaded match]
-        test "matches the output in four sections" {near [dict get $match output count] 4 0} ok
-        test "reads a positive input resistance" {
-            expr {[dict get $match input_parallel] > 0 ? 1 : [error "input resistance [dict get $match input_parallel]"]}
-        } ok
-        set include [meltap::sizing::include_text $match]
-        test "writes each section of the output match" {
-            set body [lindex [regexp -inline {\.subckt match_output port device\n(.*?)\.ends} $include] 1]
-            set first [lindex [dict get $match output sections] 0]
-            if {[regexp -all -line {^L\d} $body] != 4 || [regexp -all -line {^C\d} $body] != 4} {
-                error "the output subcircuit does not hold 4 L and 4 C:\n$body"
-            }
-            if {![regexp -line {^L1 port n1 (\S+)n$} $body -> value]} {
-                error "no L1 from the port:\n$body"
-            }
-            near $value [expr {[dict get $first inductance] * 1e9}] 0.001
-        } ok
-        test "ends the output match on the device" {
-            expr {[regexp -line {^C4 device 0 } $include] ? 1 : [error "C4 is not on the device:\n$include"]}
-        } ok
-        test "writes a generated dict that reads back" {
-            namespace eval meltap::sized {}
-            eval [meltap::sizing::dict_text $loaded lib/meltap/driver.tcl]
-            near [dict get $meltap::sized::driver values load] 136.66 0.05
-        } ok
-    }
 }
 
-# Run the script on dict files: a good file, a missing one and a garbled one
+# Read the sizing that make sizing wrote for the released dict
+set generated $root/build/sizing/driver.tcl
+set read [catch {
+    namespace eval meltap::sized {}
+    source $generated
+    set made $meltap::sized::driver
+} message]
+test "reads the sizing that make sizing wrote" [list if $read [list error "cannot read $generated: $message"]] ok
+if {!$read} {
+    set transient [dict get $made transient]
+    set load [dict get $made values load]
+
+    # Window at the specification's limits, with the load inside it and each corner holding its limit there
+    test "opens the window at the specification's limits" {
+        set limits [dict get $transient limits]
+        expr {[dict get $limits open] && $load > [dict get $limits low] && $load < [dict get $limits high] ? 1 : [error "window $limits, load $load"]}
+    } ok
+    test "holds P1dB and the peak VCE to the limits at the load" {
+        foreach name $meltap::sizing::power_corners {
+            if {[dict get $transient chosen $name $load p1db_dbm] < 5.0} {
+                error "P1dB [dict get $transient chosen $name $load p1db_dbm] dBm at $name"
+            }
+        }
+        foreach name $meltap::sizing::vce_corners {
+            if {[dict get $transient chosen $name $load vce_peak_v] > 1.6} {
+                error "peak VCE [dict get $transient chosen $name $load vce_peak_v] V at $name"
+            }
+        }
+    } ok
+    test "holds Q2's VCE in its window at the largest drive" {
+        dict for {name loads} [dict get $transient chosen] {
+            set figures [dict get $loads $load]
+            foreach key {largest_q2_least_v largest_q2_v} {
+                if {[dict get $figures $key] < 0.3 || [dict get $figures $key] > 1.4} {
+                    error "$key [dict get $figures $key] V at $name"
+                }
+            }
+        }
+    } ok
+
+    # Estimate against the transient at each bounding corner, tight enough to catch a factor of 2 in power
+    test "holds the estimated P1dB within 1.5 dB of the transient's" {
+        foreach name [concat $meltap::sizing::power_corners $meltap::sizing::vce_corners] {
+            near [dict get $made corners $name p1db_dbm] [dict get $transient chosen $name $load p1db_dbm] 1.5
+        }
+    } ok
+
+    # The plan's margins, 6 dBm and 1.5 V
+    test "sizes the released dict with the plan's margins" {
+        if {[llength [dict get $transient unmet]]} {
+            error "unmet: [dict get $transient unmet]"
+        }
+    } ok
+
+    # Match include: each section of the output ladder from the port to the device
+    set channel [open $root/build/sizing/match.inc]
+    set include [read $channel]
+    close $channel
+    set match [dict get $made match]
+    set count [dict get $match output count]
+    test "writes each section of the output match" {
+        set body [lindex [regexp -inline {\.subckt match_output port device\n(.*?)\.ends} $include] 1]
+        set first [lindex [dict get $match output sections] 0]
+        if {[regexp -all -line {^L\d} $body] != $count || [regexp -all -line {^C\d} $body] != $count} {
+            error "the output subcircuit does not hold $count L and $count C:\n$body"
+        }
+        if {![regexp -line {^L1 port n1 (\S+)n$} $body -> value]} {
+            error "no L1 from the port:\n$body"
+        }
+        near $value [expr {[dict get $first inductance] * 1e9}] 0.001
+    } ok
+    test "ends the output match on the device" {
+        expr {[regexp -line "^C$count device 0 " $include] ? 1 : [error "C$count is not on the device:\n$include"]}
+    } ok
+    test "matches the output to both collectors in series" {
+        near [dict get [lindex [dict get $match output sections] end] high] [expr {2.0 * $load}] 1e-6
+    } ok
+    test "reads a positive input resistance" {
+        expr {[dict get $match input_parallel] > 0 ? 1 : [error "input resistance [dict get $match input_parallel]"]}
+    } ok
+}
+
+# Hold every ngspice deck that the project writes to one thread
+test "writes one thread into every deck's control section" {
+    set decks [list sizing_op [meltap::sizing::op_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000] typical] \
+        sizing_device [meltap::sizing::device_deck $good 1e-4 1.0] \
+        load_check [meltap::load_check::deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90 0.01] \
+        load_check_gain [meltap::load_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90]]
+    foreach file [glob -nocomplain $root/build/benches/*.sp] {
+        set channel [open $file]
+        lappend decks [file tail $file] [read $channel]
+        close $channel
+    }
+    if {[llength $decks] < 12} {
+        error "found only [expr {[llength $decks] / 2}] decks; make tiles writes the tile benches"
+    }
+    foreach {name text} $decks {
+        if {![regexp {\.control\n(.*?)\.endc} $text -> control] || ![regexp -line {^set num_threads=1$} $control]} {
+            error "$name has no 'set num_threads=1' in its control section"
+        }
+    }
+} ok
+
+# Run the script on dict files: a missing one, a garbled one and one without headroom
 test "the sizing script refuses a missing dict file" {
     exec tclsh $root/scripts/sizing.tcl $scratch/script_missing $root/tests/cases/no_such.dict 2>@1
 } error "*cannot read the dict file*"
@@ -307,6 +589,6 @@ test "the sizing script refuses a garbled dict file" {
 test "the sizing script refuses vbias 1.2 V naming the headroom" {
     exec tclsh $root/scripts/sizing.tcl $scratch/script_low $root/tests/cases/sizing_vbias_1p2.dict 2>@1
 } error "*vbias 1.2 V leaves no headroom for R1*"
-test "the sizing script refuses drop 0.45 V for Q2's VCE" {
-    exec tclsh $root/scripts/sizing.tcl $scratch/script_drop $root/tests/cases/sizing_drop_0p45.dict 2>@1
-} error "*Q2's VCE is 0.19* V at slow_cold_low, outside 0.3 to 1.4 V*"
+test "the sizing script refuses JOBS 0" {
+    exec env JOBS=0 tclsh $root/scripts/sizing.tcl $scratch/script_jobs 2>@1
+} error "*JOBS is '0'*"

@@ -7,7 +7,7 @@ namespace eval meltap::driver {
         emitters 1
         units 64
         ratio 8
-        drop 0.25
+        drop 0.45
         feed 400
         stopper 500
         feedback 600

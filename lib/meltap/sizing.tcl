@@ -1,35 +1,56 @@
 # Driver sizing: dict check, hand formulas and half-circuit decks
 
+package require math::special
+package require math::calculus
+package require math::interpolate
 source [file join [file dirname [info script]] unit_hbt.tcl]
 
 namespace eval meltap::sizing {
+    variable searches 0
     variable required {emitters units ratio drop feed stopper feedback vcc vbias}
 
     # Limits of the specification and the plan
     variable vbias_max 3.8
-    variable iq_target 24e-3
+    variable iq_target 24.5e-3
     variable vce_q1_max 1.4
     variable vce_q1_min 0.5
+    variable vce_q2_max 1.4
     variable vce_q2_min 0.3
     variable vce_peak_target 1.5
+    variable vce_peak_limit 1.6
     variable p1db_min_dbm 5.0
     variable f_low 0.8e9
     variable f_high 2.4e9
     variable emitter_impedance 5.0
     variable port 50.0
 
-    # Iq may settle anywhere from the floor to its target, and R1 aims well inside the 2 % on Q0
-    variable iq_floor 23.5e-3
+    # Iq may settle anywhere from the floor to its target, and R1 aims well inside the 2 % on Q0.
+    # The 0.5 mA between the target and the 25 mA limit holds the enable's pull-up current.
+    variable iq_floor 24.0e-3
     variable current_aim 0.005
 
-    # The load window's estimate leaves out the feedback's share of the collector current, so P1dB keeps 1 dB
+    # The plan's margins at schematic level, 6 dBm of P1dB and a peak VCE of 1.5 V
     variable p1db_margin_db 1.0
+
+    # Corners that bound the load line, for P1dB and for the peak VCE
+    variable power_corners {slow_hot slow_cold_low fast_hot_low}
+    variable vce_corners {fast_cold fast_hot_high}
+
+    # The transients start at four loads a step of 1.25 apart and add up to two a side beyond an open edge
+    variable load_step 1.25
+    variable load_count 4
+    variable extensions 2
 
     # C1 and the DC block have 10 ohm of reactance at the band's low edge
     variable bias_reactance 10.0
 
     # Resistor widths in um, R1 wide for matching between the halves
-    variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 feedback 2.0 ballast 1.0 stopper 2.0}
+    variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 q2_feed 0.5 feedback 2.0 ballast 1.0 stopper 2.0}
+
+    # About 1 pF from Q1's base to vss keeps the base feed's RF off the replica, and as much on
+    # Q2's collector keeps Q2's RF current out of its feed resistor, whose node would swing into saturation
+    variable q1_base_capacitance 1e-12
+    variable q2_collector_capacitance 1e-12
 
     # Corners as scale factors on the dict's supplies, after the locked specification
     variable corners {
@@ -100,6 +121,24 @@ proc meltap::sizing::rppd_line {name a b role ohms} {
     return [format "%s %s %s 0 rppd w=%.3fu l=%.3fu b=0 m=1" $name $a $b $width $length]
 }
 
+# Write an rppd as equal straight segments in series, as few as the longest straight rppd allows
+proc meltap::sizing::rppd_lines {name a b role ohms} {
+    variable widths
+    set longest [meltap::unit_hbt::rppd_ohms [dict get $widths $role] $meltap::unit_hbt::rppd_max_length]
+    set count [expr {max(1, int(ceil($ohms / $longest)))}]
+    if {$count == 1} {
+        return [list [rppd_line $name $a $b $role $ohms]]
+    }
+    set lines {}
+    set node $a
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index < $count ? "${name}_$index" : $b}]
+        lappend lines [rppd_line ${name}_$index $node $next $role [expr {$ohms / $count}]]
+        set node $next
+    }
+    return $lines
+}
+
 # Base resistors from equation (2), R2 over R3 equal to n
 proc meltap::sizing::base_resistors {driver} {
     set r3 [dict get $driver feed]
@@ -129,10 +168,25 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
     }
     lappend lines ".ends"
 
-    # Bias: R1 into X, Q2 follower fed through two diode units, base resistors to Q1 and Q0
+    # Bias: R1 into X, Q2 follower fed through one diode unit and its feed resistor, base resistors to Q1 and Q0
     lappend lines [rppd_line XR1 vbias x r1 [dict get $values r1]]
-    lappend lines "XD1 vbias vbias d unit" "XD2 d d y2 unit" "VQ2 y2 y3 0" "XQ2 y3 x y unit"
+    lappend lines "XD1 vbias vbias d unit"
+    set feed [dict get $values q2_feed]
+    if {$feed > 0} {
+        lappend lines {*}[rppd_lines XRQ2 d y2 q2_feed $feed]
+    } else {
+        lappend lines "VRQ2 d y2 0"
+    }
+    lappend lines "VQ2 y2 y3 0" "XQ2 y3 x y unit"
     lappend lines [rppd_line XR2 y b1 r2 $r2] [rppd_line XR3 y b0 r3 $r3]
+    if {$signal} {
+        variable q1_base_capacitance
+        variable q2_collector_capacitance
+        set side [meltap::unit_hbt::cmim_side $q1_base_capacitance]
+        lappend lines "XCQ1 b1 0 cap_cmim w=${side}u l=${side}u m=1"
+        set side [meltap::unit_hbt::cmim_side $q2_collector_capacitance]
+        lappend lines "XCQ2 y3 0 cap_cmim w=${side}u l=${side}u m=1"
+    }
     set collector [dict get $values collector]
     lappend lines "VQ1 x x1 0"
     if {$collector > 0} {
@@ -196,7 +250,7 @@ proc meltap::sizing::op_deck {driver values name} {
         "let vce_q0_v = v(c0) - v(xq0_1.ei)" \
         "let vce_q1_v = v(c1) - v(xq1_1.ei)" \
         "let vce_q2_v = v(y3) - v(xq2.ei)" \
-        "let vce_d2_v = v(d) - v(xd2.ei)" \
+        "let vce_diode_v = v(vbias) - v(xd1.ei)" \
         "let emitter_v = v(xq0_1.ei)" \
         "let vbe_q0_v = v(xq0_1.bi) - v(xq0_1.ei)" \
         "let vbe_q2_v = v(xq2.bi) - v(xq2.ei)" \
@@ -284,11 +338,12 @@ proc meltap::sizing::figures {folder figures} {
 }
 
 # Run ngspice on a deck in a folder, with one thread, and return its printed figures
+# The shell writes the run's CPU times beside its log, for the sizing's total.
 proc meltap::sizing::simulate {folder deck figures} {
     prepare $folder $deck
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b deck.sp >& run.log} message]
+    set failed [catch {exec /bin/sh -c {ngspice -b deck.sp > run.log 2>&1; code=$?; times > cpu.txt; exit $code}} message]
     cd $here
     if {$failed} {
         error "sizing: ngspice failed in $folder: [lindex [split $message \n] 0]"
@@ -296,42 +351,30 @@ proc meltap::sizing::simulate {folder deck figures} {
     figures $folder $figures
 }
 
-# Find where a falling function crosses a goal, by halving the interval a fixed number of times
-proc meltap::sizing::bisect {function low high goal args} {
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[apply $function $middle {*}$args] > $goal} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+# Find where a function crosses a goal between two bounds
+# math::calculus takes a command name, so each search gets an alias of its own; searches nest.
+proc meltap::sizing::root {function low high goal args} {
+    variable searches
+    if {$high == $low} {
+        return $low
     }
-    return $middle
-}
-
-# Modified Bessel function of the first kind, by its series
-proc meltap::sizing::bessel {order x} {
-    set term [expr {pow($x / 2.0, $order)}]
-    for {set k 1} {$k <= $order} {incr k} {
-        set term [expr {$term / $k}]
+    set name ::meltap::sizing::search[incr searches]
+    interp alias {} $name {} ::apply {{function goal arguments x} {
+        expr {[apply $function $x {*}$arguments] - $goal}
+    }} $function $goal $args
+    try {
+        math::calculus::root_bisection $name $low $high [expr {abs($high - $low) * 1e-12}]
+    } finally {
+        interp alias {} $name {}
     }
-    set sum $term
-    for {set k 1} {$k < 200} {incr k} {
-        set term [expr {$term * ($x / 2.0) * ($x / 2.0) / ($k * ($k + $order))}]
-        set sum [expr {$sum + $term}]
-        if {$term < 1e-15 * $sum} {
-            break
-        }
-    }
-    return $sum
 }
 
 # Average current, over the quiescent current, of a junction driven by x thermal voltages with DC degeneration
 proc meltap::sizing::average_rise {x degeneration} {
     set excess {{rise x degeneration} {
-        expr {[meltap::sizing::bessel 0 $x] * exp(-$degeneration * ($rise - 1.0)) - $rise}
+        expr {[math::special::I_n 0 $x] * exp(-$degeneration * ($rise - 1.0)) - $rise}
     }}
-    bisect $excess 1.0 [bessel 0 $x] 0.0 $x $degeneration
+    root $excess 1.0 [math::special::I_n 0 $x] 0.0 $x $degeneration
 }
 
 # Fundamental collector current at 1 dB compression, over the quiescent current
@@ -343,32 +386,34 @@ proc meltap::sizing::compression_factor {degeneration} {
     set high 20.0
     set gain {{x degeneration} {
         set rise [meltap::sizing::average_rise $x $degeneration]
-        expr {2.0 * [meltap::sizing::bessel 1 $x] * $rise / ($x * [meltap::sizing::bessel 0 $x])}
+        expr {2.0 * [math::special::I_n 1 $x] * $rise / ($x * [math::special::I_n 0 $x])}
     }}
     if {[apply $gain $high $degeneration] > $goal} {
         set x $high
     } else {
-        set x [bisect $gain $low $high $goal $degeneration]
+        set x [root $gain $low $high $goal $degeneration]
     }
     expr {[apply $gain $x $degeneration] * $x}
 }
 
-# Load window per collector from the crossings that bound it
+# Bounds of the estimated load window per collector, from the crossings that bound it
 # Each corner gives vcc, the emitter drop, the Q0 current, the compression factor and the knee.
 # The collector amplitude at P1dB is the lesser of the current-limited and the knee-limited swing.
-proc meltap::sizing::window {power_corners vce_corners power_min vce_max} {
+# A corner that reaches the power at no load gives an infinite lower bound.
+proc meltap::sizing::bounds {power_corners vce_corners power_min vce_max} {
     set low 0.0
     set high Inf
     set low_corner ""
     set high_corner ""
-    set goal [format %.2f [expr {10.0 * log10($power_min / 1e-3)}]]
+    set starved {}
     foreach {name swing} $power_corners {
         lassign [corner_bounds $swing $power_min $vce_max] bound
         dict with swing {}
         set voltage [expr {$vcc - $emitter - $knee}]
         if {$bound eq ""} {
             set best [expr {$factor * $q0 * max($voltage, 1e-9)}]
-            error "sizing: the load window is empty, since at $name no load gives $goal dBm of P1dB ([format %.2f [expr {10.0 * log10($best / 1e-3)}]] dBm at best, with [format %.3f [expr {$q0 * 1e3}]] mA in Q0)"
+            dict set starved $name [list [expr {10.0 * log10($best / 1e-3)}] $q0]
+            set bound Inf
         }
         if {$bound > $low} {
             set low $bound
@@ -387,10 +432,90 @@ proc meltap::sizing::window {power_corners vce_corners power_min vce_max} {
             set high_corner $name
         }
     }
-    if {$low >= $high} {
-        error "sizing: the load window is empty, since $goal dBm of P1dB at $low_corner needs at least [format %.1f $low] ohm per collector and a peak VCE of $vce_max V at $high_corner allows at most [format %.1f $high] ohm"
+    dict create low $low high $high low_corner $low_corner high_corner $high_corner starved $starved
+}
+
+# Margin of one corner at one load, interpolated in log load between the loads it ran at
+# A P1dB corner's margin is its P1dB over the goal in dB, a VCE corner's the limit over its peak VCE in volts.
+proc meltap::sizing::margin {figures kind goal load} {
+    set table {}
+    foreach ran [lsort -real [dict keys $figures]] {
+        set figure [dict get $figures $ran]
+        if {$kind eq "power"} {
+            set value [expr {[dict get $figure p1db_dbm] - $goal}]
+        } else {
+            set value [expr {$goal - [dict get $figure vce_peak_v]}]
+        }
+        lappend table [expr {log($ran)}] $value
     }
-    dict create low $low high $high low_corner $low_corner high_corner $high_corner
+    math::interpolate::interp-linear $table [expr {log($load)}]
+}
+
+# Load window from the transients: the widest run of loads where every corner holds its goal
+# Found holds, for each corner, its P1dB and peak VCE at each load it ran at. Every corner must
+# have run at the same loads. The window is walked on a fine grid in log load; an edge at the
+# first or last load it ran at has no corner and is open beyond.
+proc meltap::sizing::transient_window {found power_corners vce_corners power_goal vce_goal} {
+    set loads ""
+    foreach name [concat $power_corners $vce_corners] {
+        if {![dict exists $found $name]} {
+            error "sizing: the transients hold no figures for $name"
+        }
+        set ran [lsort -real [dict keys [dict get $found $name]]]
+        if {$loads eq ""} {
+            set loads $ran
+        } elseif {$ran ne $loads} {
+            error "sizing: $name ran at loads [join $ran {, }], not at [join $loads {, }] as the other corners"
+        }
+    }
+    if {[llength $loads] < 2} {
+        error "sizing: the transients ran at [llength $loads] load; the window needs at least two"
+    }
+    set first [lindex $loads 0]
+    set last [lindex $loads end]
+    set count 400
+    set runs {}
+    set run {}
+    set previous_binding ""
+    for {set index 0} {$index <= $count} {incr index} {
+        set load [expr {$first * pow($last / $first, double($index) / $count)}]
+        set worst Inf
+        set binding ""
+        foreach {kind names goal} [list power $power_corners $power_goal vce $vce_corners $vce_goal] {
+            foreach name $names {
+                set value [margin [dict get $found $name] $kind $goal $load]
+                set scaled [expr {$kind eq "power" ? $value : $value * 10.0}]
+                if {$scaled < $worst} {
+                    set worst $scaled
+                    set binding $name
+                }
+            }
+        }
+        if {$worst >= 0} {
+            if {$run eq ""} {
+                set run [dict create low $load high $load low_corner [expr {$index == 0 ? "" : $previous_binding}]]
+            }
+            dict set run high $load
+            dict set run high_corner ""
+        } elseif {$run ne ""} {
+            dict set run high_corner $binding
+            lappend runs $run
+            set run ""
+        }
+        set previous_binding $binding
+        lappend walked [list $load $worst $binding]
+    }
+    if {$run ne ""} {
+        lappend runs $run
+    }
+    if {![llength $runs]} {
+        lassign [lindex [lsort -real -decreasing -index 1 $walked] 0] nearest worst binding
+        return [dict create open 0 nearest $nearest binding $binding]
+    }
+    set widest [lindex [lsort -real -decreasing -index 0 [lmap run $runs {list [expr {[dict get $run high] / [dict get $run low]}] $run}]] 0 1]
+    dict set widest open 1
+    dict set widest centre [expr {sqrt([dict get $widest low] * [dict get $widest high])}]
+    return $widest
 }
 
 # Amplitude, power and peak VCE at P1dB for one corner and load
@@ -443,7 +568,7 @@ proc meltap::sizing::bypass {units ballast f_low target} {
 
 # Figures that every operating point prints
 proc meltap::sizing::op_figures {} {
-    list q0_ma q1_ma q2_ma vbias_ma x_v vce_q0_v vce_q1_v vce_q2_v vce_d2_v emitter_v vbe_q0_v vbe_q2_v feed_v
+    list q0_ma q1_ma q2_ma vbias_ma x_v vce_q0_v vce_q1_v vce_q2_v vce_diode_v emitter_v vbe_q0_v vbe_q2_v feed_v
 }
 
 # Set R1 and the ballast so that Q0 meets its target at typical and Iq meets its own at fast_hot_high
@@ -516,26 +641,61 @@ proc meltap::sizing::corners {driver values folder} {
     return $results
 }
 
-# Q1's collector resistor, centring its VCE over the corners between the floor and the limit
-# Each corner gives its VCE with no resistor and Q1's collector current; the VCE falls by I R.
+# Resistor that centres a device's VCE over the corners between a floor and a limit
+# Each corner gives the VCE with no resistor and the current through it; the VCE falls by I R.
+# Centring the range on the window's middle gives the most margin to the nearer edge.
+proc meltap::sizing::centring_resistor {results vce_key current_key floor limit} {
+    set middle [expr {($floor + $limit) / 2.0}]
+    set spread {{r results vce_key current_key} {
+        lassign [meltap::sizing::vce_range $results $vce_key $current_key $r] least - most
+        expr {($least + $most) / 2.0}
+    }}
+    if {[apply $spread 0.0 $results $vce_key $current_key] <= $middle} {
+        return 0.0
+    }
+    set high 1e3
+    while {[apply $spread $high $results $vce_key $current_key] > $middle && $high < 1e7} {
+        set high [expr {$high * 10.0}]
+    }
+    root $spread 0.0 $high $middle $results $vce_key $current_key
+}
+
+# Least and greatest VCE over the corners with a resistor in place, and the corners that give them
+proc meltap::sizing::vce_range {results vce_key current_key r} {
+    set least Inf
+    set most -Inf
+    dict for {name result} $results {
+        set vce [expr {[dict get $result $vce_key] - [dict get $result $current_key] * 1e-3 * $r}]
+        if {$vce < $least} {
+            set least $vce
+            set low $name
+        }
+        if {$vce > $most} {
+            set most $vce
+            set high $name
+        }
+    }
+    list $least $low $most $high
+}
+
+# Q1's collector resistor, centring its VCE over the corners
 proc meltap::sizing::collector_resistor {results} {
     variable vce_q1_min
     variable vce_q1_max
-    set middle [expr {($vce_q1_min + $vce_q1_max) / 2.0}]
-    set spread {{r results} {
-        set least Inf
-        set most -Inf
-        dict for {name result} $results {
-            set vce [expr {[dict get $result vce_q1_v] - [dict get $result q1_ma] * 1e-3 * $r}]
-            set least [expr {min($least, $vce)}]
-            set most [expr {max($most, $vce)}]
-        }
-        expr {($least + $most) / 2.0}
-    }}
-    if {[apply $spread 0.0 $results] <= $middle} {
-        return 0.0
+    centring_resistor $results vce_q1_v q1_ma $vce_q1_min $vce_q1_max
+}
+
+# Q2's feed resistor, centring its VCE over the corners, refused when no value holds the window
+proc meltap::sizing::feed_resistor {results} {
+    variable vce_q2_min
+    variable vce_q2_max
+    set r [centring_resistor $results vce_q2_v q2_ma $vce_q2_min $vce_q2_max]
+    lassign [vce_range $results vce_q2_v q2_ma $r] least low most high
+    if {$least < $vce_q2_min || $most > $vce_q2_max} {
+        error [format "sizing: no feed resistor holds Q2's VCE between %s and %s V at every corner, since with %.0f ohm it is %.3f V at %s and %.3f V at %s" \
+            $vce_q2_min $vce_q2_max $r $least $low $most $high]
     }
-    bisect $spread 0.0 20000.0 $middle $results
+    return $r
 }
 
 # Hold each corner's VCE of Q1 and Q2 inside their windows
@@ -543,14 +703,15 @@ proc meltap::sizing::check_vce {results} {
     variable vce_q1_min
     variable vce_q1_max
     variable vce_q2_min
+    variable vce_q2_max
     dict for {name result} $results {
         set vce [dict get $result vce_q1_v]
         if {$vce >= $vce_q1_max || $vce < $vce_q1_min} {
             error "sizing: Q1's VCE is [format %.3f $vce] V at $name, outside $vce_q1_min to $vce_q1_max V"
         }
         set vce [dict get $result vce_q2_v]
-        if {$vce > $vce_q1_max || $vce < $vce_q2_min} {
-            error "sizing: Q2's VCE is [format %.3f $vce] V at $name, outside $vce_q2_min to $vce_q1_max V"
+        if {$vce > $vce_q2_max || $vce < $vce_q2_min} {
+            error "sizing: Q2's VCE is [format %.3f $vce] V at $name, outside $vce_q2_min to $vce_q2_max V"
         }
     }
 }
@@ -580,17 +741,27 @@ proc meltap::sizing::size {driver folder} {
     set target [expr {$iq_target / 2.0 / (1.0 + 1.0 / $ratio) / 1.4}]
 
     # Set the bias with no collector resistor, then size that resistor from every corner
-    puts "sizing: R1 and Q0's target, with no resistor at Q1's collector"
-    set values [bias $driver [dict create collector 0.0] $target $folder/first]
+    puts "sizing: R1 and Q0's target, with no resistor at Q1's collector or in Q2's feed"
+    set values [bias $driver [dict create collector 0.0 q2_feed 0.0] $target $folder/first]
     set open [corners $driver $values $folder/first_corners]
     dict set values collector [collector_resistor $open]
-    puts [format "sizing: Q1's collector resistor %.1f ohm" [dict get $values collector]]
+    dict set values q2_feed [feed_resistor $open]
+    puts [format "sizing: Q1's collector resistor %.1f ohm, Q2's feed resistor %.0f ohm" [dict get $values collector] [dict get $values q2_feed]]
 
-    # Settle the bias again with the resistor in place and run every corner
-    puts "sizing: R1 and Q0's target, with the collector resistor"
+    # Settle the bias again with the resistors in place and run every corner
+    puts "sizing: R1 and Q0's target, with both resistors"
     set values [bias $driver $values [dict get $values target] $folder/second]
     puts "sizing: every corner"
     set results [corners $driver $values $folder/corners]
+
+    # Centre Q2's VCE again on the settled bias, reading back each corner's VCE with no feed resistor
+    set feed [dict get $values q2_feed]
+    dict for {name result} $results {
+        dict set open $name [dict replace $result vce_q2_v [expr {[dict get $result vce_q2_v] + [dict get $result q2_ma] * 1e-3 * $feed}]]
+    }
+    dict set values q2_feed [feed_resistor $open]
+    puts [format "sizing: Q2's feed resistor %.0f ohm on the settled bias, every corner again" [dict get $values q2_feed]]
+    set results [corners $driver $values $folder/final_corners]
     check_vce $results
 
     # Size the bypass, C1, the DC block and the feedback capacitor
@@ -638,28 +809,196 @@ proc meltap::sizing::power_min {} {
     expr {1e-3 * pow(10.0, ($p1db_min_dbm + $p1db_margin_db) / 10.0)}
 }
 
-# Pick the load inside the window and match 50 ohm to it and to the input
+# Power in watts of a level in dBm
+proc meltap::sizing::watts {dbm} {
+    expr {1e-3 * pow(10.0, $dbm / 10.0)}
+}
+
+# Figures of the transients that the generated dict keeps, without each search's levels
+proc meltap::sizing::brief {found} {
+    dict map {corner loads} $found {
+        dict map {load figures} $loads {
+            dict filter $figures key p1db_dbm vce_* gain_db levels largest_*
+        }
+    }
+}
+
+# Add a search's figures to the transients found so far
+proc meltap::sizing::merge {found more} {
+    dict for {corner loads} $more {
+        dict for {load figures} $loads {
+            dict set found $corner $load $figures
+        }
+    }
+    return $found
+}
+
+# Loads of the transients: a few a step apart round a centre
+proc meltap::sizing::load_grid {centre} {
+    variable load_step
+    variable load_count
+    set loads {}
+    for {set index 0} {$index < $load_count} {incr index} {
+        lappend loads [expr {$centre * pow($load_step, $index - ($load_count - 1) / 2.0)}]
+    }
+    return $loads
+}
+
+# Run the bounding corners at some loads
+proc meltap::sizing::run_loads {driver values swings loads folder} {
+    variable power_corners
+    variable vce_corners
+    set pairs {}
+    foreach load $loads {
+        foreach name [concat $power_corners $vce_corners] {
+            lappend pairs [list $name $load]
+        }
+    }
+    puts "sizing: load check at [join [lmap load $loads {format %.1f $load}] {, }] ohm"
+    meltap::load_check::search $driver $values $swings $pairs $folder
+}
+
+# Figures of each corner that miss a goal at a load, as text
+proc meltap::sizing::misses {found load power_goal vce_goal} {
+    variable power_corners
+    variable vce_corners
+    set missed {}
+    foreach name $power_corners {
+        set value [expr {[margin [dict get $found $name] power $power_goal $load] + $power_goal}]
+        if {$value < $power_goal} {
+            lappend missed [format "%.2f dBm at %s" $value $name]
+        }
+    }
+    foreach name $vce_corners {
+        set value [expr {$vce_goal - [margin [dict get $found $name] vce $vce_goal $load]}]
+        if {$value > $vce_goal} {
+            lappend missed [format "%.3f V at %s" $value $name]
+        }
+    }
+    join $missed ", "
+}
+
+# Hold the transients at the chosen load to the specification's limits and Q2's VCE window
+proc meltap::sizing::check_load {at_load chosen} {
+    variable power_corners
+    variable vce_corners
+    variable p1db_min_dbm
+    variable vce_peak_limit
+    variable vce_q2_min
+    variable vce_q2_max
+    foreach name $power_corners {
+        set figures [dict get $at_load $name $chosen]
+        if {[dict get $figures p1db_dbm] < $p1db_min_dbm} {
+            error [format "sizing: at the chosen %.1f ohm, P1dB at %s is %.2f dBm, under %.1f dBm" $chosen $name [dict get $figures p1db_dbm] $p1db_min_dbm]
+        }
+    }
+    foreach name $vce_corners {
+        set figures [dict get $at_load $name $chosen]
+        if {[dict get $figures vce_peak_v] > $vce_peak_limit} {
+            error [format "sizing: at the chosen %.1f ohm, the peak VCE at %s is %.3f V, over %.1f V" $chosen $name [dict get $figures vce_peak_v] $vce_peak_limit]
+        }
+    }
+    foreach name [concat $power_corners $vce_corners] {
+        set figures [dict get $at_load $name $chosen]
+        foreach key {largest_q2_least_v largest_q2_v} {
+            set vce [dict get $figures $key]
+            if {$vce < $vce_q2_min || $vce > $vce_q2_max} {
+                error [format "sizing: at the chosen %.1f ohm, Q2's VCE reaches %.3f V at %s at the largest drive, %.4g V, outside %s to %s V" \
+                    $chosen $vce $name [dict get $figures largest_v] $vce_q2_min $vce_q2_max]
+            }
+        }
+    }
+}
+
+# Pick the load from held-drive transients at the bounding corners, and match 50 ohm to it and to the input
 proc meltap::sizing::load {sizing folder} {
     variable vce_peak_target
+    variable vce_peak_limit
+    variable p1db_min_dbm
+    variable p1db_margin_db
+    variable power_corners
+    variable vce_corners
+    variable load_step
+    variable extensions
     variable f_low
     variable f_high
     variable port
     dict with sizing {}
+    set power_goal $p1db_min_dbm
+    set power_target [expr {$p1db_min_dbm + $p1db_margin_db}]
 
-    # Find the window from the crossings that bound P1dB and the peak VCE
-    set power_min [power_min]
-    foreach name {slow_cold_low fast_hot_low} {
-        lappend power_corners $name [dict get $corners $name swing]
+    # Estimate the window at the specification's limits and at the plan's margins
+    set swings [dict map {name result} $corners {dict get $result swing}]
+    set power_swings [concat {*}[lmap name $power_corners {list $name [dict get $swings $name]}]]
+    set vce_swings [concat {*}[lmap name $vce_corners {list $name [dict get $swings $name]}]]
+    set estimate {}
+    foreach {key power vce} [list limits $power_goal $vce_peak_limit margins $power_target $vce_peak_target] {
+        set bounds [dict remove [bounds $power_swings $vce_swings [watts $power] $vce] starved]
+        dict set estimate $key $bounds
+        puts [format "sizing: estimated window for %.1f dBm and %.1f V, %.1f ohm (%s) to %.1f ohm (%s)" $power $vce \
+            [dict get $bounds low] [dict get $bounds low_corner] [dict get $bounds high] [dict get $bounds high_corner]]
     }
-    foreach name {fast_cold fast_hot_high} {
-        lappend vce_corners $name [dict get $corners $name swing]
+
+    # Run the transients round the estimate's centre at the limits, and beyond an open edge
+    set low [dict get $estimate limits low]
+    set high [dict get $estimate limits high]
+    set centre [expr {sqrt(min(max($low, 10.0), 1000.0) * min(max($high, 10.0), 1000.0))}]
+    set loads [load_grid $centre]
+    set found [run_loads $driver $values $swings $loads $folder/transients]
+    set added 0
+    while 1 {
+        set limits [transient_window $found $power_corners $vce_corners $power_goal $vce_peak_limit]
+        if {![dict get $limits open] || $added >= 2 * $extensions} {
+            break
+        }
+        set ran [lsort -real [dict keys [dict get $found [lindex $power_corners 0]]]]
+        if {[dict get $limits low_corner] eq ""} {
+            set more [expr {[lindex $ran 0] / $load_step}]
+        } elseif {[dict get $limits high_corner] eq ""} {
+            set more [expr {[lindex $ran end] * $load_step}]
+        } else {
+            break
+        }
+        incr added
+        set found [merge $found [run_loads $driver $values $swings [list $more] $folder/transients]]
     }
-    set window [window $power_corners $vce_corners $power_min $vce_peak_target]
-    dict set values load [expr {sqrt([dict get $window low] * [dict get $window high])}]
+    if {![dict get $limits open]} {
+        set nearest [dict get $limits nearest]
+        error [format "sizing: the transients find no load that gives %.1f dBm of P1dB at %s and keeps every peak VCE at or under %.1f V at %s; at %.1f ohm per collector, the nearest, they give %s" \
+            $power_goal [join $power_corners ", "] $vce_peak_limit [join $vce_corners ", "] $nearest \
+            [misses $found $nearest $power_goal $vce_peak_limit]]
+    }
+
+    # Centre the load in the window at the margins, or else in the window at the limits
+    set margins [transient_window $found $power_corners $vce_corners $power_target $vce_peak_target]
+    set chosen [dict get [expr {[dict get $margins open] ? $margins : $limits}] centre]
+    puts [format "sizing: window at the limits %.1f to %.1f ohm, at the margins %s, load %.1f ohm" \
+        [dict get $limits low] [dict get $limits high] \
+        [expr {[dict get $margins open] ? [format "%.1f to %.1f ohm" [dict get $margins low] [dict get $margins high]] : "empty"}] $chosen]
+
+    # Run the chosen load at every bounding corner, and hold it to the limits and Q2's window
+    set at_load [run_loads $driver $values $swings [list $chosen] $folder/chosen]
+    check_load $at_load $chosen
+
+    # List the margins that the chosen load leaves unmet
+    set unmet {}
+    foreach name $power_corners {
+        set short [expr {$power_target - [dict get $at_load $name $chosen p1db_dbm]}]
+        if {$short > 0} {
+            lappend unmet [list $name p1db_dbm [dict get $at_load $name $chosen p1db_dbm] $power_target $short]
+        }
+    }
+    foreach name $vce_corners {
+        set over [expr {[dict get $at_load $name $chosen vce_peak_v] - $vce_peak_target}]
+        if {$over > 0} {
+            lappend unmet [list $name vce_peak_v [dict get $at_load $name $chosen vce_peak_v] $vce_peak_target $over]
+        }
+    }
+    dict set values load $chosen
 
     # Estimate P1dB and the peak VCE at the chosen load
     dict for {name result} $corners {
-        set large [large_signal [dict get $result swing] [dict get $values load]]
+        set large [large_signal [dict get $result swing] $chosen]
         dict set corners $name p1db_dbm [dict get $large p1db_dbm]
         dict set corners $name vce_peak_v [dict get $large vce_peak]
     }
@@ -674,16 +1013,18 @@ proc meltap::sizing::load {sizing folder} {
     }
     set parallel [expr {($re * $re + $im * $im) / $re}]
     set match [dict create centre $centre q $q input_re $re input_im $im input_parallel $parallel \
-        output [ladder $port [expr {2.0 * [dict get $values load]}] $q $centre] \
+        output [ladder $port [expr {2.0 * $chosen}] $q $centre] \
         input [ladder $port [expr {2.0 * $parallel}] $q $centre]]
-    dict create driver $driver values $values corners $corners window $window match $match
+    set transient [dict create estimate $estimate loads [lsort -real [dict keys [dict get $found [lindex $power_corners 0]]]] \
+        found [brief $found] limits $limits margins $margins chosen [brief $at_load] unmet $unmet]
+    dict create driver $driver values $values corners $corners window [dict remove $limits open] match $match transient $transient
 }
 
 # Text of the generated dict that the tiles, the schematic and the benches read
 proc meltap::sizing::dict_text {sizing origin} {
     set lines [list "# Driver sizing, generated by scripts/sizing.tcl from $origin; do not edit" "" \
         "namespace eval meltap::sized \{" "    variable driver \{"]
-    foreach key {driver values window match corners} {
+    foreach key {driver values window match corners transient} {
         lappend lines "        $key [list [dict get $sizing $key]]"
     }
     lappend lines "    \}" "\}"
@@ -717,5 +1058,7 @@ proc meltap::sizing::include_text {match} {
     }
     join $lines \n
 }
+
+source [file join [file dirname [info script]] load_check.tcl]
 
 package provide meltap::sizing 0.1
