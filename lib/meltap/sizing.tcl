@@ -935,7 +935,8 @@ proc meltap::sizing::load {sizing folder} {
     foreach {key power vce} [list limits $power_goal $vce_peak_limit margins $power_target $vce_peak_target] {
         set bounds [dict remove [bounds $power_swings $vce_swings [watts $power] $vce] starved]
         dict set estimate $key $bounds
-        puts [format "sizing: estimated window for %.1f dBm and %.1f V, %.1f ohm (%s) to %.1f ohm (%s)" $power $vce \
+        puts [format "sizing: estimated window for %.1f dBm and %.1f V%s, %.1f ohm (%s) to %.1f ohm (%s)" $power $vce \
+            [expr {[dict get $bounds low] < [dict get $bounds high] ? "" : " empty"}] \
             [dict get $bounds low] [dict get $bounds low_corner] [dict get $bounds high] [dict get $bounds high_corner]]
     }
 
@@ -945,21 +946,22 @@ proc meltap::sizing::load {sizing folder} {
     set centre [expr {sqrt(min(max($low, 10.0), 1000.0) * min(max($high, 10.0), 1000.0))}]
     set loads [load_grid $centre]
     set found [run_loads $driver $values $swings $loads $folder/transients]
-    set added 0
+    set added {low 0 high 0}
     while 1 {
         set limits [transient_window $found $power_corners $vce_corners $power_goal $vce_peak_limit]
-        if {![dict get $limits open] || $added >= 2 * $extensions} {
+        if {![dict get $limits open]} {
             break
         }
         set ran [lsort -real [dict keys [dict get $found [lindex $power_corners 0]]]]
-        if {[dict get $limits low_corner] eq ""} {
+        if {[dict get $limits low_corner] eq "" && [dict get $added low] < $extensions} {
             set more [expr {[lindex $ran 0] / $load_step}]
-        } elseif {[dict get $limits high_corner] eq ""} {
+            dict incr added low
+        } elseif {[dict get $limits high_corner] eq "" && [dict get $added high] < $extensions} {
             set more [expr {[lindex $ran end] * $load_step}]
+            dict incr added high
         } else {
             break
         }
-        incr added
         set found [merge $found [run_loads $driver $values $swings [list $more] $folder/transients]]
     }
     if {![dict get $limits open]} {
