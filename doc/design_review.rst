@@ -14,8 +14,9 @@ The unit HBT, guard ring, resistor pair, tree-fed array, common-centroid
 mirror, shielded strap and enable switch tiles are built. They are Tcl generators for Magic
 whose swept sets are judged by ``signoff run signoff/tiles.toml``, and the
 kit's KLayout LVS runs over the same sets but the straps from ``make test``.
-The sizing script is written, and it refuses the released dict because its
-load window is empty, which is case 2 of the second table. The ring, matching,
+The sizing script is written on the load line. It picks the load from
+held-drive transients and writes the released dict, with the plan's margin
+on P1dB unmet, which is case 2 of the second table. The ring, matching,
 tree balance and metal-alone parts of the Tcl layout check and the faults
 ``ring_removed`` and ``strap_spacing_halved`` are built. The driver, its
 testbenches and the other faults are not built yet. The last column
@@ -42,8 +43,8 @@ the finding open.
        is taken over every npn13G2 in the extracted netlist.
      - The sizing sizes the resistor so that the middle of Q1's VCE range
        over the eight corners sits at 0.95 V, and refuses a Q1 outside 0.5 to
-       1.4 V at any corner. For the released dict it chose 564 ohm, and Q1
-       sits at 1.209 V at the slow, cold, low supply crossing. The pcomp
+       1.4 V at any corner. For the released dict it chose 566.5 ohm, and Q1
+       sits at 1.211 V at the slow, cold, low supply crossing. The pcomp
        bench, which prints ``vce_peak_v`` over every HBT, is not built yet.
        ``driver:spec:vce_peak`` and ``release:sizing`` hold it open.
    * - 2
@@ -100,11 +101,11 @@ the finding open.
      - Major
      - The sizing script picks the load inside the window, with a peak VCE
        target of 1.5 V at fast_cold, and refuses when the window is empty.
-     - The sizing computes the window and refuses an empty one, with tests
-       just inside and just past. For the released dict the window is
-       empty, which is case 2 of the second table. The pcomp bench is not
-       built yet. ``release:sizing`` and ``driver:spec:vce_peak`` hold it
-       open.
+     - The sizing finds the window from held-drive transients at the
+       bounding corners and refuses an empty one, with tests just inside and
+       just past. For the released dict the peak VCE at fast_cold is 1.481 V
+       at the chosen 87.1 ohm. The pcomp bench is not built yet.
+       ``release:sizing`` and ``driver:spec:vce_peak`` hold it open.
    * - 6
      - Mismatch is judged only at typical, because a row with samples runs
        only there. The slow_hot corner is about 1.24 times worse (85 C and a
@@ -162,8 +163,8 @@ the finding open.
        and adjusts R1 until the current of Q0 is within 2 % of its target.
      - A sizing test holds node X to a hand value within 15 mV and R1 to
        equation (3) with the simulated X within 3 %. For the released dict
-       equation (3) alone gave 1666 ohm and the operating points 1463 ohm.
-       ``release:sizing`` stays open for case 2 of the second table.
+       equation (3) alone gave 1629.3 ohm and the operating points 1221.0
+       ohm. ``release:sizing`` stays open for case 2 of the second table.
    * - 11
      - The sizing accepts garbled inputs. A ratio of 3 with 32 units gives
        10 units and a 7 % error. A vbias of 4.1 V passes, with Q2 at 1.66 V
@@ -227,24 +228,86 @@ Cases from the second review
        ``release:bench:startup``
 
    * - 2
-     - The load window of finding 5 is empty for the released dict and for
-       every ballast drop that the plan's bias allows. P1dB of 6 dBm, the
-       limit with 1 dB of margin, at slow_cold_low needs at least 101.1 ohm
-       per collector, while a peak VCE of 1.5 V at fast_hot_high allows at
-       most 49.6 ohm, because Q0's current spreads by 1.70 between the two
-       crossings. Drops of 0.13 and 0.32 V leave the window empty too, and
-       0.35 V puts Q2 under its 0.3 V floor at slow_cold_low. Transients of
-       one half at 0.9 GHz show the estimate conservative by 0.3 to 1.5 dB
-       and 0.03 to 0.11 V, and still place 6 dBm near 86 ohm and 1.5 V near
-       54 ohm. At 70 ohm they give 5.43 dBm and 1.609 V.
-     - Open. The sizing refuses the released dict.
-     - The rows and the plan's targets stay as they are. Opening the window
-       needs a bias current that spreads less between the crossings, or more
-       headroom for Q2 so that a larger drop can be used. Both change the
-       plan.
+     - The load window of finding 5 was empty for the released dict of the
+       first plan. With a ballast drop of 0.25 V, P1dB of 6 dBm at
+       slow_cold_low needed at least 101.1 ohm per collector, while a peak
+       VCE of 1.5 V at fast_hot_high allowed at most 49.6 ohm, because Q0's
+       current spreads by 1.70 between the two crossings. This is finding 14
+       of the review's second round.
+     - Open at the plan's margins. The load line opens the window at the
+       specification's limits, 64.3 to 117.9 ohm, and the sizing writes the
+       dict at 87.1 ohm. P1dB there is 5.37 dBm at slow_hot and 5.79 dBm at
+       slow_cold_low, under the plan's 6 dBm.
+     - The rows and the plan's margins stay as they are. The levers of the
+       load line are left to the large-signal study, with three recorded
+       attempts.
      - ``release:sizing``, ``crossings:spec:p1db``,
        ``crossings:spec:vce_peak``, ``driver:spec:p1db`` and
        ``driver:spec:vce_peak``
+
+Findings of the load-line review
+================================
+
+The second round of the review, on the plan's load line, gave findings 14 to
+20. This document covers the three that the sizing answers. The match over the
+band (15), the large-signal budget (16), the area of the bypass (18) and the
+gain for the stretch row (19) belong to the steps after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 14
+     - No load serves P1dB at the low-current corners and the peak VCE at
+       the high-current corners. With a 0.25 V drop, P1dB of 6 dBm at
+       slow_cold_low needs at least 101 ohm per collector and a peak VCE of
+       1.5 V at fast_hot_high allows at most 50 ohm.
+     - Open at the plan's margins
+     - One diode unit and a feed resistor of 23.2 kOhm feed Q2, and the
+       drop is 0.45 V, so the knee holds the peak VCE at the fast corners.
+       The sizing picks the load from held-drive transients at slow_hot,
+       slow_cold_low and fast_hot_low for P1dB and fast_cold and
+       fast_hot_high for the peak VCE, 87.1 ohm, the centre of the window at
+       the limits. Every peak VCE holds 1.5 V there, and P1dB misses 6 dBm
+       by 0.63 dB at slow_hot and 0.21 dB at slow_cold_low.
+     - ``make sizing`` at commit 21ecb9e, the sizing's tests of the
+       transient window and the chosen load, and the test "sizes the
+       released dict with the plan's margins", listed as a miss.
+       ``release:sizing`` holds it open.
+   * - 17
+     - The input RF reaches Q1 through R3 and R2, because Q2's emitter
+       carries only about 10 uA and sits near 2.7 kOhm at RF. Q1's collector
+       then rises toward X to 1.45 to 1.6 V at P1dB at fast_cold.
+     - Fixed in the sizing's half circuit
+     - 1 pF of cap_cmim from Q1's base to vss. The load check prints the
+       peak VCE of Q0, Q1, Q2 and the diode unit. Q1 peaks at 1.064 V at
+       fast_cold and 1.222 V at slow_cold_low at P1dB.
+     - ``make sizing`` at commit 21ecb9e. The pcomp bench, which prints
+       ``vce_peak_v`` over every HBT of the extracted driver, is not built
+       yet, and ``driver:spec:vce_peak`` holds it open.
+   * - 20
+     - ngspice runs two busy threads a run unless the deck's control section
+       says ``set num_threads=1``.
+     - Fixed
+     - Every deck of the sizing, the load check and the tile benches says
+       ``set num_threads=1``. Each run of the sizing writes its CPU times,
+       and the sizing prints their sum, 503 CPU-seconds for the released
+       dict.
+     - The sizing's test "writes one thread into every deck's control
+       section", over the sizing's, the load check's and the built tile
+       benches' decks.
+
+The sizing found one more fault on the way. Q2's emitter carries the base
+feed's RF, so Q2's collector current does too, and without a bypass that
+current flowed in the feed resistor. In the load check's deck at slow_hot,
+87.1 ohm and 50 mV of drive, Q2's VCE fell to 0.055 V. A 1 pF cap_cmim from
+Q2's collector to vss holds it at 0.392 V. The sizing's half circuit carries
+it, and doc/sizing.md gives the run.
 
 Findings on the built tree-fed array
 ====================================
@@ -343,10 +406,10 @@ What was run for this document
 The twelve findings, their numbers and their fixes were taken by reading the
 review of the plan and the architecture document, and the open items by
 reading the locked pending list. Their failing cases give the review's
-figures. The sizing figures in the last column of findings 1, 10 and 11 and
-in case 2 come from ``make sizing`` and scripts/sizing.tcl at commit c8e993e,
-and the transients of case 2 from scripts/load_check.tcl at commit 9637bc6.
-The sizing document gives each run.
+figures. The sizing figures in the last column of findings 1, 5, 10 and 11,
+in case 2 and in findings 14, 17 and 20 come from ``make sizing JOBS=6`` at
+commit 21ecb9e. The figures of the first plan in case 2 come from ``make
+sizing`` at commit c8e993e. The sizing document gives each run.
 
 The findings on the built tree-fed array come from ``signoff run
 signoff/tiles.toml``, ``make hrhc`` and ``make study`` on commit 75eb835. The

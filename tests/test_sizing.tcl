@@ -562,6 +562,7 @@ if {!$read} {
 test "writes one thread into every deck's control section" {
     set decks [list sizing_op [meltap::sizing::op_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000] typical] \
         sizing_device [meltap::sizing::device_deck $good 1e-4 1.0] \
+        sizing_input [meltap::sizing::input_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11 load 90 feedback_capacitor 3e-12] 1.386e9] \
         load_check [meltap::load_check::deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90 0.01] \
         load_check_gain [meltap::load_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90]]
     foreach file [glob -nocomplain $root/build/benches/*.sp] {

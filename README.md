@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every swept tile into build/ and prints their dicts and device sizes |
+| `make` | builds every swept tile into build/, runs the driver's sizing and prints the tiles' dicts and device sizes |
 | `make test` | runs the unit tests, the kit's KLayout LVS over the swept set and the whole sign-off, as CI does |
 
 The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -64,9 +64,9 @@ The enable switch connects vbias to the bias branches of both halves while en is
 
 ## The driver sizing
 
-`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification, prints a table of every corner and its values, and writes build/sizing/driver.tcl and build/sizing/match.inc. doc/sizing.md gives the dict, the method, the values and the refusals.
+`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. doc/sizing.md gives the circuit, the dict, the method, the values and the refusals.
 
-The sizing of the released dict currently ends in a refusal. Its estimate finds the load window empty, because P1dB at slow_cold_low needs more load than the peak VCE at fast_hot_high allows. It therefore writes neither file, and release:sizing stays in signoff/pending.
+For the released dict the window at the specification's limits is open from 64.3 to 117.9 ohm per collector, and the sizing writes its dict at 87.1 ohm. P1dB there misses the plan's margin of 6 dBm at slow_hot and slow_cold_low, so release:sizing stays in signoff/pending with those figures. The sizing takes about 500 CPU-seconds of ngspice.
 
 ## Checks
 
@@ -78,7 +78,7 @@ The tiles' sign-off also runs two benches of the project's own on each extracted
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 
-`make test` also runs the sizing's own tests in tests/test_sizing.tcl. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass and node X with hand values, and size the released dict once. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
+`make test` also runs the sizing's own tests in tests/test_sizing.tcl, after `make sizing`. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass, node X and the load check with hand values and a second simulation, and read the dict that `make sizing` wrote. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 
 ## Results
 
