@@ -146,7 +146,7 @@ The PMOS takes the kit's least length, 0.4 um. The kit's xschem check takes fing
 
 ### Sizing
 
-The driver's bias branches draw about 1 mA a half at typical, set by R1's 1462.6 ohm with about 1.4 V across it, so about 2 mA pass through the switch, and about 2.5 mA at the fast, hot, high-supply crossing. A drop across the switch moves the bias current by its share of the 1.4 V, so the switch aims at 10 ohm at most at every corner, or 25 mV. An ngspice operating point of the kit's sg13_hv_pmos at 2 mA with its whole gate drive gives 4.8 kohm um at typical and 7.2 kohm um at slow_hot. The widest PMOS of one PCell therefore gives 7.2 ohm at slow_hot before its wiring.
+The driver's bias branches draw about 1 mA a half at typical, set by R1 with about 1.3 V across it, so about 2 mA pass through the switch, and about 2.7 mA at the fast, hot, high-supply crossing (doc/sizing.md). A drop across the switch moves the bias current by its share of the 1.3 V, so the switch aims at 10 ohm at most at every corner, or 27 mV. An ngspice operating point of the kit's sg13_hv_pmos at 2 mA with its whole gate drive gives 4.8 kohm um at typical and 7.2 kohm um at slow_hot. The widest PMOS of one PCell therefore gives 7.2 ohm at slow_hot before its wiring.
 
 The pull-up draws about 3.3 V over the rhigh from vbias while en is high. rhigh falls by 2300 ppm/K and by 25 % at bcs, so its current is greatest with fast resistors at 85 C. At 80 kohm it stays under the 100 uA that the tile aims at there too, far under the 0.5 mA that the sizing keeps for it. The cascode, 4 by 0.45 um, and the switch, 2 by 0.13 um, carry only that current. At slow_hot they hold the PMOS's gate 81 mV above vss, which costs the PMOS about 1 % of its on-resistance.
 
