@@ -3,13 +3,14 @@
 namespace eval meltap::points {
     variable tiles {unit_hbt guard_ring resistor_pair tree_array cc_mirror shielded_strap enable_switch}
 
-    # The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V),
-    # and the largest bypass share is 40 pF per half spread over the smallest array of 32 units.
+    # The load line puts 0.40 to 0.50 V across each ballast, so the ballast runs from 1400 ohm
+    # (32 units at 0.40 V) to 4000 ohm (64 units at 0.50 V). The largest bypass share is 40 pF
+    # per half spread over the smallest array of 32 units.
     variable unit_hbt [dict create \
-        unit_hbt_e1_b700_s100          {emitters 1 ballast 700  bypass 0        stopper 100} \
-        unit_hbt_e1_b2400_s1000_c1p25  {emitters 1 ballast 2400 bypass 1.25e-12 stopper 1000} \
-        unit_hbt_e4_b700_s1000_c1p25   {emitters 4 ballast 700  bypass 1.25e-12 stopper 1000} \
-        unit_hbt_e4_b2400_s100         {emitters 4 ballast 2400 bypass 0        stopper 100}]
+        unit_hbt_e1_b1400_s100         {emitters 1 ballast 1400 bypass 0        stopper 100} \
+        unit_hbt_e1_b4000_s1000_c1p25  {emitters 1 ballast 4000 bypass 1.25e-12 stopper 1000} \
+        unit_hbt_e4_b1400_s1000_c1p25  {emitters 4 ballast 1400 bypass 1.25e-12 stopper 1000} \
+        unit_hbt_e4_b4000_s100         {emitters 4 ballast 4000 bypass 0        stopper 100}]
 
     # The least box and ring that the kit allows, a ring with its n-well ring, and a ring
     # round a 64-unit array of 8 by 8 units near 11 um square
