@@ -3,7 +3,7 @@
 source $root/lib/meltap/unit_hbt.tcl
 source $root/lib/meltap/points.tcl
 
-set point unit_hbt_e4_b700_s1000_c1p25
+set point unit_hbt_e4_b1400_s1000_c1p25
 set scratch $root/build/tests
 file delete -force $scratch
 file mkdir $scratch
