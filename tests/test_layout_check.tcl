@@ -91,10 +91,10 @@ test "layout check passes r_a1's body 20 nm right inside a box whose centre stay
 # until one A unit is mirrored inside its own box. The emitter sits at x = 0 in a unit box from
 # -5.380 to 5.750 um, so the mirror moves it 0.370 um and A's centroid 0.185 um (hand value).
 test "layout check finds the centroids of an ABBA row of unit HBTs in common" {
-    layout_check [changed_copy unit_hbt_e1_b700_s100 unit_row unit_row.py top unit_row flip none] unit_row
+    layout_check [changed_copy unit_hbt_e1_b1400_s100 unit_row unit_row.py top unit_row flip none] unit_row
 } error "*FAIL, outside its ring: q_a1, *"
 test "layout check fails an ABBA row of unit HBTs with q_a1 mirrored in its box" {
-    layout_check [changed_copy unit_hbt_e1_b700_s100 unit_row_flipped unit_row.py top unit_row flip q_a1] unit_row
+    layout_check [changed_copy unit_hbt_e1_b1400_s100 unit_row_flipped unit_row.py top unit_row flip q_a1] unit_row
 } error "*FAIL, group q in unit_row: centroid of A*0.1850, 0.0000 um apart*"
 
 # Fail a pair that lacks a dummy at either end
@@ -201,8 +201,8 @@ test "layout check fails a lone guard ring for want of a device" {
     layout_check $root/build/gds/guard_ring_20x10_r0p6_well.gds guard_ring_20x10_r0p6_well
 } error "*FAIL, no device: guard_ring_20x10_r0p6_well holds no npn13G2*"
 test "layout check fails the unit HBT for want of a ring" {
-    layout_check $root/build/gds/unit_hbt_e1_b700_s100.gds unit_hbt_e1_b700_s100
-} error "*FAIL, outside its ring: q1 (npn13G2_nx1) in unit_hbt_e1_b700_s100 lies outside every closed p+ ring*"
+    layout_check $root/build/gds/unit_hbt_e1_b1400_s100.gds unit_hbt_e1_b1400_s100
+} error "*FAIL, outside its ring: q1 (npn13G2_nx1) in unit_hbt_e1_b1400_s100 lies outside every closed p+ ring*"
 
 # Pass the built tree arrays, whose three trees are balanced by symmetry
 foreach tree_point {tree_array_u4 tree_array_u16 tree_array_u64} {
