@@ -45,6 +45,10 @@ namespace eval meltap::unit_hbt {
     variable emitter_via 2.0
     variable tree_via 2.9
     variable tree_via_rise 2.0
+
+    # Metal5 keeps 0.6 um from a line wider than 10 um beside it over more than 10 um (M5.f)
+    variable wide_space 0.6
+    variable wide_run 10.0
 }
 
 # Refuse a dict that the tile cannot draw
@@ -183,10 +187,26 @@ proc meltap::unit_hbt::places {unit} {
     variable rppd_side
     variable gap
     variable tree_via
+    variable tree_via_rise
+    variable plate_margin
+    variable wide_space
+    variable wide_run
     set sizes [geometry $unit]
     set span [expr {$pitch * ([dict get $sizes emitters] - 1)}]
     set ballast_x [expr {$npn_half_width + $span + $gap + $rppd_side}]
     set ballast_y [expr {-[dict get $sizes ballast_l] - $rppd_head / 2.0}]
+    set tree_via_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $tree_via / 2.0}]
+    set cap_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $gap + 3.0}]
+
+    # Move the bypass right where the e riser of a long ballast runs beside its bottom plate for
+    # more than 10 um, since M5.f then asks 0.6 um between them and the plate stands 0.5 um off
+    set riser_bottom [expr {$ballast_y - $rppd_head / 2.0 - $tree_via / 2.0}]
+    set plate_bottom [expr {-[dict get $sizes bypass_side] / 2.0 - $plate_margin}]
+    set run [expr {-$tree_via_rise - 0.3 - max($riser_bottom, $plate_bottom)}]
+    if {$run > $wide_run} {
+        set cap_x [expr {max($cap_x, [snap [expr {$tree_via_x + $tree_via / 2.0 + $wide_space + $plate_margin}]])}]
+    }
+
     dict create \
         span $span \
         tap_x [expr {-$npn_half_width - $gap - [dict get $sizes tap_w]}] \
@@ -197,8 +217,8 @@ proc meltap::unit_hbt::places {unit} {
         ballast_y $ballast_y \
         ballast_mid [expr {$ballast_x + [dict get $sizes ballast_w] / 2.0}] \
         e_y [expr {$ballast_y - $rppd_head / 2.0}] \
-        tree_via_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $tree_via / 2.0}] \
-        cap_x [expr {$ballast_x + [dict get $sizes ballast_w] + $rppd_side + $gap + 3.0}]
+        tree_via_x $tree_via_x \
+        cap_x $cap_x
 }
 
 # Give the box that a unit's drawn shapes fill, implants left out, with the transistor at the origin
