@@ -17,7 +17,7 @@ The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit unde
 
 ## The unit HBT tile
 
-`meltap::unit_hbt::draw` takes a dict and draws into the current Magic cell. The tile holds one npn13G2, its rppd emitter ballast, an optional cap_cmim that bypasses the ballast, a base stopper in rppd and a ptap1 substrate tie. The devices come from the kit's SG13_dev PCells, which scripts/devices.py writes into build/devices/ and Magic reads after `gds readonly true`. The tile draws all wires, vias and port patches itself. The bypass's bottom plate, on Metal5, sits on the emitter side of the ballast and its top plate, on TopMetal1, on e, where a tile's emitter tree meets it. Each level of a via stack is one via box, which Magic cuts into an array.
+`meltap::unit_hbt::draw` takes a dict and draws into the current Magic cell. The tile holds one npn13G2, its rppd emitter ballast, an optional cap_cmim that bypasses the ballast, a base stopper in rppd and a ptap1 substrate tie. The devices come from the kit's SG13_dev PCells, which scripts/devices.py writes into build/devices/ and Magic reads after `gds readonly true`. The tile draws all wires, vias and port patches itself. The bypass's bottom plate, on Metal5, sits on the emitter side of the ballast and its top plate, on TopMetal1, on e, where a tile's emitter tree meets it. The e port rises to Metal5 beside the bottom plate. Where a long ballast makes the two run side by side for more than 10 um, the kit's rule M5.f asks 0.6 um between them, so the bypass then stands 0.1 um farther out. Of the swept set, only unit_hbt_e1_b4000_s1000_c1p25 moves. Each level of a via stack is one via box, which Magic cuts into an array.
 
 | port | net |
 |---|---|
@@ -37,14 +37,14 @@ The dict may also carry ratio, vcc and vbias for the sizing, which the tile does
 
 ## Swept set
 
-The four points sit at the corners of the box that the sizing may ask for. The ballast runs from 700 ohm (64 units at 0.10 V) to 2400 ohm (128 units at 0.15 V), and the largest bypass share is 40 pF per half over the smallest array of 32 units.
+The four points sit at the corners of the box that the sizing may ask for. The load line puts 0.40 to 0.50 V across each ballast, with Q0 at 8.2 to 8.8 mA a half at typical, so the ballast runs from 1400 ohm (32 units at 0.40 V) to 4000 ohm (64 units at 0.50 V). The largest bypass share is 40 pF per half over the smallest array of 32 units.
 
 | cell | emitters | ballast | bypass | stopper |
 |---|---|---|---|---|
-| unit_hbt_e1_b700_s100 | 1 | 700 ohm | none | 100 ohm |
-| unit_hbt_e1_b2400_s1000_c1p25 | 1 | 2400 ohm | 1.25 pF | 1000 ohm |
-| unit_hbt_e4_b700_s1000_c1p25 | 4 | 700 ohm | 1.25 pF | 1000 ohm |
-| unit_hbt_e4_b2400_s100 | 4 | 2400 ohm | none | 100 ohm |
+| unit_hbt_e1_b1400_s100 | 1 | 1400 ohm | none | 100 ohm |
+| unit_hbt_e1_b4000_s1000_c1p25 | 1 | 4000 ohm | 1.25 pF | 1000 ohm |
+| unit_hbt_e4_b1400_s1000_c1p25 | 4 | 1400 ohm | 1.25 pF | 1000 ohm |
+| unit_hbt_e4_b4000_s100 | 4 | 4000 ohm | none | 100 ohm |
 
 ## Guard ring and resistor pair
 
@@ -82,18 +82,20 @@ signoff/driver.toml and signoff/crossings.toml hold the driver with the locked s
 
 ## Results
 
-The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit 75eb835. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
+The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit b0a7322. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.
 
 | cell | area | wiring capacitance |
 |---|---|---|
-| unit_hbt_e1_b700_s100 | 121 um2 | 3.8 fF |
-| unit_hbt_e1_b2400_s1000_c1p25 | 1,337 um2 | 29.6 fF |
-| unit_hbt_e4_b700_s1000_c1p25 | 1,504 um2 | 27.9 fF |
-| unit_hbt_e4_b2400_s100 | 244 um2 | 7.7 fF |
+| unit_hbt_e1_b1400_s100 | 121 um2 | 4.3 fF |
+| unit_hbt_e1_b4000_s1000_c1p25 | 1,433 um2 | 33.6 fF |
+| unit_hbt_e4_b1400_s1000_c1p25 | 1,504 um2 | 29.7 fF |
+| unit_hbt_e4_b4000_s100 | 347 um2 | 8.8 fF |
 
 | row | limit | least | greatest | worst corner |
 |---|---|---|---|---|
-| ballast at typical | within 2 % | -0.58 % | -0.45 % | typical |
-| ballast | within 12 % | -10.88 % | 10.10 % | fast_cold |
+| ballast at typical | within 2 % | -0.59 % | -0.58 % | typical |
+| ballast | within 12 % | -11.09 % | 10.28 % | fast_cold |
 | stopper at typical | within 2 % | -0.39 % | -0.29 % | typical |
 | stopper | within 12 % | -10.52 % | 10.32 % | fast_cold |
+
+The 4000 ohm ballasts give both ends of the ballast row. Their contact heads, which move less than the sheet resistance over the corners, are a smaller share of them than of the 1400 ohm ones. At 4000 ohm the bench's 100 uA drops 0.40 V, which takes the emitter node from 12 mV above ground at typical to 43 mV below it at slow_hot. The forced current holds either way, so the drop still reads the ballast.
