@@ -105,7 +105,7 @@ Four more cases give the built strap a schematic with a third port, a schematic 
 
 ## Test cases
 
-tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s4 and on copies of it that a script in tests/cases changes. Two more cases place six copies of the built unit_hbt_e1_b700_s100 in an ABBA row between dummies, without a ring, so that the emitter's centre is tested before the mirror tile exists. The table gives each copy's verdict under the check before this version (commit 2269875) and under this one. Both columns come from one run of each check on the copies that the layout check tests wrote into build/tests/layout_check. The tests themselves run only the current check.
+tests/test_layout_check.tcl runs the check on the built resistor_pair_w2_r1500_s4 and on copies of it that a script in tests/cases changes. Two more cases place six copies of the built unit_hbt_e1_b1400_s100 in an ABBA row between dummies, without a ring, so that the emitter's centre is tested before the mirror tile exists. The table gives each copy's verdict under the check before this version (commit 2269875) and under this one. Both columns come from one run of each check on the copies that the layout check tests wrote into build/tests/layout_check. For unit_row and unit_row_flipped, that run was made on the copies of unit_hbt_e1_b1400_s100 on commit b0a7322. The tests themselves run only the current check.
 
 | copy | change | before | now |
 |---|---|---|---|
