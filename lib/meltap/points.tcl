@@ -19,15 +19,15 @@ namespace eval meltap::points {
         guard_ring_20x10_r0p6_well     {width 20 height 10 ring 0.6 well 1} \
         guard_ring_100x100_r1          {width 100 height 100 ring 1}]
 
-    # R3 (400 ohm) at 1 um, R1 (1463 ohm) at 2 um, and R2 (3200 ohm) at 5 um, the widest
-    # that the pair mismatch of R1 and R2 needs
+    # R3 (400 ohm) at 1 um, R1 of the first sizing (1463 ohm) at 2 um, and R2 (3200 ohm) at 5 um,
+    # the widest that the pair mismatch of R1 and R2 needs
     variable resistor_pair [dict create \
         resistor_pair_w1_r400_s2       {width 1 value 400 segments 2} \
         resistor_pair_w2_r1500_s4      {width 2 value 1500 segments 4} \
         resistor_pair_w5_r3200_s4      {width 5 value 3200 segments 4}]
 
-    # The unit of the sizing in doc/sizing.md, 1954.4 ohm of ballast, 0.613 pF of bypass and 500 ohm
-    # of stopper, in arrays of 4, 16 and 64
+    # The unit of the first sizing at a 0.25 V drop, 1954.4 ohm of ballast, 0.613 pF of bypass and
+    # 500 ohm of stopper, in arrays of 4, 16 and 64
     variable tree_array [dict create \
         tree_array_u4                  {units 4 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \
         tree_array_u16                 {units 16 emitters 1 ballast 1954.4 bypass 0.613e-12 stopper 500} \

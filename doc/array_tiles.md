@@ -48,7 +48,7 @@ The dict may also carry ratio, vcc and vbias, which the tile does not read. The 
 
 ### Swept set
 
-Every point holds the unit of the sizing in doc/sizing.md, "Results of the released dict": one emitter, 1954.4 ohm of ballast, 0.613 pF of bypass and 500 ohm of stopper. The bypass sets the unit's box, 36.0 by 21.4 um.
+Every point holds the unit that the sizing gave at commit c8e993e, at the first plan's ballast drop of 0.25 V: one emitter, 1954.4 ohm of ballast, 0.613 pF of bypass and 500 ohm of stopper. The bypass sets the unit's box, 36.0 by 21.4 um. The load line's unit, with 3443 ohm of ballast and 0.619 pF of bypass at a drop of 0.45 V (doc/sizing.md), lies inside the unit tile's swept box, and the arrays are not yet built at it.
 
 | point | units | grid | spaces between columns | spaces between rows |
 |---|---|---|---|---|
