@@ -63,9 +63,10 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 
 # Driver sizing, with its table, generated dict and match include. JOBS ngspice runs go at a time.
 JOBS ?= 2
+SIZING := $(addprefix lib/meltap/,sizing.tcl load_check.tcl unit_hbt.tcl guard_ring.tcl keys.tcl driver.tcl) scripts/sizing.tcl
 sizing: build/sizing/driver.tcl
 
-build/sizing/driver.tcl: $(LIBRARY) scripts/sizing.tcl
+build/sizing/driver.tcl: $(SIZING)
 	@rm -f build/sizing/driver.tcl build/sizing/match.inc
 	JOBS=$(JOBS) tclsh scripts/sizing.tcl build/sizing
 
