@@ -245,13 +245,13 @@ test "refuses transients at different loads" {
 
 # Name each corner that misses its goal at a load
 test "names the corners that miss at a load" {
-    set misses {}
+    set shortfalls {}
     foreach load {60 80} {
         foreach {name p1db vce} {slow_hot 4.5 1.2 slow_cold_low 4.8 1.2 fast_hot_low 6.0 1.2 fast_cold 8.0 1.62 fast_hot_high 7.0 1.5} {
-            dict set misses $name $load [dict create p1db_dbm $p1db vce_peak_v $vce]
+            dict set shortfalls $name $load [dict create p1db_dbm $p1db vce_peak_v $vce]
         }
     }
-    set text [meltap::sizing::misses $misses 60 5.0 1.6]
+    set text [meltap::sizing::misses $shortfalls 60 5.0 1.6]
     expr {$text eq "4.50 dBm at slow_hot, 4.80 dBm at slow_cold_low, 1.620 V at fast_cold" ? 1 : [error $text]}
 } ok
 
