@@ -96,6 +96,8 @@ An AC analysis at 0.9 GHz gives the small-signal gain, against which each level'
 
 The P1dB corners are slow_hot, slow_cold_low and fast_hot_low, and the VCE corners fast_cold and fast_hot_high. The VCE of a corner is the greatest peak of Q0, Q1, Q2 and the diode unit.
 
+You can run the load check by hand with `tclsh scripts/load_check.tcl FOLDER CORNER[,CORNER...] LOAD...`. It sizes the released dict, searches P1dB at every corner and load given, and prints each drive level with its compression and every peak VCE, then P1dB against the estimate.
+
 ### Choosing the load
 
 The load check runs every bounding corner at four loads a factor of 1.25 apart, centred on the estimate's window at the limits. Each corner's margin, its P1dB over 5 dBm or 1.6 V over its peak VCE, is interpolated linearly in log load between the loads it ran at. The window is the widest run of loads where every margin holds. When it reaches the first or last load, one more load a step beyond runs, at most twice a side. The window at the margins, 6 dBm and 1.5 V, is found the same way. The sizing takes the geometric centre of the window at the margins, or of the window at the limits when the margins leave none. It then runs every bounding corner at that load, holds each to its limit and Q2 to its window at the largest drive, and lists each margin that is unmet with its shortfall.
