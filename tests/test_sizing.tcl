@@ -344,6 +344,7 @@ set stub_figures "let vce_q0_v = 1 + v(a)\nlet vce_q1_v = 1\nlet vce_q2_v = 0.5\
 set stub_decks [dict create \
     limiter "* stub limiter\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a) / sqrt(1 + (v(a) / 0.05)^2)\n$stub_figures\n.endc\n.end" \
     linear "* stub linear\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a)\n$stub_figures\n.endc\n.end" \
+    halved "* stub halved\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 5 * v(a)\n$stub_figures\n.endc\n.end" \
     broken "* stub broken\nV1 a 0 AMPLITUDE\nX1 a b nosuch\n.end" \
     silent "* stub silent\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end"]
 rename meltap::load_check::deck meltap::load_check::half_deck
@@ -366,6 +367,7 @@ test "finds P1dB of a limiter by hand" {
     near [dict get $p1db vce_q0_v] 1.025442 0.0001
 } ok
 test "fails a load check that never reaches 1 dB of compression" {stub_search linear} error "*linear at 100.0 ohm never reaches 1 dB of compression in 8 drive levels*"
+test "fails a load check that stays 6 dB compressed at every drive" {stub_search halved} error "*halved at 100.0 ohm has no drive level under 1 dB of compression in 8 drive levels*"
 test "fails a load check whose drive level ngspice fails" {stub_search broken} error "*ngspice failed in*level_1 with exit code*"
 test "fails a load check whose drive level prints nothing" {stub_search silent} error "*printed no value for output_v*"
 rename meltap::load_check::deck {}

@@ -281,14 +281,14 @@ proc meltap::load_check::search {driver values swings pairs folder} {
     set found {}
     dict for {key state} $searches {
         dict with state {}
-        if {[next_amplitude $levels $gain $start] ne ""} {
+        set p1db [at_p1db $levels $gain $load]
+        if {$p1db eq "" && [first_compressed [ordered $levels $gain]] < 0} {
             set least [tcl::mathfunc::min 0.0 {*}[lmap level $levels {compression $level $gain}]]
             error [format "load check: %s at %.1f ohm never reaches 1 dB of compression in %d drive levels (%.2f dB at the deepest, up to %.4g V of drive)" \
                 $corner $load [llength $levels] $least [tcl::mathfunc::max {*}[lmap level $levels {dict get $level amplitude}]]]
         }
-        set p1db [at_p1db $levels $gain $load]
         if {$p1db eq ""} {
-            error [format "load check: %s at %.1f ohm has no pair of drive levels that brackets 1 dB of compression" $corner $load]
+            error [format "load check: %s at %.1f ohm has no drive level under 1 dB of compression in %d drive levels" $corner $load [llength $levels]]
         }
         set largest [lindex [ordered $levels $gain] end 2]
         dict set p1db gain_db [expr {20.0 * log10($gain)}]

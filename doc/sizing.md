@@ -92,7 +92,7 @@ The estimate of the first plan stays as a first bound. At P1dB each collector sw
 
 The load check runs one half at 0.9 GHz with its unit bypasses, C1, Q1's base capacitor, Q2's collector capacitor and the DC block. The testbench's ideal choke and a resistive load sit on the collector, and a 10 ohm source drives the base feed. Each drive level is one transient that settles for 30 ns and then runs ten cycles at 100 steps a cycle. The deck reads the fundamental at the load by integrating over the ten cycles, the peak VCE of Q0, Q1, Q2 and the diode unit over the same cycles, and Q2's least VCE. It says `set num_threads=1`, and each run writes its shell's CPU times beside its log.
 
-An AC analysis at 0.9 GHz gives the small-signal gain, against which each level's compression is read. The search starts from the estimate's P1dB at that corner and load. Until two levels bracket 1 dB of compression it steps the drive by the slope of the nearest two levels, between 1 and 6 dB. Then a secant through the two levels nearest 1 dB gives the next, kept inside the bracket. It stops when a level lies within 0.05 dB of 1 dB, and reads P1dB and every peak VCE by interpolating between the two levels that bracket it. It runs at most eight levels. The searches of every corner and load advance one level a round, `JOBS` runs at a time.
+An AC analysis at 0.9 GHz gives the small-signal gain, against which each level's compression is read. The search starts from the estimate's P1dB at that corner and load. Until two levels bracket 1 dB of compression it steps the drive by the slope of the nearest two levels, between 1 and 6 dB. Then a secant through the two levels nearest 1 dB gives the next, kept inside the bracket. It stops when a level lies within 0.05 dB of 1 dB, and reads P1dB and every peak VCE by interpolating between the two levels that bracket it. It runs at most eight levels, and after the eighth it still takes P1dB from two levels that bracket 1 dB. The searches of every corner and load advance one level a round, `JOBS` runs at a time.
 
 The P1dB corners are slow_hot, slow_cold_low and fast_hot_low, and the VCE corners fast_cold and fast_hot_high. The VCE of a corner is the greatest peak of Q0, Q1, Q2 and the diode unit.
 
@@ -201,7 +201,7 @@ With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at comm
 
 ## Tests
 
-tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It makes ngspice fail, print nothing, print a word and go missing, and it runs the search on stand-in decks that compress like a limiter, never compress, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits and match, and checks that every deck the sizing, the load check and the tile benches write says `set num_threads=1`.
+tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It makes ngspice fail, print nothing, print a word and go missing, and it runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits and match, and checks that every deck the sizing, the load check and the tile benches write says `set num_threads=1`.
 
 The test "sizes the released dict with the plan's margins" fails on the figures above and is listed in tests/misses.txt.
 
