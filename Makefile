@@ -63,7 +63,7 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 
 # Driver sizing, with its table, generated dict and match include. JOBS ngspice runs go at a time.
 JOBS ?= 2
-SIZING := $(addprefix lib/meltap/,sizing.tcl load_check.tcl unit_hbt.tcl guard_ring.tcl keys.tcl driver.tcl) scripts/sizing.tcl
+SIZING := $(addprefix lib/meltap/,sizing.tcl bias.tcl load_window.tcl match.tcl load_check.tcl ngspice.tcl unit_hbt.tcl guard_ring.tcl keys.tcl driver.tcl) scripts/sizing.tcl
 sizing: build/sizing/driver.tcl
 
 build/sizing/driver.tcl: $(SIZING)
@@ -113,7 +113,7 @@ clean:
 HRHC := $(filter tree_array_%,$(POINTS))
 hrhc: $(HRHC:%=build/hrhc/%.figures)
 
-build/hrhc/%.figures: build/gds/%.gds scripts/flat_layout.py scripts/hrhc_extract.tcl scripts/common_resistance.tcl
+build/hrhc/%.figures: build/gds/%.gds scripts/flat_layout.py scripts/hrhc_extract.tcl scripts/common_resistance.tcl lib/meltap/ngspice.tcl
 	@mkdir -p build/hrhc/$*
 	klayout -zz -rd source=build/gds/$*.gds -rd cell=$* -rd output=build/hrhc/$*/$*_flat.gds -r scripts/flat_layout.py
 	cd build/hrhc/$* && MELTAP_POINT=$* MELTAP_LAYOUT=$*_flat.gds MELTAP_OUTPUT=$*_flat.spice \

@@ -7,6 +7,7 @@ source $root/lib/meltap/magic.tcl
 source $root/lib/meltap/tree_array.tcl
 source $root/lib/meltap/tree_array_layout.tcl
 source $root/lib/meltap/cc_mirror.tcl
+source $root/lib/meltap/ngspice.tcl
 namespace import meltap::script::*
 set meltap::script::name array_study.tcl
 
@@ -186,52 +187,26 @@ proc study::collector_capacitance {array} {
     list $tree $stacks $area $over $edge
 }
 
-# Run one ngspice deck in a folder beside the kit's start-up file; give the log's text
-proc study::run_deck {folder name text} {
-    global env
-    write_text $folder/$name.sp $text
-    file copy -force $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set here [pwd]
-    cd $folder
-    set env(PDK) ihp-sg13g2
-    set env(SPICE_USERINIT_DIR) $folder
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    set log [slurp $folder/$name.log]
-    if {[regexp -line {(?i)^.*error.*$} $log line]} {
-        fail "ngspice printed '[string trim $line]' on $folder/$name.sp"
+# Run one deck of the study in the output folder and give its figures in order
+proc study::simulate {folder name text figures} {
+    if {[catch {meltap::ngspice::run $folder $name $text $figures} values]} {
+        fail $values
     }
-    if {$failed} {
-        fail "ngspice failed on $folder/$name.sp ($message)"
-    }
-    return $log
-}
-
-# Read the numbers that ngspice's print wrote for some vectors, one value each
-proc study::printed {log names} {
-    set values {}
-    foreach name $names {
-        set pattern [string map {( \\( ) \\) [ \\[ ] \\]} $name]
-        if {![regexp -line -nocase "^\\s*$pattern\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-            fail "no value of $name in the ngspice log"
-        }
-        lappend values $value
-    }
-    return $values
+    lmap figure $figures {dict get $values $figure}
 }
 
 # Give the collector's capacitance of a netlist's array at 2.4 GHz, b and e at AC ground, in fF
 proc study::collector_cap {folder tag header netlist cell} {
     variable base_voltage
-    set log [run_deck $folder cap_$tag [join [list \
+    set farads [study::simulate $folder cap_$tag [join [list \
         "* Collector capacitance of $cell ($tag)" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "Vbase b 0 $base_voltage" "Vcollector c 0 dc {vdd} ac 1" \
         "Xarray c b 0 0 $cell" \
         ".control" "set num_threads=1" "ac lin 1 2.4G 2.4G" \
         "let farads = -imag(i(vcollector)) / (2 * pi * 2.4e9)" \
-        "print farads" ".endc" ".end"] \n]\n]
-    expr {[lindex [printed $log farads] 0] * 1e15}
+        "print farads" ".endc" ".end"] \n] farads]
+    expr {$farads * 1e15}
 }
 
 # Give the collector current a unit of an array, or of a mirror's A side, at one base voltage, in uA
@@ -242,19 +217,18 @@ proc study::unit_current {folder tag header netlist cell units} {
     } else {
         set circuit [list "Xcell ma base 0 0 $cell"]
     }
-    set log [run_deck $folder dc_$tag [join [list \
+    study::simulate $folder dc_$tag [join [list \
         "* Collector current a unit of $cell ($tag)" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "Vbase base 0 $base_voltage" "Vcollector ma 0 {vdd}" {*}$circuit \
         ".control" "set num_threads=1" "op" \
         "let unit = -i(vcollector) / $units * 1e6" \
-        "print unit" ".endc" ".end"] \n]\n]
-    lindex [printed $log unit] 0
+        "print unit" ".endc" ".end"] \n] unit
 }
 
 # Give one half's gain at 0.8, 1.6 and 2.4 GHz with lumped base and emitter resistance and collector capacitance
 proc study::half_gains {folder tag header netlist cell base emitter collector} {
-    set log [run_deck $folder gain_$tag [join [list \
+    study::simulate $folder gain_$tag [join [list \
         "* Gain of one half on $cell ($tag)" \
         ".include \"$header\"" ".include \"$netlist\"" \
         "Vsource source 0 dc 0 ac 1" "Rsource source source_in 10" "Cblock_base source_in base_outer 1n" \
@@ -266,8 +240,7 @@ proc study::half_gains {folder tag header netlist cell base emitter collector} {
         "Xarray c base emitter 0 $cell" \
         "Cblock_load c load 1n" "Rload load 0 90" \
         ".control" "set num_threads=1" "ac lin 3 0.8G 2.4G" \
-        "let gain = db(v(load))" "print gain\[0\] gain\[1\] gain\[2\]" ".endc" ".end"] \n]\n]
-    printed $log {gain[0] gain[1] gain[2]}
+        "let gain = db(v(load))" "print gain\[0\] gain\[1\] gain\[2\]" ".endc" ".end"] \n] {gain[0] gain[1] gain[2]}
 }
 
 # Read the common-resistance figures of an extracted netlist through the project's script

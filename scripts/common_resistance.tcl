@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
+source $root/lib/meltap/ngspice.tcl
 namespace import meltap::script::*
 set meltap::script::name common_resistance.tcl
 
@@ -110,8 +111,6 @@ proc reach {resistors port} {
 
 # Solve a tree with 1/N A into each port and give the port voltages
 proc solve {folder name title port resistors terminals} {
-    global env
-
     # Number the nodes
     set numbers [dict create $port 0]
     foreach resistor $resistors {
@@ -135,32 +134,12 @@ proc solve {folder name title port resistors terminals} {
         lappend lines "I[incr index] 0 n[dict get $numbers [lindex $terminal 1]] dc $share"
     }
     lappend lines ".control" "set num_threads=1" "op" "set filetype=ascii" "write $name.raw" ".endc" ".end"
-    set channel [open $folder/$name.sp w]
-    puts $channel [join $lines \n]
-    close $channel
 
-    # Run ngspice beside the kit's start-up file
-    set start $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-    if {![file readable $start]} {
-        fail "no file $start: PDK_ROOT does not hold the kit"
-    }
-    file copy -force $start $folder/.spiceinit
+    # Run ngspice and read the port voltages back
     file delete $folder/$name.raw
-    set env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $here
-    if {$code} {
-        fail "ngspice failed on $folder/$name.sp ($message), see $folder/$name.log"
+    if {[catch {meltap::ngspice::run $folder $name [join $lines \n]} message]} {
+        fail $message
     }
-    foreach line [split [slurp $folder/$name.log] \n] {
-        if {[regexp -nocase {\m(error|fatal|singular|aborted|cannot|can't|unknown|not found|too small)\M} $line]} {
-            fail "ngspice says '[string trim $line]' in $folder/$name.log"
-        }
-    }
-
-    # Read the port voltages back
     set raw [read_raw $folder/$name.raw]
     if {![dict exists $raw i(vroot)] || abs(abs([dict get $raw i(vroot)]) - 1.0) > 1e-6} {
         fail "$folder/$name.raw does not return the 1 A of the ports through the root"

@@ -21,7 +21,7 @@ foreach load $loads {
     }
 }
 if {[info exists env(JOBS)]} {
-    set meltap::load_check::jobs $env(JOBS)
+    set meltap::ngspice::jobs $env(JOBS)
 }
 
 # Size the block of the released dict
@@ -63,4 +63,4 @@ dict for {name byload} $found {
             [dict get $estimate vce_peak] [dict get $figures vce_q1_v] [dict get $figures vce_q2_v] [dict get $figures vce_diode_v]]
     }
 }
-puts [format "load_check: %.1f CPU-seconds of ngspice" [meltap::load_check::cpu_seconds $folder]]
+puts [format "load_check: %.1f CPU-seconds of ngspice" [meltap::ngspice::cpu_seconds $folder]]

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/meltap/script.tcl
 source $root/lib/meltap/points.tcl
 source $root/lib/meltap/tree_array.tcl
+source $root/lib/meltap/ngspice.tcl
 namespace import meltap::script::*
 set meltap::script::name rf_loss.tcl
 
@@ -48,8 +49,8 @@ proc rename_subckts {text names prefix} {
     return [join $renamed \n]
 }
 
-# Write the deck: one half's AC bench on the extracted array and on the schematic
-proc write_deck {folder cell header netlist schematic} {
+# Give the deck: one half's AC bench on the extracted array and on the schematic
+proc deck {cell header netlist schematic} {
     set bench {}
     foreach {copy array} [list extracted $cell schematic schematic_$cell] {
         lappend bench "" "* Half on the $copy array" \
@@ -60,7 +61,7 @@ proc write_deck {folder cell header netlist schematic} {
             "Cblock_load_$copy collector_$copy load_$copy 1n" \
             "Rload_$copy load_$copy 0 90"
     }
-    write_text $folder/rf_loss.sp [join [list \
+    join [list \
         "* RF loss of $cell, extracted against schematic" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
@@ -87,7 +88,7 @@ proc write_deck {folder cell header netlist schematic} {
         "let gain_schematic = db(v(load_schematic))" \
         "wrdata rf_loss_gains.txt gain_extracted gain_schematic" \
         ".endc" \
-        ".end"] \n]\n
+        ".end"] \n
 }
 
 # Read the gains that the deck wrote, one row for each frequency
@@ -126,7 +127,7 @@ set cell [lindex $argv 0]
 if {[catch {meltap::points::dict_of $cell tree_array} message]} {
     fail $message
 }
-foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR PDK_ROOT} {
+foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
@@ -135,8 +136,7 @@ set folder [file normalize $env(SIGNOFF_DIR)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set header [file normalize $env(SIGNOFF_HEADER)]
 set schematic_path $root/build/xschem/$cell.spice
-set spiceinit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-foreach path [list $netlist $header $spiceinit] {
+foreach path [list $netlist $header] {
     if {![file readable $path]} {
         fail "no file $path"
     }
@@ -165,33 +165,11 @@ if {![dict exists $schematic_subckts $cell] || [dict get $schematic_subckts $cel
 say "$cell: renaming the schematic's subckts [join [dict keys $schematic_subckts] {, }] with the prefix schematic_"
 write_text $folder/schematic.spice [rename_subckts $schematic [dict keys $schematic_subckts] schematic_]\n
 
-# Write the deck beside the kit's start-up file
-write_deck $folder $cell $header $netlist $folder/schematic.spice
-file copy -force $spiceinit $folder/.spiceinit
+# Run the deck in its folder
+say "$cell: running ngspice on $folder/rf_loss.sp"
 file delete $folder/rf_loss_gains.txt
-say "$cell: wrote $folder/rf_loss.sp"
-
-# Run ngspice in the deck's folder
-# signoff points SPICE_USERINIT_DIR at its own start-up file, which loads the OSDI models as
-# well. Point it at the deck's folder, so that ngspice reads only the kit's copy.
-set env(PDK) ihp-sg13g2
-set env(SPICE_USERINIT_DIR) $folder
-say "$cell: running ngspice, log in $folder/rf_loss.log"
-cd $folder
-set failed [catch {exec ngspice -b rf_loss.sp >& rf_loss.log} message]
-
-# Fail on any error line, with the two lines that follow a colon
-set lines [split [slurp rf_loss.log] \n]
-set first [lsearch -regexp $lines {(?i)error}]
-if {$first >= 0} {
-    set error [string trim [lindex $lines $first]]
-    if {[string match *: $error]} {
-        append error " " [join [lmap line [lrange $lines $first+1 $first+2] {string trim $line}]]
-    }
-    fail "ngspice printed '$error' on $folder/rf_loss.sp; see $folder/rf_loss.log"
-}
-if {$failed} {
-    fail "ngspice failed on $folder/rf_loss.sp without an error line ($message); see $folder/rf_loss.log"
+if {[catch {meltap::ngspice::run $folder rf_loss [deck $cell $header $netlist $folder/schematic.spice]} message]} {
+    fail $message
 }
 
 # Print the gains and the loss at each frequency

@@ -36,7 +36,7 @@ if {[info exists env(JOBS)]} {
     if {![string is integer -strict $env(JOBS)] || $env(JOBS) < 1} {
         fail "JOBS is '$env(JOBS)'; give a whole number of ngspice runs at a time"
     }
-    set meltap::load_check::jobs $env(JOBS)
+    set meltap::ngspice::jobs $env(JOBS)
 }
 
 # Size the block
@@ -71,8 +71,10 @@ puts [format "P1dB load: least load for %.1f dBm; VCE load: greatest load for a 
 
 # Pick the load from the transients and match it, refusing an empty window
 puts ""
-if {[catch {meltap::sizing::load $sizing $folder/runs} sizing]} {
-    fail $sizing
+foreach step {load match} {
+    if {[catch {meltap::sizing::$step $sizing $folder/runs} sizing]} {
+        fail $sizing
+    }
 }
 dict with sizing {}
 
@@ -116,7 +118,7 @@ puts [format "match Q %.3f at %.4g GHz, output %d sections to %.1f ohm, input %d
     [dict get $match q] [expr {[dict get $match centre] / 1e9}] \
     [dict get $match output count] [expr {2.0 * $load}] \
     [dict get $match input count] [expr {2.0 * [dict get $match input_parallel]}]]
-if {[catch {meltap::load_check::cpu_seconds $folder/runs} cpu]} {
+if {[catch {meltap::ngspice::cpu_seconds $folder/runs} cpu]} {
     fail $cpu
 }
 puts [format "sizing: %.1f CPU-seconds of ngspice" $cpu]

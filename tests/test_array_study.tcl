@@ -37,4 +37,4 @@ test "array study fails a header of another corner" {
 } error "*FAIL, */slow_hot.spice names no typical corner*"
 test "array study fails an extracted netlist that ngspice cannot read" {
     array_study $study_scratch/netlists $study_scratch/typical.spice $study_scratch/out
-} error "*FAIL, ngspice *"
+} error "*FAIL, ngspice failed on */out/cap_extracted.sp: the log says 'Error: unknown subckt: xarray c b 0 0 tree_array_u64'; see */out/cap_extracted.log"

@@ -83,6 +83,18 @@ test "common resistance fails a cell that is no tree array point" {
     common_resistance $common_cases/four_leaves.spice hand_tree_u4
 } error "*hand_tree_u4 is not a tree_array point*--units*"
 
+# Fail without the kit's start-up file, before ngspice runs
+test "common resistance fails without the kit's .spiceinit" {
+    file mkdir $common_scratch/nokit
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $common_scratch/nokit
+    set code [catch {common_resistance $common_cases/four_leaves.spice hand_tree_u4 --units 4} message]
+    set env(PDK_ROOT) $saved
+    if {$code} {
+        error $message
+    }
+} error "*FAIL, ngspice failed on */four_leaves/common_e.sp: no file */nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit*"
+
 # Hold the extracted netlist of the 4-unit array, kept as a fixture, to the figures
 # of the issue for that layout: 36.5 and 27.7 ohm
 test "common resistance of the extracted tree_array_u4 matches the issue's figures" {

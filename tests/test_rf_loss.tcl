@@ -85,7 +85,19 @@ test "loss fails without a netlist" {rf_loss missing $rf_scratch/missing.spice} 
 test "loss fails a netlist without the cell's subckt" {rf_loss other_cell $rf_cases/other_cell.spice} error "*holds no subckt tree_array_u4, only 'tree_array_u16'*"
 
 # Fail a deck that ngspice cannot run, with ngspice's own words
-test "loss fails a deck whose simulation fails" {rf_loss unknown_model $rf_cases/unknown_model.spice} error "*ngspice printed*no_such_model*could not find a valid modelname*"
+test "loss fails a deck whose simulation fails" {rf_loss unknown_model $rf_cases/unknown_model.spice} error "*FAIL, ngspice failed on */unknown_model/rf_loss.sp: the log says*no_such_model*could not find a valid modelname*; see */unknown_model/rf_loss.log*"
+
+# Fail without the kit's start-up file, before ngspice runs
+test "loss fails without the kit's .spiceinit" {
+    file mkdir $rf_scratch/nokit
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $rf_scratch/nokit
+    set code [catch {rf_loss nokit_run $rf_cases/lumped_u4.spice} message]
+    set env(PDK_ROOT) $saved
+    if {$code} {
+        error $message
+    }
+} error "*FAIL, ngspice failed on */nokit_run/rf_loss.sp: no file */nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit*"
 
 # Hold the second simulation, the schematic with its trees' common resistances lumped in,
 # to an independent run of the same bench. The loss there is -0.5 to -1.1 dB, so 0.002 dB

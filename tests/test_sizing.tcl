@@ -273,23 +273,6 @@ test "refuses Q2 at 0.299 V at the largest drive" {chosen slow_hot largest_q2_le
 test "accepts Q2 at 1.4 V at the largest drive" {chosen fast_cold largest_q2_v 1.4} ok
 test "refuses Q2 at 1.401 V at the largest drive" {chosen fast_cold largest_q2_v 1.401} error "*Q2's VCE reaches 1.401 V at fast_cold*"
 
-# Read the CPU times that each run's shell writes, 5.5 + 0.25 + 62 + 0.25 s, and refuse a garbled one
-test "adds the CPU times of every run" {
-    file mkdir $scratch/cpu/a/b
-    foreach {file text} {cpu/a/cpu.txt "0m0.01s 0m0.00s\n0m5.50s 0m0.25s" cpu/a/b/cpu.txt "0m0.010000s 0m0.000000s\n1m2.000000s 0m0.250000s"} {
-        set channel [open $scratch/$file w]
-        puts $channel $text
-        close $channel
-    }
-    near [meltap::load_check::cpu_seconds $scratch/cpu] 68.0 1e-9
-} ok
-test "refuses a garbled CPU time" {
-    set channel [open $scratch/cpu/a/cpu.txt w]
-    puts $channel "0m0.01s 0m0.00s\nfive seconds"
-    close $channel
-    meltap::load_check::cpu_seconds $scratch/cpu
-} error "*cannot read the CPU times*"
-
 # Find 1 dB of compression between levels given in either order
 # Levels at -0.8 and -1.2 dB put P1dB halfway between them in every figure.
 proc level {amplitude output} {
@@ -308,33 +291,13 @@ test "finds no P1dB when no level reaches 1 dB" {
     expr {[meltap::load_check::at_p1db [list $below] 10.0 100.0] eq "" ? 1 : [error "found a P1dB"]}
 } ok
 
-# Fail an ngspice run that errs, prints nothing, prints a word or cannot start
-test "fails an ngspice deck with an error" {
-    meltap::sizing::simulate $scratch/broken "* broken\nX1 a b nosuch\n.end" {x_v}
-} error "*ngspice*"
-test "fails an ngspice run that prints no value" {
-    meltap::sizing::simulate $scratch/silent "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end" {x_v}
-} error "*printed no value for x_v*"
-test "fails an ngspice run that prints a word" {
-    meltap::sizing::simulate $scratch/word "* word\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho x_v = high\n.endc\n.end" {x_v}
-} error "*printed 'high' for x_v*"
-test "fails when ngspice is missing" {
-    set path $env(PATH)
-    set env(PATH) $root/tests/cases/fake_tools
-    set code [catch {meltap::sizing::simulate $scratch/missing "* missing\n.end" {x_v}} message]
-    set env(PATH) $path
-    if {$code} {
-        error $message
-    }
-} error "*ngspice failed*"
-
 # Fail a load check whose ngspice fails or prints nothing
 test "fails a load check whose ngspice fails" {
-    meltap::load_check::run [list [list $scratch/check_broken "* broken\nX1 a b nosuch\n.end" {output_v}]]
-} error "*ngspice failed in *check_broken with exit code*"
+    meltap::ngspice::batch [list [list $scratch/check_broken run "* broken\nX1 a b nosuch\n.control\nset num_threads=1\nop\n.endc\n.end" {output_v}]]
+} error "*ngspice failed on *check_broken/run.sp: the log says*nosuch*"
 test "fails a load check whose ngspice prints nothing" {
-    meltap::load_check::run [list [list $scratch/check_silent "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end" {output_v}]]
-} error "*printed no value for output_v*"
+    meltap::ngspice::batch [list [list $scratch/check_silent run "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end" {output_v}]]
+} error "*ngspice failed on *check_silent/run.sp: ngspice printed no value for output_v*"
 
 # Stand simple decks in for the half's, so that the search meets circuits of known compression
 # The limiter gives 10 a / sqrt(1 + (a / 50 mV)^2), which is 1 dB down at a = 50 mV x sqrt(10^0.1 - 1)
@@ -345,7 +308,7 @@ set stub_decks [dict create \
     limiter "* stub limiter\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a) / sqrt(1 + (v(a) / 0.05)^2)\n$stub_figures\n.endc\n.end" \
     linear "* stub linear\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 10 * v(a)\n$stub_figures\n.endc\n.end" \
     halved "* stub halved\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\nlet output_v = 5 * v(a)\n$stub_figures\n.endc\n.end" \
-    broken "* stub broken\nV1 a 0 AMPLITUDE\nX1 a b nosuch\n.end" \
+    broken "* stub broken\nV1 a 0 AMPLITUDE\nX1 a b nosuch\n.control\nset num_threads=1\nop\n.endc\n.end" \
     silent "* stub silent\nV1 a 0 AMPLITUDE\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end"]
 rename meltap::load_check::deck meltap::load_check::half_deck
 rename meltap::load_check::gain_deck meltap::load_check::half_gain_deck
@@ -368,7 +331,7 @@ test "finds P1dB of a limiter by hand" {
 } ok
 test "fails a load check that never reaches 1 dB of compression" {stub_search linear} error "*linear at 100.0 ohm never reaches 1 dB of compression in 8 drive levels*"
 test "fails a load check that stays 6 dB compressed at every drive" {stub_search halved} error "*halved at 100.0 ohm has no drive level under 1 dB of compression in 8 drive levels*"
-test "fails a load check whose drive level ngspice fails" {stub_search broken} error "*ngspice failed in*level_1 with exit code*"
+test "fails a load check whose drive level ngspice fails" {stub_search broken} error "*ngspice failed on *level_1/run.sp: the log says*nosuch*"
 test "fails a load check whose drive level prints nothing" {stub_search silent} error "*printed no value for output_v*"
 rename meltap::load_check::deck {}
 rename meltap::load_check::gain_deck {}
@@ -379,7 +342,7 @@ rename meltap::load_check::half_gain_deck meltap::load_check::gain_deck
 # The first step runs Q0 at 24 mA / 2 / (1 + 1/8) / 1.4 = 7.619 mA, so each of 64 units at 119 uA.
 puts "  (reading VBE at the first step's unit current for the headroom cases)"
 set first [expr {24e-3 / 2.0 / (1.0 + 1.0 / [dict get $good ratio]) / 1.4 / [dict get $good units]}]
-set device [meltap::sizing::simulate $scratch/device [meltap::sizing::device_deck $good $first 1.0] {vbe_v knee_v}]
+set device [meltap::ngspice::run $scratch/device run [meltap::sizing::device_deck $good $first 1.0] {vbe_v knee_v}]
 set edge [expr {2.0 * [dict get $device vbe_v] + [dict get $good drop]}]
 test "refuses vbias 1.2 V for headroom" {
     meltap::sizing::size [dict replace $good vbias 1.2] $scratch/low
@@ -449,8 +412,8 @@ if {!$sized} {
     # IC0 / VT times the first unit's VBE per volt of source, times the load
     test "holds the load check's small-signal output against gm RL" {
         set load 90.0
-        set run [list $scratch/small_signal [meltap::load_check::gain_deck $good $values typical $load] {gain_v vbe_v q0_ma}]
-        set small [dict get [meltap::load_check::run [list $run]] $scratch/small_signal]
+        set run [list $scratch/small_signal run [meltap::load_check::gain_deck $good $values typical $load] {gain_v vbe_v q0_ma}]
+        set small [dict get [meltap::ngspice::batch [list $run]] $scratch/small_signal]
         set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
         set hand [expr {[dict get $small q0_ma] * 1e-3 / $thermal * [dict get $small vbe_v] * $load}]
         puts [format "  (gain %.3f V/V against gm RL %.3f V/V)" [dict get $small gain_v] $hand]
@@ -461,9 +424,9 @@ if {!$sized} {
     # and its gain against the AC analysis that sets the compression's reference
     test "holds a small drive level's fundamental against ngspice's Fourier and the AC gain" {
         set deck [string map [list ".endc" "fourier 0.9e9 v(load)\n.endc"] [meltap::load_check::deck $good $values typical 90.0 0.002]]
-        set runs [list [list $scratch/fundamental $deck {output_v}] \
-            [list $scratch/fundamental_gain [meltap::load_check::gain_deck $good $values typical 90.0] {gain_v}]]
-        set results [meltap::load_check::run $runs]
+        set runs [list [list $scratch/fundamental run $deck {output_v}] \
+            [list $scratch/fundamental_gain run [meltap::load_check::gain_deck $good $values typical 90.0] {gain_v}]]
+        set results [meltap::ngspice::batch $runs]
         set output [dict get $results $scratch/fundamental output_v]
         set channel [open $scratch/fundamental/run.log]
         set log [read $channel]
@@ -557,6 +520,17 @@ if {!$read} {
     } ok
     test "reads a positive input resistance" {
         expr {[dict get $match input_parallel] > 0 ? 1 : [error "input resistance [dict get $match input_parallel]"]}
+    } ok
+
+    # The input deck's node inp has no DC path, so its operating point comes from ngspice's
+    # transient fallback after every stepping fails
+    test "finds the input deck's operating point by DC stepping" {
+        set channel [open $root/build/sizing/runs/input/run.log]
+        set log [read $channel]
+        close $channel
+        if {[regexp -line {^.*stepping failed.*$} $log line]} {
+            error "build/sizing/runs/input/run.log says '[string trim $line]'"
+        }
     } ok
 }
 

@@ -15,7 +15,6 @@ namespace eval meltap::load_check {
     variable least_step 1.0
     variable largest_step 6.0
 
-    variable jobs 2
     variable figures {output_v vce_q0_v vce_q1_v vce_q2_v vce_q2_least_v vce_diode_v q0_average_ma}
 }
 
@@ -76,44 +75,6 @@ proc meltap::load_check::gain_deck {driver values corner load} {
         "print gain_v vbe_v" "op" "let q0_ma = 1000 * i(vq0)" "print q0_ma" \
         ".endc" ".end"
     join $lines \n
-}
-
-# Run the decks of several folders, a few at a time, and read each one's figures
-# Each run writes its exit code and its shell's child CPU times, so that a failure is never lost.
-proc meltap::load_check::run {runs} {
-    variable jobs
-    set waiting $runs
-    set running {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $waiting]} {
-            set waiting [lassign $waiting run]
-            lassign $run folder deck
-            meltap::sizing::prepare $folder $deck
-            file delete -force $folder/status $folder/status.tmp
-            exec /bin/sh -c {cd "$1" && { ngspice -b deck.sp > run.log 2>&1; code=$?; times > cpu.txt; echo $code > status.tmp; mv status.tmp status; }} /bin/sh $folder &
-            lappend running $folder
-        }
-        after 100
-        set still {}
-        foreach folder $running {
-            if {![file exists $folder/status]} {
-                lappend still $folder
-            }
-        }
-        set running $still
-    }
-    set results {}
-    foreach run $runs {
-        lassign $run folder - figures
-        set channel [open $folder/status]
-        set code [string trim [read $channel]]
-        close $channel
-        if {$code ne "0"} {
-            error "load check: ngspice failed in $folder with exit code $code"
-        }
-        dict set results $folder [meltap::sizing::figures $folder $figures]
-    }
-    return $results
 }
 
 # Compression of a level, in dB against the small-signal gain
@@ -232,9 +193,9 @@ proc meltap::load_check::search {driver values swings pairs folder} {
     foreach pair $pairs {
         lassign $pair corner load
         set key [format "%s_%.1f" $corner $load]
-        lappend runs [list $folder/$key/gain [gain_deck $driver $values $corner $load] {gain_v vbe_v q0_ma}]
+        lappend runs [list $folder/$key/gain run [gain_deck $driver $values $corner $load] {gain_v vbe_v q0_ma}]
     }
-    set gains [run $runs]
+    set gains [meltap::ngspice::batch $runs]
     set searches {}
     foreach pair $pairs {
         lassign $pair corner load
@@ -259,14 +220,14 @@ proc meltap::load_check::search {driver values swings pairs folder} {
                 continue
             }
             dict set searches $key pending $amplitude
-            lappend runs [list $folder/$key/level_$round \
+            lappend runs [list $folder/$key/level_$round run \
                 [deck $driver $values [dict get $state corner] [dict get $state load] $amplitude] $figures]
         }
         if {![llength $runs]} {
             break
         }
         puts "load check: round $round, [llength $runs] drive levels"
-        set results [run $runs]
+        set results [meltap::ngspice::batch $runs]
         dict for {key state} $searches {
             if {[dict get $state done]} {
                 continue
@@ -303,24 +264,6 @@ proc meltap::load_check::search {driver values swings pairs folder} {
         dict set found $corner $load $p1db
     }
     return $found
-}
-
-# CPU seconds of every ngspice run under a folder, from the times that each run's shell wrote
-proc meltap::load_check::cpu_seconds {folder} {
-    set total 0.0
-    foreach file [glob -nocomplain -directory $folder -type f cpu.txt] {
-        set channel [open $file]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
-        if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
-            error "load check: cannot read the CPU times in $file"
-        }
-        set total [expr {$total + 60.0 * $um + $us + 60.0 * $sm + $ss}]
-    }
-    foreach inner [glob -nocomplain -directory $folder -type d *] {
-        set total [expr {$total + [cpu_seconds $inner]}]
-    }
-    return $total
 }
 
 package provide meltap::load_check 0.1

@@ -4,6 +4,8 @@ The sizing turns the driver dict into the values that the tiles, the xschem sche
 
 You run it with `make sizing`, and `make` runs it too. Both call `tclsh scripts/sizing.tcl build/sizing` with `JOBS` ngspice runs at a time (2 unless you set `make sizing JOBS=6`). On success it writes build/sizing/driver.tcl, a generated Tcl dict, and build/sizing/match.inc, the generated match include, and prints every figure below.
 
+The sizing lives in five files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
+
 For the released dict the window at the specification's limits is open, 64.3 to 117.9 ohm per collector, and the sizing writes its dict at the window's centre, 87.1 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.37 dBm and at slow_cold_low 5.79 dBm, 0.63 and 0.21 dB under the plan's 6 dBm, so release:sizing stays in signoff/pending with these figures.
 
 ## The half circuit
@@ -106,6 +108,12 @@ The load check runs every bounding corner at four loads a factor of 1.25 apart, 
 
 Equation (4) of the same paper, in section 3.3, gives Q = f0/BW. With f0 the geometric mean of 0.8 and 2.4 GHz, 1.386 GHz, and a bandwidth of 1.6 GHz, Q is 0.866. Each side of the match is a ladder of low-pass L sections of equal steps, the fewest whose Q stays at or under 0.866. The output side steps from 50 ohm to twice the load, across both collectors through the testbench's ideal balun. The input side steps from 50 ohm to twice the parallel input resistance of one half at f0, from an AC analysis of the half at typical with its feedback and the chosen load. The match over the band is the next step of the plan.
 
+### ngspice runs
+
+The runner, lib/meltap/ngspice.tcl, serves the sizing, the load check and the project's own benches of the array tiles, scripts/common_resistance.tcl, scripts/rf_loss.tcl and scripts/array_study.tcl. It writes each deck into a run folder beside a copy of the kit's .spiceinit and runs ngspice there with PDK set to ihp-sg13g2 and SPICE_USERINIT_DIR on the folder, since signoff points that variable at a start-up file of its own. It runs one deck in the foreground, or a batch of decks `JOBS` at a time in the background for the load check. The shell that runs ngspice writes the exit code and the run's CPU times beside the log, and the sizing prints their sum.
+
+The runner refuses a deck whose control section lacks `set num_threads=1`, and a missing .spiceinit or ngspice, before anything runs. After the run it fails on a log line that holds error, fatal, aborted, cannot, can't, unknown, not found or too small, on a non-zero exit code, and on a figure that is missing, not a number or printed twice with two values. Each figure is read from a line "name = value". Every failure is one message that names the deck, "ngspice failed on DECK: REASON", with "; see LOG" once the run has written its log. A singular matrix is not refused, because the half circuit's operating points warn of one at the diode unit's node before gmin stepping finds them.
+
 ## Results of the released dict
 
 The figures in this section come from `make sizing JOBS=6` at commit 21ecb9e.
@@ -201,9 +209,11 @@ With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at comm
 
 ## Tests
 
-tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It makes ngspice fail, print nothing, print a word and go missing, and it runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits and match, and checks that every deck the sizing, the load check and the tile benches write says `set num_threads=1`.
+tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits and match, and checks that every deck the sizing, the load check and the tile benches write says `set num_threads=1`.
 
-The test "sizes the released dict with the plan's margins" fails on the figures above and is listed in tests/misses.txt.
+The test "sizes the released dict with the plan's margins" fails on the figures above and is listed in tests/misses.txt. So is "finds the input deck's operating point by DC stepping", since the input deck's node inp has no DC path (see "Not run").
+
+tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, a log with an error line, an exit code without one, a run that prints nothing, a figure left out, a word where a number stands, a figure printed twice with two values in both orders, a missing .spiceinit and a missing ngspice, and it refuses decks without `set num_threads=1` before they run. It takes a figure printed twice alike, reads three decks as a batch two at a time, and fails a batch on its one failing deck by name. It reads VBE from a deck of one npn13G2 with the kit's models and compares it with the same line read from the log by hand.
 
 ## Not run
 
@@ -212,3 +222,4 @@ The test "sizes the released dict with the plan's margins" fails on the figures 
 - The searches stop near 1 dB of compression, so Q2's window is checked only up to 1.6 dB. Deeper drive is left to the pcomp bench.
 - No mismatch was run. The unit counts and the drop meet the mismatch target only by the scaling of the architecture document's table.
 - The input match does not absorb the reactance of the input, 15.4 - j28.1 ohm at the band's centre, and the feedback values are first values.
+- The input deck feeds node inp through the DC block from a current source alone, so inp has no DC path. Every DC stepping fails there and ngspice takes the operating point from its transient fallback. The same deck with 1 Gohm from inp to vss, run by hand on the deck of `make sizing`, reads 15.420 - j28.166 ohm instead of 15.424 - j28.135 ohm. The released dict keeps the first figures until the match over the band rewrites the input ladder.
