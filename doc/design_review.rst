@@ -365,9 +365,9 @@ still could not carry the half's RF. These findings come from its repair.
        emitter return's centre lines cut its overlap with the return by
        42 % and left the extracted capacitance as it was. The driver's
        match is to absorb the capacitance.
-     - The stretch row ``rf_loss_u64``, which signoff prints as missed,
-       since the lock admits no new row of the tiles in signoff/pending.
-       ``driver:spec:gain`` carries the figure.
+     - The binding row ``rf_loss_u64``, which fails, and
+       ``tiles:spec:rf_loss_u64`` in signoff/pending holds it open with its
+       figures (finding 30 below).
    * - 4
      - signoff extracts the wires at the kit's nominal values only, so a
        budget met there may not hold at high via resistance. With the hrhc
@@ -400,6 +400,57 @@ placed another cell than its array's unit, and passed an array whose
 fourth unit was cut off that way. It now fails such a unit with "unit of
 another cell".
 
+Measurements of the array built for RF
+======================================
+
+The review's third round measured the array built for RF against the plan
+and gave findings 29 to 31. The first is the collector capacitance of
+finding 3 above, which the match must take up. The other two correct how
+the project held the array's figures open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 29
+     - The extracted 64-unit array holds 919 fF at its collector at
+       2.4 GHz, 403 fF in the devices and 517 fF in the wiring, against
+       about 0.2 pF that the plan took for the match. Into the tile's
+       90 ohm test load that costs 3.98 dB at typical and 4.25 dB at
+       fast_cold at 2.4 GHz, while the trees' resistance alone costs
+       0.49 dB.
+     - Open
+     - The ladder's first shunt capacitor is to absorb it, with the
+       collector capacitance taken from the extracted array. The match over
+       the band is not sized yet.
+     - ``release:sizing`` in signoff/pending, until the match absorbs the
+       capacitance, and the driver's gain and P1dB rows after extraction.
+   * - 30
+     - The tile's RF-loss row at 64 units was a stretch row, which signoff
+       prints but never fails, because the lock let the pending list add no
+       row of the tiles.
+     - Fixed
+     - ``rf_loss_u64`` is binding again, and signoff/pending lists
+       ``tiles:spec:rf_loss_u64`` with its figures at typical, slow_hot and
+       fast_cold. The reason of ``driver:spec:gain`` no longer carries the
+       loss.
+     - ``signoff run signoff/tiles.toml``, in which the row fails and stands
+       open on that pending row alone.
+   * - 31
+     - At the kit's hrhc via values the 64-unit array's emitter return is
+       12.75 ohm times the units against 10. The unit's 1 um ballast head
+       takes 6.67 ohm of it, about 0.1 dB more gain loss at 2.4 GHz.
+     - Open
+     - Recorded with its figure in the reason of ``driver:spec:gain``. The
+       driver's extraction is to run once with Magic's hrhc variant.
+     - ``make hrhc``, outside CI, and ``driver:spec:gain`` in
+       signoff/pending.
+
 What was run for this document
 ==============================
 
@@ -416,3 +467,9 @@ signoff/tiles.toml``, ``make hrhc`` and ``make study`` on commit 75eb835. The
 figures of commit 2b758c9 in finding 1 are those of the repair's issue, which
 the common-resistance tests reproduce at 4 units, and the three layouts of
 finding 3 were extracted and measured while the repair was drawn.
+
+Findings 29 to 31 and their numbers were taken by reading the third round of
+the review. Their figures at typical, slow_hot and fast_cold come from
+``signoff run signoff/tiles.toml`` on commit bfc5c02, which a run on commit
+ef2a5f7 with the row made binding gave again to the last digit, and from
+``make study`` on commit bfc5c02.

@@ -64,7 +64,7 @@ The enable switch connects vbias to the bias branches of both halves while en is
 
 ## The driver sizing
 
-`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. doc/sizing.md gives the circuit, the dict, the method, the values and the refusals.
+`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. Every ngspice run of the sizing and of the project's own benches goes through one runner, lib/meltap/ngspice.tcl, which refuses a deck without `set num_threads=1` and fails with one message that names the deck and its log. doc/sizing.md gives the circuit, the dict, the method, the values, the runner and the refusals.
 
 For the released dict the window at the specification's limits is open from 64.3 to 117.9 ohm per collector, and the sizing writes its dict at 87.1 ohm. P1dB there misses the plan's margin of 6 dBm at slow_hot and slow_cold_low, so release:sizing stays in signoff/pending with those figures. The sizing takes about 500 CPU-seconds of ngspice.
 
@@ -74,7 +74,7 @@ For the released dict the window at the specification's limits is open from 64.3
 
 `make layout-check` runs scripts/layout_check.tcl in Magic on every resistor pair, tree-fed array, mirror and shielded strap point. The check reads only the geometry of the GDS. For each group of instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>`, it takes each device's centre from its emitter windows or its resistor body, requires the centroids of A and B to agree within one 5 nm grid step in x and in y, and requires a dummy beyond each end of the row, whichever axis the row runs in. For each tree-fed array, found by its units named `<array>_unit<k>`, it traces the base-feed, collector and emitter trees from their root labels through the drawn metal and vias to every unit's port, and requires every unit's path length to agree within one grid step. It then requires every device of such a group, and every npn13G2 found by its emitter, to stand clear of and inside a closed loop of p+ substrate diffusion tied through contacts, metal1, Via1 and metal2 to a vss label. The check fails with "no device" on a layout that holds no such device, and so fails on a lone guard ring tile. It fails with "outside its ring" on the unit HBT tile, whose ptap1 tap is no ring. Neither tile is in the target. On a layout of metal and vias alone, such as the strap, it instead requires every piece of metal to lie on a labelled net, each of the schematic's ports on one net and no net to carry two. doc/layout_check.md gives its rules, messages, test cases and known limits.
 
-The tiles' sign-off also runs two benches of the project's own on each extracted array. scripts/common_resistance.tcl solves the emitter return and the base feed with one ampere shared by the units and prints their common resistance times the units, and scripts/rf_loss.tcl compares one half's AC gain on the extracted array with the tile's schematic. The 64-unit array misses its RF-loss row to its collector's capacitance, and signoff prints that stretch row as missed. Two make targets run outside CI. `make hrhc` extracts each array with the kit's high-resistance wiring values and prints the same common resistance, and `make study`, after a sign-off run of the tiles, works out the trees by hand and simulates the extracted 64-unit array against the mirror and a lumped schematic.
+The tiles' sign-off also runs two benches of the project's own on each extracted array. scripts/common_resistance.tcl solves the emitter return and the base feed with one ampere shared by the units and prints their common resistance times the units, and scripts/rf_loss.tcl compares one half's AC gain on the extracted array with the tile's schematic. The 64-unit array misses its RF-loss row to its collector's capacitance, and signoff/pending lists that row with its figures. Two make targets run outside CI. `make hrhc` extracts each array with the kit's high-resistance wiring values and prints the same common resistance, and `make study`, after a sign-off run of the tiles, works out the trees by hand and simulates the extracted 64-unit array against the mirror and a lumped schematic.
 
 signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
 

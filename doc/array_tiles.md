@@ -70,7 +70,7 @@ The RF-loss bench, scripts/rf_loss.tcl, runs one half's AC deck twice, on the ex
 | emitter_common_u4, _u16, _u64 | at most 10 ohm | The common resistance times the units, so that the budget holds alike at every size. At 64 units it is 0.16 ohm, and with the base feed's 2 ohm the lumped deck of "RF loss" below loses about 0.5 dB at 2.4 GHz. |
 | base_common_u4, _u16, _u64 | at most 128 ohm | 2 ohm in series with the input at 64 units, a fifth of the 10 ohm source |
 | rf_loss_u4, _u16 | at least -0.6 dB | The extracted array may lose 0.6 dB of one half's gain at any of the three frequencies. |
-| rf_loss_u64 | at least -0.6 dB, printed only | The same limit. The lock admits no new row of the tiles in signoff/pending, so this row, which the 64-unit array misses, is a stretch row that signoff prints as missed, and the driver's gain row in signoff/pending carries its figure. |
+| rf_loss_u64 | at least -0.6 dB | The same limit. The 64-unit array misses it, so signoff/pending lists tiles:spec:rf_loss_u64 with its figures until the driver's match absorbs the collector's capacitance. |
 
 The unit tests hold scripts/unit_spread.tcl to a spread of 2 % in hand-written raw files with the extremes in either order, and to a second simulation. Four schematic units, one of them with 2 ohm more in its emitter return, give 0.092 %, against a hand value of 0.093 %. They hold scripts/common_resistance.tcl to a hand-made tree of four leaves with unequal branches in both orders, whose mean and highest port they work out by hand, and to the extraction of the 4-unit array of commit 2b758c9, kept in tests/fixtures, which gives 36.5 and 27.7 ohm times the units as the repair's issue measured. They compare scripts/rf_loss.tcl with a deck of their own that lumps the trees' resistance into the schematic.
 
@@ -167,7 +167,7 @@ One unit moved from A to B moves the figure by 200/m %, 12.5 % at 16 replicas a 
 
 ## Results
 
-These figures come from `signoff run signoff/tiles.toml` on commit 75eb835, and the hand values, the hrhc figures and the study from `make hrhc` and `make study` on the same commit. Every array and mirror point was DRC and LVS clean in that run, the kit's KLayout LVS deck matched every point in `make klayout-lvs`, and `make layout-check` passed every point. The layout check found every tree of every array balanced with a spread of 0.0000 um, and the centroids of A and B of every mirror 0.0000 um apart. The run ends SIGNOFF OPEN on the guard ring's two 'tool:' rows alone, and it prints rf_loss_u64 as a missed stretch row.
+These figures come from `signoff run signoff/tiles.toml` on commit 75eb835, and the hand values, the hrhc figures and the study from `make hrhc` and `make study` on the same commit. Every array and mirror point was DRC and LVS clean in that run, the kit's KLayout LVS deck matched every point in `make klayout-lvs`, and `make layout-check` passed every point. The layout check found every tree of every array balanced with a spread of 0.0000 um, and the centroids of A and B of every mirror 0.0000 um apart. The run ends SIGNOFF OPEN on the guard ring's two 'tool:' rows alone. rf_loss_u64 was then a stretch row, which signoff printed as missed. It is binding now and fails on the same figures, and signoff/pending lists it by name.
 
 | cell | area | area at commit c200d21 | wiring capacitance |
 |---|---|---|---|
@@ -208,6 +208,6 @@ The common resistance is the same at every corner, since signoff extracts the wi
 | tree_array_u64 | slow_hot | -0.70 dB | -2.74 dB | -3.73 dB |
 | tree_array_u64 | fast_cold | -0.41 dB | -2.68 dB | -4.25 dB |
 
-The rows rf_loss_u4 and rf_loss_u16 hold at every corner, the worst at -0.15 and -0.47 dB, both at slow_hot. tree_array_u64 misses its stretch row by 3.65 dB at fast_cold, for the reason that "RF loss" gives.
+The rows rf_loss_u4 and rf_loss_u16 hold at every corner, the worst at -0.15 and -0.47 dB, both at slow_hot. tree_array_u64 misses its row by 3.65 dB at fast_cold, for the reason that "RF loss" gives.
 
 The mean emitter current at typical is 129.0 uA a unit in the 4-unit array and 128.8 uA in the 64-unit array, as scripts/unit_spread.tcl printed in the run's post.log. In the run on commit c200d21 it was 127 and 119 uA, since the emitter tree's resistance then lowered the 64 units against the 4. The sign of the mirror's figure follows the four-row order at n = 4, as the hand count of its spines predicts.
