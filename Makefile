@@ -83,7 +83,7 @@ build/klayout_lvs/%.pass: build/gds/%.gds build/xschem/%.cdl scripts/klayout_lvs
 # Layout check in Magic of the pairs, arrays and mirrors (common centroid, dummies, tree balance and guard rings), and of the straps' nets
 layout-check: $(CHECKED:%=build/layout_check/%.pass)
 
-build/layout_check/%.pass: build/gds/%.gds build/xschem/%.spice scripts/layout_check.tcl
+build/layout_check/%.pass: build/gds/%.gds build/xschem/%.spice scripts/layout_check.tcl $(wildcard lib/meltap/check/*.tcl)
 	@rm -f $@
 	@mkdir -p build/layout_check/$*
 	cd build/layout_check/$* && MELTAP_LAYOUT=../../gds/$*.gds MELTAP_CELL=$* MELTAP_SCRATCH=. MELTAP_SCHEMATIC=../../xschem/$*.spice \

@@ -470,6 +470,6 @@ finding 3 were extracted and measured while the repair was drawn.
 
 Findings 29 to 31 and their numbers were taken by reading the third round of
 the review. Their figures at typical, slow_hot and fast_cold come from
-``signoff run signoff/tiles.toml`` on commit bfc5c02, which a run on commit
-ef2a5f7 with the row made binding gave again to the last digit, and from
-``make study`` on commit bfc5c02.
+``signoff run signoff/tiles.toml`` on commit bfc5c02, which a run on the
+sources of commit db64ea3, where the row is binding, gave again to the last
+digit, and from ``make study`` on commit bfc5c02.

@@ -11,6 +11,10 @@ MELTAP_LAYOUT=build/gds/resistor_pair_w2_r1500_s4.gds MELTAP_CELL=resistor_pair_
 
 It prints its progress and ends with a PASS or FAIL line. A missing or garbled GDS, a missing cell and any crash end in FAIL.
 
+The script reads the layout and gives the verdict. Its parts live in lib/meltap/check, one file each for the shared geometry (geometry.tcl), the centroids and dummies (centroids.tcl), the trees (trees.tcl), the rings (rings.tcl) and the nets of metal alone (nets.tcl). The Makefile rebuilds every verdict when any of them changes.
+
+The split into these files changed no output. The check of commit bfc5c02, before the split, and this version were each run on the 13 points of `make layout-check`, built from the same sources, and printed the same lines on every point apart from Magic's line that names the script's path.
+
 ## Matching
 
 The check gathers instances named `<group>_a<k>`, `<group>_b<k>` and `<group>_dummy<k>` into groups. It takes each device's centre from the device's own body, so a strap or a longer lead on one side of one device moves nothing. The body is the bounds of the emitter windows where the instance holds an npn13G2, and otherwise the bounds of its rppd, rsil or rhigh body between the contacts. A body shape belongs to the smallest group instance that holds it.
