@@ -1,8 +1,6 @@
 # Driver sizing: the constant-Q match, equation (4) and the ladder
 
 namespace eval meltap::sizing {
-    variable f_low 0.8e9
-    variable f_high 2.4e9
     variable port 50.0
 }
 

@@ -11,6 +11,10 @@ namespace eval meltap::sizing {
     variable required {emitters units ratio drop feed stopper feedback vcc vbias}
     variable vbias_max 3.8
 
+    # Band of the specification, for the bias's reactances and the match
+    variable f_low 0.8e9
+    variable f_high 2.4e9
+
     # C1 and the DC block have 10 ohm of reactance at the band's low edge
     variable bias_reactance 10.0
 
