@@ -63,7 +63,7 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 
 # Driver sizing, with its table, generated dict and match include. JOBS ngspice runs go at a time.
 JOBS ?= 2
-SIZING := $(addprefix lib/meltap/,sizing.tcl bias.tcl load_window.tcl match.tcl load_check.tcl ngspice.tcl unit_hbt.tcl guard_ring.tcl keys.tcl driver.tcl) scripts/sizing.tcl
+SIZING := $(addprefix lib/meltap/,sizing.tcl bias.tcl load_window.tcl match.tcl ladder.tcl load_check.tcl band_check.tcl ngspice.tcl unit_hbt.tcl guard_ring.tcl keys.tcl driver.tcl) scripts/sizing.tcl
 sizing: build/sizing/driver.tcl
 
 build/sizing/driver.tcl: $(SIZING)

@@ -69,13 +69,18 @@ puts [format "ballast %.1f ohm and bypass %.3f pF per unit, C1 %.2f pF, DC block
 puts [format "P1dB load: least load for %.1f dBm; VCE load: greatest load for a peak VCE of %.1f V" \
     [expr {$meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db}] $meltap::sizing::vce_peak_target]
 
-# Pick the load from the transients and match it, refusing an empty window
+# Pick the load from the transients, match it over the band, refusing an empty window, and check both halves
 puts ""
 foreach step {load match} {
     if {[catch {meltap::sizing::$step $sizing $folder/runs} sizing]} {
         fail $sizing
     }
 }
+set include [meltap::sizing::include_text [dict get $sizing match] $origin]
+if {[catch {meltap::sizing::band $sizing $include $folder/runs/band} checked]} {
+    fail $checked
+}
+lassign $checked sizing band_found
 dict with sizing {}
 
 # Print every transient, the chosen load at each bounding corner and the estimate there
@@ -114,10 +119,62 @@ foreach miss [dict get $transient unmet] {
         puts [format "margin unmet: the peak VCE at %s is %.3f V, %.3f V over the plan's %.1f V" $name $value $by $target]
     }
 }
-puts [format "match Q %.3f at %.4g GHz, output %d sections to %.1f ohm, input %d sections to %.1f ohm" \
-    [dict get $match q] [expr {[dict get $match centre] / 1e9}] \
-    [dict get $match output count] [expr {2.0 * $load}] \
-    [dict get $match input count] [expr {2.0 * [dict get $match input_parallel]}]]
+
+# Print the ladders, the load per collector and the input's return loss
+puts ""
+puts [format "match: constant-Q limit %.3f at %.4g GHz, collector of one half %.3f pF and %.2f mS at the centre, wiring %.3f pF" \
+    [dict get $match q] [expr {[dict get $match centre] / 1e9}] [expr {[dict get $match collector_c] * 1e12}] \
+    [expr {[dict get $match collector_g] * 1e3}] [expr {[dict get $match wiring] * 1e12}]]
+foreach side {output input} {
+    set ladder [dict get $match $side]
+    puts [format "%s ladder: %s, node Q at most %.3f, last shunt %.3f pF of which the device holds %.3f pF" $side \
+        [join [lmap element [dict get $ladder elements] {
+            lassign $element kind value
+            format "%s %.3f%s" $kind [expr {$kind eq "L" ? $value * 1e9 : $value * 1e12}] [expr {$kind eq "L" ? "n" : "p"}]
+        }] ", "] [dict get $ladder node_q] [expr {[lindex [dict get $ladder elements] end 1] * 1e12}] [expr {[dict get $ladder absorbed] * 1e12}]]
+}
+puts [format "output ladder: worst deviation %.3f over the band, in series and parallel resistance about %.1f ohm per collector" \
+    [dict get $match output deviation] $load]
+set network [dict get $match output elements]
+lset network end 1 [expr {[lindex $network end 1] - [dict get $match output absorbed]}]
+puts [format "%-10s %22s %10s %10s %22s" frequency "load per collector" series parallel "network alone"]
+foreach {frequency value} [dict get $match output loads] {
+    set impedance [math::complexnumbers::complex {*}$value]
+    lassign [meltap::ladder::series_parallel $impedance] series parallel
+    set alone [math::complexnumbers::/ [meltap::ladder::impedance $network $meltap::sizing::port $frequency] {2.0 0.0}]
+    puts [format "%-10s %22s %10.1f %10.1f %22s" [format "%.1f GHz" [expr {$frequency / 1e9}]] [meltap::sizing::complex_text $impedance] \
+        $series $parallel [meltap::sizing::complex_text $alone]]
+}
+set losses [dict get $match input return_loss]
+puts [format "input ladder: both inputs %.1f ohm in parallel with %.3f pF at the centre; return loss %s; least %.2f dB over the band" \
+    [dict get $match input parallel] [expr {[dict get $match input absorbed] * 1e12}] \
+    [join [lmap frequency $meltap::sizing::check_frequencies {
+        set nearest [lindex [lsort -real -index 1 [lmap {f value} $losses {list $value [expr {abs($f - $frequency)}]}]] 0 0]
+        format "%.2f dB at %.1f GHz" $nearest [expr {$frequency / 1e9}]
+    }] ", "] [tcl::mathfunc::min {*}[dict values $losses]]]
+
+# Print the band check of both halves at each corner and frequency
+puts ""
+puts [format "%-16s %8s %9s %8s %8s %8s %8s %8s %9s %6s" corner GHz "P1dB dBm" "Q0 VCE" "Q1 VCE" "Q2 VCE" diode "HD2 dBc" "gain dB" runs]
+dict for {name byfrequency} $band_found {
+    dict for {frequency figures} $byfrequency {
+        puts [format "%-16s %8.1f %9.2f %8.3f %8.3f %8.3f %8.3f %8.1f %9.2f %6d" $name [expr {$frequency / 1e9}] \
+            [dict get $figures p1db_dbm] [dict get $figures vce_q0_v] [dict get $figures vce_q1_v] [dict get $figures vce_q2_v] \
+            [dict get $figures vce_diode_v] [dict get $figures hd2_dbc] [dict get $figures gain_db] [dict get $figures runs]]
+    }
+}
+foreach miss [dict get $sizing band unmet] {
+    lassign $miss name frequency figure value goal limit
+    set what [expr {$limit ? "the specification's" : "the plan's"}]
+    if {$figure eq "p1db_dbm"} {
+        puts [format "band %s unmet: P1dB at %s and %.1f GHz is %.2f dBm, under %s %.1f dBm" \
+            [expr {$limit ? "limit" : "margin"}] $name [expr {$frequency / 1e9}] $value $what $goal]
+    } else {
+        puts [format "band %s unmet: the peak VCE at %s and %.1f GHz is %.3f V, over %s %.1f V" \
+            [expr {$limit ? "limit" : "margin"}] $name [expr {$frequency / 1e9}] $value $what $goal]
+    }
+}
+puts [format "band check: %.1f CPU-seconds of ngspice" [dict get $sizing band cpu]]
 if {[catch {meltap::ngspice::cpu_seconds $folder/runs} cpu]} {
     fail $cpu
 }
@@ -125,7 +182,7 @@ puts [format "sizing: %.1f CPU-seconds of ngspice" $cpu]
 
 # Write the generated dict and the match include
 file mkdir $folder
-foreach {file text} [list driver.tcl [meltap::sizing::dict_text $sizing $origin] match.inc [meltap::sizing::include_text $match]] {
+foreach {file text} [list driver.tcl [meltap::sizing::dict_text $sizing $origin] match.inc $include] {
     set channel [open $folder/$file w]
     puts $channel $text
     close $channel

@@ -70,23 +70,53 @@ test "gives the match's centre and Q" {
 # Section 1: L = 0.6436 x 50 / (2 pi 1.3856 GHz) = 3.695 nH and C = 0.6436 / (2 pi 1.3856 GHz x 70.71) = 1.045 pF.
 # Section 2: L = 0.6436 x 70.71 / w = 5.226 nH and C = 0.6436 / (w x 100) = 0.739 pF.
 test "gives a 50 to 100 ohm match by hand" {
-    set ladder [meltap::sizing::ladder 50 100 0.86603 1.38564e9]
-    near [dict get $ladder count] 2 0
-    near [dict get $ladder q] 0.64359 1e-5
-    lassign [dict get $ladder sections] first second
-    near [dict get $first inductance] 3.695e-9 2e-12
-    near [dict get $first capacitance] 1.045e-12 2e-15
-    near [dict get $second inductance] 5.226e-9 2e-12
-    near [dict get $second capacitance] 0.739e-12 2e-15
+    lassign [meltap::ladder::equal 50 100 0.86603 1.38564e9] first_l first_c second_l second_c
+    near [lindex $first_l 1] 3.695e-9 2e-12
+    near [lindex $first_c 1] 1.045e-12 2e-15
+    near [lindex $second_l 1] 5.226e-9 2e-12
+    near [lindex $second_c 1] 0.739e-12 2e-15
+    expr {[lindex $first_l 0] eq "L" && [lindex $first_c 0] eq "C" ? 1 : [error "sections do not start with a series L"]}
 } ok
 # A step of 1 + Q^2 = 1.75 fits one section, and a step just past it needs two.
-test "matches 50 to 87.5 ohm in one section" {near [dict get [meltap::sizing::ladder 50 87.5 0.86603 1.38564e9] count] 1 0} ok
-test "matches 50 to 87.6 ohm in two sections" {near [dict get [meltap::sizing::ladder 50 87.6 0.86603 1.38564e9] count] 2 0} ok
-test "matches down as up" {
-    set down [meltap::sizing::ladder 100 50 0.86603 1.38564e9]
-    near [dict get [lindex [dict get $down sections] 0] inductance] 3.695e-9 2e-12
+test "matches 50 to 87.5 ohm in one section" {near [llength [meltap::ladder::equal 50 87.5 0.86603 1.38564e9]] 2 0} ok
+test "matches 50 to 87.6 ohm in two sections" {near [llength [meltap::ladder::equal 50 87.6 0.86603 1.38564e9]] 4 0} ok
+test "refuses a match to 0 ohm" {meltap::ladder::equal 50 0 0.86603 1.38564e9} error "*0*"
+
+# Three equal sections of Q 0.766 from 50 to 200 ohm, worked by hand in the architecture document
+# ("The match"): 67 + j43 ohm per collector at 0.9 GHz, 86 - j4 ohm at 1.9 GHz and 144 - j46 ohm at 2.4 GHz.
+# With L and C swapped, a shunt L and a series C, the same values give no such load.
+set three [meltap::ladder::equal 50 200 0.86603 1.38564e9]
+test "gives the three-section ladder's load by the hand calculation" {
+    near [llength $three] 6 0
+    foreach {frequency real imaginary} {0.9e9 67 43 1.9e9 86 -4 2.4e9 144 -46} {
+        set load [meltap::sizing::collector_load $three $frequency]
+        near [math::complexnumbers::real $load] $real 1.0
+        near [math::complexnumbers::imag $load] $imaginary 1.0
+    }
 } ok
-test "refuses a match to 0 ohm" {meltap::sizing::ladder 50 0 0.86603 1.38564e9} error "*positive resistances*"
+test "tells the three-section ladder from one with L and C swapped" {
+    set swapped {}
+    foreach {series shunt} [meltap::ladder::equal 50 200 0.86603 1.38564e9] {
+        set omega [expr {2.0 * acos(-1) * 1.38564e9}]
+        lappend swapped [list L [expr {1.0 / ($omega * $omega * [lindex $shunt 1])}]] [list C [expr {1.0 / ($omega * $omega * [lindex $series 1])}]]
+    }
+    set load [meltap::sizing::collector_load $swapped 0.9e9]
+    if {abs([math::complexnumbers::real $load] - 67) < 5 && abs([math::complexnumbers::imag $load] - 43) < 5} {
+        error "the swapped ladder gives the same load"
+    }
+} ok
+
+# Refuse a ladder whose load leaves the window at one frequency, at each band edge
+# At 0.9 GHz the series resistance is 67 ohm, so a low edge of 66 passes and 68 refuses; at 2.4 GHz the
+# parallel resistance is 144.2 + 46.2^2 / 144.2 = 159.0 ohm, so a high edge of 160 passes and 157 refuses.
+test "accepts the three-section ladder in a window of 66 to 160 ohm" {meltap::sizing::check_window $three 66 160} ok
+test "refuses the three-section ladder under a low edge of 68 ohm at 0.9 GHz" {
+    meltap::sizing::check_window $three 68 160
+} error "*67.* + j4*ohm per collector at 0.90 GHz, outside the window of 68.0 to 160.0 ohm (series resistance 67.*"
+test "refuses the three-section ladder over a high edge of 157 ohm at 2.4 GHz" {
+    meltap::sizing::check_window $three 66 157
+} error "*144.* - j4*ohm per collector at 2.40 GHz, outside the window of 66.0 to 157.0 ohm*parallel 159.*"
+test "takes an open edge as no edge" {meltap::sizing::check_window $three 0 Inf} ok
 
 # Hand value of the bypass
 # 64 ballasts of 1954.4 ohm give 32.75 mS; |Y| = 200 mS needs wC = sqrt(0.04 - 0.001072) = 0.19730 S,
@@ -495,35 +525,72 @@ if {!$read} {
         }
     } ok
 
-    # Match include: each section of the output ladder from the port to the device
+    # Match over the band: each load in the window, every node Q under the limit, the first shunt at its floor
+    set match [dict get $made match]
+    set limits [dict get $transient limits]
+    test "holds the output ladder's load in the window at 0.9, 1.9 and 2.4 GHz" {
+        meltap::sizing::check_window [dict get $match output elements] [dict get $limits low] [dict get $limits high]
+    } ok
+    test "holds every node's Q of the output ladder at or under the limit" {
+        expr {[dict get $match output node_q] <= [dict get $match q] ? 1 : [error "node Q [dict get $match output node_q]"]}
+    } ok
+    test "holds the output ladder's first shunt at its floor" {
+        set shunt [lindex [dict get $match output elements] end 1]
+        expr {$shunt >= [dict get $match output floor] * (1.0 - 1e-9) ? 1 : [error "first shunt $shunt F under [dict get $match output floor] F"]}
+    } ok
+    test "reads a collector capacitance between 0.2 and 2 pF" {near [dict get $match collector_c] 1.1e-12 0.9e-12} ok
+    test "reports the input's return loss at every point of the band" {
+        set losses [dict get $match input return_loss]
+        near [llength $losses] 34 0
+        foreach {frequency loss} $losses {
+            if {!($loss > 0)} {
+                error "return loss $loss dB at $frequency Hz"
+            }
+        }
+    } ok
+
+    # Both halves through the ladder and the balun at the three frequencies, against the limits and the margins
+    test "holds P1dB and the peak VCE to the limits through the ladder at 0.9, 1.9 and 2.4 GHz" {
+        set limits [lsearch -all -inline -index 5 [dict get $made band unmet] 1]
+        if {[llength $limits]} {
+            error "unmet: $limits"
+        }
+    } ok
+    test "checks the band with the plan's margins" {
+        if {[llength [dict get $made band unmet]]} {
+            error "unmet: [dict get $made band unmet]"
+        }
+    } ok
+    test "runs the band check at every bounding corner and frequency" {
+        foreach name [concat $meltap::sizing::power_corners $meltap::sizing::vce_corners] {
+            foreach frequency $meltap::sizing::check_frequencies {
+                dict get $made band found $name $frequency p1db_dbm
+            }
+        }
+    } ok
+
+    # Committed include, the one that make sizing writes
     set channel [open $root/build/sizing/match.inc]
     set include [read $channel]
     close $channel
-    set match [dict get $made match]
-    set count [dict get $match output count]
-    test "writes each section of the output match" {
-        set body [lindex [regexp -inline {\.subckt match_output port device\n(.*?)\.ends} $include] 1]
-        set first [lindex [dict get $match output sections] 0]
-        if {[regexp -all -line {^L\d} $body] != $count || [regexp -all -line {^C\d} $body] != $count} {
-            error "the output subcircuit does not hold $count L and $count C:\n$body"
+    test "keeps the committed match include as make sizing writes it" {
+        set channel [open $root/benches/match.inc]
+        set committed [read $channel]
+        close $channel
+        if {$committed ne $include} {
+            error "benches/match.inc differs from build/sizing/match.inc; copy it after make sizing"
         }
-        if {![regexp -line {^L1 port n1 (\S+)n$} $body -> value]} {
-            error "no L1 from the port:\n$body"
+    } ok
+    test "ends the output match on the device, less the collectors' capacitance" {
+        set elements [dict get $match output elements]
+        set count [expr {[llength $elements] / 2}]
+        if {![regexp -line "^C$count device 0 (\\S+)p$" $include -> value]} {
+            error "C$count is not on the device:\n$include"
         }
-        near $value [expr {[dict get $first inductance] * 1e9}] 0.001
-    } ok
-    test "ends the output match on the device" {
-        expr {[regexp -line "^C$count device 0 " $include] ? 1 : [error "C$count is not on the device:\n$include"]}
-    } ok
-    test "matches the output to both collectors in series" {
-        near [dict get [lindex [dict get $match output sections] end] high] [expr {2.0 * $load}] 1e-6
-    } ok
-    test "reads a positive input resistance" {
-        expr {[dict get $match input_parallel] > 0 ? 1 : [error "input resistance [dict get $match input_parallel]"]}
+        near $value [expr {([lindex $elements end 1] - [dict get $match output absorbed]) * 1e12}] 0.001
     } ok
 
-    # The input deck's node inp has no DC path, so its operating point comes from ngspice's
-    # transient fallback after every stepping fails
+    # The input deck's node inp has a DC path through its source, so no DC stepping fails
     test "finds the input deck's operating point by DC stepping" {
         set channel [open $root/build/sizing/runs/input/run.log]
         set log [read $channel]
@@ -534,11 +601,33 @@ if {!$read} {
     } ok
 }
 
+# Fail the match when an AC analysis fails or prints nothing
+if {!$read} {
+    foreach {deck name broken} {
+        collector_deck "fails" "* broken\nX1 a b nosuch\n.control\nset num_threads=1\nop\n.endc\n.end"
+        collector_deck "prints nothing" "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end"
+        input_deck "fails" "* broken\nX1 a b nosuch\n.control\nset num_threads=1\nop\n.endc\n.end"
+        input_deck "prints nothing" "* silent\nV1 a 0 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\n.endc\n.end"
+    } {
+        rename meltap::sizing::$deck meltap::sizing::kept_$deck
+        proc meltap::sizing::$deck {args} [list return $broken]
+        set pattern [expr {$name eq "fails" ? "*ngspice failed on *the log says*nosuch*" : "*ngspice failed on *printed no value for *"}]
+        test "fails the match when the [string map {_deck {}} $deck] analysis $name" {
+            meltap::sizing::match $made $scratch/match_broken
+        } error $pattern
+        rename meltap::sizing::$deck {}
+        rename meltap::sizing::kept_$deck meltap::sizing::$deck
+    }
+}
+
 # Hold every ngspice deck that the project writes to one thread
 test "writes one thread into every deck's control section" {
     set decks [list sizing_op [meltap::sizing::op_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000] typical] \
         sizing_device [meltap::sizing::device_deck $good 1e-4 1.0] \
-        sizing_input [meltap::sizing::input_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11 load 90 feedback_capacitor 3e-12] 1.386e9] \
+        sizing_input [meltap::sizing::input_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11 load 90 feedback_capacitor 3e-12] {0.9e9 1.386e9}] \
+        sizing_collector [meltap::sizing::collector_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] 1.386e9] \
+        band_check [meltap::band_check::deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] ".subckt match_output port device\n.ends" typical 0.9e9 {0.01 0.02}] \
+        band_check_gain [meltap::band_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] ".subckt match_output port device\n.ends" typical 0.9e9] \
         load_check [meltap::load_check::deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90 0.01] \
         load_check_gain [meltap::load_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90]]
     foreach file [glob -nocomplain $root/build/benches/*.sp] {

@@ -134,6 +134,18 @@ proc meltap::sizing::loaded_netlist {driver values load} {
     return $lines
 }
 
+# Netlist of one half for signal as the subcircuit half, with C1 and the DC block
+# The collector leaves on port out and the DC block's far side on port drive.
+proc meltap::sizing::half_subcircuit {driver values} {
+    set lines [half_netlist $driver $values 1]
+    set end [lsearch -exact $lines .ends]
+    set body [lmap line [lrange $lines $end+1 end] {
+        expr {$line eq "VQ0 vcc c0 0" ? "VQ0 out c0 0" : $line}
+    }]
+    concat [lrange $lines 0 $end] [list ".subckt half vcc vbias out drive"] $body \
+        [list "C1 x 0 [dict get $values c1]" "Cblock drive b0 [dict get $values block]" .ends]
+}
+
 # Deck of one half at an operating point, printing every figure the sizing reads
 proc meltap::sizing::op_deck {driver values name} {
     set lines [head $driver $name "MELTAP sizing, one half at $name (written by scripts/sizing.tcl)"]

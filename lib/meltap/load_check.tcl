@@ -155,7 +155,7 @@ proc meltap::load_check::next_amplitude {levels gain start} {
 
 # Figures at 1 dB of compression, interpolated between the two levels that bracket it,
 # or those of a level within the tolerance where no two levels bracket it
-proc meltap::load_check::at_p1db {levels gain load} {
+proc meltap::load_check::at_p1db {levels gain load {names {amplitude output_v vce_q0_v vce_q1_v vce_q2_v vce_diode_v}}} {
     variable tolerance
     set ordered [ordered $levels $gain]
     set index [first_compressed $ordered]
@@ -173,7 +173,7 @@ proc meltap::load_check::at_p1db {levels gain load} {
         set fraction 0.0
     }
     set result {}
-    foreach name {amplitude output_v vce_q0_v vce_q1_v vce_q2_v vce_diode_v} {
+    foreach name $names {
         dict set result $name [expr {[dict get $first $name] + $fraction * ([dict get $second $name] - [dict get $first $name])}]
     }
     set output [dict get $result output_v]
