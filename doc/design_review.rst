@@ -16,7 +16,9 @@ whose swept sets are judged by ``signoff run signoff/tiles.toml``, and the
 kit's KLayout LVS runs over the same sets but the straps from ``make test``.
 The sizing script is written on the load line. It picks the load from
 held-drive transients and writes the released dict, with the plan's margin
-on P1dB unmet, which is case 2 of the second table. The ring, matching,
+on P1dB unmet, which is case 2 of the second table. It sizes the match over
+the band and checks both halves through it, where P1dB at slow_cold_low and
+0.9 GHz misses the specification's limit (finding 15 of the load-line review). The ring, matching,
 tree balance and metal-alone parts of the Tcl layout check and the faults
 ``ring_removed`` and ``strap_spacing_halved`` are built. The driver, its
 testbenches and the other faults are not built yet. The last column
@@ -249,9 +251,9 @@ Findings of the load-line review
 ================================
 
 The second round of the review, on the plan's load line, gave findings 14 to
-20. This document covers the three that the sizing answers. The match over the
-band (15), the large-signal budget (16), the area of the bypass (18) and the
-gain for the stretch row (19) belong to the steps after it.
+20. This document covers the five that the sizing answers. The area of the
+bypass (18) and the gain for the stretch row (19) belong to the steps after
+it.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +281,42 @@ gain for the stretch row (19) belong to the steps after it.
        transient window and the chosen load, and the test "sizes the
        released dict with the plan's margins", listed as a miss.
        ``release:sizing`` holds it open.
+   * - 15
+     - The match moves the collector load out of the window at the band
+       edges. Three equal sections of Q 0.766 present 67 + j43 ohm per
+       collector at 0.9 GHz and 144 - j46 ohm at 2.4 GHz, and an ideal balun
+       leaves the even harmonics open.
+     - Open at the specification's limit
+     - The sizing searches six sections, every node's Q at f0 at or under
+       0.866, with the last shunt holding the collectors' own 0.631 pF and
+       the array's 0.517 pF of wiring. Its load per collector, 80.3 + j23.2,
+       70.9 - j27.5 and 68.3 - j54.2 ohm at 0.9, 1.9 and 2.4 GHz, lies in
+       the window, and it refuses a ladder whose load does not. The band
+       check runs both halves through a centre-tapped balun, whose centre
+       tap shorts the even mode, and the ladder. It gives 4.83 dBm of P1dB
+       at slow_cold_low and 0.9 GHz, under 5 dBm, and every peak VCE under
+       1.6 V.
+     - ``make sizing`` on the sources of commit c491a49, the sizing's tests
+       of a ladder that leaves the window at 0.9 and at 2.4 GHz, and the
+       test "holds P1dB and the peak VCE to the limits through the ladder at
+       0.9, 1.9 and 2.4 GHz", listed as a miss. ``release:sizing`` holds it
+       open.
+   * - 16
+     - pcomp alone overruns the CI budget. 18 pairs of corner and frequency
+       at 2.7 CPU-minutes a level, three levels each, come to 146
+       CPU-minutes against 120 for all of CI on 2 cores.
+     - Open until pcomp is built
+     - The band check runs one transient per corner and frequency that
+       settles once for 30 ns and steps the drive through seven levels, 8
+       cycles to settle and 4 to read each. At slow_hot and 0.9 GHz it
+       agrees with separate transients within 0.1 dB. Its 15 transients of
+       both schematic halves took 706 CPU-seconds, about 47 each, where
+       seven separate levels took about 110 CPU-seconds in a run made while
+       the check was written.
+     - ``make sizing`` on the sources of commit c491a49 and the test "holds
+       the stepped P1dB within 0.1 dB of separate transients". The pcomp
+       bench on the extracted driver is not built yet, and
+       ``release:bench:pcomp`` holds it open.
    * - 17
      - The input RF reaches Q1 through R3 and R2, because Q2's emitter
        carries only about 10 uA and sits near 2.7 kOhm at RF. Q1's collector

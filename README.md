@@ -64,9 +64,9 @@ The enable switch connects vbias to the bias branches of both halves while en is
 
 ## The driver sizing
 
-`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. Every ngspice run of the sizing and of the project's own benches goes through one runner, lib/meltap/ngspice.tcl, which refuses a deck without `set num_threads=1` and fails with one message that names the deck and its log. doc/sizing.md gives the circuit, the dict, the method, the values, the runner and the refusals.
+`make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It sizes the testbench's match over the band, two ladders of six sections whose output ladder holds the collectors' load in the window at 0.9, 1.9 and 2.4 GHz, and runs both halves through an ideal centre-tapped balun and that ladder at those frequencies. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc, which is committed as benches/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. Every ngspice run of the sizing and of the project's own benches goes through one runner, lib/meltap/ngspice.tcl, which refuses a deck without `set num_threads=1` and fails with one message that names the deck and its log. doc/sizing.md gives the circuit, the dict, the method, the values, the runner and the refusals.
 
-For the released dict the window at the specification's limits is open from 64.3 to 117.9 ohm per collector, and the sizing writes its dict at 87.1 ohm. P1dB there misses the plan's margin of 6 dBm at slow_hot and slow_cold_low, so release:sizing stays in signoff/pending with those figures. The sizing takes about 500 CPU-seconds of ngspice.
+For the released dict the window at the specification's limits is open from 64.3 to 117.9 ohm per collector, and the sizing writes its dict at 87.1 ohm. P1dB there misses the plan's margin of 6 dBm at slow_hot and slow_cold_low, and through the match both halves give 4.83 dBm at slow_cold_low and 0.9 GHz, under the specification's 5 dBm, so release:sizing stays in signoff/pending with those figures. The sizing takes about 1260 CPU-seconds of ngspice, about 710 of them in the check of both halves.
 
 ## Checks
 

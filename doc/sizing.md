@@ -1,12 +1,12 @@
 # Driver sizing
 
-The sizing turns the driver dict into the values that the tiles, the xschem schematic and the testbenches of the driver use. It sizes one half of the pseudo-differential stage, Q0 with its replica mirror, from ngspice operating points of the kit's npn13G2 and rppd at every corner. It then picks the collector load on the load line of the architecture document from held-drive transients of the half at the corners that bound it, and writes the constant-Q match of the testbench.
+The sizing turns the driver dict into the values that the tiles, the xschem schematic and the testbenches of the driver use. It sizes one half of the pseudo-differential stage, Q0 with its replica mirror, from ngspice operating points of the kit's npn13G2 and rppd at every corner. It then picks the collector load on the load line of the architecture document from held-drive transients of the half at the corners that bound it, sizes the testbench's match over the band so that the collectors' load stays in the window, and checks both halves through that match at 0.9, 1.9 and 2.4 GHz.
 
 You run it with `make sizing`, and `make` runs it too. Both call `tclsh scripts/sizing.tcl build/sizing` with `JOBS` ngspice runs at a time (2 unless you set `make sizing JOBS=6`). On success it writes build/sizing/driver.tcl, a generated Tcl dict, and build/sizing/match.inc, the generated match include, and prints every figure below.
 
-The sizing lives in five files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
+The sizing lives in seven files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the two ladders, and ladder.tcl the ideal ladder's arithmetic and its coordinate search. band_check.tcl holds the load check of both halves through the balun and the output ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
 
-For the released dict the window at the specification's limits is open, 64.3 to 117.9 ohm per collector, and the sizing writes its dict at the window's centre, 87.1 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.37 dBm and at slow_cold_low 5.79 dBm, 0.63 and 0.21 dB under the plan's 6 dBm, so release:sizing stays in signoff/pending with these figures.
+For the released dict the window at the specification's limits is open, 64.3 to 117.9 ohm per collector, and the sizing writes its dict at the window's centre, 87.1 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.37 dBm and at slow_cold_low 5.79 dBm, 0.63 and 0.21 dB under the plan's 6 dBm. Through the match, the output ladder's load lies in the window at 0.9, 1.9 and 2.4 GHz, but both halves give 4.83 dBm of P1dB at slow_cold_low and 0.9 GHz, under the specification's 5 dBm. release:sizing stays in signoff/pending with these figures.
 
 ## The half circuit
 
@@ -104,9 +104,27 @@ You can run the load check by hand with `tclsh scripts/load_check.tcl FOLDER COR
 
 The load check runs every bounding corner at four loads a factor of 1.25 apart, centred on the estimate's window at the limits. Each corner's margin, its P1dB over 5 dBm or 1.6 V over its peak VCE, is interpolated linearly in log load between the loads it ran at. The window is the widest run of loads where every margin holds. When it reaches the first or last load, one more load a step beyond runs, at most twice a side. The window at the margins, 6 dBm and 1.5 V, is found the same way. The sizing takes the geometric centre of the window at the margins, or of the window at the limits when the margins leave none. It then runs every bounding corner at that load, holds each to its limit and Q2 to its window at the largest drive, and lists each margin that is unmet with its shortfall.
 
-### Match
+### The match over the band
 
-Equation (4) of the same paper, in section 3.3, gives Q = f0/BW. With f0 the geometric mean of 0.8 and 2.4 GHz, 1.386 GHz, and a bandwidth of 1.6 GHz, Q is 0.866. Each side of the match is a ladder of low-pass L sections of equal steps, the fewest whose Q stays at or under 0.866. The output side steps from 50 ohm to twice the load, across both collectors through the testbench's ideal balun. The input side steps from 50 ohm to twice the parallel input resistance of one half at f0, from an AC analysis of the half at typical with its feedback and the chosen load. The match over the band is the next step of the plan.
+Equation (4) of the same paper, in section 3.3, gives Q = f0/BW. With f0 the geometric mean of 0.8 and 2.4 GHz, 1.386 GHz, and a bandwidth of 1.6 GHz, Q is 0.866. Each side of the match is a low-pass ladder of six sections, a series L and then a shunt C, from the 50 ohm port to the device. The output ladder ends across both collectors in series through the testbench's ideal balun, so each collector sees half of its impedance. The input ladder ends across both inputs in series through a balun of the same kind.
+
+A ladder of equal sections is exact only at its centre, so the sizing starts from six equal sections and moves the element values by a coordinate search. Each pass searches every value in turn, in log of the value over a factor of e^0.5 either side, with math::optimize's bounded one-dimensional minimum. The search runs at most 12 passes from that fixed start and stops early when a pass keeps no move. A move that would put a node's Q at the centre over 0.866, or the last shunt under its floor, is not kept, since the constant-Q method asks that every node stay at or under the limit. The node Q is |X|/R of the impedance after each element, looking toward the port.
+
+The output ladder's cost is the 16-norm over 33 frequencies from 0.8 to 2.4 GHz of each load's distance from the target, the larger of |ln(Rs/R)| and |ln(Rp/R)|. Rs is the load's series resistance and Rp its parallel resistance, and R is the window's centre. The load per collector is the ladder's impedance at the device end over two, with the collectors' own capacitance in its last shunt. It lies in the window when Rs is at least the window's low edge and Rp at most its high edge. A load whose series resistance falls under the low edge loses power at the current-limited corners, and one whose parallel resistance passes the high edge loses it at the voltage-limited ones. The sizing refuses, naming the frequency and the load, when the ladder's load leaves the window at the specification's limits at 0.9, 1.9 or 2.4 GHz.
+
+The last shunt of the output ladder absorbs the collectors' capacitance. An AC analysis of one half at typical and f0, its base on the load check's 10 ohm source, gives the collector's admittance, whose susceptance over omega is the collector's own capacitance. The extracted 64-unit array adds 517 fF of collector wiring (the array tiles' document, "Collector capacitance"), so the search holds the last shunt at or above the two together, per collector, scaled by the units. The include then places the last shunt less the collectors' own capacitance. Once the driver is extracted, the same ladder serves it with the wiring's share taken out as well.
+
+The input ladder steps from 50 ohm to the parallel resistance of both inputs at f0. An AC analysis of one half at typical, driven from a voltage source through the DC block, with its feedback and the chosen load, gives the input impedance at f0 and at 17 frequencies from 0.8 to 2.4 GHz. The last shunt absorbs the inputs' parallel capacitance at f0 and may not fall under it. The cost is the 16-norm of the mismatch between the ladder and both inputs over the 17 frequencies, and the sizing reports the return loss at each. The inputs' own capacitance gives their node a Q of 1.83 at f0, over the limit whatever the ladder, so at the input the limit holds on the ladder's inner nodes only.
+
+### The band check
+
+The band check runs both halves, each with its own bias, through the ideal centre-tapped balun, the output ladder of the match include and the 50 ohm port. The balun holds each collector at vcc plus or minus half the secondary's voltage and feeds the secondary half the difference of the collectors' currents, so the centre tap is the AC ground of vcc and the even harmonics, which are common mode, see a short. Two 10 ohm sources drive the halves in antiphase through their DC blocks, as the one-half check does, and there is no feedback.
+
+Each corner and frequency runs one transient. It settles for 30 ns, rounded up to whole cycles, at its first drive level and then steps through seven levels 1 dB apart, ramping to each over half a cycle. Each later level settles for 8 cycles and is read over the next 4, the first over the last 4 cycles of its settle. The deck reads the fundamental and the second harmonic at the port by the Fourier integrals over those cycles, which give the FFT's bins for a whole number of cycles, and the peak VCE of Q0, Q1, Q2 and the diode unit in both halves. It says `set num_threads=1`.
+
+The seven levels sit about the drive that the one-half check's P1dB at that corner would need, through an AC analysis of the same netlist. Compression is read against that AC gain. When no two levels bracket 1 dB, the next transient continues the 1 dB steps beyond the last level on that side, at most three transients a pair. P1dB, every peak VCE and the second harmonic are interpolated at 1 dB of compression between the two levels that bracket it. The output power is the fundamental at the port squared over 100 ohm.
+
+The check runs the five bounding corners at 0.9, 1.9 and 2.4 GHz, 15 transients, `JOBS` at a time. It prints each figure, and each P1dB under 5 dBm or peak VCE over 1.6 V as a limit unmet, or else each under 6 dBm or over 1.5 V as a margin unmet. It does not refuse. The misses stand in release:sizing.
 
 ### ngspice runs
 
@@ -131,7 +149,7 @@ The figures in this section come from `make sizing JOBS=6` at commit 21ecb9e.
 | C1, DC block | 19.89 pF each |
 | feedback capacitor | 3.316 pF |
 | load per collector | 87.1 ohm |
-| match | 3 output sections to 174.1 ohm, 2 input sections to 133.5 ohm |
+| match | six output sections to both collectors and six input sections to both inputs, below |
 
 Equation (3) alone would have set Q0 about 25 % low, because node X sits at 2.022 V at typical rather than at 2 VBE.
 
@@ -190,6 +208,75 @@ The estimate is 0.7 dB optimistic at slow_hot and 0.6 to 1.2 dB pessimistic at t
 
 The sizing ran 503 CPU-seconds of ngspice at commit 21ecb9e with six runs at a time, 2 minutes of wall time. The 30 searches of the load check took 499 of them, 95 drive levels at about 5 CPU-seconds each. The operating points and AC analyses took the other 4.
 
+### The match over the band
+
+The figures from here to the end of the results come from `make sizing JOBS=6` on the sources of commit c491a49. The match include that it writes is committed as benches/match.inc, and a test holds the two alike.
+
+An AC analysis of one half at typical and 1.386 GHz gives the collector 0.631 pF and -1.04 mS. With the array's 0.517 pF of wiring, the output ladder's last shunt holds at least 1.148 pF per collector, 0.574 pF across both.
+
+| section | output L | output C | input L | input C |
+|---|---|---|---|---|
+| 1, at the port | 2.091 nH | 1.172 pF | 1.227 nH | 0.372 pF |
+| 2 | 4.156 nH | 0.679 pF | 2.845 nH | 0.610 pF |
+| 3 | 4.072 nH | 0.687 pF | 2.536 nH | 0.675 pF |
+| 4 | 3.767 nH | 0.480 pF | 0.871 nH | 0.354 pF |
+| 5 | 5.342 nH | 0.371 pF | 2.725 nH | 0.005 pF |
+| 6, at the device | 7.674 nH | 0.574 pF, 0.258 pF placed | 4.743 nH | 1.569 pF, none placed |
+
+The output ladder's greatest node Q at f0 is 0.613. Its worst distance from 87.1 ohm over the band is 0.246 in log of the series or parallel resistance, so each stays within a factor of 1.28 of the centre.
+
+| frequency | load per collector | series | parallel | the network alone |
+|---|---|---|---|---|
+| 0.9 GHz | 80.3 + j23.2 ohm | 80.3 ohm | 87.0 ohm | 64.0 + j38.4 ohm |
+| 1.9 GHz | 70.9 - j27.5 ohm | 70.9 ohm | 81.6 ohm | 77.6 + j17.6 ohm |
+| 2.4 GHz | 68.3 - j54.2 ohm | 68.3 ohm | 111.3 ohm | 103.9 + j27.7 ohm |
+
+The load per collector holds the collectors' own capacitance. The last column is the load that the testbench's network alone presents to each collector, without it. All three loads lie in the window of 64.3 to 117.9 ohm.
+
+Both inputs present 133.7 ohm in parallel with 1.569 pF at f0. The input ladder absorbs the whole capacitance, with the greatest Q of its inner nodes 0.519. Its return loss is 6.86 dB at 0.9 GHz, 7.67 dB at 1.9 GHz and 6.61 dB at 2.4 GHz, and 5.71 dB at 0.8 GHz, the least over the band. A ladder that absorbs a capacitance of that Q can do better, since the Bode-Fano limit for 133.7 ohm and 1.569 pF over this band is a flat return loss of about 12.9 dB, but the coordinate search from equal sections does not find it.
+
+### Both halves through the match
+
+| corner | frequency | P1dB | Q0 | Q1 | Q2 | diode unit | HD2 at the port |
+|---|---|---|---|---|---|---|---|
+| slow_hot | 0.9 GHz | 5.55 dBm | 1.264 V | 1.013 V | 0.466 V | 0.696 V | -86.0 dBc |
+| slow_hot | 1.9 GHz | 5.48 dBm | 1.249 V | 1.006 V | 0.470 V | 0.695 V | -90.5 dBc |
+| slow_hot | 2.4 GHz | 5.19 dBm | 1.319 V | 1.005 V | 0.471 V | 0.695 V | -79.5 dBc |
+| slow_cold_low | 0.9 GHz | 4.83 dBm | 1.276 V | 1.220 V | 0.825 V | 0.808 V | -85.0 dBc |
+| slow_cold_low | 1.9 GHz | 5.16 dBm | 1.278 V | 1.214 V | 0.827 V | 0.808 V | -89.6 dBc |
+| slow_cold_low | 2.4 GHz | 6.09 dBm | 1.428 V | 1.214 V | 0.828 V | 0.808 V | -79.1 dBc |
+| fast_hot_low | 0.9 GHz | 7.41 dBm | 1.312 V | 0.859 V | 1.037 V | 0.653 V | -83.1 dBc |
+| fast_hot_low | 1.9 GHz | 6.41 dBm | 1.273 V | 0.836 V | 1.050 V | 0.649 V | -86.2 dBc |
+| fast_hot_low | 2.4 GHz | 5.21 dBm | 1.288 V | 0.834 V | 1.047 V | 0.649 V | -78.3 dBc |
+| fast_cold | 0.9 GHz | 9.17 dBm | 1.530 V | 1.059 V | 1.244 V | 0.789 V | -75.7 dBc |
+| fast_cold | 1.9 GHz | 7.87 dBm | 1.479 V | 1.033 V | 1.259 V | 0.782 V | -84.9 dBc |
+| fast_cold | 2.4 GHz | 6.89 dBm | 1.508 V | 1.030 V | 1.260 V | 0.781 V | -77.4 dBc |
+| fast_hot_high | 0.9 GHz | 8.47 dBm | 1.414 V | 0.788 V | 1.205 V | 0.660 V | -76.2 dBc |
+| fast_hot_high | 1.9 GHz | 7.07 dBm | 1.355 V | 0.748 V | 1.235 V | 0.654 V | -84.8 dBc |
+| fast_hot_high | 2.4 GHz | 5.77 dBm | 1.365 V | 0.746 V | 1.232 V | 0.654 V | -78.2 dBc |
+
+The VCE columns are each device's peak at P1dB, the greater of the two halves. Every search bracketed 1 dB of compression in its first transient. P1dB at slow_cold_low and 0.9 GHz, 4.83 dBm, misses the specification's 5 dBm, so release:sizing stays open. Every peak VCE holds the specification's 1.6 V. At fast_cold the peak goes over the plan's 1.5 V, to 1.530 V at 0.9 GHz and 1.508 V at 2.4 GHz. The plan's 6 dBm is missed at slow_hot at all three frequencies, at slow_cold_low at 0.9 and 1.9 GHz, and at fast_hot_low and fast_hot_high at 2.4 GHz. The two halves are identical, so the second harmonic at the port is only the simulation's noise, 76 dB or more under the fundamental. The HD2 row's pair mismatch is left to the pcomp bench.
+
+At slow_cold_low the band check follows the real part of the network alone more than the load per collector. With the balun and a resistive 87.1 ohm on each collector in place of the ladder, in a run of the same check made while it was written, it gave 5.88 dBm at slow_cold_low and at slow_hot at 0.9 GHz, against 5.79 and 5.37 dBm from the one-half check, whose load is resistive at every harmonic. The ladder's 80.3 + j23.2 ohm per collector at 0.9 GHz is 64.0 + j38.4 ohm from the network alone, and gives 4.83 dBm.
+
+### Attempts at the output ladder
+
+These runs were made while the search was written, with the band check at slow_cold_low, slow_hot and fast_cold on the same sizing, each with another cost or first shunt in the output ladder's search. Only the chosen cost is kept in the sources.
+
+| output ladder's search | P1dB at slow_cold_low, 0.9, 1.9 and 2.4 GHz | P1dB at slow_hot, 2.4 GHz |
+|---|---|---|
+| the chosen cost, series and parallel resistance | 4.83, 5.16, 6.09 dBm | 5.19 dBm |
+| distance from 87.1 ohm in the complex plane | 4.91, 4.57, 5.52 dBm | 5.43 dBm |
+| the same, with a positive reactance weighed twice | 5.14, 4.79, 5.48 dBm | 5.26 dBm |
+| the same, aimed at 1.1 times 87.1 ohm | 4.89, 4.70, 5.89 dBm | 5.39 dBm |
+| the collectors' own capacitance not absorbed, the wiring's floor only | 6.09 dBm at 0.9 GHz, 4.47 dBm at 2.4 GHz | 4.38 dBm |
+
+The complex distance aimed at 1.2 times 87.1 ohm with a positive reactance weighed twice was refused, since its load at 2.4 GHz, 111.2 - j39.2 ohm, has a parallel resistance of 125.0 ohm. No cost holds every corner at 5 dBm. The chosen cost has the least worst P1dB, 4.83 dBm. A ladder that keeps the network alone near 87 ohm at the low edge while it absorbs the capacitance at the high edge would need a search that weighs the band check itself, and the levers of the load line are left to the large-signal study.
+
+### CPU time of the band check
+
+The band check took 706 CPU-seconds of ngspice, about 47 CPU-seconds a transient, of the sizing's 1261, with six runs at a time.
+
 ## Checks of the load check
 
 The tests compare the load check with a hand value and a second simulation once each, at typical and 90 ohm on the released sizing.
@@ -203,23 +290,40 @@ The tests compare the load check with a hand value and a second simulation once 
 
 A test also finds P1dB of a soft limiter, 10 a / sqrt(1 + (a / 50 mV)^2), at 25.44 mV of drive and -2.889 dBm in 100 ohm, as by hand.
 
+## Checks of the match and the band check
+
+The tests hold the ladder's arithmetic and the band check against hand values and second simulations once each.
+
+| figure | sizing | other | agreement |
+|---|---|---|---|
+| load per collector of three equal sections from 50 to 200 ohm | 67.0 + j42.8, 86.0 - j4.4 and 144.2 - j46.2 ohm | the architecture document's hand calculation, 67 + j43, 86 - j4 and 144 - j46 ohm at 0.9, 1.9 and 2.4 GHz | within 1 ohm |
+| load on collector A from the committed output ladder at 2.4 GHz, typical | 103.923 + j27.691 ohm from the ladder's arithmetic | 103.921 + j27.690 ohm from an AC analysis of both halves in ngspice | within 0.05 ohm |
+| load on each collector with the port alone on the secondary | 25.0005 ohm by hand, half of 50 ohm and the 1 mohm through the ladder | 25.0005 + j0.0000 ohm from the same AC analysis | within 1 mohm |
+| P1dB at slow_hot and 0.9 GHz | 5.548 dBm from the stepped transient | 5.557 dBm from three transients that each settle 30 ns at one level | within 0.1 dB |
+| peak VCE there | 1.264 V | 1.266 V | within 10 mV |
+
+A swapped ladder, with a shunt L and a series C, gives a load far from the hand values, so the first row would catch it. The balun's row would catch a factor of 2 in its turns or a reversed sense, which would put -25 ohm or 100 ohm on each collector. A test of the band check finds the stand-in limiter's P1dB, its peak VCE on the half that holds it and its second harmonic 40 dB down, as by hand.
+
 ## The first plan
 
 With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at commit c8e993e found the window empty. P1dB of 6 dBm at slow_cold_low needed at least 101.1 ohm per collector, while a peak VCE of 1.5 V at fast_hot_high allowed at most 49.6 ohm, and drops of 0.13 and 0.32 V left it empty too. A drop of 0.45 V put Q2 at 0.193 V at slow_cold_low. Transients of one half (scripts/load_check.tcl at commit 9637bc6) agreed. This is finding 14 of the design review, which the load line answers: the knee holds the peak VCE at the fast corners, and one diode unit with a feed resistor gives Q2 the headroom for a drop of 0.45 V.
 
 ## Tests
 
-tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits and match, and checks that every deck the sizing, the load check and the tile benches write says `set num_threads=1`.
+tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits, output ladder and band check, holds benches/match.inc to the include that `make sizing` wrote, and checks that every deck the sizing, the load check, the band check and the tile benches write says `set num_threads=1`. It compares the three-section ladder with the hand calculation, refuses it just past the window's low edge at 0.9 GHz and its high edge at 2.4 GHz and accepts it just inside, and fails the match when the collector's or the input's AC analysis fails or prints nothing.
 
-The test "sizes the released dict with the plan's margins" fails on the figures above and is listed in tests/misses.txt. So is "finds the input deck's operating point by DC stepping", since the input deck's node inp has no DC path (see "Not run").
+tests/test_ladder.tcl holds the ladder's arithmetic: one section by hand and its swapped form, equal sections, the series and parallel resistance, the window at each edge, the mismatch, the worst of two frequencies in both orders, garbled element lists, and the search, which must meet its node Q and floor and fail on a floor that the limit cannot hold. tests/test_band_check.tcl holds the band check: the levels of a transient and the next after one that brackets nothing on either side, in both orders, the windows by hand, the greater peak of two halves either way, a garbled include, each figure just past and inside the limit and the margin, stand-in decks that compress like a limiter, never compress, stay compressed, fail or print nothing, and the checks above.
+
+Three tests fail on the figures above and are listed in tests/misses.txt. "sizes the released dict with the plan's margins" misses 6 dBm in the one-half check. "holds P1dB and the peak VCE to the limits through the ladder at 0.9, 1.9 and 2.4 GHz" misses 5 dBm at slow_cold_low and 0.9 GHz, and "checks the band with the plan's margins" misses the plan's margins through the ladder.
 
 tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, a log with an error line, an exit code without one, a run that prints nothing, a figure left out, a word where a number stands, a figure printed twice with two values in both orders, a missing .spiceinit and a missing ngspice, and it refuses decks without `set num_threads=1` before they run. It takes a figure printed twice alike, reads three decks as a batch two at a time, and fails a batch on its one failing deck by name. It reads VBE from a deck of one npn13G2 with the kit's models and compares it with the same line read from the log by hand.
 
 ## Not run
 
-- The load check runs one half with a resistive load on every harmonic and without the feedback, at 0.9 GHz only. The match over the band, both halves through the balun and the feedback are the next steps of the plan.
-- Q2's VCE under drive still falls slowly after the 30 ns settle. A 120 ns run of the same deck at slow_hot, 90 ohm and 50 mV of drive, made while the check was written, put its least VCE about 30 mV lower at the end, so the least VCE at the largest drive is read a little high.
+- The load check of one half runs with a resistive load on every harmonic, and neither check has the feedback. The feedback values are first values, which the small-signal study chooses.
+- Q2's VCE under drive still falls slowly after the 30 ns settle. A 120 ns run of the one-half deck at slow_hot, 90 ohm and 50 mV of drive, made while the check was written, put its least VCE about 30 mV lower at the end, so the least VCE at the largest drive is read a little high.
 - The searches stop near 1 dB of compression, so Q2's window is checked only up to 1.6 dB. Deeper drive is left to the pcomp bench.
-- No mismatch was run. The unit counts and the drop meet the mismatch target only by the scaling of the architecture document's table.
-- The input match does not absorb the reactance of the input, 15.4 - j28.1 ohm at the band's centre, and the feedback values are first values.
-- The input deck feeds node inp through the DC block from a current source alone, so inp has no DC path. Every DC stepping fails there and ngspice takes the operating point from its transient fallback. The same deck with 1 Gohm from inp to vss, run by hand on the deck of `make sizing`, reads 15.420 - j28.166 ohm instead of 15.424 - j28.135 ohm. The released dict keeps the first figures until the match over the band rewrites the input ladder.
+- No mismatch was run. The unit counts and the drop meet the mismatch target only by the scaling of the architecture document's table. The band check's two halves are identical, so its second harmonic at the port says nothing of the HD2 row.
+- The collector's capacitance comes from the schematic half and the array's wiring from the extracted 64-unit tile. No AC analysis of an extracted driver was run, since there is none yet.
+- The coordinate search stops at a pass that keeps no move, which is no proof of the best ladder. Finer steps and more passes kept lowering the output ladder's cost in runs made while it was written, at up to four minutes a search.
+- The input ladder's return loss, 5.7 dB at its least, is far from the Bode-Fano limit of about 12.9 dB for the inputs' capacitance.
