@@ -172,6 +172,22 @@ proc meltap::band_check::next_levels {levels gain estimate} {
     lmap offset $offsets {expr {$centre * pow(10.0, $offset / 20.0)}}
 }
 
+# Next transient of a pair as its deck, figures and drive levels, or "" once 1 dB is bracketed
+proc meltap::band_check::plan {driver values include state} {
+    set amplitudes [next_levels [dict get $state levels] [dict get $state gain] [dict get $state estimate]]
+    if {$amplitudes eq ""} {
+        return ""
+    }
+    list [deck $driver $values $include [dict get $state corner] [dict get $state frequency] $amplitudes] \
+        [figures [llength $amplitudes]] $amplitudes
+}
+
+# Add a transient's levels to its pair
+proc meltap::band_check::take {state result} {
+    dict set state levels [concat [dict get $state levels] [levels $result [dict get $state pending]]]
+    dict set state runs [expr {[dict get $state runs] + 1}]
+}
+
 # Find P1dB, every peak VCE and HD2 at it for each corner and frequency, all pairs one transient a round
 # Estimates holds each corner's P1dB in dBm, from which the first transient's drive is planned.
 proc meltap::band_check::search {driver values include estimates pairs folder} {
@@ -198,36 +214,8 @@ proc meltap::band_check::search {driver values include estimates pairs folder} {
     }
 
     # Run one transient of every open pair a round
-    for {set round 1} {$round <= $most_runs} {incr round} {
-        set runs {}
-        dict for {key state} $searches {
-            if {[dict get $state done]} {
-                continue
-            }
-            set amplitudes [next_levels [dict get $state levels] [dict get $state gain] [dict get $state estimate]]
-            if {$amplitudes eq ""} {
-                dict set searches $key done 1
-                continue
-            }
-            dict set searches $key pending $amplitudes
-            lappend runs [list $folder/$key/run_$round run \
-                [deck $driver $values $include [dict get $state corner] [dict get $state frequency] $amplitudes] \
-                [figures [llength $amplitudes]]]
-        }
-        if {![llength $runs]} {
-            break
-        }
-        puts "band check: round $round, [llength $runs] stepped transients"
-        set results [meltap::ngspice::batch $runs]
-        dict for {key state} $searches {
-            if {[dict get $state done]} {
-                continue
-            }
-            set more [levels [dict get $results $folder/$key/run_$round] [dict get $state pending]]
-            dict set searches $key levels [concat [dict get $state levels] $more]
-            dict set searches $key runs [expr {[dict get $state runs] + 1}]
-        }
-    }
+    set searches [meltap::load_check::rounds $searches $most_runs $folder run "band check" "stepped transients" \
+        [list meltap::band_check::plan $driver $values $include] meltap::band_check::take]
 
     # Read P1dB, the peaks and HD2 at it from every pair
     set found {}

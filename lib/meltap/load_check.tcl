@@ -182,11 +182,59 @@ proc meltap::load_check::at_p1db {levels gain load {names {amplitude output_v vc
     return $result
 }
 
+# Run searches a round at a time, each open search one ngspice run a round, until all are done or the rounds run out
+# Plan gives a search's next run as its deck, figures and pending drive, or "" once the search
+# is done. Take adds a run's figures to the search.
+proc meltap::load_check::rounds {searches most folder name check noun plan take} {
+    for {set round 1} {$round <= $most} {incr round} {
+        set runs {}
+        dict for {key state} $searches {
+            if {[dict get $state done]} {
+                continue
+            }
+            set next [{*}$plan $state]
+            if {$next eq ""} {
+                dict set searches $key done 1
+                continue
+            }
+            lassign $next deck figures pending
+            dict set searches $key pending $pending
+            lappend runs [list $folder/$key/${name}_$round run $deck $figures]
+        }
+        if {![llength $runs]} {
+            break
+        }
+        puts "$check: round $round, [llength $runs] $noun"
+        set results [meltap::ngspice::batch $runs]
+        dict for {key state} $searches {
+            if {![dict get $state done]} {
+                dict set searches $key [{*}$take $state [dict get $results $folder/$key/${name}_$round]]
+            }
+        }
+    }
+    return $searches
+}
+
+# Next drive level of a search as its deck, figures and amplitude, or "" once it is done
+proc meltap::load_check::plan {driver values state} {
+    variable figures
+    set amplitude [next_amplitude [dict get $state levels] [dict get $state gain] [dict get $state start]]
+    if {$amplitude eq ""} {
+        return ""
+    }
+    list [deck $driver $values [dict get $state corner] [dict get $state load] $amplitude] $figures $amplitude
+}
+
+# Add a drive level's figures to its search
+proc meltap::load_check::take {state result} {
+    dict set result amplitude [dict get $state pending]
+    dict set state levels [linsert [dict get $state levels] end $result]
+}
+
 # Search P1dB of one half at each corner and load, every search advancing one level a round
 # Each search starts from the estimate's P1dB at its corner and load; sizing holds each corner's swing.
 proc meltap::load_check::search {driver values swings pairs folder} {
     variable most_levels
-    variable figures
 
     # Read the small-signal gain of every pair
     set runs {}
@@ -208,35 +256,8 @@ proc meltap::load_check::search {driver values swings pairs folder} {
     }
 
     # Advance every open search by one level a round
-    for {set round 1} {$round <= $most_levels} {incr round} {
-        set runs {}
-        dict for {key state} $searches {
-            if {[dict get $state done]} {
-                continue
-            }
-            set amplitude [next_amplitude [dict get $state levels] [dict get $state gain] [dict get $state start]]
-            if {$amplitude eq ""} {
-                dict set searches $key done 1
-                continue
-            }
-            dict set searches $key pending $amplitude
-            lappend runs [list $folder/$key/level_$round run \
-                [deck $driver $values [dict get $state corner] [dict get $state load] $amplitude] $figures]
-        }
-        if {![llength $runs]} {
-            break
-        }
-        puts "load check: round $round, [llength $runs] drive levels"
-        set results [meltap::ngspice::batch $runs]
-        dict for {key state} $searches {
-            if {[dict get $state done]} {
-                continue
-            }
-            set level [dict get $results $folder/$key/level_$round]
-            dict set level amplitude [dict get $state pending]
-            dict set searches $key levels [linsert [dict get $state levels] end $level]
-        }
-    }
+    set searches [rounds $searches $most_levels $folder level "load check" "drive levels" \
+        [list meltap::load_check::plan $driver $values] meltap::load_check::take]
 
     # Read P1dB and the peaks at it, and the largest drive's VCE of Q2, from every search
     set found {}
