@@ -135,8 +135,7 @@ foreach side {output input} {
 }
 puts [format "output ladder: worst deviation %.3f over the band, in series and parallel resistance about %.1f ohm per collector" \
     [dict get $match output deviation] $load]
-set network [dict get $match output elements]
-lset network end 1 [expr {[lindex $network end 1] - [dict get $match output absorbed]}]
+set network [meltap::sizing::placed [dict get $match output]]
 puts [format "%-10s %22s %10s %10s %22s" frequency "load per collector" series parallel "network alone"]
 foreach {frequency value} [dict get $match output loads] {
     set impedance [math::complexnumbers::complex {*}$value]

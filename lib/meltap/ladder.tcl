@@ -203,15 +203,19 @@ proc meltap::ladder::deviations {elements port target frequencies} {
     return $result
 }
 
-# Output ladder's cost, the p-norm of the deviations
-proc meltap::ladder::load_cost {elements port target frequencies} {
+# P-norm of a list of values, the mean of their powers
+proc meltap::ladder::norm {values} {
     variable norm
     set sum 0.0
-    set deviations [deviations $elements $port $target $frequencies]
-    foreach value $deviations {
+    foreach value $values {
         set sum [expr {$sum + $value ** $norm}]
     }
-    expr {($sum / [llength $deviations]) ** (1.0 / $norm)}
+    expr {($sum / [llength $values]) ** (1.0 / $norm)}
+}
+
+# Output ladder's cost, the p-norm of the deviations
+proc meltap::ladder::load_cost {elements port target frequencies} {
+    norm [deviations $elements $port $target $frequencies]
 }
 
 # Worst deviation over the frequencies

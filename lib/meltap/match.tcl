@@ -133,12 +133,16 @@ proc meltap::sizing::input_ladder {device parallel absorbed centre q} {
 # Cost of an input ladder: the p-norm of its mismatch over the band, as the output's
 proc meltap::sizing::input_cost {device elements} {
     variable port
-    set sum 0.0
-    foreach {frequency impedance} $device {
-        set ladder [meltap::ladder::impedance $elements $port $frequency]
-        set sum [expr {$sum + pow([meltap::ladder::mismatch $impedance $ladder], 16)}]
-    }
-    expr {pow($sum / ([llength $device] / 2), 1.0 / 16)}
+    meltap::ladder::norm [lmap {frequency impedance} $device {
+        meltap::ladder::mismatch $impedance [meltap::ladder::impedance $elements $port $frequency]
+    }]
+}
+
+# Elements of a ladder as placed, its last shunt less what the device holds
+proc meltap::sizing::placed {ladder} {
+    set elements [dict get $ladder elements]
+    lset elements end 1 [expr {[lindex $elements end 1] - [dict get $ladder absorbed]}]
+    return $elements
 }
 
 # Match 50 ohm to both collectors in series and to both inputs in series, over the band
@@ -251,13 +255,12 @@ proc meltap::sizing::include_text {match origin} {
 
         # Walk from the port, each series L before its shunt C
         set node port
-        for {set index 1} {$index <= $count} {incr index} {
+        set index 0
+        foreach {series shunt} [placed $ladder] {
+            incr index
             set next [expr {$index < $count ? "n$index" : "device"}]
-            set inductance [lindex $elements [expr {2 * $index - 2}] 1]
-            set capacitance [lindex $elements [expr {2 * $index - 1}] 1]
-            if {$index == $count} {
-                set capacitance [expr {$capacitance - $absorbed}]
-            }
+            set inductance [lindex $series 1]
+            set capacitance [lindex $shunt 1]
             lappend lines [format "L%d %s %s %.5gn" $index $node $next [expr {$inductance * 1e9}]]
 
             # Leave out a last shunt that the device holds whole
