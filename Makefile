@@ -20,10 +20,10 @@ TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%
 BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp \
 	build/benches/shielded_strap_ac.sp build/benches/enable_switch_dc.sp build/benches/.spiceinit
 
-.PHONY: all tiles sizing test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
+.PHONY: all tiles sizing driver mc driver-study test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:
 
-all: tiles sizing
+all: tiles sizing driver
 	@tclsh scripts/points.tcl table
 
 tiles: $(TILES) $(BENCHES)
@@ -70,6 +70,29 @@ build/sizing/driver.tcl: $(SIZING)
 	@rm -f build/sizing/driver.tcl build/sizing/match.inc
 	JOBS=$(JOBS) tclsh scripts/sizing.tcl build/sizing
 
+# Driver schematic from the generated dict, and the kit's ngspice set-up beside its benches
+driver: build/xschem/driver.spice benches/.spiceinit
+
+build/xschem/driver.spice: build/sizing/driver.tcl $(SCHEMATICS) $(LIBRARY) scripts/driver_schematic.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/driver_schematic.tcl build/sizing/driver.tcl $@
+
+benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
+	cp $< $@
+
+# Mismatch of the driver's schematic with RUNS samples at each of its corners, outside CI
+RUNS ?= 40
+mc: driver
+	signoff sim signoff/driver.toml mc --schematic --samples $(RUNS)
+
+# Small-signal study of the driver's candidates, outside CI. The pipe to tee keeps the study's
+# own exit status.
+driver-study: SHELL := /bin/bash
+driver-study: .SHELLFLAGS := -o pipefail -c
+driver-study: driver
+	@mkdir -p build/study
+	JOBS=$(JOBS) tclsh scripts/driver_study.tcl build/study/driver build/sizing/driver.tcl | tee build/study/driver_study.txt
+
 # Kit KLayout LVS over the swept set. The deck extracts no circuit from a strap, which is metal
 # alone, so the layout check compares the straps' nets with their schematics instead.
 KIT_LVS := $(filter-out shielded_strap_%,$(POINTS))
@@ -91,13 +114,13 @@ build/layout_check/%.pass: build/gds/%.gds build/xschem/%.spice scripts/layout_c
 	@touch $@
 
 # Tests and sign-off as CI runs them
-test: tiles sizing
+test: tiles sizing driver
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory klayout-lvs
 	$(MAKE) --no-print-directory layout-check
 	$(MAKE) --no-print-directory signoff
 
-signoff: tiles
+signoff: tiles driver
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run signoff/$$config.toml"; \
 		signoff run signoff/$$config.toml || status=1; \

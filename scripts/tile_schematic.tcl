@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/meltap/points.tcl
+source $root/lib/meltap/xschem.tcl
 
 # Stop with a message
 proc fail {message} {
@@ -45,49 +46,14 @@ set inner [expr {[dict exists $description inner] ? [dict get $description inner
 set expected [dict get $description devices]
 set sizes [dict get $description sizes]
 
-# Prepare the scratch folders
-set scratch $root/build/xschem/scratch
-set home $root/build/xschem/home
-file mkdir $scratch $home/.xschem
-set netlist $scratch/[file tail $output]
-set log $scratch/[file rootname [file tail $output]].log
-file delete $netlist
-
-# Run xschem in batch mode
-# Several runs may start together, so each keeps its undo buffer in memory
-# and the scratch HOME keeps them out of the user's own .xschem folder.
-# xschem exits 0 after most errors, so the netlist itself is checked below. Its -q exit gives
-# status 10 on a sound netlist that holds three instance vectors of one symbol, so the run
-# ends with its own exit instead.
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
-set setup [join [list \
-    {set undo_type memory} \
-    {set top_is_subckt 1} \
-    [list set lvs_ignore $lvs] \
-    [list set lvs_netlist $lvs] \
-    [list set meltap_sizes $sizes]] {; }]
-set env(HOME) $home
-set env(XSCHEM_USER_LIBRARY_PATH) $root/xschem
+# Netlist the tile's schematic
 if {[catch {
-    exec xschem -n -s -x --rcfile $kit/xschemrc --tcl $setup --command {exit 0} \
-        -o $scratch -N [file tail $output] $root/xschem/$tile.sch < /dev/null >& $log
-} message]} {
-    if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        set message "exit status [lindex $::errorCode 2]"
-    }
-    fail "xschem failed on $point ($message), see $log"
-}
-if {![file exists $netlist] || [file size $netlist] == 0} {
-    fail "xschem wrote no netlist for $point, see $log"
+    meltap::xschem::netlist $root $tile $sizes $lvs $root/build/xschem/scratch [file tail $output]
+} lines]} {
+    fail "$point: $lines"
 }
 
 # Rename the top subckt and collect its devices; the subckts of its tiles follow it unchanged
-set channel [open $netlist]
-set lines [split [string trim [read $channel]] \n]
-close $channel
 set text {}
 set found [dict create]
 set header 0

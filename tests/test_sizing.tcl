@@ -630,13 +630,13 @@ test "writes one thread into every deck's control section" {
         band_check_gain [meltap::band_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] ".subckt match_output port device\n.ends" typical 0.9e9] \
         load_check [meltap::load_check::deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90 0.01] \
         load_check_gain [meltap::load_check::gain_deck $good [dict create ballast 3000 r1 1200 collector 500 q2_feed 20000 bypass 6e-13 c1 2e-11 block 2e-11] typical 90]]
-    foreach file [glob -nocomplain $root/build/benches/*.sp] {
+    foreach file [concat [glob -nocomplain $root/build/benches/*.sp] [glob -nocomplain $root/benches/*.sp]] {
         set channel [open $file]
         lappend decks [file tail $file] [read $channel]
         close $channel
     }
-    if {[llength $decks] < 12} {
-        error "found only [expr {[llength $decks] / 2}] decks; make tiles writes the tile benches"
+    if {[llength $decks] < 15} {
+        error "found only [expr {[llength $decks] / 2}] decks; make tiles writes the tile benches, and benches/ holds the driver's"
     }
     foreach {name text} $decks {
         if {![regexp {\.control\n(.*?)\.endc} $text -> control] || ![regexp -line {^set num_threads=1$} $control]} {

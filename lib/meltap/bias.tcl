@@ -77,7 +77,7 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
         "XQ c bi ei 0 npn13G2 Nx=$emitters" \
         [rppd_line XRS b bi stopper $stopper] \
         [rppd_line XRE ei e ballast [dict get $values ballast]]
-    if {$signal} {
+    if {$signal && [dict get $values bypass] > 0} {
         set side [meltap::unit_hbt::cmim_side [dict get $values bypass]]
         lappend lines "XCB e ei cap_cmim w=${side}u l=${side}u m=1"
     }

@@ -14,6 +14,9 @@ namespace eval meltap::driver {
         vcc 1.2
         vbias 3.3
     }
+
+    # Enable switch: the sg13_hv_pmos's width in um and the rhigh pull-up in ohms
+    variable enable {width 1000 pullup 80000}
 }
 
 package provide meltap::driver 0.1

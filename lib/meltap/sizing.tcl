@@ -154,7 +154,7 @@ proc meltap::sizing::size {driver folder} {
     dict set values bypass [bypass $units [dict get $values ballast] $f_low $emitter_impedance]
     dict set values c1 [expr {1.0 / ($omega * $bias_reactance)}]
     dict set values block [expr {1.0 / ($omega * $bias_reactance)}]
-    dict set values feedback_capacitor [expr {10.0 / ($omega * [dict get $driver feedback])}]
+    dict set values feedback_capacitor [feedback_capacitor [dict get $driver feedback]]
     lassign [base_resistors $driver] r2 r3
     dict set values r2 $r2
     dict set values r3 $r3
@@ -169,6 +169,12 @@ proc meltap::sizing::size {driver folder} {
         dict set results $name $result
     }
     dict create driver $driver values $values corners $results
+}
+
+# Feedback capacitor with a tenth of the feedback resistor in reactance at the band's low edge
+proc meltap::sizing::feedback_capacitor {feedback} {
+    variable f_low
+    expr {10.0 / (2.0 * acos(-1) * $f_low * $feedback)}
 }
 
 # Text of the generated dict that the tiles, the schematic and the benches read

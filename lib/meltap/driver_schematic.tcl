@@ -1,0 +1,119 @@
+# Driver schematic: sizes from the generated dict, netlist and its checks
+
+source [file join [file dirname [info script]] sizing.tcl]
+source [file join [file dirname [info script]] enable_switch.tcl]
+source [file join [file dirname [info script]] xschem.tcl]
+
+namespace eval meltap::driver_schematic {
+    variable ports {inp inn outp outn vcc vbias en vss}
+
+    # Counts that the drawing holds: instance vectors of Q0 and Q1 units, and the pieces of each
+    # capacitor and of Q2's feed resistor, which the sizes split evenly
+    variable unit_counts {32 64}
+    variable replica_counts {4 8}
+    variable pieces {c1 3 block 3 feedback_capacitor 2 q2_feed 2}
+}
+
+# Give the schematic's sizes from the generated dict's driver and values and the enable switch's dict
+proc meltap::driver_schematic::sizes {driver values enable} {
+    variable unit_counts
+    variable replica_counts
+    variable pieces
+    set units [dict get $driver units]
+    set replicas [dict get $values q1_units]
+    if {$units ni $unit_counts} {
+        error "driver schematic: $units Q0 units a half; the drawing holds [join $unit_counts { or }]"
+    }
+    if {$replicas ni $replica_counts} {
+        error "driver schematic: $replicas Q1 units a half; the drawing holds [join $replica_counts { or }]"
+    }
+
+    # Take the unit tile's geometry and the enable switch's, with its ring's tap
+    set unit [dict create emitters [dict get $driver emitters] ballast [dict get $values ballast] \
+        bypass [dict get $values bypass] stopper [dict get $driver stopper]]
+    set sizes [meltap::unit_hbt::geometry $unit]
+    set sizes [dict merge $sizes [dict get [meltap::enable_switch::netlist [meltap::enable_switch::check $enable] 0] sizes]]
+    dict set sizes units $units
+    dict set sizes replicas $replicas
+
+    # Size each rppd, Q2's feed in equal straight segments
+    set ohms [dict create r1 [dict get $values r1] collector [dict get $values collector] \
+        q2_feed [expr {[dict get $values q2_feed] / [dict get $pieces q2_feed]}] \
+        r2 [dict get $values r2] r3 [dict get $values r3] feedback [dict get $driver feedback]]
+    dict for {role value} $ohms {
+        if {[catch {meltap::sizing::rppd $role $value} size]} {
+            error "driver schematic: $role: $size"
+        }
+        lassign $size width length
+        dict set sizes ${role}_w [format %g $width]
+        dict set sizes ${role}_l [format %g $length]
+    }
+
+    # Size each cap_cmim, split into equal squares
+    set farads [dict create c1 [dict get $values c1] block [dict get $values block] \
+        feedback_capacitor [dict get $values feedback_capacitor] \
+        q1_base $meltap::sizing::q1_base_capacitance q2_collector $meltap::sizing::q2_collector_capacitance]
+    dict for {role value} $farads {
+        set count [expr {[dict exists $pieces $role] ? [dict get $pieces $role] : 1}]
+        if {[catch {meltap::unit_hbt::cmim_side [expr {$value / $count}]} side]} {
+            error "driver schematic: $role in $count pieces: $side"
+        }
+        dict set sizes ${role}_side $side
+    }
+    return $sizes
+}
+
+# Netlist the driver's schematic and check it
+proc meltap::driver_schematic::netlist {root driver values enable scratch name} {
+    set sizes [sizes $driver $values $enable]
+    check [meltap::xschem::netlist $root driver $sizes 0 $scratch $name] $sizes
+}
+
+# Check the driver's netlist: the ports in order, the unit count of each array and replica, and
+# no ideal element, and give its lines
+proc meltap::driver_schematic::check {lines sizes} {
+    variable ports
+    set top 0
+    set counts [dict create q0a 0 q0b 0 q1a 0 q1b 0]
+    set found 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq "driver"} {
+                if {[lrange $words 2 end] ne $ports} {
+                    error "driver schematic: the subckt's ports are '[lrange $words 2 end]', not '$ports'"
+                }
+                set top 1
+                incr found
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set top 0
+            continue
+        }
+        if {!$top || $first eq "" || [string match {[*.]*} $first]} {
+            continue
+        }
+        if {![string match x* $first]} {
+            error "driver schematic: '$line' is an ideal element, which the block may not hold"
+        }
+        if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq "unit_hbt"} {
+            dict incr counts q$stage$half
+        }
+    }
+    if {$found != 1} {
+        error "driver schematic: the netlist holds $found subckts named driver"
+    }
+    set want [dict create q0a [dict get $sizes units] q0b [dict get $sizes units] \
+        q1a [dict get $sizes replicas] q1b [dict get $sizes replicas]]
+    dict for {key count} $want {
+        if {[dict get $counts $key] != $count} {
+            error "driver schematic: [string toupper [string range $key 0 1]] of half [string toupper [string index $key 2]] has [dict get $counts $key] units, not $count"
+        }
+    }
+    return $lines
+}
+
+package provide meltap::driver_schematic 0.1

@@ -1,0 +1,293 @@
+# Small-signal study of the driver's candidates: netlist forms, figures and the shortlist
+
+package require csv
+source [file join [file dirname [info script]] sizing.tcl]
+
+namespace eval meltap::study {
+    # Least margins closer than this are alike, and rppd shunts are this wide, in um
+    variable alike 0.01
+    variable shunt_width 10.0
+
+    # Binding rows of the study and their limits, each with the side it bounds
+    variable rows {
+        gain             {min 12}
+        stability_k      {min 1}
+        stability_mu     {min 1}
+        iq               {max 25}
+        mismatch         {min -3 max 3}
+        mismatch_corners {min -3 max 3}
+    }
+}
+
+# Add a resistive shunt on each node given, an rppd to vss or vcc with a cap_cmim in series
+# where a capacitance is given, split into equal pieces of at most the largest cap_cmim
+proc meltap::study::shunts {lines shunts} {
+    variable shunt_width
+    set added {}
+    foreach {node to ohms farads} $shunts {
+        set name [string toupper $node]
+        set length [meltap::unit_hbt::rppd_length shunt $ohms $shunt_width]
+        if {$farads == 0} {
+            lappend added [format "XRS_%s %s %s vss rppd w=%gu l=%gu m=1 b=0" $name $node $to $shunt_width $length]
+            continue
+        }
+        lappend added [format "XRS_%s %s s_%s vss rppd w=%gu l=%gu m=1 b=0" $name $node $name $shunt_width $length]
+        set count [expr {int(ceil($farads / $meltap::unit_hbt::cmim_max))}]
+        set side [meltap::unit_hbt::cmim_side [expr {$farads / $count}]]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend added [format "XCS_%s_%d s_%s %s cap_cmim w=%gu l=%gu m=1" $name $index $name $to $side $side]
+        }
+    }
+    set result {}
+    set inside 0
+    set done 0
+    foreach line $lines {
+        if {[string match ".subckt driver *" $line]} {
+            set inside 1
+        }
+        if {$inside && !$done && [string tolower $line] eq ".ends"} {
+            lappend result {*}$added
+            set done 1
+        }
+        lappend result $line
+    }
+    if {!$done} {
+        error "study: the netlist holds no driver to add shunts to"
+    }
+    return $result
+}
+
+# Choose each candidate's bypass form on K and gain alone: of two forms alike in everything
+# else, the one with the greater least margin over the rows, and the differential bypass, which
+# takes a quarter of the MIM, where the margins are alike
+proc meltap::study::choose_forms {table} {
+    variable alike
+    set chosen [dict create]
+    dict for {name found} $table {
+        if {![regexp {^(.*)_(ground|differential)$} $name -> stem form]} {
+            dict set chosen $name $found
+            continue
+        }
+        set other ${stem}_[expr {$form eq "ground" ? "differential" : "ground"}]
+        if {![dict exists $table $other]} {
+            dict set chosen $name $found
+            continue
+        }
+        set mine [lindex [least_margin $found] 0]
+        set theirs [lindex [least_margin [dict get $table $other]] 0]
+        if {$mine > $theirs + $alike || (abs($mine - $theirs) <= $alike && $form eq "differential")} {
+            dict set chosen $name $found
+        }
+    }
+    return $chosen
+}
+
+# Expected area of a candidate from the built tiles' bounding boxes: both arrays, the mirror,
+# Q2 and the diode unit of each half, the enable switch and every cap_cmim outside the units.
+# The differential bypass takes each array unit's own plate out and adds one pair cap a unit.
+proc meltap::study::area {tiles units replicas form bypass capacitors} {
+    set array [dict get $tiles array_$units]
+    set mirror [dict get $tiles mirror_$replicas]
+    set total [expr {2.0 * $array + $mirror + 4.0 * [dict get $tiles unit] + [dict get $tiles enable]}]
+    foreach farads $capacitors {
+        set side [meltap::unit_hbt::cmim_side $farads]
+        set total [expr {$total + $side * $side}]
+    }
+    if {$form eq "differential"} {
+        set plate [meltap::unit_hbt::cmim_side $bypass]
+        set pair [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
+        set total [expr {$total - 2.0 * $units * $plate * $plate + $units * $pair * $pair}]
+    }
+    return $total
+}
+
+# Split a netlist into the lines of its subckts by name, and the lines outside them
+proc meltap::study::subckts {lines} {
+    set found [dict create]
+    set name ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            set name [lindex $words 1]
+        }
+        if {$name ne ""} {
+            dict lappend found $name $line
+        }
+        if {[string tolower [lindex $words 0]] eq ".ends"} {
+            set name ""
+        }
+    }
+    return $found
+}
+
+# Give a copy of the unit's subckt under a new name, with its bypass line replaced
+proc meltap::study::unit_copy {lines name ports replacement} {
+    set copy {}
+    set replaced 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {
+                lappend copy [join [concat .subckt $name [lrange $words 2 end] $ports]]
+            }
+            xcb {
+                incr replaced
+                if {$replacement ne ""} {
+                    lappend copy $replacement
+                }
+            }
+            default {
+                lappend copy $line
+            }
+        }
+    }
+    if {$replaced != 1} {
+        error "study: the unit's subckt holds $replaced bypass lines XCB, not one"
+    }
+    return $copy
+}
+
+# Turn the driver's netlist to the differential bypass: each Q0 unit of A and its unit of B
+# lose their bypass to ground and share one cap_cmim between their emitters, of half the
+# capacitance, which gives the differential signal the same emitter impedance
+proc meltap::study::differential {lines bypass} {
+    set units [dict get [subckts $lines] unit_hbt]
+    set open [unit_copy $units unit_hbt_open ei ""]
+    set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
+    set result {}
+    set pairs [dict create]
+    foreach line $lines {
+        if {[regexp {^(XQ0([AB])\d+\[(\d+)\])(\s.*\s)unit_hbt$} $line -> name half index nodes]} {
+            set node e[string tolower $half]_$index
+            lappend result "$name$nodes$node unit_hbt_open"
+            dict incr pairs $index
+            continue
+        }
+        if {[string tolower $line] eq ".ends" && [dict size $pairs] > 0 && ![info exists closed]} {
+            dict for {index count} $pairs {
+                if {$count != 2} {
+                    error "study: Q0 unit $index has $count halves, not two"
+                }
+                lappend result "XCP\[$index\] ea_$index eb_$index cap_cmim w=${side}u l=${side}u m=1"
+            }
+            set closed 1
+        }
+        lappend result $line
+    }
+    if {[dict size $pairs] == 0} {
+        error "study: the netlist holds no Q0 unit to pair"
+    }
+    concat $result $open
+}
+
+# Short one cap_cmim of the bypass in half A, as the bypass fault does: the first Q0 unit's
+# own bypass for the bypass to ground, or the first pair's for the differential one
+proc meltap::study::shorted {lines} {
+    set result {}
+    set done 0
+    foreach line $lines {
+        if {!$done && [regexp {^XCP\[(\d+)\] (\S+) (\S+) cap_cmim} $line -> index a b]} {
+            lappend result "Vshort $a $b 0"
+            set done 1
+            continue
+        }
+        lappend result $line
+    }
+    if {$done} {
+        return $result
+    }
+    set units [dict get [subckts $lines] unit_hbt]
+    set short [unit_copy $units unit_hbt_shorted "" "Vshort e ei 0"]
+    set result {}
+    foreach line $lines {
+        if {!$done && [regexp {^(XQ0A\d+\[\d+\]\s.*\s)unit_hbt$} $line -> head]} {
+            lappend result "${head}unit_hbt_shorted"
+            set done 1
+            continue
+        }
+        lappend result $line
+    }
+    if {!$done} {
+        error "study: the netlist holds no bypass of half A to short"
+    }
+    concat $result $short
+}
+
+# Read the values that signoff sim wrote, as row to a list of where and value
+proc meltap::study::values {file} {
+    if {[catch {open $file} channel]} {
+        error "study: cannot read $file"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "study: $file does not begin with the header of signoff's values"
+    }
+    set found [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        lassign $fields row where value
+        if {[llength $fields] != 5 || ![string is double -strict $value]} {
+            error "study: cannot read the line '$line' of $file"
+        }
+        dict lappend found $row [list $where $value]
+    }
+    return $found
+}
+
+# Give the worst value of a row over its corners, with where it stands: the least for a lower
+# limit, the greatest for an upper one, and for a band the one nearer its edge
+proc meltap::study::worst {row found} {
+    variable rows
+    set limits [dict get $rows $row]
+    if {![dict exists $found $row] || [llength [dict get $found $row]] == 0} {
+        error "study: no value of the row $row"
+    }
+    set best {}
+    foreach pair [dict get $found $row] {
+        lassign $pair where value
+        set margin [margin $limits $value]
+        if {$best eq "" || $margin < [lindex $best 2]} {
+            set best [list $value $where $margin]
+        }
+    }
+    return $best
+}
+
+# Give a value's margin to its limits over the size of the limit, negative when it misses
+proc meltap::study::margin {limits value} {
+    set margins {}
+    if {[dict exists $limits min]} {
+        set limit [dict get $limits min]
+        lappend margins [expr {($value - $limit) / max(abs($limit), 1.0)}]
+    }
+    if {[dict exists $limits max]} {
+        set limit [dict get $limits max]
+        lappend margins [expr {($limit - $value) / max(abs($limit), 1.0)}]
+    }
+    tcl::mathfunc::min {*}$margins
+}
+
+# Give each candidate's least margin over the rows at their worst corners, with the row that sets it
+proc meltap::study::least_margin {found} {
+    variable rows
+    set least {}
+    foreach row [dict keys $rows] {
+        lassign [worst $row $found] value where margin
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin $row $where $value]
+        }
+    }
+    return $least
+}
+
+# Shortlist the candidates with the most margin at their worst corner, the greatest least margin first
+proc meltap::study::shortlist {table count} {
+    set ranked {}
+    dict for {name found} $table {
+        lappend ranked [list $name [lindex [least_margin $found] 0]]
+    }
+    lrange [lmap pair [lsort -real -decreasing -index 1 $ranked] {lindex $pair 0}] 0 $count-1
+}
+
+package provide meltap::study 0.1

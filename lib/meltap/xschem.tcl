@@ -1,0 +1,54 @@
+# Batch netlist of an xschem schematic with the project's sizes
+
+namespace eval meltap::xschem {}
+
+# Netlist a schematic of xschem/ in SPICE or in CDL, with the sizes in the Tcl dict meltap_sizes,
+# and give its lines. The scratch folder keeps the netlist and xschem's log.
+proc meltap::xschem::netlist {root schematic sizes lvs scratch name} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set home $scratch/home
+    file mkdir $scratch $home/.xschem
+    set netlist $scratch/$name
+    set log $scratch/[file rootname $name].log
+    file delete $netlist
+
+    # Run xschem in batch mode
+    # Several runs may start together, so each keeps its undo buffer in memory
+    # and the scratch HOME keeps them out of the user's own .xschem folder.
+    # xschem exits 0 after most errors, so the netlist itself is checked below. Its -q exit gives
+    # status 10 on a sound netlist that holds three instance vectors of one symbol, so the run
+    # ends with its own exit instead.
+    set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+    set setup [join [list \
+        {set undo_type memory} \
+        {set top_is_subckt 1} \
+        [list set lvs_ignore $lvs] \
+        [list set lvs_netlist $lvs] \
+        [list set meltap_sizes $sizes]] {; }]
+    set saved [array get env]
+    set env(HOME) $home
+    set env(XSCHEM_USER_LIBRARY_PATH) $root/xschem
+    try {
+        exec xschem -n -s -x --rcfile $kit/xschemrc --tcl $setup --command {exit 0} \
+            -o $scratch -N $name $root/xschem/$schematic.sch < /dev/null >& $log
+    } trap CHILDSTATUS {message options} {
+        error "xschem failed on $schematic (exit status [lindex [dict get $options -errorcode] 2]), see $log"
+    } on error message {
+        error "xschem failed on $schematic ($message), see $log"
+    } finally {
+        array unset env
+        array set env $saved
+    }
+    if {![file exists $netlist] || [file size $netlist] == 0} {
+        error "xschem wrote no netlist for $schematic, see $log"
+    }
+    set channel [open $netlist]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+package provide meltap::xschem 0.1

@@ -1,0 +1,366 @@
+# Driver schematic, its benches' own arithmetic and the small-signal study's netlist forms and figures
+
+source $root/lib/meltap/driver_schematic.tcl
+source $root/lib/meltap/study.tcl
+source $root/lib/meltap/driver.tcl
+package require math::complexnumbers
+set scratch $root/build/tests/driver
+file delete -force $scratch
+file mkdir $scratch
+
+# Read the generated dict and the schematic's netlist that make wrote
+namespace eval meltap::sized {}
+source $root/build/sizing/driver.tcl
+set sized $meltap::sized::driver
+set released_driver [dict get $sized driver]
+set released_values [dict get $sized values]
+set channel [open $root/build/xschem/driver.spice]
+set netlist [split [string trim [read $channel]] \n]
+close $channel
+proc sizes_with {driver values} {
+    meltap::driver_schematic::sizes $driver $values $meltap::driver::enable
+}
+
+# Sizes of the drawing: the released dict, and each count and piece just inside and past its limit
+test "sizes the released dict's schematic" {
+    set sizes [sizes_with $released_driver $released_values]
+    near [dict get $sizes units] 64 0
+    near [dict get $sizes replicas] 8 0
+} ok
+test "refuses a unit count that the drawing lacks" {
+    sizes_with [dict replace $released_driver units 48] $released_values
+} error "*48 Q0 units*32 or 64*"
+test "refuses a replica count that the drawing lacks" {
+    sizes_with $released_driver [dict replace $released_values q1_units 16]
+} error "*16 Q1 units*4 or 8*"
+test "takes C1 just inside three cap_cmim of 8 pF" {
+    sizes_with $released_driver [dict replace $released_values c1 23.9e-12]
+} ok
+test "refuses C1 just past three cap_cmim of 8 pF" {
+    sizes_with $released_driver [dict replace $released_values c1 24.1e-12]
+} error "*c1 in 3 pieces*8.0 pF*"
+set longest [meltap::unit_hbt::rppd_ohms 0.5 $meltap::unit_hbt::rppd_max_length]
+test "takes Q2's feed just inside two straight segments" {
+    sizes_with $released_driver [dict replace $released_values q2_feed [expr {1.99 * $longest}]]
+} ok
+test "refuses Q2's feed just past two straight segments" {
+    sizes_with $released_driver [dict replace $released_values q2_feed [expr {2.01 * $longest}]]
+} error "*q2_feed*"
+
+# Checks of the netlist: the one make wrote, and copies with an ideal element, ports out of order, a unit lost, no driver
+set sizes [sizes_with $released_driver $released_values]
+test "checks the schematic's netlist that make wrote" {
+    llength [meltap::driver_schematic::check $netlist $sizes]
+} ok
+test "refuses an ideal element in the block" {
+    set index [lsearch -glob $netlist "XR1A *"]
+    meltap::driver_schematic::check [linsert $netlist $index "R1 x_a vss 1k"] $sizes
+} error "*'R1 x_a vss 1k' is an ideal element*"
+test "refuses the ports out of order" {
+    meltap::driver_schematic::check [lmap line $netlist {
+        expr {[string match ".subckt driver *" $line] ? ".subckt driver inn inp outp outn vcc vbias en vss" : $line}
+    }] $sizes
+} error "*ports are 'inn inp*"
+test "refuses a Q0 unit lost from half B" {
+    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist {XQ0B64\[17\] *}] $sizes
+} error "*Q0 of half B has 63 units, not 64*"
+test "refuses a Q1 unit lost from half A" {
+    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist {XQ1A8\[0\] *}] $sizes
+} error "*Q1 of half A has 7 units, not 8*"
+test "refuses a netlist with no driver" {
+    meltap::driver_schematic::check [lmap line $netlist {string map {".subckt driver " ".subckt drive "} $line}] $sizes
+} error "*0 subckts named driver*"
+
+# Netlist forms of the study: the differential bypass and the shorted bypass of either form
+set bypass [dict get $released_values bypass]
+set differential [meltap::study::differential $netlist $bypass]
+test "pairs every Q0 unit of A with its unit of B in the differential bypass" {
+    near [llength [lsearch -all -regexp $differential {^XCP\[\d+\] ea_\d+ eb_\d+ cap_cmim }]] 64 0
+    near [llength [lsearch -all -regexp $differential {^XQ0[AB]64\[\d+\] .* unit_hbt_open$}]] 128 0
+    near [llength [lsearch -all -regexp $differential {^XQ0[AB]64\[\d+\] .* unit_hbt$}]] 0 0
+    set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
+    expr {[string match "* w=${side}u l=${side}u *" [lindex [lsearch -all -inline -glob $differential {XCP*}] 0]] ? 1 : [error "no pair cap of side $side"]}
+} ok
+test "leaves the open unit no bypass of its own" {
+    set open [dict get [meltap::study::subckts $differential] unit_hbt_open]
+    expr {[lsearch -glob $open "XCB *"] < 0 && [string match "* ei" [lindex $open 0]] ? 1 : [error [lindex $open 0]]}
+} ok
+test "puts the pair caps inside the driver" {
+    expr {[lsearch -glob [dict get [meltap::study::subckts $differential] driver] "XCP*"] > 0 ? 1 : [error "no XCP in driver"]}
+} ok
+test "shorts one bypass of half A to ground" {
+    set shorted [meltap::study::shorted $netlist]
+    near [llength [lsearch -all -glob $shorted "* unit_hbt_shorted"]] 1 0
+    expr {[string match {XQ0A64*} [lsearch -inline -glob $shorted "* unit_hbt_shorted"]] ? 1 : [error "not half A"]}
+    set unit [dict get [meltap::study::subckts $shorted] unit_hbt_shorted]
+    expr {"Vshort e ei 0" in $unit && [lsearch -glob $unit "XCB *"] < 0 ? 1 : [error $unit]}
+} ok
+test "shorts one pair of the differential bypass" {
+    set shorted [meltap::study::shorted $differential]
+    near [llength [lsearch -all -glob $shorted "Vshort ea_* eb_* 0"]] 1 0
+    near [llength [lsearch -all -glob $shorted "XCP*"]] 63 0
+} ok
+test "refuses a unit with no bypass to short or open" {
+    meltap::study::shorted [lsearch -all -inline -not -glob $netlist "XCB *"]
+} error "*0 bypass lines*"
+
+# Shunts of the attempts: rppd and cap_cmim on each half's node, inside the driver
+test "adds a shunt of rppd and cap_cmim to each half" {
+    set shunted [meltap::study::shunts $netlist {feed_a vss 50 8e-12 feed_b vss 50 8e-12}]
+    set driver [dict get [meltap::study::subckts $shunted] driver]
+    near [llength [lsearch -all -regexp $driver {^XRS_FEED_[AB] feed_[ab] s_FEED_[AB] vss rppd }]] 2 0
+    near [llength [lsearch -all -regexp $driver {^XCS_FEED_[AB]_0 s_FEED_[AB] vss cap_cmim }]] 2 0
+} ok
+test "splits a shunt's capacitance just past one cap_cmim into two" {
+    set shunted [meltap::study::shunts $netlist {feed_a vss 50 8.1e-12}]
+    near [llength [lsearch -all -regexp $shunted {^XCS_FEED_A_\d s_FEED_A vss cap_cmim }]] 2 0
+} ok
+test "adds a shunt of rppd alone to vcc" {
+    set shunted [meltap::study::shunts $netlist {outp vcc 100 0}]
+    near [llength [lsearch -all -regexp $shunted {^XRS_OUTP outp vcc vss rppd }]] 1 0
+    near [llength [lsearch -all -glob $shunted "XCS_*"]] 0 0
+} ok
+test "refuses shunts on a netlist with no driver" {
+    meltap::study::shunts [lmap line $netlist {string map {".subckt driver " ".subckt drive "} $line}] {feed_a vss 50 8e-12}
+} error "*no driver*"
+
+# Values of a signoff sim run: a sound file, a garbled value, another header and no file
+test "reads the values of a run" {
+    set found [meltap::study::values $root/tests/cases/study/values.csv]
+    near [llength [dict get $found iq]] 2 0
+    near [lindex [dict get $found mismatch] 1 1] 1.040 0
+} ok
+test "fails on a garbled value" {
+    meltap::study::values $root/tests/cases/study/garbled.csv
+} error "*cannot read the line*eighteen*"
+test "fails on another header" {
+    meltap::study::values $root/tests/cases/study/header.csv
+} error "*header*"
+test "fails on a missing file" {
+    meltap::study::values $root/tests/cases/study/none.csv
+} error "*cannot read*none.csv*"
+
+# Worst value of a row, in both orders of two unequal values, for a lower limit, an upper one and a band
+foreach {order pairs} {"in order" {{a 13.1} {b 12.6}} "in reverse" {{b 12.6} {a 13.1}}} {
+    test "takes the least gain, $order" {
+        lassign [meltap::study::worst gain [dict create gain $pairs]] value where
+        expr {$value == 12.6 && $where eq "b" ? 1 : [error "$value at $where"]}
+    } ok
+}
+foreach {order pairs} {"in order" {{a 21.0} {b 24.3}} "in reverse" {{b 24.3} {a 21.0}}} {
+    test "takes the greatest Iq, $order" {
+        lassign [meltap::study::worst iq [dict create iq $pairs]] value where
+        expr {$value == 24.3 && $where eq "b" ? 1 : [error "$value at $where"]}
+    } ok
+}
+foreach {order pairs} {"in order" {{a -1.3} {a 1.6}} "in reverse" {{a 1.6} {a -1.3}}} {
+    test "takes the mismatch nearer its band's edge, $order" {
+        near [lindex [meltap::study::worst mismatch [dict create mismatch $pairs]] 0] 1.6 0
+    } ok
+}
+test "gives a gain just past its limit a negative margin" {
+    expr {[lindex [meltap::study::worst gain {gain {{a 11.99}}}] 2] < 0 ? 1 : [error "not negative"]}
+} ok
+test "fails on a row with no value" {
+    meltap::study::worst stability_k {gain {{a 13.0}}}
+} error "*no value of the row stability_k*"
+
+# Shortlist: the two greatest least margins, in both orders of the table
+proc candidate {gain k} {
+    dict create gain [list [list typical $gain]] stability_k [list [list typical $k]] stability_mu {{typical 1.2}} \
+        iq {{typical 20}} mismatch {{typical 1.0}} mismatch_corners {{slow_hot 1.2}}
+}
+set table [dict create one [candidate 13.0 0.4] two [candidate 13.5 0.6] three [candidate 14.0 0.5]]
+test "shortlists the two with the most margin at their worst corner" {
+    set chosen [meltap::study::shortlist $table 2]
+    expr {$chosen eq {two three} ? 1 : [error $chosen]}
+} ok
+test "shortlists the same in the table's reverse order" {
+    set reversed [dict create three [dict get $table three] two [dict get $table two] one [dict get $table one]]
+    set chosen [meltap::study::shortlist $reversed 2]
+    expr {$chosen eq {two three} ? 1 : [error $chosen]}
+} ok
+test "names K as the row that sets the least margin" {
+    set row [lindex [meltap::study::least_margin [candidate 13.0 0.4]] 1]
+    expr {$row eq "stability_k" ? 1 : [error $row]}
+} ok
+
+# Bypass form on K and gain alone, in both orders, and the differential one where they tie
+foreach {order first second} {"differential better" 0.52 0.5 "ground better" 0.5 0.52} {
+    test "chooses the form with the greater least margin, $order" {
+        set forms [meltap::study::choose_forms [dict create x_differential [candidate 13.0 $first] x_ground [candidate 13.0 $second]]]
+        set want [expr {$first > $second ? "x_differential" : "x_ground"}]
+        expr {[dict keys $forms] eq $want ? 1 : [error [dict keys $forms]]}
+    } ok
+}
+test "chooses the differential bypass where the margins are alike, in both orders" {
+    foreach table [list [dict create x_ground [candidate 13.0 0.505] x_differential [candidate 13.0 0.5]] \
+        [dict create x_differential [candidate 13.0 0.5] x_ground [candidate 13.0 0.505]]] {
+        set forms [meltap::study::choose_forms $table]
+        if {[dict keys $forms] ne "x_differential"} {
+            error [dict keys $forms]
+        }
+    }
+} ok
+
+# Area by hand: two 64-unit arrays, the 8-replica mirror, four units, the switch and one 10 um cap_cmim
+set tiles {array_64 98907 array_32 44058 mirror_8 22823 mirror_4 13790 unit 1433 enable 1909}
+set ten [meltap::unit_hbt::cmim_farads 10.0]
+test "adds the tiles and the caps for the area" {
+    near [meltap::study::area $tiles 64 8 ground 0.6e-12 [list $ten]] [expr {2 * 98907 + 22823 + 4 * 1433 + 1909 + 100.0}] 1e-6
+} ok
+test "takes the units' plates out and adds the pair caps for the differential bypass" {
+    set plate [meltap::unit_hbt::cmim_side 0.6e-12]
+    set pair [meltap::unit_hbt::cmim_side 0.3e-12]
+    set ground [meltap::study::area $tiles 64 8 ground 0.6e-12 {}]
+    near [meltap::study::area $tiles 64 8 differential 0.6e-12 {}] [expr {$ground - 128 * $plate * $plate + 64 * $pair * $pair}] 1e-6
+} ok
+test "fails on a unit count with no tile area" {
+    meltap::study::area $tiles 16 8 ground 0.6e-12 {}
+} error "*array_16*"
+
+# Run a bench's deck on a stand-in driver, with the include of the ladders replaced, as signoff would
+proc bench_run {name deck standin figures} {
+    global root scratch
+    set channel [open $root/benches/$deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    set channel [open $root/tests/cases/study/$standin]
+    set cells [read $channel]
+    close $channel
+    set channel [open $root/tests/cases/study/ladders.inc]
+    set ladders [read $channel]
+    close $channel
+    set text [list [lindex $lines 0] ".param vdd=1.2" $cells]
+    foreach line [lrange $lines 1 end] {
+        lappend text [expr {$line eq ".include match.inc" ? $ladders : $line}]
+    }
+    meltap::ngspice::run $scratch/$name run [join $text \n] $figures
+}
+
+# Sum the supplies and read each collector by hand: 12 + 6 + 4 mA from vcc, 1 from vbias, 1 from en
+test "sums Iq over every supply pin" {
+    set figures [bench_run op op.sp currents.spice {iq_ma vcc_ma vbias_ma q0_a_ma q0_b_ma}]
+    near [dict get $figures iq_ma] 24.0 1e-3
+    near [dict get $figures q0_a_ma] 6.0 1e-4
+    near [dict get $figures q0_b_ma] 4.0 1e-4
+} ok
+test "gives half A's excess a positive mismatch" {
+    near [dict get [bench_run mc mc.sp currents.spice ic_mismatch_pct] ic_mismatch_pct] 40.0 1e-3
+} ok
+test "gives half B's excess a negative mismatch" {
+    near [dict get [bench_run mc_swapped mc.sp currents_swapped.spice ic_mismatch_pct] ic_mismatch_pct] -40.0 1e-3
+} ok
+
+# S-parameters of the stand-in by hand: each half's admittances, halved for both halves in series
+# at each balun, give S with 50 ohm ports; K, mu and the gain follow on the bench's own grid
+proc complex {re {im 0.0}} {
+    math::complexnumbers::complex $re $im
+}
+proc standin_s {frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set feedback [math::complexnumbers::/ [complex 1.0] [complex 400.0 [expr {-1.0 / ($omega * 2e-12)}]]]
+    set y11 [math::complexnumbers::+ [complex [expr {1.0 / 120}] [expr {$omega * 0.8e-12}]] $feedback]
+    set y12 [math::complexnumbers::- [complex 0.0] $feedback]
+    set y21 [math::complexnumbers::- [complex 0.05] $feedback]
+    set y22 [math::complexnumbers::+ $feedback [complex [expr {1.0 / 300}]]]
+    foreach name {y11 y12 y21 y22} {
+        set $name [math::complexnumbers::* [set $name] [complex 25.0]]
+    }
+    set one [complex 1.0]
+    set det [math::complexnumbers::- [math::complexnumbers::* [math::complexnumbers::+ $one $y11] [math::complexnumbers::+ $one $y22]] \
+        [math::complexnumbers::* $y12 $y21]]
+    set s11 [math::complexnumbers::/ [math::complexnumbers::+ [math::complexnumbers::* [math::complexnumbers::- $one $y11] [math::complexnumbers::+ $one $y22]] \
+        [math::complexnumbers::* $y12 $y21]] $det]
+    set s22 [math::complexnumbers::/ [math::complexnumbers::+ [math::complexnumbers::* [math::complexnumbers::+ $one $y11] [math::complexnumbers::- $one $y22]] \
+        [math::complexnumbers::* $y12 $y21]] $det]
+    set s12 [math::complexnumbers::/ [math::complexnumbers::* [complex -2.0] $y12] $det]
+    set s21 [math::complexnumbers::/ [math::complexnumbers::* [complex -2.0] $y21] $det]
+    list $s11 $s12 $s21 $s22
+}
+proc standin_figures {} {
+    set k Inf
+    set mu Inf
+    set gain Inf
+    for {set index 0} {$index <= 80} {incr index} {
+        set frequency [expr {1e8 * pow(10.0, $index / 40.0)}]
+        lassign [standin_s $frequency] s11 s12 s21 s22
+        set delta [math::complexnumbers::- [math::complexnumbers::* $s11 $s22] [math::complexnumbers::* $s12 $s21]]
+        set loop [expr {[math::complexnumbers::mod $s12] * [math::complexnumbers::mod $s21]}]
+        set k [expr {min($k, (1.0 - [math::complexnumbers::mod $s11] ** 2 - [math::complexnumbers::mod $s22] ** 2 \
+            + [math::complexnumbers::mod $delta] ** 2) / (2.0 * $loop))}]
+        set far [math::complexnumbers::- $s22 [math::complexnumbers::* [math::complexnumbers::conj $s11] $delta]]
+        set mu [expr {min($mu, (1.0 - [math::complexnumbers::mod $s11] ** 2) / ([math::complexnumbers::mod $far] + $loop))}]
+        if {$frequency >= 0.8e9 * (1 - 1e-9) && $frequency <= 2.4e9 * (1 + 1e-9)} {
+            set gain [expr {min($gain, 20.0 * log10([math::complexnumbers::mod $s21]))}]
+        }
+    }
+    list $k $mu $gain
+}
+test "gives K, mu and the least gain of a stand-in as by hand" {
+    lassign [standin_figures] k mu gain
+    set figures [bench_run sparam sparam.sp standin.spice {k_min mu_min gain_min_db}]
+    puts [format "    K %.4f against %.4f, mu %.4f against %.4f, gain %.3f against %.3f dB by hand" \
+        [dict get $figures k_min] $k [dict get $figures mu_min] $mu [dict get $figures gain_min_db] $gain]
+    near [dict get $figures k_min] $k [expr {1e-3 * abs($k)}]
+    near [dict get $figures mu_min] $mu [expr {1e-3 * abs($mu)}]
+    near [dict get $figures gain_min_db] $gain 0.01
+} ok
+
+
+# Run signoff sim on the released schematic at typical, and read a figure that a bench printed
+proc released_run {name bench args} {
+    global root scratch
+    set out $scratch/released_$name
+    catch {exec signoff sim signoff/driver.toml $bench --schematic --corner typical --out $out {*}$args 2>@1}
+    return $out
+}
+proc printed {log name} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name in $log"
+    }
+    return $value
+}
+
+# Gain at 1.9 GHz by hand from gm, the load and the feedback: the bypassed ballasts set the
+# emitter impedance, the ladder's load per collector stands in parallel with the feedback, the
+# feedback sets the input's conductance by Miller's theorem, and a perfect input match is taken,
+# so the hand value sits above the bench by the input's mismatch loss, 0.8 dB at 1.9 GHz
+test "gives the gain at 1.9 GHz within 1.5 dB of the hand value" {
+    set collector [expr {1e-3 * [printed [released_run op op]/spec/op/typical/run.log q0_a_ma]}]
+    set gain [printed [released_run sparam sparam]/spec/sparam/typical/run.log gain_1p9_db]
+    set omega [expr {2.0 * acos(-1) * 1.9e9}]
+    set units [dict get $released_driver units]
+    set gm [expr {$collector / (1.380649e-23 * 300.15 / 1.602176634e-19)}]
+    set emitter [math::complexnumbers::/ [complex 1.0] [complex [expr {$units / [dict get $released_values ballast]}] \
+        [expr {$omega * $units * [dict get $released_values bypass]}]]]
+    set transconductance [math::complexnumbers::/ [complex $gm] [math::complexnumbers::+ [complex 1.0] \
+        [math::complexnumbers::* [complex $gm] $emitter]]]
+    set load [math::complexnumbers::complex {*}[dict get $sized match output loads 1.9e9]]
+    set feedback [complex [dict get $released_driver feedback] [expr {-1.0 / ($omega * [dict get $released_values feedback_capacitor])}]]
+    set both [math::complexnumbers::/ [math::complexnumbers::* $load $feedback] [math::complexnumbers::+ $load $feedback]]
+    set voltage_gain [math::complexnumbers::* $transconductance $both]
+    set input [math::complexnumbers::real [math::complexnumbers::/ [math::complexnumbers::+ [complex 1.0] $voltage_gain] $feedback]]
+    set output [math::complexnumbers::real [math::complexnumbers::/ [complex 1.0] $load]]
+    set hand [expr {10.0 * log10([math::complexnumbers::mod $voltage_gain] ** 2 * $output / $input)}]
+    puts [format "    gain at 1.9 GHz %.2f dB against %.2f dB by hand" $gain $hand]
+    near $gain $hand 1.5
+} ok
+
+# Mismatch sigma against the averaging formula of the architecture document: 0.75 % at 32 + 4
+# units and a 0.30 V drop, scaled by (VT + 0.30)/(VT + drop) and by the square root of the units
+test "gives the mismatch sigma within a factor of 1.5 of the averaging formula" {
+    set out [released_run mc mc]
+    set found [meltap::study::values $out/spec/values.csv]
+    set values [lmap pair [dict get $found mismatch] {lindex $pair 1}]
+    set sigma [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / 6.0}]
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set drop [dict get $sized corners typical emitter_v]
+    set units [expr {[dict get $released_driver units] + [dict get $released_values q1_units]}]
+    set hand [expr {0.75 * ($thermal + 0.30) / ($thermal + $drop) * sqrt(36.0 / $units)}]
+    puts [format "    mismatch sigma %.3f %% against %.3f %% by the averaging formula" $sigma $hand]
+    expr {$sigma / $hand < 1.5 && $hand / $sigma < 1.5 ? 1 : [error "$sigma against $hand"]}
+} ok
