@@ -20,8 +20,11 @@ on P1dB unmet, which is case 2 of the second table. It sizes the match over
 the band and checks both halves through it, where P1dB at slow_cold_low and
 0.9 GHz misses the specification's limit (finding 15 of the load-line review). The ring, matching,
 tree balance and metal-alone parts of the Tcl layout check and the faults
-``ring_removed`` and ``strap_spacing_halved`` are built. The driver, its
-testbenches and the other faults are not built yet. The last column
+``ring_removed`` and ``strap_spacing_halved`` are built. The driver's
+schematic and its operating-point, S-parameter and mismatch testbenches are
+built, with the small-signal study of its candidates. The driver's layout,
+its large-signal and start-up testbenches and the other faults are not
+built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
 the finding open.
 
@@ -58,11 +61,13 @@ the finding open.
      - Q0 is sized to give 24 mA at that crossing, which is about 8.4 mA per
        half at typical. The locked crossings specification holds iq, gain,
        K and mu at six crossings on every landing.
-     - ``signoff run signoff/crossings.toml`` in CI. It needs the driver and
-       its operating point and S-parameter benches, which are not built
-       yet. ``crossings:spec:iq``, ``crossings:spec:gain``,
+     - ``signoff run signoff/crossings.toml`` in CI, which runs the op and
+       sparam benches on the driver's schematic. There Iq is 24.30 mA at
+       fast_hot_high with the enable switch in place, and K and mu miss.
+       ``crossings:spec:iq``, ``crossings:spec:gain``,
        ``crossings:spec:stability_k`` and ``crossings:spec:stability_mu``
-       hold it open.
+       hold it open until the driver is laid out, and the two stability
+       rows stand open on the schematic too.
    * - 3
      - The ballast bypass cannot bypass in band and does not fit in a unit.
        A 10 x 12 um unit holds about 0.18 pF of MIM, which leaves an emitter
@@ -74,13 +79,16 @@ the finding open.
        0.8 GHz, about 40 pF per half to ground, or built as a differential
        bypass between paired units of the two halves with a quarter of that
        MIM. Either counts in the area budget.
-     - The sizing study report, sparam gain and K at every corner, and the
-       area row. None is built yet. ``release:sizing``,
-       ``release:bench:sparam``, ``driver:spec:gain``,
-       ``driver:spec:stability_k`` and ``release:cell:driver`` hold it open.
-       The unit HBT tile already takes the bypass as a parameter, and its
-       swept set reaches 1.25 pF a unit, which is 40 pF per half over 32
-       units.
+     - The small-signal study of the sizing document, and the sparam bench
+       at every corner and crossing. With either bypass form the study
+       finds the gain row met on the schematic and K and mu under 1 for
+       every candidate, since the bypassed ballasts give each half's base a
+       negative input resistance below about 2 GHz.
+       ``driver:spec:stability_k/schematic``,
+       ``driver:spec:stability_mu/schematic``, ``driver:spec:gain`` and
+       ``release:cell:driver`` hold it open. The unit HBT tile takes the
+       bypass as a parameter, and its swept set reaches 1.25 pF a unit,
+       which is 40 pF per half over 32 units.
    * - 4
      - P1dB at slow_hot has no margin with 0.3 V of ballast. With 7.7 mA
        per half and VCE0 = 0.85 V, the class-A bound is 5.7 dBm at 63 ohm
@@ -116,9 +124,11 @@ the finding open.
      - Major
      - The locked row ``mismatch_corners`` runs at slow_hot and fast_cold
        with the kit's wcs and bcs mismatch sections.
-     - The row ``mismatch_corners`` in the driver sign-off. The mismatch
-       bench is not built yet. ``driver:spec:mismatch_corners`` and
-       ``release:bench:mc`` hold it open.
+     - The row ``mismatch_corners`` in the driver sign-off, which runs the
+       mc bench on the driver's schematic. There 3 sigma spans -1.53 to
+       1.21 % at slow_hot and -1.14 to 0.88 % at fast_cold, against -1.33 to
+       1.04 % at typical. ``driver:spec:mismatch_corners`` holds it open
+       until the driver is laid out.
    * - 7
      - The tree via fault moves the gain by only about 2.5 dB. A via opened
        in a branch inside one half leaves 16 of its 32 units, and the

@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds seven tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror, the shielded strap and the enable switch, with the project's Tcl layout check and the driver's sizing script. The driver and its testbenches are still open, and signoff/pending lists each of their parts.
+This landing holds seven tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror, the shielded strap and the enable switch, with the project's Tcl layout check, the driver's sizing script, the driver's xschem schematic and its operating-point, S-parameter and mismatch testbenches. The driver's layout, its large-signal and start-up testbenches are still open, and signoff/pending lists each of their parts.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make` | builds every swept tile into build/, runs the driver's sizing and prints the tiles' dicts and device sizes |
+| `make` | builds every swept tile into build/, runs the driver's sizing, netlists the driver's schematic and prints the tiles' dicts and device sizes |
 | `make test` | runs the unit tests, the kit's KLayout LVS over the swept set and the whole sign-off, as CI does |
 
 The build calls Magic, KLayout, xschem and ngspice, with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -68,6 +68,12 @@ The enable switch connects vbias to the bias branches of both halves while en is
 
 For the released dict the window at the specification's limits is open from 64.3 to 117.9 ohm per collector, and the sizing writes its dict at 87.1 ohm. P1dB there misses the plan's margin of 6 dBm at slow_hot and slow_cold_low, and through the match both halves give 4.83 dBm at slow_cold_low and 0.9 GHz, under the specification's 5 dBm, so release:sizing stays in signoff/pending with those figures. The sizing takes about 1260 CPU-seconds of ngspice, about 710 of them in the check of both halves.
 
+## The driver schematic and its testbenches
+
+xschem/driver.sch draws both halves of the driver from the unit HBT and enable switch tiles and the kit's rppd and cap_cmim, with no ideal element. `make driver` netlists it into build/xschem/driver.spice with the values of the sizing's generated dict, and refuses a dict that the drawing cannot hold. benches/ holds three plain ngspice decks. op prints the quiescent current over every supply pin, sparam prints the least gain from 0.8 to 2.4 GHz and the least K and mu from 0.1 to 10 GHz through ideal centre-tapped baluns and the committed match, and mc prints the collector current of half A against half B for one mismatch sample. signoff/driver.toml runs them at the locked corners, mc with 40 fixed seeds, and signoff/crossings.toml runs op and sparam at the six crossings. `make mc RUNS=N` runs mc with N samples. doc/driver.md gives the schematic, the benches and their checks.
+
+`make driver-study`, outside CI, runs the small-signal study of the candidates of doc/sizing.md: 32 + 4 units, 64 + 8 units and a ratio of 16 with 64 + 4 units, three feedback resistors and both bypass forms, at every corner and crossing. On the schematic the gain, Iq and mismatch rows hold for every candidate, but no candidate reaches a K or a mu of 1, so the stability rows stay in signoff/pending with their best figures.
+
 ## Checks
 
 `signoff run signoff/tiles.toml` judges every point in the kit's KLayout DRC deck, in LVS against the xschem netlist, and in DC and AC benches on the extracted netlist. It ends SIGNOFF OPEN, because signoff's LVS takes the ring's ptap1 for a wire and so finds no device in a lone guard ring, and its extraction gives the ring no wire resistance for a bench. signoff/pending lists both as 'tool:' rows. The unit's bench forces 100 uA through each ballast and each stopper and compares the drop with the dict's value. The rows hold 2 % at typical and 12 % over the three corners, because the kit moves the rppd sheet resistance by 10 % at wcs and bcs and its temperature coefficient adds about 1 %. `make klayout-lvs` runs the kit's own KLayout LVS deck, run_lvs.py, on every point of the swept set but the shielded straps and fails on any summary but a match. It stands in for signoff's LVS on the guard ring points. Neither signoff's LVS nor the kit's deck can judge a strap, which is metal alone, so the layout check compares each strap's nets with its schematic's ports, and signoff/pending keeps the straps' LVS open in a 'tool:' row.
@@ -76,7 +82,7 @@ For the released dict the window at the specification's limits is open from 64.3
 
 The tiles' sign-off also runs two benches of the project's own on each extracted array. scripts/common_resistance.tcl solves the emitter return and the base feed with one ampere shared by the units and prints their common resistance times the units, and scripts/rf_loss.tcl compares one half's AC gain on the extracted array with the tile's schematic. The 64-unit array misses its RF-loss row to its collector's capacitance, and signoff/pending lists that row with its figures. Two make targets run outside CI. `make hrhc` extracts each array with the kit's high-resistance wiring values and prints the same common resistance, and `make study`, after a sign-off run of the tiles, works out the trees by hand and simulates the extracted 64-unit array against the mirror and a lumped schematic.
 
-signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. They end SIGNOFF OPEN until the driver is assembled.
+signoff/driver.toml and signoff/crossings.toml hold the driver with the locked specification. Until the driver is laid out they judge each row on the schematic, as an item ROW/schematic, and end SIGNOFF OPEN.
 
 `make test` also runs the sizing's own tests in tests/test_sizing.tcl, after `make sizing`. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass, node X and the load check with hand values and a second simulation, and read the dict that `make sizing` wrote. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 

@@ -2,6 +2,8 @@
 
 The sizing turns the driver dict into the values that the tiles, the xschem schematic and the testbenches of the driver use. It sizes one half of the pseudo-differential stage, Q0 with its replica mirror, from ngspice operating points of the kit's npn13G2 and rppd at every corner. It then picks the collector load on the load line of the architecture document from held-drive transients of the half at the corners that bound it, sizes the testbench's match over the band so that the collectors' load stays in the window, and checks both halves through that match at 0.9, 1.9 and 2.4 GHz.
 
+The small-signal study near the end of this document draws the candidates of the unit counts, the feedback and the bypass on the driver's schematic and compares their gain, stability, Iq, mismatch and area.
+
 You run it with `make sizing`, and `make` runs it too. Both call `tclsh scripts/sizing.tcl build/sizing` with `JOBS` ngspice runs at a time (2 unless you set `make sizing JOBS=6`). On success it writes build/sizing/driver.tcl, a generated Tcl dict, and build/sizing/match.inc, the generated match include, and prints every figure below.
 
 The sizing lives in seven files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the two ladders, and ladder.tcl the ideal ladder's arithmetic and its coordinate search. band_check.tcl holds the load check of both halves through the balun and the output ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
@@ -277,6 +279,82 @@ The complex distance aimed at 1.2 times 87.1 ohm with a positive reactance weigh
 
 The band check took 706 CPU-seconds of ngspice, about 47 CPU-seconds a transient, of the sizing's 1261, with six runs at a time.
 
+## The small-signal study
+
+The study draws each candidate on the driver's schematic and runs the op, sparam and mc benches on it, so that the unit counts, the bypass and the feedback are chosen on numbers before the tiles are assembled. You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which prints each candidate's figures, the attempts at K, the bypass form chosen for each candidate and the shortlist. The figures of this section come from `make driver-study JOBS=6` on the sources of commit 4d8a494, which took about 4 minutes of wall time on eight cores.
+
+### Candidates
+
+| configuration | Q0 + Q1 units a half | ratio | R1 |
+|---|---|---|---|
+| u32r8 | 32 + 4 | 8 | rppd 5 um wide |
+| u64r8 | 64 + 8 | 8 | rppd 5 um wide |
+| u64r16 | 64 + 4 | 16 | rppd 3 um wide |
+
+Each configuration runs the sizing's bias at the released drop of 0.45 V, with Iq held between 24.0 and 24.5 mA at fast_hot_high as the sizing holds it. At a ratio of 16, R1 comes to 3312 ohm, over the 2611 ohm of one straight rppd 5 um wide, which the sizing refuses, so that configuration draws R1 3 um wide. Every configuration takes the released load of 87.1 ohm per collector and its window, and sizes its own match, whose collector and input capacitances follow the unit count and the feedback.
+
+Each configuration runs with a feedback resistor of 225, 250 and 300 ohm, each with a feedback capacitor of a tenth of its resistance in reactance at 0.8 GHz. The released dict's 600 ohm gives about 18 dB, well above the 13 to 14 dB at the worst corner that the gain-change stretch row needs, so the study starts lower. Each candidate runs with the bypass to ground, as drawn, and with the differential bypass. The differential bypass takes each Q0 unit's own bypass out and puts one cap_cmim of half its capacitance between the emitters of unit i of A and unit i of B, which gives the differential signal the same emitter impedance with a quarter of the MIM. The unit tile ties its bypass to its e port, so the study writes this form from the schematic's netlist, with each Q0 unit's emitter brought out.
+
+op and sparam run at the three locked corners and the six crossings. sparam runs again at the three locked corners with one cap_cmim of half A's bypass shorted, as the bypass fault does: the first Q0 unit's bypass for the bypass to ground, which shorts that unit's ballast, and the first pair's cap for the differential bypass. mc runs once a configuration with 40 samples at typical, slow_hot and fast_cold, since neither the feedback nor the bypass moves the bias.
+
+### Results
+
+Gain is the least from 0.8 to 2.4 GHz and lies at slow_hot for every candidate. K and mu are the least from 0.1 to 10 GHz over the nine corners and lie at fast_cold for every candidate. Both bypass forms give the same gain, K, mu, Iq and mismatch to the digits shown, so each row holds both, with the K of the shorted bypass and the expected area of each form. The mismatch columns give the side of mean plus or minus 3 sigma that lies nearer the limit.
+
+| candidate | least gain | least K | least mu | Iq at fast_hot_high | 3 sigma at typical | 3 sigma at slow_hot and fast_cold | K shorted, to ground | K shorted, differential | area, to ground | area, differential |
+|---|---|---|---|---|---|---|---|---|---|---|
+| u32r8, 225 ohm | 13.49 dB | 0.201 | -0.055 | 24.33 mA | -1.81 % | -2.08 % | 0.491 | 0.377 | 176,900 um2 | 137,400 um2 |
+| u32r8, 250 ohm | 14.11 dB | 0.183 | -0.066 | 24.33 mA | -1.81 % | -2.08 % | 0.475 | 0.361 | 175,800 um2 | 136,300 um2 |
+| u32r8, 300 ohm | 15.13 dB | 0.155 | -0.084 | 24.33 mA | -1.81 % | -2.08 % | 0.450 | 0.336 | 174,000 um2 | 134,500 um2 |
+| u64r8, 225 ohm | 13.29 dB | 0.181 | -0.072 | 24.30 mA | -1.33 % | -1.53 % | 0.425 | 0.283 | 295,700 um2 | 256,200 um2 |
+| u64r8, 250 ohm | 13.90 dB | 0.163 | -0.085 | 24.30 mA | -1.33 % | -1.53 % | 0.412 | 0.270 | 294,500 um2 | 255,100 um2 |
+| u64r8, 300 ohm | 14.86 dB | 0.134 | -0.107 | 24.30 mA | -1.33 % | -1.53 % | 0.389 | 0.247 | 292,700 um2 | 253,300 um2 |
+| u64r16, 225 ohm | 13.49 dB | 0.202 | -0.078 | 24.39 mA | -1.56 % | -1.77 % | 0.421 | 0.289 | 286,600 um2 | 247,200 um2 |
+| u64r16, 250 ohm | 14.10 dB | 0.183 | -0.091 | 24.39 mA | -1.56 % | -1.77 % | 0.408 | 0.276 | 285,500 um2 | 246,000 um2 |
+| u64r16, 300 ohm | 15.06 dB | 0.155 | -0.113 | 24.39 mA | -1.56 % | -1.77 % | 0.385 | 0.253 | 283,700 um2 | 244,300 um2 |
+
+Every candidate holds the gain row of 12 dB, the Iq row of 25 mA with the enable switch in place, and the mismatch row of 3 %. The 225 and 250 ohm resistors put the worst-corner gain in the 13 to 14 dB that the plan aims at, but for 14.11 dB at u32r8 and 14.10 dB at u64r16 with 250 ohm. The 3 sigma mismatch of 32 + 4 units is 2.08 % at slow_hot, over the plan's design target of 2 % and inside the row's 3 %, and the 64-unit arrays hold the target with 1.53 and 1.77 %.
+
+No candidate reaches a K or a mu of 1. The best K is 0.202 (u64r16, 225 ohm) and the best mu -0.055 (u32r8, 225 ohm), so the rows stability_k and stability_mu stay in signoff/pending on the schematic with these figures. Shorting one bypass cap_cmim raises K with either form, since with the bypass to ground it shorts one unit's ballast and moves the bias, and with the differential bypass it ties two emitters at the same DC. The fault would fail the K row only as the design itself does, so its K is reported as it was measured.
+
+### Why K misses
+
+The ballast drop of 0.45 V is the load line's, and the bypass makes the emitter impedance capacitive in the band. A capacitive emitter impedance gives the base a negative input resistance, about minus fT over f squared C for a bypass C. In a run of one half made while the study was written, 64 units with the released ballast and bypass, an ideal bias on the base and no feedback, the base's input resistance was -1.18 kohm at 0.1 GHz, -96 ohm at 0.8 GHz and -6 ohm at 2 GHz at typical, and positive from about 2.5 GHz. With no bypass it was positive everywhere, 30 ohm at 0.8 GHz. The RC feedback lowers the gain but does not cancel that negative resistance, so K stays under 1 over the whole band.
+
+### Attempts at K
+
+Each attempt changes one u64r8 candidate's netlist and keeps that candidate's match, since neither K nor mu moves with a lossless match. The shunts are rppd 10 um wide, with a cap_cmim in series where a capacitance is given.
+
+| attempt | change | least gain | least K | least mu | K shorted |
+|---|---|---|---|---|---|
+| bypass_x4 | 2.48 pF a unit, 158 pF per half | 13.43 dB | -0.303 | -0.043 | -0.122 |
+| bypass_none | no bypass in the units | -3.23 dB | 0.997 | 0.998 | no bypass to short |
+| stopper_2k | a stopper of 2000 ohm a unit in place of 500 | 11.32 dB | 0.165 | -0.073 | 0.370 |
+| shunts | 50 ohm with 8 pF from each base feed to vss, 150 ohm with 8 pF from each collector to vss | 10.67 dB | 0.383 | 0.691 | 0.694 |
+| loading | 30 ohm from each input to vss, 100 ohm from each collector to vcc | 6.47 dB | 1.146 | 1.000 | 1.386 |
+| loading_600 | the same loading with the released 600 ohm of feedback | 8.46 dB | 0.896 | 0.993 | 1.117 |
+
+All six run on u64r8 with 250 ohm of feedback, but loading_600, which sizes its own match at 600 ohm. Only the resistive loading brings K over 1, with mu at 1.000, and it costs the gain down to 6.47 dB. The inputs and the collectors carry no DC, since the balun holds the inputs at ground and the collectors at vcc, so the loading needs no capacitor. A larger bypass makes K worse, no bypass brings K to 0.997 with no gain left, and a stopper of 2 kohm hardly moves K. So no attempt holds K over 1 with the 12 dB of the gain row. The stability rows need an emitter network that stays resistive in the band at the load line's drop, which the unit tile does not offer today, and this study does not choose one.
+
+### The shortlist
+
+The bypass form is chosen on K and gain alone. The two forms' least margins agree within 0.01 for every candidate, so the study takes the differential bypass, which the plan prefers for its quarter of the MIM. The shortlist then takes the two candidates with the most margin at their worst corner, the greatest least margin over the binding rows gain, K, mu, Iq and the two mismatch rows, each over the size of its limit. mu sets the least margin of every candidate.
+
+| shortlist | least margin | set by |
+|---|---|---|
+| u32r8 with 225 ohm and the differential bypass | -1.055 | mu, -0.055 at fast_cold |
+| u32r8 with 250 ohm and the differential bypass | -1.066 | mu, -0.066 at fast_cold |
+
+The next are u64r8 with 225 ohm (-1.072) and u64r16 with 225 ohm (-1.078). The large-signal study takes the shortlist, with the stability rows open.
+
+### Expected area
+
+The area is an estimate from the built tiles' bounding boxes, not a layout: both arrays, the mirror, Q2 and the diode unit of each half at the largest unit tile's 1433 um2, the enable switch and every cap_cmim outside the units. The 64-unit array takes 98,907 um2 and the mirrors with 8 and 4 replicas a side 22,823 and 13,790 um2 (cc_mirror_n8 and cc_mirror_n16). No 32-unit array is built, so its 44,058 um2 takes the geometric mean of the 16- and 64-unit arrays' area a unit. The differential bypass takes each array unit's own plate out and adds one pair cap a unit. The cap_cmim of C1, the DC blocks, the feedback and the bias network take 64,400 to 67,400 um2 of every candidate. Only u32r8 with the differential bypass comes under the 0.15 mm2 of the area stretch row.
+
+### CPU time
+
+One run of each bench at typical, timed with signoff sim around it, took 1.7 CPU-seconds for op and for sparam and 0.5 CPU-seconds a sample for mc over ten samples. The study ran 18 candidates and six attempts.
+
 ## Checks of the load check
 
 The tests compare the load check with a hand value and a second simulation once each, at typical and 90 ohm on the released sizing.
@@ -304,6 +382,17 @@ The tests hold the ladder's arithmetic and the band check against hand values an
 
 A swapped ladder, with a shunt L and a series C, gives a load far from the hand values, so the first row would catch it. The balun's row would catch a factor of 2 in its turns or a reversed sense, which would put -25 ohm or 100 ohm on each collector. A test of the band check finds the stand-in limiter's P1dB, its peak VCE on the half that holds it and its second harmonic 40 dB down, as by hand.
 
+## Checks of the study
+
+tests/test_driver.tcl compares the benches' figures on the released dict with a hand calculation and the averaging formula once each, from signoff sim at typical. The figures come from `make test` on commit 4d8a494.
+
+| figure | bench | other | agreement |
+|---|---|---|---|
+| gain at 1.9 GHz | 20.85 dB from sparam | 21.10 dB by hand from gm at Q0's current, the emitter impedance of the bypassed ballasts, the ladder's load per collector in parallel with the feedback, and the input conductance that the feedback gives by Miller's theorem, with a perfect input match | within the test's 1.5 dB, which a factor of 2 in power would pass |
+| mismatch sigma at typical | 0.395 % from 40 samples of mc | 0.364 % from the architecture document's 0.75 % at 32 + 4 units and 0.30 V, scaled by (VT + 0.30)/(VT + 0.448 V) and by the square root of 36 over 72 units | within the test's factor of 1.5 |
+
+The hand gain leaves out the input's mismatch loss, 0.8 dB at 1.9 GHz from the input ladder's return loss, which is why it lies above the bench. doc/driver.md gives the checks of the benches' own arithmetic on stand-in drivers.
+
 ## The first plan
 
 With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at commit c8e993e found the window empty. P1dB of 6 dBm at slow_cold_low needed at least 101.1 ohm per collector, while a peak VCE of 1.5 V at fast_hot_high allowed at most 49.6 ohm, and drops of 0.13 and 0.32 V left it empty too. A drop of 0.45 V put Q2 at 0.193 V at slow_cold_low. Transients of one half (scripts/load_check.tcl at commit 9637bc6) agreed. This is finding 14 of the design review, which the load line answers: the knee holds the peak VCE at the fast corners, and one diode unit with a feed resistor gives Q2 the headroom for a drop of 0.45 V.
@@ -316,14 +405,18 @@ tests/test_ladder.tcl holds the ladder's arithmetic: one section by hand and its
 
 Three tests fail on the figures above and are listed in tests/misses.txt. "sizes the released dict with the plan's margins" misses 6 dBm in the one-half check. "holds P1dB and the peak VCE to the limits through the ladder at 0.9, 1.9 and 2.4 GHz" misses 5 dBm at slow_cold_low and 0.9 GHz, and "checks the band with the plan's margins" misses the plan's margins through the ladder.
 
+tests/test_driver.tcl holds the driver's schematic, its benches and the study. It sizes the released dict's schematic, refuses each count and piece that the drawing lacks just past its limit and takes it just inside, and refuses a netlist with an ideal element, the ports out of order, a unit lost from a half or no driver. It writes the differential bypass and the shorted bypass of either form from the netlist and counts their parts, adds the attempts' shunts, reads signoff's values and fails on a garbled value, another header or a missing file. It picks the worst of two unequal values in both orders for a lower limit, an upper one and a band, chooses the bypass form and the shortlist in both orders, and adds the area by hand. It runs op, mc and sparam on stand-in drivers against hand values, and the checks of the study above.
+
 tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, a log with an error line, an exit code without one, a run that prints nothing, a figure left out, a word where a number stands, a figure printed twice with two values in both orders, a missing .spiceinit and a missing ngspice, and it refuses decks without `set num_threads=1` before they run. It takes a figure printed twice alike, reads three decks as a batch two at a time, and fails a batch on its one failing deck by name. It reads VBE from a deck of one npn13G2 with the kit's models and compares it with the same line read from the log by hand.
 
 ## Not run
 
-- The load check of one half runs with a resistive load on every harmonic, and neither check has the feedback. The feedback values are first values, which the small-signal study chooses.
+- The load check of one half runs with a resistive load on every harmonic, and neither check has the feedback. The released dict keeps its first feedback of 600 ohm. The small-signal study ran 225 to 300 ohm, and the released size is chosen after the large-signal study.
 - Q2's VCE under drive still falls slowly after the 30 ns settle. A 120 ns run of the one-half deck at slow_hot, 90 ohm and 50 mV of drive, made while the check was written, put its least VCE about 30 mV lower at the end, so the least VCE at the largest drive is read a little high.
 - The searches stop near 1 dB of compression, so Q2's window is checked only up to 1.6 dB. Deeper drive is left to the pcomp bench.
-- No mismatch was run. The unit counts and the drop meet the mismatch target only by the scaling of the architecture document's table. The band check's two halves are identical, so its second harmonic at the port says nothing of the HD2 row.
+- The mismatch runs on the schematic only, where no wiring of the trees adds its own. The band check's two halves are identical, so its second harmonic at the port says nothing of the HD2 row.
+- The study's differential bypass is written into the netlist, not drawn, since the unit tile ties its bypass to its e port. Its area is an estimate from the built tiles, and the 32-unit array is not built.
+- The study ran no large-signal bench, so its shortlist weighs only the small-signal rows.
 - The collector's capacitance comes from the schematic half and the array's wiring from the extracted 64-unit tile. No AC analysis of an extracted driver was run, since there is none yet.
 - The coordinate search stops at a pass that keeps no move, which is no proof of the best ladder. Finer steps and more passes kept lowering the output ladder's cost in runs made while it was written, at up to four minutes a search.
 - The input ladder's return loss, 5.7 dB at its least, is far from the Bode-Fano limit of about 12.9 dB for the inputs' capacitance.
