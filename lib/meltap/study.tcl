@@ -101,7 +101,7 @@ proc meltap::study::area {tiles units replicas form bypass capacitors} {
     return $total
 }
 
-# Split a netlist into the lines of its subckts by name, and the lines outside them
+# Split a netlist into the lines of each subckt, by name
 proc meltap::study::subckts {lines} {
     set found [dict create]
     set name ""

@@ -281,7 +281,7 @@ The band check took 706 CPU-seconds of ngspice, about 47 CPU-seconds a transient
 
 ## The small-signal study
 
-The study draws each candidate on the driver's schematic and runs the op, sparam and mc benches on it, so that the unit counts, the bypass and the feedback are chosen on numbers before the tiles are assembled. You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which prints each candidate's figures, the attempts at K, the bypass form chosen for each candidate and the shortlist. The figures of this section come from `make driver-study JOBS=6` on the sources of commit 4d8a494, which took about 4 minutes of wall time on eight cores.
+The study draws each candidate on the driver's schematic and runs the op, sparam and mc benches on it, so that the unit counts, the bypass and the feedback are chosen on numbers before the tiles are assembled. You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which prints each candidate's figures, the attempts at K, the bypass form chosen for each candidate and the shortlist. The figures of this section come from `make driver-study JOBS=6` on the sources of commit 4d8a494, which took about 4 minutes of wall time at six runs at a time.
 
 ### Candidates
 
