@@ -162,10 +162,11 @@ proc run_candidate {candidate lines include} {
 # Give the cap_cmim pieces outside the units, both halves, for the area
 proc capacitors {values} {
     set pieces {}
-    foreach {key count} [list c1 3 block 3 feedback_capacitor 2] {
-        lappend pieces {*}[lrepeat [expr {2 * $count}] [expr {[dict get $values $key] / $count}]]
+    foreach {role piece} [meltap::driver_schematic::capacitors $values] {
+        lassign $piece count farads
+        lappend pieces {*}[lrepeat [expr {2 * $count}] $farads]
     }
-    concat $pieces [lrepeat 4 1e-12]
+    return $pieces
 }
 
 set table [dict create]

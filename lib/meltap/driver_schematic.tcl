@@ -50,17 +50,27 @@ proc meltap::driver_schematic::sizes {driver values enable} {
     }
 
     # Size each cap_cmim, split into equal squares
-    set farads [dict create c1 [dict get $values c1] block [dict get $values block] \
-        feedback_capacitor [dict get $values feedback_capacitor] \
-        q1_base $meltap::sizing::q1_base_capacitance q2_collector $meltap::sizing::q2_collector_capacitance]
-    dict for {role value} $farads {
-        set count [expr {[dict exists $pieces $role] ? [dict get $pieces $role] : 1}]
-        if {[catch {meltap::unit_hbt::cmim_side [expr {$value / $count}]} side]} {
+    dict for {role piece} [capacitors $values] {
+        lassign $piece count farads
+        if {[catch {meltap::unit_hbt::cmim_side $farads} side]} {
             error "driver schematic: $role in $count pieces: $side"
         }
         dict set sizes ${role}_side $side
     }
     return $sizes
+}
+
+# Give each cap_cmim of one half outside the units, as its role, its count of equal pieces and
+# the capacitance of each piece
+proc meltap::driver_schematic::capacitors {values} {
+    variable pieces
+    set farads [dict create c1 [dict get $values c1] block [dict get $values block] \
+        feedback_capacitor [dict get $values feedback_capacitor] \
+        q1_base $meltap::sizing::q1_base_capacitance q2_collector $meltap::sizing::q2_collector_capacitance]
+    dict map {role value} $farads {
+        set count [expr {[dict exists $pieces $role] ? [dict get $pieces $role] : 1}]
+        list $count [expr {$value / $count}]
+    }
 }
 
 # Netlist the driver's schematic and check it

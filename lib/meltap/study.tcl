@@ -156,6 +156,7 @@ proc meltap::study::differential {lines bypass} {
     set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
     set result {}
     set pairs [dict create]
+    set closed 0
     foreach line $lines {
         if {[regexp {^(XQ0([AB])\d+\[(\d+)\])(\s.*\s)unit_hbt$} $line -> name half index nodes]} {
             set node e[string tolower $half]_$index
@@ -163,7 +164,7 @@ proc meltap::study::differential {lines bypass} {
             dict incr pairs $index
             continue
         }
-        if {[string tolower $line] eq ".ends" && [dict size $pairs] > 0 && ![info exists closed]} {
+        if {[string tolower $line] eq ".ends" && [dict size $pairs] > 0 && !$closed} {
             dict for {index count} $pairs {
                 if {$count != 2} {
                     error "study: Q0 unit $index has $count halves, not two"
