@@ -19,9 +19,14 @@ if {[catch {source $source} message] || ![info exists meltap::sized::driver]} {
     fail "cannot read the generated dict $source: $message"
 }
 
-# Netlist the schematic
+# Netlist the schematic, with any resistor widths that the dict gives, as a study's candidate does
 puts "driver_schematic.tcl: driver from $source"
 set sized $meltap::sized::driver
+if {[dict exists $sized widths]} {
+    dict for {role width} [dict get $sized widths] {
+        dict set meltap::sizing::widths $role $width
+    }
+}
 if {[catch {
     meltap::driver_schematic::netlist $root [dict get $sized driver] [dict get $sized values] \
         $meltap::driver::enable [file dirname $output]/scratch [file tail $output]

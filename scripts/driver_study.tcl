@@ -1,4 +1,4 @@
-# Small-signal study of the driver's candidates
+# Stability study of the driver's candidates
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/lib/meltap/driver_schematic.tcl
@@ -12,32 +12,40 @@ proc fail {message} {
 }
 
 # Configurations as unit counts and ratio, with R1's width where one straight rppd of 5 um
-# cannot hold it, the feedback resistors and the bypass forms of the grid
+# cannot hold it
 set configurations {
     u32r8  {driver {units 32 ratio 8} r1_width 5.0}
     u64r8  {driver {units 64 ratio 8} r1_width 5.0}
     u64r16 {driver {units 64 ratio 16} r1_width 3.0}
 }
-set feedbacks {225 250 300}
-set forms {ground differential}
 
-# Attempts at K beyond the grid, each on one configuration and feedback: the bypass scaled,
-# the stopper raised, rppd shunts with 8 pF of cap_cmim on each half's base feed and collector,
-# and rppd alone from each input to vss and each collector to vcc, where no DC flows
-set attempts {
-    bypass_x4       {configuration u64r8 feedback 250 bypass_scale 4.0}
-    bypass_none     {configuration u64r8 feedback 250 bypass_scale 0.0}
-    stopper_2k      {configuration u64r8 feedback 250 stopper 2000}
-    shunts          {configuration u64r8 feedback 250 shunts {feed_a vss 50 8e-12 feed_b vss 50 8e-12 outp vss 150 8e-12 outn vss 150 8e-12}}
-    loading         {configuration u64r8 feedback 250 shunts {inp vss 30 0 inn vss 30 0 outp vcc 100 0 outn vcc 100 0}}
-    loading_600     {configuration u64r8 feedback 600 shunts {inp vss 30 0 inn vss 30 0 outp vcc 100 0 outn vcc 100 0}}
+# Grid of the network: feedback, the bypass as a factor on the first rule, the input termination
+# and one damping branch, at the base feeds or at the collectors
+set feedbacks {600 1000}
+set factors {1 1.5 2 3 4}
+set terminations {20 30 40 50}
+set dampings {
+    feed_3r_10p        {feed_damping 3 feed_damping_capacitor 10e-12}
+    feed_5r_8p         {feed_damping 5 feed_damping_capacitor 8e-12}
+    feed_10r_3p        {feed_damping 10 feed_damping_capacitor 3e-12}
+    collector_20r_0p15 {collector_damping 20 collector_damping_capacitor 0.15e-12}
+    collector_30r_0p3  {collector_damping 30 collector_damping_capacitor 0.3e-12}
+    collector_50r_0p5  {collector_damping 50 collector_damping_capacitor 0.5e-12}
 }
+set cleared {feed_damping 0 feed_damping_capacitor 0 collector_damping 0 collector_damping_capacitor 0}
+
+# Screen at the corner of the least K and the corner of the least gain, then run the best of each
+# bypass factor fully
+set screen_corners fast_cold,slow_hot
+set gain_figure gain_max_db
+set full_count 8
+set band_count 1
 
 # Tile areas in um2, the bounding boxes of the built swept set: the 64-unit array, the mirrors
 # with 8 and 4 replicas a side (cc_mirror_n8 and cc_mirror_n16), the largest unit tile and the
 # enable switch. No 32-unit array is built, so its area takes the geometric mean of the 16- and
-# 64-unit arrays' area a unit (1227 and 1545 um2).
-set tiles {array_64 98907 array_32 44058 mirror_8 22823 mirror_4 13790 unit 1433 enable 1909}
+# 64-unit arrays' area a unit (1227 and 1545 um2). The built arrays' units hold 0.619 pF of bypass.
+set tiles {array_64 98907 array_32 44058 mirror_8 22823 mirror_4 13790 unit 1433 enable 1909 bypass 0.619e-12}
 
 # Read the folder, the generated dict and the configurations asked for
 if {[llength $argv] < 2} {
@@ -59,49 +67,85 @@ foreach name $asked {
 }
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 set meltap::ngspice::jobs $jobs
+set channel [open $root/benches/match.inc]
+set released_include [read $channel]
+close $channel
 
-# Run signoff sim on a candidate's netlist and benches, giving its values and its CPU seconds
-proc simulate {config benches candidate out args} {
-    global root jobs
-    set command [list signoff sim $config {*}$benches --schematic -j $jobs --out $out \
-        -D netlists=$candidate -D benches=$candidate/benches {*}$args]
-    set script "cd [list $root] && TIMEFORMAT='%3U %3S' && time ([join $command] > [list $out.log] 2>&1)"
-    file delete -force $out
-
-    # signoff sim exits 1 when a row is missed, so only its values decide
+# Run shell commands JOBS at a time, each writing its own log, and give the CPU seconds of all
+proc run_all {commands title} {
+    global jobs folder
+    if {$commands eq ""} {
+        return 0.0
+    }
+    set scripts $folder/[string map {" " _} $title]
+    file delete -force $scripts
+    file mkdir $scripts
+    set index 0
+    foreach command $commands {
+        set channel [open $scripts/[incr index].sh w]
+        puts $channel $command
+        close $channel
+    }
+    puts "driver_study.tcl: $title, [llength $commands] runs, $jobs at a time"
+    set script "TIMEFORMAT='%3U %3S'; time (ls [list $scripts]/*.sh | xargs -P $jobs -n 1 bash)"
     catch {exec bash -c $script 2>@1} times
     if {![regexp -line {^(\d+\.\d+) (\d+\.\d+)$} $times -> user system]} {
-        error "signoff sim on $candidate gave no CPU times, see $out.log"
+        error "$title gave no CPU times: $times"
     }
-    list [meltap::study::values $out/spec/values.csv] [expr {$user + $system}]
+    expr {$user + $system}
 }
 
-# Write a candidate's netlist and a copy of the benches beside its match include
-proc write_candidate {candidate lines include} {
+# Give the command that runs signoff sim on a candidate, which exits 1 when a row is missed, so
+# that only its values decide
+proc simulate_command {config benches candidate out args} {
     global root
+    set command [list signoff sim $config {*}$benches --schematic -j 1 --out $out \
+        -D netlists=$candidate -D benches=$candidate/benches {*}$args]
+    return "cd [list $root] && [join $command] > [list $out.log] 2>&1; test -f [list $out/spec/values.csv]"
+}
+
+# Read a figure that a bench printed in a run's log
+proc printed {log name} {
+    if {[catch {open $log} channel]} {
+        error "no log $log"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name in $log"
+    }
+    return $value
+}
+
+# Read the values of a signoff sim run into a candidate's figures
+proc read_values {out} {
+    if {![file exists $out/spec/values.csv]} {
+        error "signoff sim wrote no values in $out, see $out.log"
+    }
+    meltap::study::values $out/spec/values.csv
+}
+
+# Write a candidate's generated dict, its benches and the released match include
+proc write_candidate {candidate sizing widths} {
+    global root released_include
     file mkdir $candidate/benches
-    set channel [open $candidate/driver.spice w]
-    puts $channel [join $lines \n]
+    dict set sizing widths $widths
+    set channel [open $candidate/sized.tcl w]
+    puts $channel "namespace eval meltap::sized \{\n    variable driver [list $sizing]\n\}"
     close $channel
     set channel [open $candidate/benches/match.inc w]
-    puts $channel $include
+    puts $channel $released_include
     close $channel
     foreach file {op.sp sparam.sp mc.sp .spiceinit} {
         file copy -force $root/benches/$file $candidate/benches/$file
     }
 }
 
-# Take a configuration's width of R1
-proc widths {name} {
-    global configurations
-    dict set meltap::sizing::widths r1 [dict get $configurations $name r1_width]
-}
-
-# Size the bias of a configuration, and take the released load and window for its match
+# Size the bias of a configuration, and take the released load, window and transients
 proc size_configuration {name} {
     global configurations released folder
     set configuration [dict get $configurations $name]
-    widths $name
+    dict set meltap::sizing::widths r1 [dict get $configuration r1_width]
     set driver [dict merge [dict get $released driver] [dict get $configuration driver]]
     puts "driver_study.tcl: $name, sizing the bias"
     set sizing [meltap::sizing::size $driver $folder/$name/sizing]
@@ -110,70 +154,20 @@ proc size_configuration {name} {
     return $sizing
 }
 
-# Match one feedback resistor and netlist the schematic of a sized configuration. An attempt
-# keeps its candidate's match, since K and mu do not move with a lossless match.
-proc prepare {name configuration sizing feedback options {include ""}} {
-    global root folder
-    widths $configuration
-    dict set sizing driver feedback $feedback
+# Give a candidate's sizing with its feedback and network, checked by the sizing's own ranges
+proc candidate_sizing {sizing feedback network} {
+    global cleared
+    set driver [dict merge [dict get $sizing driver] $cleared $network [dict create feedback $feedback]]
+    meltap::sizing::check $driver
+    dict set sizing driver $driver
     dict set sizing values feedback_capacitor [meltap::sizing::feedback_capacitor $feedback]
-    if {[dict exists $options stopper]} {
-        dict set sizing driver stopper [dict get $options stopper]
-    }
-    if {[dict exists $options bypass_scale]} {
-        dict set sizing values bypass [expr {[dict get $sizing values bypass] * [dict get $options bypass_scale]}]
-    }
-    if {$include eq ""} {
-        set sizing [meltap::sizing::match $sizing $folder/$name/match]
-        set include [meltap::sizing::include_text [dict get $sizing match] "the study's candidate $name"]
-    }
-    set lines [meltap::driver_schematic::netlist $root [dict get $sizing driver] [dict get $sizing values] \
-        $meltap::driver::enable $folder/$name/scratch driver.spice]
-    if {[dict exists $options shunts]} {
-        set lines [meltap::study::shunts $lines [dict get $options shunts]]
-    }
-    list $sizing $lines $include
+    dict set sizing values bypass [expr {[dict get $driver bypass_factor] * [dict get $sizing values bypass_rule]}]
+    return $sizing
 }
 
-# Run op and sparam at the locked corners and the crossings, and sparam with the bypass shorted
-proc run_candidate {candidate lines include} {
-    write_candidate $candidate $lines $include
-    puts "driver_study.tcl: [file tail $candidate]"
-    lassign [simulate signoff/driver.toml {op sparam} $candidate $candidate/driver] found
-    lassign [simulate signoff/crossings.toml {op sparam} $candidate $candidate/crossings] crossings
-    dict for {row pairs} $crossings {
-        foreach pair $pairs {
-            dict lappend found $row $pair
-        }
-    }
-
-    # Short the bypass where there is one
-    if {[catch {meltap::study::shorted $lines} shorted]} {
-        puts "driver_study.tcl: [file tail $candidate] has no bypass to short: $shorted"
-        return $found
-    }
-    write_candidate $candidate/shorted $shorted $include
-    lassign [simulate signoff/driver.toml sparam $candidate/shorted $candidate/shorted_run \
-        --corner typical,slow_hot,fast_cold] shorted
-    dict set found shorted_k [dict get $shorted stability_k]
-    return $found
-}
-
-# Give the cap_cmim pieces outside the units, both halves, for the area
-proc capacitors {values} {
-    set pieces {}
-    foreach {role piece} [meltap::driver_schematic::capacitors $values] {
-        lassign $piece count farads
-        lappend pieces {*}[lrepeat [expr {2 * $count}] $farads]
-    }
-    return $pieces
-}
-
-set table [dict create]
-set areas [dict create]
-set notes [dict create]
+# Size every configuration
 set sized [dict create]
-set includes [dict create]
+set notes [dict create]
 foreach name $asked {
     if {[catch {size_configuration $name} sizing]} {
         puts "driver_study.tcl: $name refused: $sizing"
@@ -181,98 +175,279 @@ foreach name $asked {
         continue
     }
     dict set sized $name $sizing
+}
+
+# Write every candidate of the grid
+set candidates [dict create]
+dict for {name sizing} $sized {
+    set widths $meltap::sizing::widths
+    dict set widths r1 [dict get $configurations $name r1_width]
     foreach feedback $feedbacks {
-        if {[catch {prepare ${name}_f$feedback $name $sizing $feedback {}} prepared]} {
-            puts "driver_study.tcl: $name with $feedback ohm refused: $prepared"
-            dict set notes ${name}_f$feedback $prepared
+        foreach factor $factors {
+            foreach termination $terminations {
+                dict for {damping network} $dampings {
+                    set key ${name}_f${feedback}_b${factor}_t${termination}_$damping
+                    dict set network bypass_factor $factor
+                    dict set network termination $termination
+                    if {[catch {candidate_sizing $sizing $feedback $network} trial]} {
+                        dict set notes $key $trial
+                        continue
+                    }
+                    write_candidate $folder/$key $trial $widths
+                    dict set candidates $key [dict create configuration $name sizing $trial]
+                }
+            }
+        }
+    }
+}
+puts "driver_study.tcl: [dict size $candidates] candidates of the grid"
+
+# Netlist each candidate and screen it on sparam at the screen's corners
+set commands {}
+dict for {key candidate} $candidates {
+    set path $folder/$key
+    lappend commands "cd [list $root] && tclsh scripts/driver_schematic.tcl $path/sized.tcl $path/driver.spice > $path/netlist.log 2>&1 && [simulate_command signoff/driver.toml sparam $path $path/screen --corner $screen_corners]"
+}
+set cpu [dict create screen [run_all $commands "screen"]]
+set screen [dict create]
+set gains [dict create]
+dict for {key candidate} $candidates {
+    if {[catch {
+        dict set screen $key [read_values $folder/$key/screen]
+        dict set gains $key [printed $folder/$key/screen/spec/sparam/slow_hot/run.log $gain_figure]
+    } message]} {
+        dict set notes $key $message
+        dict unset screen $key
+    }
+}
+
+# Size each chosen candidate's own match and run op and sparam at every corner and crossing
+set full {}
+foreach factor $factors {
+    lappend full {*}[meltap::study::screened [dict filter $screen key u*_b${factor}_*] $gains $full_count]
+}
+set commands {}
+foreach key $full {
+    set path $folder/$key
+    lappend commands "cd [list $root] && JOBS=1 tclsh scripts/study_candidate.tcl match $path > $path/match.log 2>&1 && [simulate_command signoff/driver.toml {op sparam} $path $path/driver] && [simulate_command signoff/crossings.toml {op sparam} $path $path/crossings]"
+}
+
+# Run the mismatch once a configuration, since neither the network nor the feedback moves the bias
+set mismatch_runs [dict create]
+dict for {name sizing} $sized {
+    set first [lsearch -inline -glob $full ${name}_*]
+    if {$first ne ""} {
+        dict set mismatch_runs $name $folder/$first
+        lappend commands [simulate_command signoff/driver.toml mc $folder/$first $folder/$first/mc]
+    }
+}
+dict set cpu full [run_all $commands "full runs"]
+set table [dict create]
+foreach key $full {
+    if {![file exists $folder/$key/match.tcl]} {
+        dict set notes $key [exec tail -n 1 $folder/$key/match.log]
+        continue
+    }
+    if {[catch {
+        set found [read_values $folder/$key/driver]
+        dict for {row pairs} [read_values $folder/$key/crossings] {
+            foreach pair $pairs {
+                dict lappend found $row $pair
+            }
+        }
+        set channel [open $folder/$key/match.tcl]
+        set match [read $channel]
+        close $channel
+        set configuration [dict get $candidates $key configuration]
+        if {[dict exists $mismatch_runs $configuration]} {
+            set found [dict merge $found [read_values [dict get $mismatch_runs $configuration]/mc]]
+        }
+        dict set found match $match
+    } message]} {
+        dict set notes $key $message
+        continue
+    }
+    dict set table $key $found
+}
+
+# Run the sizing's load window and the band check on the best candidate of each bypass factor and
+# damping form through its own ladder, since a larger bypass and the collector's damping both
+# spend P1dB
+set best {}
+foreach factor $factors {
+    foreach form {feed collector} {
+        set ranked [dict filter $table script {key found} {
+            expr {[string match *_b${factor}_*_$form* $key] && [dict exists $found mismatch]}
+        }]
+        lappend best {*}[meltap::study::shortlist $ranked $band_count $meltap::study::targets]
+    }
+}
+set commands {}
+foreach key $best {
+    lappend commands "cd [list $root] && JOBS=2 tclsh scripts/study_candidate.tcl band $folder/$key > $folder/$key/band.log 2>&1"
+}
+set saved $jobs
+set jobs [expr {max(1, $jobs / 2)}]
+dict set cpu band [run_all $commands "band checks"]
+set jobs $saved
+set banded [dict create]
+set windows [dict create]
+foreach key $best {
+    if {[catch {open $folder/$key/band.tcl} channel]} {
+        dict set notes $key "the band check wrote nothing, see $folder/$key/band.log"
+        continue
+    }
+    set record [read $channel]
+    close $channel
+    dict set banded $key [dict get $record found]
+    dict set windows $key [dict get $record window]
+}
+
+# Choose the candidate with the greatest least margin to the plan's targets, P1dB included, of
+# those whose load window the sizing finds open, since the sizing refuses the others
+proc band_margin {found} {
+    set least Inf
+    set where ""
+    dict for {corner byfrequency} $found {
+        if {$corner eq "fast_cold"} {
             continue
         }
-        lassign $prepared trial lines include
-        dict set includes ${name}_f$feedback $include
-        foreach form $forms {
-            set candidate ${name}_f${feedback}_$form
-            set values [dict get $trial values]
-            if {$form eq "differential"} {
-                set lines_form [meltap::study::differential $lines [dict get $values bypass]]
-            } else {
-                set lines_form $lines
+        dict for {frequency figures} $byfrequency {
+            set value [dict get $figures p1db_dbm]
+            if {$value < $least} {
+                set least $value
+                set where [format "%s, %.1f GHz" $corner [expr {$frequency / 1e9}]]
             }
-            dict set table $candidate [run_candidate $folder/$candidate $lines_form $include]
-            dict set areas $candidate [meltap::study::area $tiles [dict get $trial driver units] \
-                [dict get $values q1_units] $form [dict get $values bypass] [capacitors $values]]
         }
     }
+    list $least $where
+}
+set choice {}
+set margins [dict create]
+dict for {key found} $banded {
+    set margin [lindex [meltap::study::least_margin [dict get $table $key] $meltap::study::targets] 0]
+    set p1db [lindex [band_margin $found] 0]
+    set margin [expr {min($margin, ($p1db - $meltap::study::p1db_goal) / $meltap::study::p1db_goal)}]
+    dict set margins $key $margin
+    if {[dict get $windows $key open]} {
+        lappend choice [list $key $margin]
+    }
+}
+set choice [lmap pair [lsort -real -decreasing -index 1 $choice] {lindex $pair 0}]
 
-    # Run the mismatch once a configuration, since neither the feedback nor the bypass moves the bias
-    set candidate $folder/${name}_f[lindex $feedbacks 0]_ground
-    if {[file exists $candidate/driver.spice]} {
-        puts "driver_study.tcl: [file tail $candidate], mismatch"
-        lassign [simulate signoff/driver.toml mc $candidate $candidate/mc] mismatch
-        foreach key [dict keys $table ${name}_*] {
-            dict set table $key [dict merge [dict get $table $key] $mismatch]
+# Short one bypass cap_cmim of half A on the chosen candidate, at every corner and crossing
+set shorted [dict create]
+set chosen [lindex $choice 0]
+if {$chosen ne ""} {
+    set path $folder/$chosen
+    set channel [open $path/driver.spice]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    file mkdir $path/shorted/benches
+    set channel [open $path/shorted/driver.spice w]
+    puts $channel [join [meltap::study::shorted $lines] \n]
+    close $channel
+    foreach file {op.sp sparam.sp mc.sp .spiceinit match.inc} {
+        file copy -force $path/benches/$file $path/shorted/benches/$file
+    }
+    dict set cpu shorted [run_all [list [simulate_command signoff/driver.toml sparam $path/shorted $path/shorted/driver] \
+        [simulate_command signoff/crossings.toml sparam $path/shorted $path/shorted/crossings]] "shorted bypass"]
+    foreach config {driver crossings} {
+        if {![catch {read_values $path/shorted/$config} found]} {
+            dict for {row pairs} $found {
+                foreach pair $pairs {
+                    dict lappend shorted $row $pair
+                }
+            }
         }
     }
 }
 
-# Run the attempts at K, with the bypass to ground
-set tried [dict create]
-dict for {name attempt} $attempts {
-    set configuration [dict get $attempt configuration]
-    if {![dict exists $sized $configuration]} {
-        continue
+# Give a candidate's area with the bypass, the damping and every other cap_cmim outside the units
+proc candidate_area {candidate} {
+    global tiles
+    set sizing [dict get $candidate sizing]
+    set driver [dict get $sizing driver]
+    set values [dict get $sizing values]
+    set pieces {}
+    foreach {role piece} [meltap::driver_schematic::capacitors $driver $values] {
+        lassign $piece count farads
+        lappend pieces {*}[lrepeat [expr {2 * $count}] $farads]
     }
-    set base ${configuration}_f[dict get $attempt feedback]
-    set include [expr {[dict exists $includes $base] ? [dict get $includes $base] : ""}]
-    if {[catch {prepare attempt_$name $configuration [dict get $sized $configuration] [dict get $attempt feedback] $attempt \
-            $include} prepared]} {
-        puts "driver_study.tcl: attempt $name refused: $prepared"
-        dict set notes $name $prepared
-        continue
-    }
-    lassign $prepared trial lines include
-    dict set tried $name [run_candidate $folder/attempt_$name $lines $include]
+    meltap::study::area $tiles [dict get $driver units] [dict get $values q1_units] ground [dict get $values bypass] $pieces
 }
 
-# Time one run of each bench at typical on the first candidate, mc over ten samples
-set timing [dict create]
-set first $folder/[lindex [dict keys $table] 0]
-foreach {bench arguments runs} {op {} 1 sparam {} 1 mc {--samples 10} 10} {
-    if {![catch {simulate signoff/driver.toml $bench $first $first/time_$bench --corner typical {*}$arguments} result]} {
-        dict set timing $bench [expr {[lindex $result 1] / $runs}]
-    }
+# Print the screen, then a row of figures for each candidate run fully
+puts ""
+puts [format "%-40s %8s %8s %12s" screened "K" "mu" "max gain dB"]
+dict for {key found} $screen {
+    lassign [meltap::study::worst stability_k $found] k
+    lassign [meltap::study::worst stability_mu $found] mu
+    puts [format "%-40s %8.3f %8.3f %12.2f" $key $k $mu [dict get $gains $key]]
 }
-
-# Print a row of figures for each candidate and attempt
-proc row_text {name found area} {
+proc row_text {key found area} {
     lassign [meltap::study::worst gain $found] gain gain_at
     lassign [meltap::study::worst stability_k $found] k k_at
     lassign [meltap::study::worst stability_mu $found] mu mu_at
-    set iq [lindex [lsearch -inline -index 0 [dict get $found iq] fast_hot_high] 1]
-    set shorted [expr {[dict exists $found shorted_k] ? [format %.3f [tcl::mathfunc::min {*}[lmap pair [dict get $found shorted_k] {lindex $pair 1}]]] : "-"}]
+    set iq [lindex [meltap::study::worst iq $found] 0]
     set mismatch [expr {[dict exists $found mismatch] ? [format %.2f [lindex [meltap::study::worst mismatch $found] 0]] : "-"}]
     set corners [expr {[dict exists $found mismatch_corners] ? [format %.2f [lindex [meltap::study::worst mismatch_corners $found] 0]] : "-"}]
-    set least [expr {[dict exists $found mismatch] ? [format %.3f [lindex [meltap::study::least_margin $found] 0]] : "-"}]
-    format "%-28s %7.2f %-14s %7.3f %-14s %7.3f %-14s %7s %7.2f %7s %7s %8s %8s" $name $gain $gain_at $k $k_at $mu $mu_at \
-        $shorted $iq $mismatch $corners $least [expr {$area eq "" ? "-" : [format %.0f $area]}]
+    set match [dict get $found match]
+    format "%-40s %7.2f %-22s %7.3f %-22s %7.3f %-22s %7.2f %6s %6s %6.2f %6.3f %8.0f" $key $gain $gain_at $k $k_at $mu $mu_at \
+        $iq $mismatch $corners [dict get $match return_loss] [dict get $match collector_q] $area
 }
-set heading [format "%-28s %7s %-14s %7s %-14s %7s %-14s %7s %7s %7s %7s %8s %8s" candidate "gain dB" where K where mu where \
-    "K short" "Iq mA" "mc %" "mc c %" margin "area um2"]
 puts ""
+set heading [format "%-40s %7s %-22s %7s %-22s %7s %-22s %7s %6s %6s %6s %6s %8s" candidate "gain dB" where K where mu where \
+    "Iq mA" "mc %" "mc c %" "RL dB" "node Q" "area um2"]
 puts $heading
-dict for {name found} $table {
-    puts [row_text $name $found [dict get $areas $name]]
+dict for {key found} $table {
+    puts [row_text $key $found [candidate_area [dict get $candidates $key]]]
 }
+
+# Print the band check of the best few, with the gain-change row's estimate at fast_cold
 puts ""
-puts [string map {candidate "attempt  "} $heading]
-dict for {name found} $tried {
-    puts [row_text $name $found ""]
+puts [format "%-40s %-16s %8s %9s %8s %8s" candidate corner GHz "P1dB dBm" "VCE V" "gain dB"]
+dict for {key found} $banded {
+    dict for {corner byfrequency} $found {
+        dict for {frequency figures} $byfrequency {
+            puts [format "%-40s %-16s %8.1f %9.2f %8.3f %8.2f" $key $corner [expr {$frequency / 1e9}] \
+                [dict get $figures p1db_dbm] [dict get $figures vce_peak_v] [dict get $figures gain_db]]
+        }
+    }
+    lassign [band_margin $found] least where
+    puts [format "%s: least P1dB %.2f dBm at %s, least margin to the targets %.3f" $key $least $where [dict get $margins $key]]
+    set window [dict get $windows $key]
+    if {[dict get $window open]} {
+        puts [format "%s: the sizing's load window is open from %.1f to %.1f ohm" $key [dict get $window low] [dict get $window high]]
+    } else {
+        puts "$key: the sizing refuses it: [dict get $window message]"
+    }
+    set cold [dict create]
+    foreach {frequency name} {0.9e9 gain_0p9_db 1.9e9 gain_1p9_db 2.4e9 gain_2p4_db} {
+        catch {dict set cold $frequency [printed $folder/$key/driver/spec/sparam/fast_cold/run.log $name]}
+    }
+    if {[dict exists $found fast_cold] && ![catch {meltap::study::headroom [dict map {frequency figures} [dict get $found fast_cold] {dict get $figures p1db_dbm}] $cold} room]} {
+        puts [format "%s: gain-change row at fast_cold, the output at %.0f dBm of input lies %.2f dB under P1dB at %.1f GHz, against the %.1f dB it needs" \
+            $key $meltap::study::drive_dbm [lindex $room 0] [expr {[lindex $room 1] / 1e9}] $meltap::study::headroom_db]
+    } else {
+        puts "$key: no estimate of the gain-change row at fast_cold"
+    }
 }
-dict for {name message} $notes {
-    puts "refused: $name: $message"
+
+# Print the chosen candidate with and without its bypass shorted, the refusals and the CPU time
+puts ""
+puts "chosen on the gain, K, mu and P1dB targets: [join $choice {, }]"
+if {$chosen ne "" && [dict size $shorted] > 0} {
+    foreach row {stability_k stability_mu} {
+        lassign [meltap::study::worst $row [dict get $table $chosen]] clean clean_at
+        lassign [meltap::study::worst $row $shorted] short short_at
+        puts [format "%s of %s: %.3f at %s, and %.3f at %s with one bypass cap_cmim shorted" $row $chosen $clean $clean_at $short $short_at]
+    }
 }
-set complete [dict filter [meltap::study::choose_forms $table] script {name found} {dict exists $found mismatch}]
-puts "bypass forms chosen on K and gain: [join [dict keys $complete] {, }]"
-puts "shortlist: [join [meltap::study::shortlist $complete 2] {, }]"
-dict for {bench seconds} $timing {
-    puts [format "CPU time of one run of %s at typical, signoff sim included: %.1f s" $bench $seconds]
+dict for {key message} $notes {
+    puts "refused: $key: [lindex [split $message \n] 0]"
+}
+puts "candidates: [dict size $candidates] of the grid screened, [llength $full] run fully, [dict size $banded] band-checked"
+dict for {step seconds} $cpu {
+    puts [format "CPU time of the %s: %.0f s" $step $seconds]
 }

@@ -63,9 +63,12 @@ puts [format "Q0 %d units, Q1 %d units, Q0 target %.3f mA per half at typical, b
     [dict get $block units] [dict get $values q1_units] [expr {[dict get $values target] * 1e3}] [dict get $block drop]]
 puts [format "R1 %.1f ohm (equation (3) gave %.1f ohm), R2 %.1f ohm, R3 %.1f ohm, Q1 collector %.1f ohm, Q2 feed %.0f ohm" \
     [dict get $values r1] [dict get $values r1_equation] [dict get $values r2] [dict get $values r3] [dict get $values collector] [dict get $values q2_feed]]
-puts [format "ballast %.1f ohm and bypass %.3f pF per unit, C1 %.2f pF, DC block %.2f pF, feedback %.0f ohm with %.3f pF" \
-    [dict get $values ballast] [expr {[dict get $values bypass] * 1e12}] [expr {[dict get $values c1] * 1e12}] \
+puts [format "ballast %.1f ohm and bypass %.3f pF per unit, %g times the first rule's %.3f pF, C1 %.2f pF, DC block %.2f pF, feedback %.0f ohm with %.3f pF" \
+    [dict get $values ballast] [expr {[dict get $values bypass] * 1e12}] [dict get $block bypass_factor] \
+    [expr {[dict get $values bypass_rule] * 1e12}] [expr {[dict get $values c1] * 1e12}] \
     [expr {[dict get $values block] * 1e12}] [dict get $block feedback] [expr {[dict get $values feedback_capacitor] * 1e12}]]
+puts [format "stability network: %.1f ohm from each input to vss, base-feed damping %s, collector damping %s" \
+    [dict get $block termination] [meltap::sizing::branch_text $block feed_damping] [meltap::sizing::branch_text $block collector_damping]]
 puts [format "P1dB load: least load for %.1f dBm; VCE load: greatest load for a peak VCE of %.1f V" \
     [expr {$meltap::sizing::p1db_min_dbm + $meltap::sizing::p1db_margin_db}] $meltap::sizing::vce_peak_target]
 
@@ -122,9 +125,13 @@ foreach miss [dict get $transient unmet] {
 
 # Print the ladders, the load per collector and the input's return loss
 puts ""
-puts [format "match: constant-Q limit %.3f at %.4g GHz, collector of one half %.3f pF and %.2f mS at the centre, wiring %.3f pF" \
+puts [format "match: constant-Q limit %.3f at %.4g GHz, collector of one half %.3f pF and %.2f mS at the centre, wiring %.3f pF, node Q %.3f at the load" \
     [dict get $match q] [expr {[dict get $match centre] / 1e9}] [expr {[dict get $match collector_c] * 1e12}] \
-    [expr {[dict get $match collector_g] * 1e3}] [expr {[dict get $match wiring] * 1e12}]]
+    [expr {[dict get $match collector_g] * 1e3}] [expr {[dict get $match wiring] * 1e12}] [dict get $match collector_q]]
+if {[dict get $block collector_damping] > 0} {
+    puts [format "match: the collector's damping branch alone holds %.3f pF and %.2f mS at the centre" \
+        [expr {[dict get $match damping_c] * 1e12}] [expr {[dict get $match damping_g] * 1e3}]]
+}
 foreach side {output input} {
     set ladder [dict get $match $side]
     puts [format "%s ladder: %s, node Q at most %.3f, last shunt %.3f pF of which the device holds %.3f pF" $side \

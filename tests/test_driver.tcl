@@ -203,6 +203,44 @@ test "chooses the differential bypass where the margins are alike, in both order
     }
 } ok
 
+# Screen of the stability study: the candidates that pass the plan's K and mu, the greatest gain
+# first in both orders, then the nearest misses, and a passing candidate with no gain figure
+proc screened_candidate {k mu} {
+    dict create stability_k [list [list fast_cold $k]] stability_mu [list [list fast_cold $mu]] gain {{slow_hot 12.0}}
+}
+set screen [dict create a [screened_candidate 1.2 1.06] b [screened_candidate 1.3 1.08] c [screened_candidate 1.05 1.2] d [screened_candidate 0.9 1.0]]
+foreach {order gains want} {"in order" {a 14.0 b 13.0} {a b c} "in reverse" {a 13.0 b 14.0} {b a c}} {
+    test "takes the screen's passes by gain, $order, then the nearest miss" {
+        set chosen [meltap::study::screened $screen [dict merge $gains {c 20.0 d 20.0}] 3]
+        expr {$chosen eq $want ? 1 : [error $chosen]}
+    } ok
+}
+test "takes a candidate just at the plan's K and mu as a pass" {
+    meltap::study::screened [dict create e [screened_candidate 1.1 1.05]] {e 10.0} 1
+} ok
+test "fails on a passing candidate with no gain figure" {
+    meltap::study::screened $screen {a 14.0} 3
+} error "*no gain figure of the candidate b*"
+test "gives a K just under the plan's target a negative margin" {
+    expr {[lindex [meltap::study::least_margin [screened_candidate 1.099 1.2] [dict filter $meltap::study::targets key stability_k stability_mu]] 0] < 0 ? 1 : [error "not negative"]}
+} ok
+
+# Headroom of the gain-change row by hand: 7.0 dBm of P1dB with 15 dB of gain leaves 2.0 dB at
+# 0.9 GHz, and 6.5 dBm with 16 dB leaves 0.5 dB at 2.4 GHz, the least, in both orders
+foreach {order p1db} {"in order" {0.9e9 7.0 2.4e9 6.5} "in reverse" {2.4e9 6.5 0.9e9 7.0}} {
+    test "gives the least headroom under P1dB, $order" {
+        lassign [meltap::study::headroom $p1db {0.9e9 15.0 2.4e9 16.0}] room frequency
+        near $room 0.5 1e-9
+        expr {$frequency == 2.4e9 ? 1 : [error $frequency]}
+    } ok
+}
+test "fails the headroom with no gain at a frequency" {
+    meltap::study::headroom {0.9e9 7.0 1.9e9 6.0} {0.9e9 15.0}
+} error "*no gain at 1.9 GHz*"
+test "fails the headroom with no P1dB" {
+    meltap::study::headroom {} {0.9e9 15.0}
+} error "*no P1dB*"
+
 # Area by hand: two 64-unit arrays, the 8-replica mirror, four units, the switch and one 10 um cap_cmim
 set tiles {array_64 98907 array_32 44058 mirror_8 22823 mirror_4 13790 unit 1433 enable 1909}
 set ten [meltap::unit_hbt::cmim_farads 10.0]
@@ -215,12 +253,19 @@ test "takes the units' plates out and adds the pair caps for the differential by
     set ground [meltap::study::area $tiles 64 8 ground 0.6e-12 {}]
     near [meltap::study::area $tiles 64 8 differential 0.6e-12 {}] [expr {$ground - 128 * $plate * $plate + 64 * $pair * $pair}] 1e-6
 } ok
+test "adds the larger bypass's plates to the built arrays' area" {
+    set built [dict merge $tiles {bypass 0.6e-12}]
+    set plate [meltap::unit_hbt::cmim_side 2.4e-12]
+    set first [meltap::unit_hbt::cmim_side 0.6e-12]
+    near [meltap::study::area $built 64 8 ground 2.4e-12 {}] \
+        [expr {[meltap::study::area $tiles 64 8 ground 0.6e-12 {}] + 128 * ($plate * $plate - $first * $first)}] 1e-6
+} ok
 test "fails on a unit count with no tile area" {
     meltap::study::area $tiles 16 8 ground 0.6e-12 {}
 } error "*array_16*"
 
 # Run a bench's deck on a stand-in driver, with the include of the ladders replaced, as signoff would
-proc bench_run {name deck standin figures} {
+proc bench_run {name deck standin figures {ladders ladders.inc}} {
     global root scratch
     set channel [open $root/benches/$deck]
     set lines [split [read $channel] \n]
@@ -228,7 +273,7 @@ proc bench_run {name deck standin figures} {
     set channel [open $root/tests/cases/study/$standin]
     set cells [read $channel]
     close $channel
-    set channel [open $root/tests/cases/study/ladders.inc]
+    set channel [open $root/tests/cases/study/$ladders]
     set ladders [read $channel]
     close $channel
     set text [list [lindex $lines 0] ".param vdd=1.2" $cells]
@@ -253,11 +298,12 @@ test "gives half B's excess a negative mismatch" {
 } ok
 
 # S-parameters of the stand-in by hand: each half's admittances, halved for both halves in series
-# at each balun, give S with 50 ohm ports; K, mu and the gain follow on the bench's own grid
+# at each balun, give S with 50 ohm ports, and a shunt conductance of a ladder adds to the
+# balun's side of its port; K, mu and the gain follow on the bench's own grid
 proc complex {re {im 0.0}} {
     math::complexnumbers::complex $re $im
 }
-proc standin_s {frequency} {
+proc standin_s {frequency {input 0.0} {output 0.0}} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set feedback [math::complexnumbers::/ [complex 1.0] [complex 400.0 [expr {-1.0 / ($omega * 2e-12)}]]]
     set y11 [math::complexnumbers::+ [complex [expr {1.0 / 120}] [expr {$omega * 0.8e-12}]] $feedback]
@@ -267,6 +313,8 @@ proc standin_s {frequency} {
     foreach name {y11 y12 y21 y22} {
         set $name [math::complexnumbers::* [set $name] [complex 25.0]]
     }
+    set y11 [math::complexnumbers::+ $y11 [complex [expr {50.0 * $input}]]]
+    set y22 [math::complexnumbers::+ $y22 [complex [expr {50.0 * $output}]]]
     set one [complex 1.0]
     set det [math::complexnumbers::- [math::complexnumbers::* [math::complexnumbers::+ $one $y11] [math::complexnumbers::+ $one $y22]] \
         [math::complexnumbers::* $y12 $y21]]
@@ -278,6 +326,14 @@ proc standin_s {frequency} {
     set s21 [math::complexnumbers::/ [math::complexnumbers::* [complex -2.0] $y21] $det]
     list $s11 $s12 $s21 $s22
 }
+proc standin_stability {s11 s12 s21 s22} {
+    set delta [math::complexnumbers::- [math::complexnumbers::* $s11 $s22] [math::complexnumbers::* $s12 $s21]]
+    set loop [expr {[math::complexnumbers::mod $s12] * [math::complexnumbers::mod $s21]}]
+    set k [expr {(1.0 - [math::complexnumbers::mod $s11] ** 2 - [math::complexnumbers::mod $s22] ** 2 \
+        + [math::complexnumbers::mod $delta] ** 2) / (2.0 * $loop)}]
+    set far [math::complexnumbers::- $s22 [math::complexnumbers::* [math::complexnumbers::conj $s11] $delta]]
+    list $k [expr {(1.0 - [math::complexnumbers::mod $s11] ** 2) / ([math::complexnumbers::mod $far] + $loop)}]
+}
 proc standin_figures {} {
     set k Inf
     set mu Inf
@@ -285,18 +341,18 @@ proc standin_figures {} {
     for {set index 0} {$index <= 80} {incr index} {
         set frequency [expr {1e8 * pow(10.0, $index / 40.0)}]
         lassign [standin_s $frequency] s11 s12 s21 s22
-        set delta [math::complexnumbers::- [math::complexnumbers::* $s11 $s22] [math::complexnumbers::* $s12 $s21]]
-        set loop [expr {[math::complexnumbers::mod $s12] * [math::complexnumbers::mod $s21]}]
-        set k [expr {min($k, (1.0 - [math::complexnumbers::mod $s11] ** 2 - [math::complexnumbers::mod $s22] ** 2 \
-            + [math::complexnumbers::mod $delta] ** 2) / (2.0 * $loop))}]
-        set far [math::complexnumbers::- $s22 [math::complexnumbers::* [math::complexnumbers::conj $s11] $delta]]
-        set mu [expr {min($mu, (1.0 - [math::complexnumbers::mod $s11] ** 2) / ([math::complexnumbers::mod $far] + $loop))}]
+        lassign [standin_stability $s11 $s12 $s21 $s22] point_k point_mu
+        set k [expr {min($k, $point_k)}]
+        set mu [expr {min($mu, $point_mu)}]
         if {$frequency >= 0.8e9 * (1 - 1e-9) && $frequency <= 2.4e9 * (1 + 1e-9)} {
             set gain [expr {min($gain, 20.0 * log10([math::complexnumbers::mod $s21]))}]
         }
     }
     list $k $mu $gain
 }
+
+# Compare the least K, mu and gain with the hand values. The ladders of ladders.inc are near
+# shorts, so ports 1 and 2 and ports 3 and 4 see the same stand-in.
 test "gives K, mu and the least gain of a stand-in as by hand" {
     lassign [standin_figures] k mu gain
     set figures [bench_run sparam sparam.sp standin.spice {k_min mu_min gain_min_db}]
@@ -305,6 +361,61 @@ test "gives K, mu and the least gain of a stand-in as by hand" {
     near [dict get $figures k_min] $k [expr {1e-3 * abs($k)}]
     near [dict get $figures mu_min] $mu [expr {1e-3 * abs($mu)}]
     near [dict get $figures gain_min_db] $gain 0.01
+} ok
+
+# Compare the least K and mu and those at 1.9 GHz, and mu and |S22| at 8 GHz, with the hand values
+# of the stand-in at its own ports and through ladders_shunt.inc, whose 200 and 100 ohm shunts move
+# K and mu. The deck interpolates between its grid points, about 1e-5 off the exact values here.
+# The stand-in's input and output differ, so mu with ports 3 and 4 swapped lies far outside the
+# tolerance.
+# Maximum gain of the stand-in by hand on the bench's grid in the band: the available gain where K
+# passes 1, |S21|/|S12| (K - sqrt(K^2 - 1)), and the stable gain |S21|/|S12| where it does not
+test "gives the least maximum gain of a stand-in as by hand" {
+    set least Inf
+    for {set index 0} {$index <= 80} {incr index} {
+        set frequency [expr {1e8 * pow(10.0, $index / 40.0)}]
+        if {$frequency < 0.8e9 * (1 - 1e-9) || $frequency > 2.4e9 * (1 + 1e-9)} {
+            continue
+        }
+        lassign [standin_s $frequency] s11 s12 s21 s22
+        set k [lindex [standin_stability $s11 $s12 $s21 $s22] 0]
+        set ratio [expr {[math::complexnumbers::mod $s21] / [math::complexnumbers::mod $s12]}]
+        set gain [expr {$k >= 1 ? $ratio * ($k - sqrt($k * $k - 1.0)) : $ratio}]
+        set least [expr {min($least, 10.0 * log10($gain))}]
+    }
+    set figures [bench_run sparam_maximum sparam.sp standin.spice {gain_max_db}]
+    puts [format "    least maximum gain %.3f dB against %.3f dB by hand" [dict get $figures gain_max_db] $least]
+    near [dict get $figures gain_max_db] $least 0.01
+} ok
+test "gives K and mu of a stand-in at its own ports and through lossy ladders as by hand" {
+    set figures [bench_run sparam_shunt sparam.sp standin.spice \
+        {k_min mu_min k_port_1p9 mu_port_1p9 k_ladder_1p9 mu_ladder_8g s22_ladder_8g} ladders_shunt.inc]
+    lassign [standin_figures] least_k least_mu
+    lassign [standin_s 1.9e9] s11 s12 s21 s22
+    lassign [standin_stability $s11 $s12 $s21 $s22] k mu
+    set swapped [lindex [standin_stability $s22 $s21 $s12 $s11] 1]
+    lassign [standin_s 1.9e9 [expr {1.0 / 200}] [expr {1.0 / 100}]] s11 s12 s21 s22
+    set ladder_k [lindex [standin_stability $s11 $s12 $s21 $s22] 0]
+    lassign [standin_s 8e9 [expr {1.0 / 200}] [expr {1.0 / 100}]] s11 s12 s21 s22
+    set ladder_mu [lindex [standin_stability $s11 $s12 $s21 $s22] 1]
+    set ladder_s22 [math::complexnumbers::mod $s22]
+    puts [format "    least K %.4f against %.4f and mu %.4f against %.4f at the ports" \
+        [dict get $figures k_min] $least_k [dict get $figures mu_min] $least_mu]
+    puts [format "    at the ports K %.4f against %.4f, mu %.4f against %.4f, and %.4f with the ports swapped" \
+        [dict get $figures k_port_1p9] $k [dict get $figures mu_port_1p9] $mu $swapped]
+    puts [format "    through the ladders K %.4f against %.4f, mu at 8 GHz %.4f against %.4f, |S22| %.4f against %.4f by hand" \
+        [dict get $figures k_ladder_1p9] $ladder_k [dict get $figures mu_ladder_8g] $ladder_mu \
+        [dict get $figures s22_ladder_8g] $ladder_s22]
+    near [dict get $figures k_min] $least_k [expr {1e-3 * abs($least_k)}]
+    near [dict get $figures mu_min] $least_mu [expr {1e-3 * abs($least_mu)}]
+    near [dict get $figures k_port_1p9] $k [expr {1e-3 * abs($k)}]
+    near [dict get $figures mu_port_1p9] $mu [expr {1e-3 * abs($mu)}]
+    near [dict get $figures k_ladder_1p9] $ladder_k [expr {1e-3 * abs($ladder_k)}]
+    near [dict get $figures mu_ladder_8g] $ladder_mu [expr {1e-3 * abs($ladder_mu)}]
+    near [dict get $figures s22_ladder_8g] $ladder_s22 [expr {1e-3 * $ladder_s22}]
+    if {abs($swapped - $mu) <= 0.01 * abs($mu) || abs($ladder_k - $k) <= 0.01 * abs($k)} {
+        error "the stand-in does not tell swapped ports, or the ladders, from the block's ports"
+    }
 } ok
 
 
@@ -327,8 +438,9 @@ proc printed {log name} {
 
 # Gain at 1.9 GHz by hand from gm, the load and the feedback: the bypassed ballasts set the
 # emitter impedance, the ladder's load per collector stands in parallel with the feedback, the
-# feedback sets the input's conductance by Miller's theorem, and a perfect input match is taken,
-# so the hand value sits above the bench by the input's mismatch loss, 0.8 dB at 1.9 GHz
+# feedback sets the input's conductance by Miller's theorem, the termination and the base-feed
+# damping add theirs, and a perfect input match is taken, so the hand value sits above the bench
+# by the input's mismatch loss
 test "gives the gain at 1.9 GHz within 1.5 dB of the hand value" {
     set collector [expr {1e-3 * [printed [released_run op op]/spec/op/typical/run.log q0_a_ma]}]
     set gain [printed [released_run sparam sparam]/spec/sparam/typical/run.log gain_1p9_db]
@@ -342,12 +454,39 @@ test "gives the gain at 1.9 GHz within 1.5 dB of the hand value" {
     set load [math::complexnumbers::complex {*}[dict get $sized match output loads 1.9e9]]
     set feedback [complex [dict get $released_driver feedback] [expr {-1.0 / ($omega * [dict get $released_values feedback_capacitor])}]]
     set both [math::complexnumbers::/ [math::complexnumbers::* $load $feedback] [math::complexnumbers::+ $load $feedback]]
+    if {[dict get $released_driver collector_damping] > 0} {
+        set shunt [complex [dict get $released_driver collector_damping] [expr {-1.0 / ($omega * [dict get $released_driver collector_damping_capacitor])}]]
+        set both [math::complexnumbers::/ [math::complexnumbers::* $both $shunt] [math::complexnumbers::+ $both $shunt]]
+    }
     set voltage_gain [math::complexnumbers::* $transconductance $both]
-    set input [math::complexnumbers::real [math::complexnumbers::/ [math::complexnumbers::+ [complex 1.0] $voltage_gain] $feedback]]
+    set input [expr {[math::complexnumbers::real [math::complexnumbers::/ [math::complexnumbers::+ [complex 1.0] $voltage_gain] $feedback]] \
+        + 1.0 / [dict get $released_driver termination]}]
+    if {[dict get $released_driver feed_damping] > 0} {
+        set damping [complex [dict get $released_driver feed_damping] [expr {-1.0 / ($omega * [dict get $released_driver feed_damping_capacitor])}]]
+        set input [expr {$input + [math::complexnumbers::real [math::complexnumbers::/ [complex 1.0] $damping]]}]
+    }
     set output [math::complexnumbers::real [math::complexnumbers::/ [complex 1.0] $load]]
     set hand [expr {10.0 * log10([math::complexnumbers::mod $voltage_gain] ** 2 * $output / $input)}]
     puts [format "    gain at 1.9 GHz %.2f dB against %.2f dB by hand" $gain $hand]
     near $gain $hand 1.5
+} ok
+
+# Hold K and mu through the ladders to the block's own ports on one run of the released schematic.
+# K does not move with a lossless ladder. Above about 6 GHz the ladders pass nothing, so mu
+# through them is one over |S22|.
+puts "  (running sparam on the released schematic at typical for K and mu)"
+set ports_log [released_run sparam_ports sparam]/spec/sparam/typical/run.log
+test "holds K through the ladders to K at the block's ports at 1.9 GHz" {
+    set ladder [printed $ports_log k_ladder_1p9]
+    set port [printed $ports_log k_port_1p9]
+    puts [format "    K at 1.9 GHz %.4f through the ladders against %.4f at the block's ports" $ladder $port]
+    near $ladder $port 0.001
+} ok
+test "holds mu through the ladders at 8 GHz to one over the magnitude of S22" {
+    set mu [printed $ports_log mu_ladder_8g]
+    set s22 [printed $ports_log s22_ladder_8g]
+    puts [format "    mu at 8 GHz %.5f through the ladders against %.5f, one over |S22| of %.5f" $mu [expr {1.0 / $s22}] $s22]
+    near $mu [expr {1.0 / $s22}] 0.001
 } ok
 
 # Mismatch sigma against the averaging formula of the architecture document: 0.75 % at 32 + 4

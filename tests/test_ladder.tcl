@@ -60,6 +60,31 @@ test "ladder's inner node Q leaves out the device's node" {
 test "ladder refuses a count whose Q is over the limit" {meltap::ladder::equal 50 174.2 0.866 $centre 2} error "*2 sections give a Q of*3 is the fewest*"
 test "ladder refuses equal sections stepping down" {meltap::ladder::equal 174.2 50 0.866 $centre} error "*steps up from 174.2 ohm*"
 
+# Check the step down at the centre
+# 50/20 = 2.5 in five steps of 1.20112, so each section's Q is 0.44846. The first shunt C, on 50 ohm,
+# is 0.44846/(w 50) = 1.0300 pF and the first series L, on 41.628 ohm, is 0.44846 x 41.628/w = 2.1437 nH.
+# The leading L and the trailing C at their least values move 20 ohm by under 0.01 ohm.
+test "ladder's step down gives 20 ohm real at the centre" {
+    set down [meltap::ladder::step_down 50 20 0.866 $centre 5]
+    near [llength $down] 12 0
+    near [lindex $down 1 1] 1.0300e-12 1e-15
+    near [lindex $down 2 1] 2.1437e-9 1e-12
+    lassign [meltap::ladder::impedance $down 50 $centre] re im
+    puts [format "    step down to %.4f %+.4fj ohm" $re $im]
+    near $re 20.0 0.01
+    near $im 0.0 0.01
+} ok
+test "ladder's step down begins with a series L and ends with a shunt C" {
+    meltap::ladder::check [meltap::ladder::step_down 50 20 0.866 $centre 5]
+} ok
+test "ladder refuses a step down to more than the port" {meltap::ladder::step_down 50 60 0.866 $centre 3} error "*step down from 50.0 ohm needs less than*"
+test "ladder refuses a step down to the port's own resistance" {meltap::ladder::step_down 50 50 0.866 $centre 3} error "*step down*"
+test "ladder refuses a step down whose Q is over the limit" {meltap::ladder::step_down 50 10 0.866 $centre 2} error "*2 sections down give a Q of*"
+test "ladder takes a step down just under its Q limit" {meltap::ladder::step_down 50 [expr {50 / (1 + 0.865 ** 2) ** 2}] 0.866 $centre 2} ok
+test "ladder refuses a step down just past its Q limit" {meltap::ladder::step_down 50 [expr {50 / (1 + 0.867 ** 2) ** 2}] 0.866 $centre 2} error "*over the limit*"
+test "ladder refuses a step down of no sections" {meltap::ladder::step_down 50 20 0.866 $centre 0} error "*not a whole number of sections*"
+test "ladder refuses a step down to a garbled resistance" {meltap::ladder::step_down 50 twenty 0.866 $centre 3} error "*device end's resistance is 'twenty'*"
+
 # Check series_parallel and deviation by hand
 # 60 + j80 ohm is 60 ohm in series and 10000/60 = 166.667 ohm in parallel. Against 120 ohm the
 # series side is worse, |ln 0.5| = 0.69315; against 80 ohm the parallel side, ln 2.08333 = 0.73397.

@@ -8,7 +8,9 @@ T {Both halves of the driver, A on inp and outp, B on inn and outn. Sizes come f
 Tcl dict meltap_sizes, which scripts/driver_schematic.tcl sets from the sizing's generated dict.
 Q0 and Q1 are unit HBT tiles, one instance vector per unit count, and the vectors of the other
 counts are left out of the netlist (meltap_sizes units and replicas). The units' bypass runs
-to ground inside each tile. Every rppd body and every unit's substrate sits on vss.} 80 -420 0 0 0.3 0.3 {}
+to ground inside each tile. Every rppd body and every unit's substrate sits on vss.
+The stability network terminates each input pin in an rppd to vss and damps each base feed and
+each collector with an rppd and cap_cmim to vss; a branch at zero is left out of the netlist.} 80 -420 0 0 0.3 0.3 {}
 C {iopin.sym} 100 -200 0 0 {name=p_inp lab=inp}
 C {iopin.sym} 100 -160 0 0 {name=p_inn lab=inn}
 C {iopin.sym} 100 -120 0 0 {name=p_outp lab=outp}
@@ -335,3 +337,113 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1400 1670 0 0 {name=l108 lab=q2c_b}
 C {lab_pin.sym} 1400 1730 0 0 {name=l109 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=RTA
+w="tcleval([dict get $meltap_sizes termination_w]u)"
+l="tcleval([dict get $meltap_sizes termination_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 470 0 0 {name=l111 lab=inp}
+C {lab_pin.sym} 1500 530 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RDFA
+w="tcleval([dict get $meltap_sizes feed_damping_w]u)"
+l="tcleval([dict get $meltap_sizes feed_damping_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes feed_damping] == 0\}])"
+}
+C {lab_pin.sym} 1600 470 0 0 {name=l113 lab=feed_a}
+C {lab_pin.sym} 1600 530 0 0 {name=l114 lab=df_a}
+C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=CDFA[1:0]
+model=cap_cmim
+w="tcleval([dict get $meltap_sizes feed_damping_capacitor_side]u)"
+l="tcleval([dict get $meltap_sizes feed_damping_capacitor_side]u)"
+m=1
+spiceprefix=X
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes feed_damping] == 0\}])"
+}
+C {lab_pin.sym} 1700 470 0 0 {name=l115 lab=df_a}
+C {lab_pin.sym} 1700 530 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 500 0 0 {name=RDCA
+w="tcleval([dict get $meltap_sizes collector_damping_w]u)"
+l="tcleval([dict get $meltap_sizes collector_damping_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes collector_damping] == 0\}])"
+}
+C {lab_pin.sym} 1800 470 0 0 {name=l117 lab=outp}
+C {lab_pin.sym} 1800 530 0 0 {name=l118 lab=dc_a}
+C {sg13g2_pr/cap_cmim.sym} 1900 500 0 0 {name=CDCA
+model=cap_cmim
+w="tcleval([dict get $meltap_sizes collector_damping_capacitor_side]u)"
+l="tcleval([dict get $meltap_sizes collector_damping_capacitor_side]u)"
+m=1
+spiceprefix=X
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes collector_damping] == 0\}])"
+}
+C {lab_pin.sym} 1900 470 0 0 {name=l119 lab=dc_a}
+C {lab_pin.sym} 1900 530 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RTB
+w="tcleval([dict get $meltap_sizes termination_w]u)"
+l="tcleval([dict get $meltap_sizes termination_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 1670 0 0 {name=l121 lab=inn}
+C {lab_pin.sym} 1500 1730 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/rppd.sym} 1600 1700 0 0 {name=RDFB
+w="tcleval([dict get $meltap_sizes feed_damping_w]u)"
+l="tcleval([dict get $meltap_sizes feed_damping_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes feed_damping] == 0\}])"
+}
+C {lab_pin.sym} 1600 1670 0 0 {name=l123 lab=feed_b}
+C {lab_pin.sym} 1600 1730 0 0 {name=l124 lab=df_b}
+C {sg13g2_pr/cap_cmim.sym} 1700 1700 0 0 {name=CDFB[1:0]
+model=cap_cmim
+w="tcleval([dict get $meltap_sizes feed_damping_capacitor_side]u)"
+l="tcleval([dict get $meltap_sizes feed_damping_capacitor_side]u)"
+m=1
+spiceprefix=X
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes feed_damping] == 0\}])"
+}
+C {lab_pin.sym} 1700 1670 0 0 {name=l125 lab=df_b}
+C {lab_pin.sym} 1700 1730 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 1700 0 0 {name=RDCB
+w="tcleval([dict get $meltap_sizes collector_damping_w]u)"
+l="tcleval([dict get $meltap_sizes collector_damping_l]u)"
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes collector_damping] == 0\}])"
+}
+C {lab_pin.sym} 1800 1670 0 0 {name=l127 lab=outn}
+C {lab_pin.sym} 1800 1730 0 0 {name=l128 lab=dc_b}
+C {sg13g2_pr/cap_cmim.sym} 1900 1700 0 0 {name=CDCB
+model=cap_cmim
+w="tcleval([dict get $meltap_sizes collector_damping_capacitor_side]u)"
+l="tcleval([dict get $meltap_sizes collector_damping_capacitor_side]u)"
+m=1
+spiceprefix=X
+spice_ignore="tcleval([expr \{[dict get $meltap_sizes collector_damping] == 0\}])"
+}
+C {lab_pin.sym} 1900 1670 0 0 {name=l129 lab=dc_b}
+C {lab_pin.sym} 1900 1730 0 0 {name=l130 lab=vss}

@@ -14,8 +14,10 @@ namespace eval meltap::sizing {
     variable iq_floor 24.0e-3
     variable current_aim 0.005
 
-    # Resistor widths in um, R1 wide for matching between the halves
-    variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 q2_feed 0.5 feedback 2.0 ballast 1.0 stopper 2.0}
+    # Resistor widths in um, R1 wide for matching between the halves. The stability network's
+    # rppd are wide so that their few ohms stay clear of the shortest strip and its contact heads.
+    variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 q2_feed 0.5 feedback 2.0 ballast 1.0 stopper 2.0
+        termination 25.0 feed_damping 120.0 collector_damping 25.0}
 
     # About 1 pF from Q1's base to vss keeps the base feed's RF off the replica, and as much on
     # Q2's collector keeps Q2's RF current out of its feed resistor, whose node would swing into saturation
@@ -101,6 +103,7 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
         lappend lines "XCQ1 b1 0 cap_cmim w=${side}u l=${side}u m=1"
         set side [meltap::unit_hbt::cmim_side $q2_collector_capacitance]
         lappend lines "XCQ2 y3 0 cap_cmim w=${side}u l=${side}u m=1"
+        lappend lines {*}[damping_lines XDF b0 feed_damping $driver] {*}[damping_lines XDC c0 collector_damping $driver]
     }
     set collector [dict get $values collector]
     lappend lines "VQ1 x x1 0"
@@ -119,6 +122,29 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
         lappend lines "XQ0_$index c0 b0 0 unit"
     }
     return $lines
+}
+
+# Write a damping branch from a node to vss, an rppd in series with cap_cmim in equal pieces of at
+# most one cap_cmim, or nothing where the branch is left out
+proc meltap::sizing::damping_lines {name node branch driver} {
+    set ohms [dict get $driver $branch]
+    set farads [dict get $driver ${branch}_capacitor]
+    if {$ohms == 0} {
+        return {}
+    }
+    set lines [list [rppd_line ${name}R $node ${name}_s $branch $ohms]]
+    set count [expr {int(ceil($farads / $meltap::unit_hbt::cmim_max - 1e-9))}]
+    set side [meltap::unit_hbt::cmim_side [expr {$farads / $count}]]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines [format "%sC%d %s_s 0 cap_cmim w=%gu l=%gu m=1" $name $index $name $side $side]
+    }
+    return $lines
+}
+
+# Write C1, the DC block from the input node to the base feed, and the termination on the input node
+proc meltap::sizing::input_lines {driver values node} {
+    list "C1 x 0 [dict get $values c1]" "Cblock $node b0 [dict get $values block]" \
+        [rppd_line XRT $node 0 termination [dict get $driver termination]]
 }
 
 # Netlist of one half for signal, with the testbench's ideal choke and a load on the collector
@@ -143,7 +169,7 @@ proc meltap::sizing::half_subcircuit {driver values} {
         expr {$line eq "VQ0 vcc c0 0" ? "VQ0 out c0 0" : $line}
     }]
     concat [lrange $lines 0 $end] [list ".subckt half vcc vbias out drive"] $body \
-        [list "C1 x 0 [dict get $values c1]" "Cblock drive b0 [dict get $values block]" .ends]
+        [input_lines $driver $values drive] [list .ends]
 }
 
 # Deck of one half at an operating point, printing every figure the sizing reads

@@ -11,11 +11,15 @@ namespace eval meltap::driver_schematic {
     # capacitor and of Q2's feed resistor, which the sizes split evenly
     variable unit_counts {32 64}
     variable replica_counts {4 8}
-    variable pieces {c1 3 block 3 feedback_capacitor 2 q2_feed 2}
+    variable pieces {c1 3 block 3 feedback_capacitor 2 q2_feed 2 feed_damping_capacitor 2 collector_damping_capacitor 1}
+
+    # Damping branches of the stability network, which the drawing leaves out at zero
+    variable branches {feed_damping collector_damping}
 }
 
 # Give the schematic's sizes from the generated dict's driver and values and the enable switch's dict
 proc meltap::driver_schematic::sizes {driver values enable} {
+    variable branches
     variable unit_counts
     variable replica_counts
     variable pieces
@@ -36,10 +40,23 @@ proc meltap::driver_schematic::sizes {driver values enable} {
     dict set sizes units $units
     dict set sizes replicas $replicas
 
-    # Size each rppd, Q2's feed in equal straight segments
+    # Size each rppd, Q2's feed in equal straight segments, and each damping branch that is drawn.
+    # A branch left out keeps its branch's value of zero for the netlist's test and the
+    # smallest rppd and cap_cmim as stand-in sizes, which the netlist does not hold.
     set ohms [dict create r1 [dict get $values r1] collector [dict get $values collector] \
         q2_feed [expr {[dict get $values q2_feed] / [dict get $pieces q2_feed]}] \
-        r2 [dict get $values r2] r3 [dict get $values r3] feedback [dict get $driver feedback]]
+        r2 [dict get $values r2] r3 [dict get $values r3] feedback [dict get $driver feedback] \
+        termination [dict get $driver termination]]
+    foreach branch $branches {
+        dict set sizes $branch [dict get $driver $branch]
+        if {[dict get $driver $branch] > 0} {
+            dict set ohms $branch [dict get $driver $branch]
+        } else {
+            dict set sizes ${branch}_w 1
+            dict set sizes ${branch}_l 1
+            dict set sizes ${branch}_capacitor_side $meltap::unit_hbt::cmim_min_side
+        }
+    }
     dict for {role value} $ohms {
         if {[catch {meltap::sizing::rppd $role $value} size]} {
             error "driver schematic: $role: $size"
@@ -50,9 +67,9 @@ proc meltap::driver_schematic::sizes {driver values enable} {
     }
 
     # Size each cap_cmim, split into equal squares
-    dict for {role piece} [capacitors $values] {
+    dict for {role piece} [capacitors $driver $values] {
         lassign $piece count farads
-        if {[catch {meltap::unit_hbt::cmim_side $farads} side]} {
+        if {[catch {meltap::unit_hbt::cmim_side $farads $role} side]} {
             error "driver schematic: $role in $count pieces: $side"
         }
         dict set sizes ${role}_side $side
@@ -61,12 +78,18 @@ proc meltap::driver_schematic::sizes {driver values enable} {
 }
 
 # Give each cap_cmim of one half outside the units, as its role, its count of equal pieces and
-# the capacitance of each piece
-proc meltap::driver_schematic::capacitors {values} {
+# the capacitance of each piece, with each damping branch that is drawn
+proc meltap::driver_schematic::capacitors {driver values} {
     variable pieces
+    variable branches
     set farads [dict create c1 [dict get $values c1] block [dict get $values block] \
         feedback_capacitor [dict get $values feedback_capacitor] \
         q1_base $meltap::sizing::q1_base_capacitance q2_collector $meltap::sizing::q2_collector_capacitance]
+    foreach branch $branches {
+        if {[dict get $driver $branch] > 0} {
+            dict set farads ${branch}_capacitor [dict get $driver ${branch}_capacitor]
+        }
+    }
     dict map {role value} $farads {
         set count [expr {[dict exists $pieces $role] ? [dict get $pieces $role] : 1}]
         list $count [expr {$value / $count}]
@@ -83,8 +106,10 @@ proc meltap::driver_schematic::netlist {root driver values enable scratch name} 
 # no ideal element, and give its lines
 proc meltap::driver_schematic::check {lines sizes} {
     variable ports
+    variable pieces
     set top 0
     set counts [dict create q0a 0 q0b 0 q1a 0 q1b 0]
+    set network [dict create rta 0 rtb 0 rdfa 0 rdfb 0 rdca 0 rdcb 0 cdfa 0 cdfb 0 cdca 0 cdcb 0]
     set found 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -112,6 +137,12 @@ proc meltap::driver_schematic::check {lines sizes} {
         if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq "unit_hbt"} {
             dict incr counts q$stage$half
         }
+        if {[regexp {^x(rt|rdf|rdc)([ab])$} $first -> role half]} {
+            dict incr network $role$half
+        }
+        if {[lindex $words 3] eq "cap_cmim" && [regexp {^d([fc])_([ab])$} [lindex $words 1] -> kind half]} {
+            dict incr network cd$kind$half
+        }
     }
     if {$found != 1} {
         error "driver schematic: the netlist holds $found subckts named driver"
@@ -121,6 +152,22 @@ proc meltap::driver_schematic::check {lines sizes} {
     dict for {key count} $want {
         if {[dict get $counts $key] != $count} {
             error "driver schematic: [string toupper [string range $key 0 1]] of half [string toupper [string index $key 2]] has [dict get $counts $key] units, not $count"
+        }
+    }
+
+    # Require the termination on each input and each damping branch that the sizes draw
+    foreach half {a b} {
+        dict for {role branch} {rt termination rdf feed_damping rdc collector_damping} {
+            set want [expr {$branch eq "termination" || [dict get $sizes $branch] > 0}]
+            if {[dict get $network $role$half] != $want} {
+                error "driver schematic: half [string toupper $half] holds [dict get $network $role$half] rppd of its $branch, not $want"
+            }
+        }
+        foreach {kind branch} {f feed_damping c collector_damping} {
+            set want [expr {[dict get $sizes $branch] > 0 ? [dict get $pieces ${branch}_capacitor] : 0}]
+            if {[dict get $network cd$kind$half] != $want} {
+                error "driver schematic: half [string toupper $half] holds [dict get $network cd$kind$half] cap_cmim of its $branch, not $want"
+            }
         }
     }
     return $lines

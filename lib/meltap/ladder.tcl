@@ -14,6 +14,10 @@ namespace eval meltap::ladder {
     variable weight 10.0
     variable reach 0.5
     variable resolution 1e-4
+
+    # Least element values of a step down's leading L and trailing C, far under the band's reactances
+    variable least_l 1e-12
+    variable least_c 1e-15
 }
 
 # Refuse anything but a finite positive number, and give it as a double
@@ -134,6 +138,42 @@ proc meltap::ladder::equal {from to q_max centre {count {}}} {
         lappend elements [list L [expr {$q * $r / $omega}]] [list C [expr {$q / ($omega * $next)}]]
         set r $next
     }
+    return $elements
+}
+
+# Equal low-pass sections stepping down from the port, each a shunt C on its high side and a series
+# L on its low side, between a leading series L and a trailing shunt C at the device, both of the
+# least value, which the search grows. A low-pass ladder that begins with a series L and ends with the
+# device's shunt C so starts a step down to a device under the port's resistance.
+proc meltap::ladder::step_down {from to q_max centre count} {
+    variable least_l
+    variable least_c
+    set from [positive "the port end's resistance" $from]
+    set to [positive "the device end's resistance" $to]
+    set q_max [positive "the Q limit" $q_max]
+    set centre [positive "the centre" $centre]
+    if {$from <= $to} {
+        error "ladder: a step down from $from ohm needs less than $from ohm at the device, not $to ohm"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ladder: the count is '$count', not a whole number of sections"
+    }
+    set step [expr {pow($from / $to, 1.0 / $count)}]
+    set q [expr {sqrt($step - 1.0)}]
+    if {$q > $q_max * (1.0 + 1e-12)} {
+        error [format "ladder: %d sections down give a Q of %.4f, over the limit of %g" $count $q $q_max]
+    }
+
+    # Build each section from the port's side
+    set omega [expr {2.0 * acos(-1) * $centre}]
+    set elements [list [list L $least_l]]
+    set r $from
+    for {set index 0} {$index < $count} {incr index} {
+        set next [expr {$r / $step}]
+        lappend elements [list C [expr {$q / ($omega * $r)}]] [list L [expr {$q * $next / $omega}]]
+        set r $next
+    }
+    lappend elements [list C $least_c]
     return $elements
 }
 

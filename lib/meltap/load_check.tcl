@@ -22,8 +22,7 @@ namespace eval meltap::load_check {
 proc meltap::load_check::circuit {driver values load} {
     variable source
     set lines [meltap::sizing::loaded_netlist $driver $values $load]
-    lappend lines "C1 x 0 [dict get $values c1]" "Cblock drive b0 [dict get $values block]" \
-        "Rsource source drive $source"
+    lappend lines {*}[meltap::sizing::input_lines $driver $values drive] "Rsource source drive $source"
 }
 
 # Deck of one drive level: settle, then read the fundamental and every peak VCE over the last cycles

@@ -28,17 +28,40 @@ proc meltap::sizing::match_q {f_low f_high} {
     list $centre [expr {$centre / ($f_high - $f_low)}]
 }
 
-# Deck of one half at typical for its collector's admittance at one frequency
+# Deck of one half at typical for its collector's admittance at one frequency, and of the
+# collector's damping branch alone where there is one
 # The base feed sees the load check's 10 ohm source, and an AC current drives the collector through its choke.
 proc meltap::sizing::collector_deck {driver values frequency} {
     set lines [head $driver typical "MELTAP sizing, collector admittance of one half (written by scripts/sizing.tcl)"]
     lappend lines {*}[half_subcircuit $driver $values] \
         "XA vcc vbias out drive half" "Rsource drive 0 10" "Lchoke vcc out 1u" "Iout 0 out dc 0 ac 1"
+    set branch [damping_lines XDP probe collector_damping $driver]
+    if {$branch ne ""} {
+        lappend lines {*}$branch "Iprobe 0 probe dc 0 ac 1"
+    }
+    set omega [format "(2 * pi * %.6g)" $frequency]
     lappend lines ".control" "set num_threads=1" "ac lin 1 $frequency $frequency" \
         "let admittance = 1 / v(out)" "let collector_g_s = real(admittance)" \
-        [format "let collector_c_f = imag(admittance) / (2 * pi * %.6g)" $frequency] \
-        "print collector_g_s" "print collector_c_f" ".endc" ".end"
+        "let collector_c_f = imag(admittance) / $omega" \
+        "print collector_g_s" "print collector_c_f"
+    if {$branch ne ""} {
+        lappend lines "let damping = 1 / v(probe)" "let damping_g_s = real(damping)" \
+            "let damping_c_f = imag(damping) / $omega" "print damping_g_s" "print damping_c_f"
+    }
+    lappend lines ".endc" ".end"
     join $lines \n
+}
+
+# Refuse a collector node whose Q at the centre, its whole capacitance against the load, passes the
+# constant-Q limit, since the last shunt of the output ladder can be no smaller than that capacitance
+proc meltap::sizing::check_collector_q {capacitance wiring load centre q} {
+    set node_q [expr {2.0 * acos(-1) * $centre * ($capacitance + $wiring) * $load}]
+    if {$node_q > $q} {
+        error [format "sizing: the collector node holds %.3f pF at %.4g GHz, %.3f pF of the half with its damping and %.3f pF of wiring, so its Q at %.1f ohm is %.3f, over the constant-Q limit of %.3f" \
+            [expr {($capacitance + $wiring) * 1e12}] [expr {$centre / 1e9}] [expr {$capacitance * 1e12}] \
+            [expr {$wiring * 1e12}] $load $node_q $q]
+    }
+    return $node_q
 }
 
 # Deck of one half at typical for its input impedance at each of some frequencies
@@ -48,8 +71,7 @@ proc meltap::sizing::input_deck {driver values frequencies} {
     lappend lines {*}[loaded_netlist $driver $values [dict get $values load]]
     lappend lines [rppd_line XRF c0 f feedback [dict get $driver feedback]] \
         "CF f b0 [dict get $values feedback_capacitor]" \
-        "C1 x 0 [dict get $values c1]" \
-        "Cblock inp b0 [dict get $values block]" \
+        {*}[input_lines $driver $values inp] \
         "Vin inp 0 dc 0 ac 1"
     lappend lines ".control" "set num_threads=1"
     set index 0
@@ -117,7 +139,8 @@ proc meltap::sizing::output_ladder {load floor centre q} {
     meltap::ladder::search $start $cost $port $centre $q $floor $sweeps
 }
 
-# Size the input ladder from the port to both inputs in series, absorbing their capacitance
+# Size the input ladder from the port to both inputs in series, absorbing their capacitance, and
+# start from a step down where the terminated inputs hold less than the port's resistance
 # Device holds each frequency with the impedance of both inputs, the absorbed capacitance taken out.
 # The inputs' own capacitance gives their node a Q above the limit whatever the ladder, so the limit
 # holds on the ladder's inner nodes.
@@ -125,7 +148,11 @@ proc meltap::sizing::input_ladder {device parallel absorbed centre q} {
     variable port
     variable sections
     variable sweeps
-    set start [meltap::ladder::equal $port $parallel $q $centre $sections]
+    if {$parallel > $port} {
+        set start [meltap::ladder::equal $port $parallel $q $centre $sections]
+    } else {
+        set start [meltap::ladder::step_down $port $parallel $q $centre [expr {$sections - 1}]]
+    }
     lset start end 1 [expr {max([lindex $start end 1], $absorbed)}]
     meltap::ladder::search $start [list meltap::sizing::input_cost $device] $port $centre $q $absorbed $sweeps 1
 }
@@ -160,8 +187,12 @@ proc meltap::sizing::match {sizing folder} {
     lassign [match_q $f_low $f_high] centre q
     set omega [expr {2.0 * acos(-1) * $centre}]
 
-    # Read the collector's capacitance and the input's impedance of one half
-    set collector [meltap::ngspice::run $folder/collector run [collector_deck $driver $values $centre] {collector_g_s collector_c_f}]
+    # Read the collector's admittance, its damping branch's and the input's impedance of one half
+    set names {collector_g_s collector_c_f}
+    if {[dict get $driver collector_damping] > 0} {
+        lappend names damping_g_s damping_c_f
+    }
+    set collector [meltap::ngspice::run $folder/collector run [collector_deck $driver $values $centre] $names]
     set own [dict get $collector collector_c_f]
     if {$own <= 0} {
         error [format "sizing: the collector of one half holds %.4g F at the band's centre; the output ladder can absorb only a capacitance" $own]
@@ -175,6 +206,7 @@ proc meltap::sizing::match {sizing folder} {
 
     # Size the output ladder, its first shunt at least the collectors' own and the array's wiring
     set wiring [expr {$wiring_capacitance * [dict get $driver units] / double($wiring_units)}]
+    set collector_q [check_collector_q $own $wiring $load $centre $q]
     set floor [expr {($own + $wiring) / 2.0}]
     puts [format "sizing: output ladder, first shunt at least %.3f pF per collector (%.3f pF of its own and %.3f pF of wiring)" \
         [expr {2e12 * $floor}] [expr {1e12 * $own}] [expr {1e12 * $wiring}]]
@@ -232,6 +264,8 @@ proc meltap::sizing::match {sizing folder} {
     }]
 
     dict set sizing match [dict create centre $centre q $q collector_c $own collector_g [dict get $collector collector_g_s] \
+        collector_q $collector_q damping_g [expr {[dict exists $collector damping_g_s] ? [dict get $collector damping_g_s] : 0.0}] \
+        damping_c [expr {[dict exists $collector damping_c_f] ? [dict get $collector damping_c_f] : 0.0}] \
         wiring $wiring output $output input $input_ladder]
     return $sizing
 }

@@ -8,8 +8,22 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval meltap::sizing {
     variable searches 0
-    variable required {emitters units ratio drop feed stopper feedback vcc vbias}
+    variable required {emitters units ratio drop feed stopper feedback vcc vbias
+        bypass_factor termination feed_damping feed_damping_capacitor collector_damping collector_damping_capacitor}
     variable vbias_max 3.8
+
+    # Ranges of the stability network: the bypass as a factor on the first rule, the rppd from
+    # each input pin to vss, and each damping branch, an rppd in series with a cap_cmim to vss,
+    # which zero in both its values leaves out
+    variable network_ranges {
+        bypass_factor               {1 4 ""}
+        termination                 {10 100 ohm}
+        feed_damping                {2 20 ohm}
+        feed_damping_capacitor      {1e-12 16e-12 F}
+        collector_damping           {10 100 ohm}
+        collector_damping_capacitor {0.1e-12 1e-12 F}
+    }
+    variable damping_branches {feed_damping collector_damping}
 
     # Band of the specification, for the bias's reactances and the match
     variable f_low 0.8e9
@@ -58,7 +72,49 @@ proc meltap::sizing::check {driver} {
     if {$drop >= $vcc / 2.0} {
         error "sizing: key 'drop' is $drop V, which leaves Q0 no collector swing on a $vcc V vcc"
     }
+    check_network $driver
     return $driver
+}
+
+# Refuse a stability network outside its ranges, or a damping branch with one value at zero
+proc meltap::sizing::check_network {driver} {
+    variable network_ranges
+    variable damping_branches
+    foreach branch $damping_branches {
+        set resistor [dict get $driver $branch]
+        set capacitor [dict get $driver ${branch}_capacitor]
+        if {($resistor == 0) != ($capacitor == 0)} {
+            error "sizing: keys '$branch' and '${branch}_capacitor' are $resistor and $capacitor; give both or leave both at zero, which leaves the branch out"
+        }
+    }
+    set optional [concat $damping_branches [lmap branch $damping_branches {string cat $branch _capacitor}]]
+    dict for {key range} $network_ranges {
+        lassign $range low high unit
+        set value [dict get $driver $key]
+        if {$value == 0 && $key in $optional} {
+            continue
+        }
+        if {$value < $low || $value > $high} {
+            error "sizing: key '$key' is [quantity $value $unit], outside [quantity $low $unit] to [quantity $high $unit]"
+        }
+    }
+}
+
+# Text of a damping branch, its rppd with its cap_cmim, or none
+proc meltap::sizing::branch_text {driver branch} {
+    if {[dict get $driver $branch] == 0} {
+        return none
+    }
+    format "%g ohm with %g pF" [dict get $driver $branch] [expr {[dict get $driver ${branch}_capacitor] * 1e12}]
+}
+
+# Text of a value with its unit, farads in pF
+proc meltap::sizing::quantity {value unit} {
+    switch -- $unit {
+        F {format "%g pF" [expr {$value * 1e12}]}
+        "" {format %g $value}
+        default {format "%g %s" $value $unit}
+    }
 }
 
 # Give the supplies and temperature of a corner for a dict
@@ -151,7 +207,8 @@ proc meltap::sizing::size {driver folder} {
 
     # Size the bypass, C1, the DC block and the feedback capacitor
     set omega [expr {2.0 * acos(-1) * $f_low}]
-    dict set values bypass [bypass $units [dict get $values ballast] $f_low $emitter_impedance]
+    dict set values bypass_rule [bypass $units [dict get $values ballast] $f_low $emitter_impedance]
+    dict set values bypass [expr {[dict get $driver bypass_factor] * [dict get $values bypass_rule]}]
     dict set values c1 [expr {1.0 / ($omega * $bias_reactance)}]
     dict set values block [expr {1.0 / ($omega * $bias_reactance)}]
     dict set values feedback_capacitor [feedback_capacitor [dict get $driver feedback]]

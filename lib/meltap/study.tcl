@@ -17,6 +17,25 @@ namespace eval meltap::study {
         mismatch         {min -3 max 3}
         mismatch_corners {min -3 max 3}
     }
+
+    # The plan's targets on the schematic, which the stability network is chosen on
+    variable targets {
+        gain             {min 13.5}
+        stability_k      {min 1.1}
+        stability_mu     {min 1.05}
+        iq               {max 25}
+        mismatch         {min -3 max 3}
+        mismatch_corners {min -3 max 3}
+    }
+
+    # Corners of the band check on the best few: the three P1dB corners and fast_cold, where the
+    # gain-change stretch row binds
+    variable band_corners {slow_hot slow_cold_low fast_hot_low fast_cold}
+    variable p1db_goal 5.0
+
+    # The gain-change row needs the output at -10 dBm of input about 1.5 dB under P1dB
+    variable drive_dbm -10.0
+    variable headroom_db 1.5
 }
 
 # Add a resistive shunt on each node given, an rppd to vss or vcc with a cap_cmim in series
@@ -84,11 +103,17 @@ proc meltap::study::choose_forms {table} {
 
 # Expected area of a candidate from the built tiles' bounding boxes: both arrays, the mirror,
 # Q2 and the diode unit of each half, the enable switch and every cap_cmim outside the units.
+# A bypass other than the built arrays' changes each unit's plate by the difference of the squares.
 # The differential bypass takes each array unit's own plate out and adds one pair cap a unit.
 proc meltap::study::area {tiles units replicas form bypass capacitors} {
     set array [dict get $tiles array_$units]
     set mirror [dict get $tiles mirror_$replicas]
     set total [expr {2.0 * $array + $mirror + 4.0 * [dict get $tiles unit] + [dict get $tiles enable]}]
+    if {$form eq "ground" && [dict exists $tiles bypass]} {
+        set plate [meltap::unit_hbt::cmim_side $bypass]
+        set built [meltap::unit_hbt::cmim_side [dict get $tiles bypass]]
+        set total [expr {$total + 2.0 * $units * ($plate * $plate - $built * $built)}]
+    }
     foreach farads $capacitors {
         set side [meltap::unit_hbt::cmim_side $farads]
         set total [expr {$total + $side * $side}]
@@ -238,9 +263,12 @@ proc meltap::study::values {file} {
 
 # Give the worst value of a row over its corners, with where it stands: the least for a lower
 # limit, the greatest for an upper one, and for a band the one nearer its edge
-proc meltap::study::worst {row found} {
+proc meltap::study::worst {row found {bounds ""}} {
     variable rows
-    set limits [dict get $rows $row]
+    if {$bounds eq ""} {
+        set bounds $rows
+    }
+    set limits [dict get $bounds $row]
     if {![dict exists $found $row] || [llength [dict get $found $row]] == 0} {
         error "study: no value of the row $row"
     }
@@ -270,11 +298,14 @@ proc meltap::study::margin {limits value} {
 }
 
 # Give each candidate's least margin over the rows at their worst corners, with the row that sets it
-proc meltap::study::least_margin {found} {
+proc meltap::study::least_margin {found {bounds ""}} {
     variable rows
+    if {$bounds eq ""} {
+        set bounds $rows
+    }
     set least {}
-    foreach row [dict keys $rows] {
-        lassign [worst $row $found] value where margin
+    foreach row [dict keys $bounds] {
+        lassign [worst $row $found $bounds] value where margin
         if {$least eq "" || $margin < [lindex $least 0]} {
             set least [list $margin $row $where $value]
         }
@@ -283,12 +314,57 @@ proc meltap::study::least_margin {found} {
 }
 
 # Shortlist the candidates with the most margin at their worst corner, the greatest least margin first
-proc meltap::study::shortlist {table count} {
+proc meltap::study::shortlist {table count {bounds ""}} {
     set ranked {}
     dict for {name found} $table {
-        lappend ranked [list $name [lindex [least_margin $found] 0]]
+        lappend ranked [list $name [lindex [least_margin $found $bounds] 0]]
     }
     lrange [lmap pair [lsort -real -decreasing -index 1 $ranked] {lindex $pair 0}] 0 $count-1
+}
+
+# Pick the candidates that the screen passes on K and mu at its corners, the greatest of a gain
+# figure first, or where too few pass, those with the greatest least margin on K and mu
+proc meltap::study::screened {table gains count} {
+    variable targets
+    set bounds [dict filter $targets key stability_k stability_mu]
+    set passed {}
+    set others {}
+    dict for {name found} $table {
+        lassign [least_margin $found $bounds] margin
+        if {$margin >= 0} {
+            if {![dict exists $gains $name]} {
+                error "study: no gain figure of the candidate $name"
+            }
+            lappend passed [list $name [dict get $gains $name]]
+        } else {
+            lappend others [list $name $margin]
+        }
+    }
+    set chosen [lmap pair [lsort -real -decreasing -index 1 $passed] {lindex $pair 0}]
+    if {[llength $chosen] < $count} {
+        lappend chosen {*}[lmap pair [lsort -real -decreasing -index 1 $others] {lindex $pair 0}]
+    }
+    lrange $chosen 0 $count-1
+}
+
+# Estimate of the gain-change stretch row at one corner: the output at the drive of -10 dBm
+# against P1dB, as the headroom in dB, least over the frequencies held in both
+proc meltap::study::headroom {p1db gains} {
+    variable drive_dbm
+    set least {}
+    dict for {frequency value} $p1db {
+        if {![dict exists $gains $frequency]} {
+            error "study: no gain at [expr {$frequency / 1e9}] GHz for the headroom"
+        }
+        set room [expr {$value - ($drive_dbm + [dict get $gains $frequency])}]
+        if {$least eq "" || $room < [lindex $least 0]} {
+            set least [list $room $frequency]
+        }
+    }
+    if {$least eq ""} {
+        error "study: no P1dB for the headroom"
+    }
+    return $least
 }
 
 package provide meltap::study 0.1

@@ -124,20 +124,20 @@ proc meltap::unit_hbt::rppd_ohms {width length} {
 }
 
 # Size a square cap_cmim for a capacitance
-proc meltap::unit_hbt::cmim_side {farads} {
+proc meltap::unit_hbt::cmim_side {farads {key bypass}} {
     variable cmim_area
     variable cmim_edge
     variable cmim_min_side
     variable cmim_max
     if {$farads > $cmim_max} {
-        error "unit_hbt: key 'bypass' is $farads F, above the [expr {$cmim_max * 1e12}] pF of one cap_cmim"
+        error "unit_hbt: key '$key' is $farads F, above the [expr {$cmim_max * 1e12}] pF of one cap_cmim"
     }
     set a $cmim_area
     set b [expr {4.0 * $cmim_edge}]
     set side [snap [expr {(-$b + sqrt($b * $b + 4.0 * $a * $farads)) / (2.0 * $a)}]]
     if {$side < $cmim_min_side} {
         set least [cmim_farads $cmim_min_side]
-        error "unit_hbt: key 'bypass' is $farads F, below the [format %.2f [expr {$least * 1e15}]] fF of the smallest cap_cmim"
+        error "unit_hbt: key '$key' is $farads F, below the [format %.2f [expr {$least * 1e15}]] fF of the smallest cap_cmim"
     }
     return $side
 }

@@ -15,7 +15,7 @@ The driver is two identical halves, A on inp and outp and B on inn and outn, tha
 
 ## The schematic
 
-Every element of a half is drawn once for A and once for B. Q0 and Q1 are instance vectors of the unit HBT tile, one unit an instance, never a multiplier. The drawing holds a vector for 32 and for 64 Q0 units and for 4 and 8 Q1 units a half, and the netlister leaves out the vectors of the other counts. The units' ballast bypass runs to ground inside each unit tile.
+Every element of a half is drawn once for A and once for B. Q0 and Q1 are instance vectors of the unit HBT tile, one unit an instance, never a multiplier. The drawing holds a vector for 32 and for 64 Q0 units and for 4 and 8 Q1 units a half, and the netlister leaves out the vectors of the other counts. The units' ballast bypass runs to ground inside each unit tile, at the dict's factor on the sizing's first rule. The stability network of each half is an rppd from the input pin to vss, ahead of the DC block so that it carries no bias current, and two damping branches above the band, an rppd in series with cap_cmim from the base feed and from the collector to vss. A branch whose values are zero in the dict is left out of the netlist.
 
 | element | nodes | value |
 |---|---|---|
@@ -31,9 +31,12 @@ Every element of a half is drawn once for A and once for B. Q0 and Q1 are instan
 | DC block | inp to feed_a | three equal cap_cmim |
 | feedback | outp to feed_a | rppd 2 um wide in series with two equal cap_cmim |
 | Q1's base capacitor, Q2's collector capacitor | b1_a, q2c_a to vss | one 1 pF cap_cmim each |
+| input termination | inp to vss | rppd 25 um wide |
+| base-feed damping | feed_a to df_a to vss | rppd 120 um wide in series with two equal cap_cmim |
+| collector damping | outp to dc_a to vss | rppd 25 um wide in series with one cap_cmim |
 | enable switch | vbias, bias, en, vcc, vss | the enable switch tile, one for both halves |
 
-A cap_cmim holds at most 8 pF, so C1, the DC block and the feedback capacitor are split into equal pieces. The straight rppd segments of Q2's feed are each at most 50 um long. The netlister refuses a dict that the drawing cannot hold, with a message that names the part: a unit count other than 32 or 64, a replica count other than 4 or 8, a piece of a capacitor over 8 pF and a segment of Q2's feed over the longest straight rppd. It also checks the netlist that xschem writes. The driver's subckt must have the ports in the order above, each half must hold the dict's count of Q0 and Q1 units, and every device line must be a subckt or a kit device, never an ideal element.
+A cap_cmim holds at most 8 pF, so C1, the DC block and the feedback capacitor are split into equal pieces. The straight rppd segments of Q2's feed are each at most 50 um long. The netlister refuses a dict that the drawing cannot hold, with a message that names the part: a unit count other than 32 or 64, a replica count other than 4 or 8, a piece of a capacitor over 8 pF, a segment of Q2's feed or a network resistor over the longest straight rppd. It also checks the netlist that xschem writes. The driver's subckt must have the ports in the order above, each half must hold the dict's count of Q0 and Q1 units, and every device line must be a subckt or a kit device, never an ideal element. Each half must hold its termination, and each damping branch with its rppd and its count of cap_cmim exactly where the dict draws it.
 
 The enable switch's dict is in lib/meltap/driver.tcl beside the driver's, a 1000 um sg13_hv_pmos and an 80 kohm rhigh pull-up, the point of the tile's swept set.
 
@@ -44,24 +47,44 @@ Each bench is a plain ngspice deck in benches/ with a title line. It feeds vcc a
 | bench | analysis | prints |
 |---|---|---|
 | op | operating point, each collector on an ideal choke from vcc and each input on 50 ohm | iq_ma over vcc, vbias and en, and each half's collector current |
-| sparam | S-parameters from 0.1 to 10 GHz at 40 points a decade, through an ideal centre-tapped balun and the generated match on each side | gain_min_db from 0.8 to 2.4 GHz, k_min and mu_min over the sweep, and the gain at 0.9, 1.9 and 2.4 GHz |
+| sparam | S-parameters from 0.1 to 10 GHz at 40 points a decade, on ports 1 and 2 through an ideal centre-tapped balun and the generated match on each side, and on ports 3 and 4 of a second instance through the baluns alone | gain_min_db from 0.8 to 2.4 GHz and the gain at 0.9, 1.9 and 2.4 GHz through the match, k_min and mu_min over the sweep at the block's ports, and the figures of the checks below |
 | mc | the same operating point as op, one mismatch sample a run | ic_mismatch_pct, half A's collector current less half B's over their mean |
 
-The sparam bench includes benches/match.inc, the match that `make sizing` writes and the repository commits. Each balun holds its two ends at plus and minus half of its single-ended side's voltage about its centre tap, ground at the input and vcc at the output, and feeds the single-ended side half the difference of the two currents. Port 1 drives the input ladder and port 2 ends the output ladder, both 50 ohm. K is Rollett's factor and mu the Edwards-Sinsky factor of the input side, both from the S-parameters at each point.
+The sparam bench includes benches/match.inc, the match that `make sizing` writes and the repository commits. Each balun holds its two ends at plus and minus half of its single-ended side's voltage about its centre tap, ground at the input and vcc at the output, and feeds the single-ended side half the difference of the two currents. Port 1 drives the input ladder and port 2 ends the output ladder, both 50 ohm, and the gain comes from these two ports.
+
+K and mu are read at the block's own ports. A second instance of the driver, Xbare, on the same vcc, vbias and en, has its own input balun driven from port 3 and its own centre-tapped output balun on vcc ending in port 4, both 50 ohm, with no ladder. K is Rollett's factor and mu the Edwards-Sinsky factor with port 3 as the input, both from the S-parameters of ports 3 and 4 at each point. The lossless ladders pass nothing above about 6 GHz, so through them |S22| is one, and mu, which is then one over |S22|, reads one whatever the block does. This is finding 33 of the design review.
+
+The bench also prints the figures below for the checks. A lossless ladder leaves K as it is, so the two values of K at 1.9 GHz agree.
+
+| figure | ports | reads |
+|---|---|---|
+| k_ladder_1p9 | 1 and 2, through the ladders | K at 1.9 GHz |
+| k_port_1p9, mu_port_1p9 | 3 and 4, at the block's ports | K and mu at 1.9 GHz |
+| mu_ladder_8g, s22_ladder_8g | 1 and 2, through the ladders | mu and \|S22\| at 8 GHz |
 
 signoff/driver.toml runs op and sparam at the three locked corners and mc with 40 fixed seeds at typical, slow_hot and fast_cold. signoff/crossings.toml runs op and sparam at the six crossings. `make mc RUNS=N` runs mc with N samples at the same corners. To run one bench yourself, use `signoff sim signoff/driver.toml BENCH --schematic`. The entries netlists and benches of [vars] in both configurations name the folders of the netlist and the decks, which the study points at each candidate with `-D`.
 
 ## Checks of the benches
 
-tests/test_driver.tcl runs each deck on stand-in drivers of ideal elements, whose figures follow by hand.
+tests/test_driver.tcl runs each deck on stand-in drivers of ideal elements, whose figures follow by hand. The stand-in of the sparam bench has in each half an input resistor and capacitor, a transconductance, an output resistor and an RC feedback.
 
 | figure | stand-in | bench | hand |
 |---|---|---|---|
 | Iq | 12 mA from vcc, 6 and 4 mA into the collectors, 1 mA each from vbias and en | 24.000 mA | 24 mA |
 | mismatch | 6 mA into A and 4 mA into B, and the other way | 40.000 % and -40.000 % | 40 % and -40 % |
-| K, mu, least gain | each half an input resistor and capacitor, a transconductance, an output resistor and an RC feedback | 1.6655, 1.1132, 3.604 dB | 1.6655, 1.1132, 3.604 dB |
+| least K, mu and gain | the sparam stand-in with ladders of near shorts | 1.6655, 1.1132, 3.604 dB | 1.6655, 1.1132, 3.604 dB |
+| least K and mu at the block's ports | the sparam stand-in with a 200 ohm shunt in the input ladder and a 100 ohm shunt in the output ladder | 1.6655, 1.1132 | 1.6655, 1.1132 |
+| K and mu at the block's ports at 1.9 GHz | the same | 2.0570, 1.3376 | 2.0570, 1.3376 |
+| K through the ladders at 1.9 GHz, mu and \|S22\| through them at 8 GHz | the same | 10.0823, 4.6459, 0.1907 | 10.0823, 4.6459, 0.1907 |
 
-The hand values of the last row come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu, or S11 taken for S22, would show. The figures come from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
+The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from a run of tests/test_driver.tcl on the uncommitted work tree, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
+
+The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. That command on the uncommitted work tree gave the figures below.
+
+| check | through the ladders | held to | limit |
+|---|---|---|---|
+| K at 1.9 GHz | 0.9579 | 0.9579 at the block's ports | within 0.001 |
+| mu at 8 GHz | 1.0000 | 1.0000, one over \|S22\| of 1.0000 | within 0.001 |
 
 ## Results on the schematic
 

@@ -27,6 +27,9 @@ Every unit is one npn13G2 with its rppd base stopper, its rppd emitter ballast a
 | Q1's base capacitor | Q1's base to vss | 1 pF cap_cmim, for signal |
 | Q2's collector capacitor | Q2's collector to vss | 1 pF cap_cmim, for signal |
 | Q0 | base feed, collector, vss | the dict's units |
+| input termination | the drive's side of the DC block to vss | rppd 25 um wide, for signal |
+| base-feed damping | base feed to vss | rppd 120 um wide in series with cap_cmim, for signal, where the dict draws it |
+| collector damping | collector to vss | rppd 25 um wide in series with cap_cmim, for signal, where the dict draws it |
 
 Q2's collector capacitor is not in the architecture document. Q2's emitter, node Y, carries the base feed's RF through R3, so Q2's collector current carries RF too. Without a capacitor that current flows in the feed resistor of tens of kilohms, and Q2's collector swings into saturation. In the load check's deck at slow_hot, 87.1 ohm and 50 mV of drive, near P1dB, Q2's VCE fell to 0.055 V with the capacitor's line removed, against 0.392 V with it (lib/meltap/load_check.tcl at commit 21ecb9e, both decks run by `meltap::load_check::run`). The 1 pF adds a pole near 7 MHz with the feed resistor, far below the mirror loop's.
 
@@ -42,8 +45,12 @@ Q2's collector capacitor is not in the architecture document. Q2's emitter, node
 | stopper | base stopper of each unit | 500 ohm |
 | feedback | resistor of the RC feedback | 600 ohm |
 | vcc, vbias | supplies | 1.2 V, 3.3 V |
+| bypass_factor | the unit's bypass as a factor on the first rule | RELEASED_FACTOR |
+| termination | rppd from each input pin to vss, ahead of the DC block | RELEASED_TERMINATION |
+| feed_damping, feed_damping_capacitor | rppd and cap_cmim in series from each base feed to vss | RELEASED_FEED |
+| collector_damping, collector_damping_capacitor | rppd and cap_cmim in series from each collector to vss | RELEASED_COLLECTOR |
 
-The released dict is in lib/meltap/driver.tcl. The drop is the load line's. The feed, stopper and feedback are first values, which the small-signal study chooses with the unit counts.
+The released dict is in lib/meltap/driver.tcl. The drop is the load line's. The feed and stopper are first values. The unit counts, the feedback and the stability network are those that the stability study below chooses. A damping branch with both of its values at zero is left out of the half circuit and the schematic.
 
 ## Refusals
 
@@ -55,6 +62,12 @@ The sizing refuses a dict before any simulation when a key is missing or unknown
 | a ratio that is not a whole number from 2 dividing the Q0 units | Q1 must be a whole number of units |
 | vbias above 3.8 V | Q2 would pass 1.4 V and the enable PMOS gate its 3.3 V oxide |
 | a drop of half of vcc or more | Q0 would have no collector swing |
+| bypass_factor outside 1 to 4 | the first rule and the four times that the architecture document weighs |
+| termination outside 10 to 100 ohm | the range that a straight rppd 25 um wide draws |
+| feed_damping outside 2 to 20 ohm, or its capacitor outside 1 to 16 pF | the range of an rppd 120 um wide and of two cap_cmim |
+| collector_damping outside 10 to 100 ohm, or its capacitor outside 0.1 to 1 pF | the range of an rppd 25 um wide and of one cap_cmim |
+| a damping branch with one of its two values at zero | a branch is drawn whole or left out |
+| a collector node whose Q at f0 passes 0.866 at the load | the output ladder's last shunt cannot be smaller than the collector's capacitance (finding 35 of the design review) |
 | a vbias at or under 2 VBE plus the drop | R1 has no headroom, so the bias cannot start |
 | no feed resistor that holds Q2's VCE between 0.3 and 1.4 V at every corner | Q2 stays out of saturation and under the 1.6 V BVceo |
 | a VCE of Q1 outside 0.5 to 1.4 V, or of Q2 outside 0.3 to 1.4 V, at any corner | the same for Q1 and Q2 at the operating points |
@@ -81,12 +94,12 @@ Both resistors are sized from the operating points of all eight corners with no 
 
 | value | rule |
 |---|---|
-| bypass per unit | an emitter impedance of at most 5 ohm per half at 0.8 GHz, with the ballasts in parallel, spread over the Q0 units |
+| bypass per unit | bypass_factor times the first rule, an emitter impedance of at most 5 ohm per half at 0.8 GHz, with the ballasts in parallel, spread over the Q0 units |
 | C1 and the DC block | 10 ohm of reactance at 0.8 GHz |
 | feedback capacitor | a tenth of the feedback resistor in reactance at 0.8 GHz |
 | Q1's base and Q2's collector | 1 pF each |
 
-The bypass is the to-ground form of the architecture document. The differential form is left to the small-signal study.
+The bypass is the to-ground form of the architecture document. The stability network's termination and damping carry no DC, so they join the half circuit only for signal: in the load check, the collector's admittance, the input's impedance and the band check.
 
 ### The estimate
 
@@ -114,9 +127,11 @@ A ladder of equal sections is exact only at its centre, so the sizing starts fro
 
 The output ladder's cost is the 16-norm over 33 frequencies from 0.8 to 2.4 GHz of each load's distance from the target, the larger of |ln(Rs/R)| and |ln(Rp/R)|. Rs is the load's series resistance and Rp its parallel resistance, and R is the window's centre. The load per collector is the ladder's impedance at the device end over two, with the collectors' own capacitance in its last shunt. It lies in the window when Rs is at least the window's low edge and Rp at most its high edge. A load whose series resistance falls under the low edge loses power at the current-limited corners, and one whose parallel resistance passes the high edge loses it at the voltage-limited ones. The sizing refuses, naming the frequency and the load, when the ladder's load leaves the window at the specification's limits at 0.9, 1.9 or 2.4 GHz.
 
-The last shunt of the output ladder absorbs the collectors' capacitance. An AC analysis of one half at typical and f0, its base on the load check's 10 ohm source, gives the collector's admittance, whose susceptance over omega is the collector's own capacitance. The extracted 64-unit array adds 517 fF of collector wiring (the array tiles' document, "Collector capacitance"), so the search holds the last shunt at or above the two together, per collector, scaled by the units. The include then places the last shunt less the collectors' own capacitance. Once the driver is extracted, the same ladder serves it with the wiring's share taken out as well.
+The last shunt of the output ladder absorbs the collectors' capacitance. An AC analysis of one half at typical and f0, its base on the load check's 10 ohm source, gives the collector's admittance, whose susceptance over omega is the collector's own capacitance, the devices' and any collector damping's together. The damping's conductance stays in the half, where the load check and the band check already see it, so the window and the ladder's target need no correction for it. The same deck runs the collector's damping branch alone and prints its conductance and capacitance. The extracted 64-unit array adds 517 fF of collector wiring (the array tiles' document, "Collector capacitance"), so the search holds the last shunt at or above the two together, per collector, scaled by the units. The include then places the last shunt less the collectors' own capacitance. Once the driver is extracted, the same ladder serves it with the wiring's share taken out as well.
 
-The input ladder steps from 50 ohm to the parallel resistance of both inputs at f0. An AC analysis of one half at typical, driven from a voltage source through the DC block, with its feedback and the chosen load, gives the input impedance at f0 and at 17 frequencies from 0.8 to 2.4 GHz. The last shunt absorbs the inputs' parallel capacitance at f0 and may not fall under it. The cost is the 16-norm of the mismatch between the ladder and both inputs over the 17 frequencies, and the sizing reports the return loss at each. The inputs' own capacitance gives their node a Q of 1.83 at f0, over the limit whatever the ladder, so at the input the limit holds on the ladder's inner nodes only.
+Before the search, the sizing holds the collector node's Q at f0, omega times the collector's capacitance with the wiring times the load, to the constant-Q limit of 0.866 and refuses a node over it, naming its capacitance and Q. The ladder's last shunt can be no smaller than that capacitance, so no ladder could hold the node within the method's limit (finding 35 of the design review). 30 ohm with 0.5 pF of collector damping adds about 0.49 pF and is refused.
+
+The input ladder steps from 50 ohm to the parallel resistance of both inputs at f0, as the stability network terminates them. An AC analysis of one half at typical, driven from a voltage source on the input pin, with its termination, the DC block, its base-feed damping, its feedback and the chosen load, gives the input impedance at f0 and at 17 frequencies from 0.8 to 2.4 GHz. The last shunt absorbs the inputs' parallel capacitance at f0 and may not fall under it. The cost is the 16-norm of the mismatch between the ladder and both inputs over the 17 frequencies, and the sizing reports the return loss at each. The inputs' own capacitance gives their node a Q over the limit whatever the ladder, so at the input the limit holds on the ladder's inner nodes only. A termination under about 40 ohm a pin puts both inputs under the port's 50 ohm. The search then starts from equal sections that step down, each a shunt C toward the port and a series L toward the device, between a leading series L and the last shunt at their least values, since a low-pass ladder that ends in the device's shunt can step down only that way.
 
 ### The band check
 
@@ -319,7 +334,7 @@ No candidate reaches a K or a mu of 1. The best K is 0.202 (u64r16, 225 ohm) and
 
 ### Why K misses
 
-The ballast drop of 0.45 V is the load line's, and the bypass makes the emitter impedance capacitive in the band. A capacitive emitter impedance gives the base a negative input resistance, about minus fT over f squared C for a bypass C. In a run of one half made while the study was written, 64 units with the released ballast and bypass, an ideal bias on the base and no feedback, the base's input resistance was -1.18 kohm at 0.1 GHz, -96 ohm at 0.8 GHz and -6 ohm at 2 GHz at typical, and positive from about 2.5 GHz. With no bypass it was positive everywhere, 30 ohm at 0.8 GHz. The RC feedback lowers the gain but does not cancel that negative resistance, so K stays under 1 over the whole band.
+The ballast drop of 0.45 V is the load line's, and the bypass makes the emitter impedance capacitive in the band. A capacitive emitter impedance gives the base a negative input resistance, about minus fT over 2 pi f squared C for a bypass C (finding 38 of the design review). The formula gives the trend and the order, not the value. In a run of one half made while the study was written, 64 units with the released ballast and bypass, an ideal bias on the base and no feedback, the base's input resistance was -1.18 kohm at 0.1 GHz, -96 ohm at 0.8 GHz and -6 ohm at 2 GHz at typical, and positive from about 2.5 GHz. With no bypass it was positive everywhere, 30 ohm at 0.8 GHz. The RC feedback lowers the gain but does not cancel that negative resistance, so K stays under 1 over the whole band.
 
 ### Attempts at K
 
