@@ -35,10 +35,10 @@ set dampings {
 set cleared {feed_damping 0 feed_damping_capacitor 0 collector_damping 0 collector_damping_capacitor 0}
 
 # Screen at the corner of the least K and the corner of the least gain, then run the best of each
-# bypass factor fully
+# bypass factor and damping form fully
 set screen_corners fast_cold,slow_hot
 set gain_figure gain_max_db
-set full_count 8
+set full_count 4
 set band_count 1
 
 # Tile areas in um2, the bounding boxes of the built swept set: the 64-unit array, the mirrors
@@ -224,7 +224,9 @@ dict for {key candidate} $candidates {
 # Size each chosen candidate's own match and run op and sparam at every corner and crossing
 set full {}
 foreach factor $factors {
-    lappend full {*}[meltap::study::screened [dict filter $screen key u*_b${factor}_*] $gains $full_count]
+    foreach form {feed collector} {
+        lappend full {*}[meltap::study::screened [dict filter $screen key u*_b${factor}_*_$form*] $gains $full_count]
+    }
 }
 set commands {}
 foreach key $full {
@@ -303,8 +305,7 @@ foreach key $best {
     dict set windows $key [dict get $record window]
 }
 
-# Choose the candidate with the greatest least margin to the plan's targets, P1dB included, of
-# those whose load window the sizing finds open, since the sizing refuses the others
+# Give a candidate's least P1dB over the band check's P1dB corners, with where it stands
 proc band_margin {found} {
     set least Inf
     set where ""
@@ -322,15 +323,19 @@ proc band_margin {found} {
     }
     list $least $where
 }
+
+# Choose of those whose load window the sizing finds open, since the sizing refuses the others,
+# first those that hold every binding row and 5 dBm of P1dB, then by the greatest least margin to
+# the plan's targets, P1dB included
 set choice {}
 set margins [dict create]
 dict for {key found} $banded {
-    set margin [lindex [meltap::study::least_margin [dict get $table $key] $meltap::study::targets] 0]
-    set p1db [lindex [band_margin $found] 0]
-    set margin [expr {min($margin, ($p1db - $meltap::study::p1db_goal) / $meltap::study::p1db_goal)}]
+    set p1db [expr {([lindex [band_margin $found] 0] - $meltap::study::p1db_goal) / $meltap::study::p1db_goal}]
+    set margin [expr {min([lindex [meltap::study::least_margin [dict get $table $key] $meltap::study::targets] 0], $p1db)}]
+    set holds [expr {min([lindex [meltap::study::least_margin [dict get $table $key]] 0], $p1db) >= 0}]
     dict set margins $key $margin
     if {[dict get $windows $key open]} {
-        lappend choice [list $key $margin]
+        lappend choice [list $key [expr {$holds + $margin}]]
     }
 }
 set choice [lmap pair [lsort -real -decreasing -index 1 $choice] {lindex $pair 0}]
