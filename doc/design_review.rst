@@ -22,7 +22,8 @@ the band and checks both halves through it, where P1dB at slow_cold_low and
 tree balance and metal-alone parts of the Tcl layout check and the faults
 ``ring_removed`` and ``strap_spacing_halved`` are built. The driver's
 schematic and its operating-point, S-parameter and mismatch testbenches are
-built, with the small-signal study of its candidates. The driver's layout,
+built, with the small-signal study of its candidates and the stability network
+that the stability study chooses. The driver's layout,
 its large-signal and start-up testbenches and the other faults are not
 built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
@@ -247,9 +248,10 @@ Cases from the second review
        current spreads by 1.70 between the two crossings. This is finding 14
        of the review's second round.
      - Open at the plan's margins. The load line opens the window at the
-       specification's limits, 64.3 to 117.9 ohm, and the sizing writes the
-       dict at 87.1 ohm. P1dB there is 5.37 dBm at slow_hot and 5.79 dBm at
-       slow_cold_low, under the plan's 6 dBm.
+       specification's limits, 71.9 to 99.9 ohm for the released dict with
+       its stability network, and the sizing writes the dict at 84.7 ohm.
+       P1dB there is 5.13 dBm at slow_hot and 5.48 dBm at slow_cold_low,
+       under the plan's 6 dBm.
      - The rows and the plan's margins stay as they are. The levers of the
        load line are left to the large-signal study, with three recorded
        attempts.
@@ -499,6 +501,93 @@ the project held the array's figures open.
      - ``make hrhc``, outside CI, and ``driver:spec:gain`` in
        signoff/pending.
 
+The stability network
+=====================
+
+The small-signal study found no stable candidate, and a probe of the
+released schematic with ideal parts found the network of the architecture
+document's section "Stability". The review's fourth round gave findings 32 to
+38. The stability study of the sizing document, "The stability network",
+answers them on the driver's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 32
+     - The bypassed ballasts give each half's base a negative resistance
+       below about 2 GHz. The first release's schematic had K of 0.056 to
+       0.126 and mu of -0.19 to -0.006 at the three corners, and no feedback,
+       stopper or larger bypass alone reached K of 1.
+     - Fixed on the schematic, open after extraction
+     - The schematic draws a 30 ohm rppd from each input pin to vss and
+       10 ohm with 3 pF from each base feed to vss, with the bypass at 1.5
+       times the first rule and 32 + 4 units. K is 1.043 and mu 1.010 at
+       their least, both at fast_cold, and at least 1.237 and 1.037 at the
+       crossings. The plan's targets of 1.1 and 1.05 are unmet. Candidates
+       with a bypass of 3 or 4 times the first rule meet them, but the
+       sizing's load window at the specification's limits closes for them.
+     - ``make driver-study``, outside CI, and ``signoff run
+       signoff/driver.toml`` and ``signoff/crossings.toml``, where
+       ``stability_k`` and ``stability_mu`` pass on the schematic and stay
+       pending only for the extracted driver.
+   * - 33
+     - Through the lossless match, |S22| is one above about 6 GHz, so mu,
+       then one over |S22|, reads 1.0000 whatever the block does.
+     - Fixed
+     - The sparam bench reads K and mu at the block's own ports, on a second
+       instance of the driver between ports 3 and 4 through the ideal baluns
+       alone, and the gain through the match on ports 1 and 2.
+     - The tests "holds K through the ladders to K at the block's ports at
+       1.9 GHz" and "holds mu through the ladders at 8 GHz to one over the
+       magnitude of S22", and the stand-in with shunts in its ladders.
+   * - 34
+     - The collector network spends output power that P1dB cannot spare.
+     - Measured, and the collector network left out
+     - The stability study runs the band check on the best candidate of each
+       bypass factor and damping form. Every collector-damped candidate it
+       checked misses 5 dBm at slow_hot and 2.4 GHz, or is refused by the
+       sizing, and the released network damps the base feeds alone.
+     - ``make driver-study`` and ``release:sizing``; pcomp on the extracted
+       driver once it exists.
+   * - 35
+     - 30 ohm with 0.5 pF at each collector lifts the collector node's Q
+       at f0 over 0.866, so no ladder can meet the constant-Q method.
+     - Fixed
+     - The sizing refuses a collector node whose capacitance, the devices',
+       any collector damping's and the wiring's, gives a Q over 0.866 at the
+       load, before any ladder search.
+     - The tests "refuses a collector node at 1.001 of the constant-Q
+       limit", the case just inside it, and "the match refuses 64 units a
+       half with 30 ohm and 0.5 pF of collector damping".
+   * - 36
+     - pcomp's budget of 60 CPU-minutes does not close on the plan's
+       figures.
+     - Open
+     - Left to the large-signal study and the driver's layout, which
+       measure one stepped pair on the extracted driver.
+     - ``release:bench:pcomp`` in signoff/pending.
+   * - 37
+     - The gain-change stretch row binds at fast_cold, where the gain is
+       highest.
+     - Open, a stretch row
+     - The stability study prints the row's estimate at fast_cold for each
+       candidate it band-checks. For the released network the output at
+       -10 dBm of input lies under P1dB by less than the 1.5 dB that the row
+       needs (the sizing document gives the figure).
+     - ``make driver-study``; ``am_am_db`` of pcomp once it exists.
+   * - 38
+     - The negative-resistance formula lacked 1/(2 pi).
+     - Fixed
+     - The sizing document gives the formula as minus fT over 2 pi f squared
+       C, as the trend and the order, not the value.
+     - None; the study reads K and mu from the sparam bench.
+
 What was run for this document
 ==============================
 
@@ -521,3 +610,9 @@ the review. Their figures at typical, slow_hot and fast_cold come from
 ``signoff run signoff/tiles.toml`` on commit bfc5c02, which a run on the
 sources of commit db64ea3, where the row is binding, gave again to the last
 digit, and from ``make study`` on commit bfc5c02.
+
+Findings 32 to 38 were taken by reading the fourth round of the review. The
+figures of the released network come from ``signoff run
+signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
+schematic of commit 69ebada, and those of the other candidates from ``make
+driver-study JOBS=6`` on the same sources.

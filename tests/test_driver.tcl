@@ -20,12 +20,14 @@ close $channel
 proc sizes_with {driver values} {
     meltap::driver_schematic::sizes $driver $values $meltap::driver::enable
 }
+set units [dict get $released_driver units]
+set replicas [dict get $released_values q1_units]
 
 # Sizes of the drawing: the released dict, and each count and piece just inside and past its limit
 test "sizes the released dict's schematic" {
     set sizes [sizes_with $released_driver $released_values]
-    near [dict get $sizes units] 64 0
-    near [dict get $sizes replicas] 8 0
+    near [dict get $sizes units] $units 0
+    near [dict get $sizes replicas] $replicas 0
 } ok
 test "refuses a unit count that the drawing lacks" {
     sizes_with [dict replace $released_driver units 48] $released_values
@@ -62,11 +64,11 @@ test "refuses the ports out of order" {
     }] $sizes
 } error "*ports are 'inn inp*"
 test "refuses a Q0 unit lost from half B" {
-    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist {XQ0B64\[17\] *}] $sizes
-} error "*Q0 of half B has 63 units, not 64*"
+    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist "XQ0B$units\\\[17\\\] *"] $sizes
+} error "*Q0 of half B has [expr {$units - 1}] units, not $units*"
 test "refuses a Q1 unit lost from half A" {
-    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist {XQ1A8\[0\] *}] $sizes
-} error "*Q1 of half A has 7 units, not 8*"
+    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist "XQ1A$replicas\\\[0\\\] *"] $sizes
+} error "*Q1 of half A has [expr {$replicas - 1}] units, not $replicas*"
 test "refuses a netlist with no driver" {
     meltap::driver_schematic::check [lmap line $netlist {string map {".subckt driver " ".subckt drive "} $line}] $sizes
 } error "*0 subckts named driver*"
@@ -75,9 +77,9 @@ test "refuses a netlist with no driver" {
 set bypass [dict get $released_values bypass]
 set differential [meltap::study::differential $netlist $bypass]
 test "pairs every Q0 unit of A with its unit of B in the differential bypass" {
-    near [llength [lsearch -all -regexp $differential {^XCP\[\d+\] ea_\d+ eb_\d+ cap_cmim }]] 64 0
-    near [llength [lsearch -all -regexp $differential {^XQ0[AB]64\[\d+\] .* unit_hbt_open$}]] 128 0
-    near [llength [lsearch -all -regexp $differential {^XQ0[AB]64\[\d+\] .* unit_hbt$}]] 0 0
+    near [llength [lsearch -all -regexp $differential {^XCP\[\d+\] ea_\d+ eb_\d+ cap_cmim }]] $units 0
+    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* unit_hbt_open\$"]] [expr {2 * $units}] 0
+    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* unit_hbt\$"]] 0 0
     set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
     expr {[string match "* w=${side}u l=${side}u *" [lindex [lsearch -all -inline -glob $differential {XCP*}] 0]] ? 1 : [error "no pair cap of side $side"]}
 } ok
@@ -91,14 +93,14 @@ test "puts the pair caps inside the driver" {
 test "shorts one bypass of half A to ground" {
     set shorted [meltap::study::shorted $netlist]
     near [llength [lsearch -all -glob $shorted "* unit_hbt_shorted"]] 1 0
-    expr {[string match {XQ0A64*} [lsearch -inline -glob $shorted "* unit_hbt_shorted"]] ? 1 : [error "not half A"]}
+    expr {[string match "XQ0A$units*" [lsearch -inline -glob $shorted "* unit_hbt_shorted"]] ? 1 : [error "not half A"]}
     set unit [dict get [meltap::study::subckts $shorted] unit_hbt_shorted]
     expr {"Vshort e ei 0" in $unit && [lsearch -glob $unit "XCB *"] < 0 ? 1 : [error $unit]}
 } ok
 test "shorts one pair of the differential bypass" {
     set shorted [meltap::study::shorted $differential]
     near [llength [lsearch -all -glob $shorted "Vshort ea_* eb_* 0"]] 1 0
-    near [llength [lsearch -all -glob $shorted "XCP*"]] 63 0
+    near [llength [lsearch -all -glob $shorted "XCP*"]] [expr {$units - 1}] 0
 } ok
 test "refuses a unit with no bypass to short or open" {
     meltap::study::shorted [lsearch -all -inline -not -glob $netlist "XCB *"]
@@ -203,20 +205,21 @@ test "chooses the differential bypass where the margins are alike, in both order
     }
 } ok
 
-# Screen of the stability study: the candidates that pass the plan's K and mu, the greatest gain
-# first in both orders, then the nearest misses, and a passing candidate with no gain figure
+# Screen of the stability study: the candidates that pass the specification's K and mu, the
+# greatest gain first in both orders, then the nearest misses, and a passing candidate with no gain
 proc screened_candidate {k mu} {
     dict create stability_k [list [list fast_cold $k]] stability_mu [list [list fast_cold $mu]] gain {{slow_hot 12.0}}
 }
-set screen [dict create a [screened_candidate 1.2 1.06] b [screened_candidate 1.3 1.08] c [screened_candidate 1.05 1.2] d [screened_candidate 0.9 1.0]]
+set screen [dict create a [screened_candidate 1.2 1.06] b [screened_candidate 1.3 1.01] c [screened_candidate 0.98 1.2] d [screened_candidate 0.9 1.0]]
 foreach {order gains want} {"in order" {a 14.0 b 13.0} {a b c} "in reverse" {a 13.0 b 14.0} {b a c}} {
     test "takes the screen's passes by gain, $order, then the nearest miss" {
         set chosen [meltap::study::screened $screen [dict merge $gains {c 20.0 d 20.0}] 3]
         expr {$chosen eq $want ? 1 : [error $chosen]}
     } ok
 }
-test "takes a candidate just at the plan's K and mu as a pass" {
-    meltap::study::screened [dict create e [screened_candidate 1.1 1.05]] {e 10.0} 1
+test "takes a candidate just at the specification's K and mu as a pass" {
+    set chosen [meltap::study::screened [dict create e [screened_candidate 1.0 1.0] f [screened_candidate 1.2 0.999]] {e 10.0 f 20.0} 1]
+    expr {$chosen eq "e" ? 1 : [error $chosen]}
 } ok
 test "fails on a passing candidate with no gain figure" {
     meltap::study::screened $screen {a 14.0} 3

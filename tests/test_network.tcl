@@ -131,8 +131,14 @@ close $channel
 set damped $sized
 dict set damped driver collector_damping 30
 dict set damped driver collector_damping_capacitor 0.5e-12
-test "the match refuses the released sizing with 30 ohm and 0.5 pF of collector damping" {
-    meltap::sizing::match $damped $scratch/match
+
+# Finding 35's case is 64 units a half, whose collector and wiring hold about 0.92 pF before the
+# damping's 0.49 pF; the released 32 units hold about half as much, which the damping does not lift
+# over the limit, so the case takes 64 units and the wiring that scales with them
+set heavy $damped
+dict set heavy driver units 64
+test "the match refuses 64 units a half with 30 ohm and 0.5 pF of collector damping" {
+    meltap::sizing::match $heavy $scratch/match_heavy
 } error "*the collector node holds*Q at*over the constant-Q limit*"
 test "the collector damping branch alone holds its hand capacitance at the centre" {
     set deck [meltap::sizing::collector_deck [dict get $damped driver] $sized_values $centre]
@@ -243,4 +249,14 @@ test "netlists no feed damping where the dict leaves it out" {
     foreach count $counts {
         near $count 0 0
     }
+} ok
+
+# Keep the environment linked to child processes after a netlist, which the PATH tests of the
+# runner and the tools rely on
+test "passes a changed PATH to a child process after xschem has run" {
+    set saved $env(PATH)
+    set env(PATH) /nonexistent/meltap:$saved
+    set seen [exec /bin/sh -c {echo $PATH}]
+    set env(PATH) $saved
+    expr {[string match /nonexistent/meltap:* $seen] ? 1 : [error "the child saw $seen"]}
 } ok

@@ -322,11 +322,11 @@ proc meltap::study::shortlist {table count {bounds ""}} {
     lrange [lmap pair [lsort -real -decreasing -index 1 $ranked] {lindex $pair 0}] 0 $count-1
 }
 
-# Pick the candidates that the screen passes on K and mu at its corners, the greatest of a gain
-# figure first, or where too few pass, those with the greatest least margin on K and mu
+# Pick the candidates that the screen passes on the specification's K and mu at its corners, the
+# greatest of a gain figure first, or where too few pass, those with the greatest least margin on them
 proc meltap::study::screened {table gains count} {
-    variable targets
-    set bounds [dict filter $targets key stability_k stability_mu]
+    variable rows
+    set bounds [dict filter $rows key stability_k stability_mu]
     set passed {}
     set others {}
     dict for {name found} $table {

@@ -28,6 +28,9 @@ proc meltap::xschem::netlist {root schematic sizes lvs scratch name} {
         [list set lvs_ignore $lvs] \
         [list set lvs_netlist $lvs] \
         [list set meltap_sizes $sizes]] {; }]
+    # Put back only the two variables that the run sets: unsetting the whole env array would cut
+    # its link to the process's environment, so that no later change reached a child process
+    set changed {HOME XSCHEM_USER_LIBRARY_PATH}
     set saved [array get env]
     set env(HOME) $home
     set env(XSCHEM_USER_LIBRARY_PATH) $root/xschem
@@ -39,8 +42,13 @@ proc meltap::xschem::netlist {root schematic sizes lvs scratch name} {
     } on error message {
         error "xschem failed on $schematic ($message), see $log"
     } finally {
-        array unset env
-        array set env $saved
+        foreach variable $changed {
+            if {[dict exists $saved $variable]} {
+                set env($variable) [dict get $saved $variable]
+            } else {
+                unset -nocomplain env($variable)
+            }
+        }
     }
     if {![file exists $netlist] || [file size $netlist] == 0} {
         error "xschem wrote no netlist for $schematic, see $log"

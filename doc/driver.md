@@ -77,25 +77,25 @@ tests/test_driver.tcl runs each deck on stand-in drivers of ideal elements, whos
 | K and mu at the block's ports at 1.9 GHz | the same | 2.0570, 1.3376 | 2.0570, 1.3376 |
 | K through the ladders at 1.9 GHz, mu and \|S22\| through them at 8 GHz | the same | 10.0823, 4.6459, 0.1907 | 10.0823, 4.6459, 0.1907 |
 
-The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from a run of tests/test_driver.tcl on the uncommitted work tree, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
+The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from `make test` on commit TESTCOMMIT, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
 
-The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. That command on the uncommitted work tree gave the figures below.
+The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. `make test` on commit TESTCOMMIT gave the figures below.
 
 | check | through the ladders | held to | limit |
 |---|---|---|---|
-| K at 1.9 GHz | 0.9579 | 0.9579 at the block's ports | within 0.001 |
+| K at 1.9 GHz | 1.2872 | 1.2872 at the block's ports | within 0.001 |
 | mu at 8 GHz | 1.0000 | 1.0000, one over \|S22\| of 1.0000 | within 0.001 |
 
 ## Results on the schematic
 
-With the released dict, 64 + 8 units and 600 ohm of feedback, signoff on the schematic gives the figures below, from `make signoff` on commit 4d8a494. The gain, Iq and mismatch rows hold, and K and mu miss at every corner and crossing, so signoff/pending lists the stability rows on the schematic with these figures.
+With the released dict, 32 + 4 units, 600 ohm of feedback and the stability network of doc/sizing.md ("The stability network"), signoff on the schematic gives the figures below, from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on commit 69ebada. Every row holds on the schematic, so the stability rows on the schematic have left signoff/pending, and each row stays open there until the driver is laid out and extracted.
 
 | row | worst | where | limit |
 |---|---|---|---|
-| gain | 17.61 dB | slow_hot | at least 12 dB |
-| K | 0.0563 | fast_cold | at least 1 |
-| mu | -0.188 | fast_cold | at least 1 |
-| Iq | 22.11 mA, and 24.30 mA at the crossings | fast_cold, fast_hot_high | at most 25 mA |
-| mismatch, 3 sigma | -1.33 % at typical, -1.53 % at slow_hot | typical, slow_hot | -3 to 3 % |
+| gain | 12.70 dB, and 12.83 dB at the crossings | slow_hot, fast_hot_low | at least 12 dB |
+| K | 1.043, and 1.237 at the crossings | fast_cold, passives_slow_hbt_fast | at least 1 |
+| mu | 1.010, and 1.037 at the crossings | fast_cold, passives_slow_hbt_fast | at least 1 |
+| Iq | 22.07 mA, and 24.33 mA at the crossings | fast_cold, fast_hot_high | at most 25 mA |
+| mismatch, 3 sigma | -1.81 % at typical, -2.08 % at slow_hot | typical, slow_hot | -3 to 3 % |
 
-The released dict's 600 ohm gives more gain than the 13 to 14 dB that the gain-change stretch row asks for at the worst corner. The small-signal study in doc/sizing.md weighs 225 to 300 ohm, the unit counts and the bypass forms.
+The first release's dict, 64 + 8 units with no network, gave 17.61 dB of gain, K of 0.0563 and mu of -0.188 on commit 4d8a494. The network trades about 5 dB of gain for stability, and the plan's targets of K 1.1, mu 1.05 and 13.5 dB are unmet, as doc/sizing.md sets out.

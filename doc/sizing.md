@@ -2,13 +2,13 @@
 
 The sizing turns the driver dict into the values that the tiles, the xschem schematic and the testbenches of the driver use. It sizes one half of the pseudo-differential stage, Q0 with its replica mirror, from ngspice operating points of the kit's npn13G2 and rppd at every corner. It then picks the collector load on the load line of the architecture document from held-drive transients of the half at the corners that bound it, sizes the testbench's match over the band so that the collectors' load stays in the window, and checks both halves through that match at 0.9, 1.9 and 2.4 GHz.
 
-The small-signal study near the end of this document draws the candidates of the unit counts, the feedback and the bypass on the driver's schematic and compares their gain, stability, Iq, mismatch and area.
+The small-signal study near the end of this document draws the candidates of the unit counts, the feedback and the bypass on the driver's schematic and compares their gain, stability, Iq, mismatch and area. No candidate was stable, and the stability study after it adds the stability network and chooses the released dict.
 
 You run it with `make sizing`, and `make` runs it too. Both call `tclsh scripts/sizing.tcl build/sizing` with `JOBS` ngspice runs at a time (2 unless you set `make sizing JOBS=6`). On success it writes build/sizing/driver.tcl, a generated Tcl dict, and build/sizing/match.inc, the generated match include, and prints every figure below.
 
 The sizing lives in seven files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the two ladders, and ladder.tcl the ideal ladder's arithmetic and its coordinate search. band_check.tcl holds the load check of both halves through the balun and the output ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
 
-For the released dict the window at the specification's limits is open, 64.3 to 117.9 ohm per collector, and the sizing writes its dict at the window's centre, 87.1 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.37 dBm and at slow_cold_low 5.79 dBm, 0.63 and 0.21 dB under the plan's 6 dBm. Through the match, the output ladder's load lies in the window at 0.9, 1.9 and 2.4 GHz, but both halves give 4.83 dBm of P1dB at slow_cold_low and 0.9 GHz, under the specification's 5 dBm. release:sizing stays in signoff/pending with these figures.
+For the released dict the window at the specification's limits is open, 71.9 to 99.9 ohm per collector, and the sizing writes its dict at the window's centre, 84.7 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.13 dBm and at slow_cold_low 5.48 dBm, 0.87 and 0.52 dB under the plan's 6 dBm. Through the match, the output ladder's load lies in the window at 0.9, 1.9 and 2.4 GHz, and both halves hold the specification's 5 dBm and 1.6 V at every bounding corner and frequency, but miss the plan's 6 dBm at slow_hot, slow_cold_low and fast_hot_low. release:sizing stays in signoff/pending with these figures.
 
 ## The half circuit
 
@@ -38,17 +38,17 @@ Q2's collector capacitor is not in the architecture document. Q2's emitter, node
 | key | meaning | released value |
 |---|---|---|
 | emitters | Nx of every npn13G2 | 1 |
-| units | Q0 units per half | 64 |
+| units | Q0 units per half | 32 |
 | ratio | mirror ratio n, Q0 units over Q1 units | 8 |
 | drop | emitter ballast drop of Q0 at typical | 0.45 V |
 | feed | R3, with R2 = n R3 | 400 ohm |
 | stopper | base stopper of each unit | 500 ohm |
 | feedback | resistor of the RC feedback | 600 ohm |
 | vcc, vbias | supplies | 1.2 V, 3.3 V |
-| bypass_factor | the unit's bypass as a factor on the first rule | RELEASED_FACTOR |
-| termination | rppd from each input pin to vss, ahead of the DC block | RELEASED_TERMINATION |
-| feed_damping, feed_damping_capacitor | rppd and cap_cmim in series from each base feed to vss | RELEASED_FEED |
-| collector_damping, collector_damping_capacitor | rppd and cap_cmim in series from each collector to vss | RELEASED_COLLECTOR |
+| bypass_factor | the unit's bypass as a factor on the first rule | 1.5 |
+| termination | rppd from each input pin to vss, ahead of the DC block | 30 ohm |
+| feed_damping, feed_damping_capacitor | rppd and cap_cmim in series from each base feed to vss | 10 ohm and 3 pF |
+| collector_damping, collector_damping_capacitor | rppd and cap_cmim in series from each collector to vss | 0 and 0, left out |
 
 The released dict is in lib/meltap/driver.tcl. The drop is the load line's. The feed and stopper are first values. The unit counts, the feedback and the stability network are those that the stability study below chooses. A damping branch with both of its values at zero is left out of the half circuit and the schematic.
 
@@ -151,134 +151,133 @@ The runner refuses a deck whose control section lacks `set num_threads=1`, and a
 
 ## Results of the released dict
 
-The figures in this section come from `make sizing JOBS=6` at commit 21ecb9e.
+The figures in this section come from `make sizing JOBS=7` on the sources of commit 69ebada, the dict of 32 + 4 units with the stability network that the stability study below chooses. The match include that it writes is committed as benches/match.inc, and a test holds the two alike.
 
 | value | chosen |
 |---|---|
-| Q0 target per half at typical | 8.365 mA |
-| Q1 | 8 units |
-| R1 | 1221.0 ohm, where equation (3) alone gave 1629.3 ohm |
+| Q0 target per half at typical | 8.384 mA |
+| Q1 | 4 units |
+| R1 | 1211.5 ohm, where equation (3) alone gave 1582.9 ohm |
 | R2, R3 | 3200 ohm, 400 ohm |
-| Q1's collector resistor | 566.5 ohm |
-| Q2's feed resistor | 23242 ohm, two segments of 26.2 um |
-| ballast per unit | 3443.0 ohm |
-| bypass per unit | 0.619 pF, 39.6 pF per half |
+| Q1's collector resistor | 572.4 ohm |
+| Q2's feed resistor | 23963 ohm, two segments |
+| ballast per unit | 1717.6 ohm |
+| bypass per unit | 1.857 pF, 1.5 times the first rule's 1.238 pF, 59.4 pF per half |
 | C1, DC block | 19.89 pF each |
-| feedback capacitor | 3.316 pF |
-| load per collector | 87.1 ohm |
+| feedback | 600 ohm with 3.316 pF |
+| input termination | 30 ohm a pin |
+| base-feed damping | 10 ohm with 3 pF a half |
+| collector damping | none |
+| load per collector | 84.7 ohm |
 | match | six output sections to both collectors and six input sections to both inputs, below |
 
-Equation (3) alone would have set Q0 about 25 % low, because node X sits at 2.022 V at typical rather than at 2 VBE.
+Equation (3) alone would have set Q0 about 23 % low, because node X sits at 2.027 V at typical rather than at 2 VBE.
 
 | corner | Q0 | Iq | X | VCE of Q1 | VCE of Q2 | Q2's current |
 |---|---|---|---|---|---|---|
-| typical | 8.375 mA | 18.868 mA | 2.022 V | 0.982 V | 0.967 V | 11.8 uA |
-| slow_hot | 6.956 mA | 15.702 mA | 1.957 V | 1.001 V | 0.459 V | 24.5 uA |
-| fast_cold | 9.844 mA | 22.160 mA | 2.123 V | 1.024 V | 1.248 V | 4.0 uA |
-| slow_cold_low | 6.380 mA | 14.375 mA | 2.074 V | 1.211 V | 0.818 V | 8.4 uA |
-| fast_hot_high | 10.822 mA | 24.373 mA | 1.963 V | 0.738 V | 1.222 V | 11.7 uA |
-| fast_hot_low | 9.154 mA | 20.618 mA | 1.864 V | 0.827 V | 1.036 V | 9.8 uA |
-| passives_slow_hbt_fast | 7.861 mA | 17.701 mA | 1.982 V | 0.913 V | 1.145 V | 5.9 uA |
-| passives_fast_hbt_slow | 8.920 mA | 20.117 mA | 2.073 V | 1.070 V | 0.698 V | 22.3 uA |
+| typical | 8.406 mA | 18.940 mA | 2.027 V | 0.977 V | 0.965 V | 12.1 uA |
+| slow_hot | 7.075 mA | 15.972 mA | 1.945 V | 0.970 V | 0.470 V | 25.5 uA |
+| fast_cold | 9.825 mA | 22.119 mA | 2.135 V | 1.030 V | 1.237 V | 4.1 uA |
+| slow_cold_low | 6.404 mA | 14.431 mA | 2.078 V | 1.206 V | 0.821 V | 8.5 uA |
+| fast_hot_high | 10.833 mA | 24.399 mA | 1.973 V | 0.741 V | 1.210 V | 12.2 uA |
+| fast_hot_low | 9.144 mA | 20.597 mA | 1.875 V | 0.833 V | 1.026 V | 10.1 uA |
+| passives_slow_hbt_fast | 7.865 mA | 17.709 mA | 1.992 V | 0.917 V | 1.139 V | 6.1 uA |
+| passives_fast_hbt_slow | 9.007 mA | 20.317 mA | 2.070 V | 1.050 V | 0.701 V | 23.1 uA |
 
-Iq is 24.37 mA at fast_hot_high, 24.43 mA with the enable's pull-up. Q0's current spreads by 1.70 between slow_cold_low and fast_hot_high.
+Iq is 24.40 mA at fast_hot_high, about 24.46 mA with the enable's pull-up. Q0's current spreads by 1.69 between slow_cold_low and fast_hot_high.
 
 ### Transients at the bounding corners
 
-The estimate put the window at the limits at 84.9 to 107.7 ohm and found none at the margins. The load check ran at 68.4, 85.5, 106.9 and 133.6 ohm, and at 54.7 ohm once the window reached 68.4 ohm.
+The estimate put the window at the limits at 84.3 to 94.1 ohm and found none at the margins. The load check ran at 63.7, 79.6, 99.5 and 124.4 ohm.
 
-| corner | 54.7 ohm | 68.4 ohm | 85.5 ohm | 106.9 ohm | 133.6 ohm |
-|---|---|---|---|---|---|
-| slow_hot, P1dB | 4.69 dBm | 5.25 dBm | 5.38 dBm | 5.18 dBm | 4.77 dBm |
-| slow_cold_low, P1dB | 4.39 dBm | 5.24 dBm | 5.78 dBm | 5.78 dBm | 5.49 dBm |
-| fast_hot_low, P1dB | 6.94 dBm | 6.93 dBm | 6.54 dBm | 6.00 dBm | 5.30 dBm |
-| fast_cold, peak VCE | 1.294 V | 1.386 V | 1.474 V | 1.552 V | 1.614 V |
-| fast_hot_high, peak VCE | 1.232 V | 1.306 V | 1.372 V | 1.427 V | 1.467 V |
+| corner | 63.7 ohm | 79.6 ohm | 99.5 ohm | 124.4 ohm |
+|---|---|---|---|---|
+| slow_hot, P1dB | 4.88 dBm | 5.14 dBm | 5.01 dBm | 4.64 dBm |
+| slow_cold_low, P1dB | 4.58 dBm | 5.37 dBm | 5.56 dBm | 5.37 dBm |
+| fast_hot_low, P1dB | 6.37 dBm | 6.13 dBm | 5.68 dBm | 5.06 dBm |
+| fast_cold, peak VCE | 1.316 V | 1.397 V | 1.470 V | 1.530 V |
+| fast_hot_high, peak VCE | 1.238 V | 1.303 V | 1.354 V | 1.396 V |
 
-The window at the limits runs from 64.3 ohm, where slow_cold_low reaches 5 dBm, to 117.9 ohm, where slow_hot falls under it. Near 127 ohm fast_cold's peak VCE would reach 1.6 V. No load gives 6 dBm at slow_hot, whose best is 5.38 dBm near 85 ohm, so the window at the margins is empty and the load is the centre of the window at the limits.
+The window at the limits runs from 71.9 ohm, where slow_cold_low reaches 5 dBm, to 99.9 ohm, where slow_hot falls under it. No load gives 6 dBm at slow_hot, whose best is 5.14 dBm near 80 ohm, so the window at the margins is empty and the load is the centre of the window at the limits. The window is narrower than the first release's 64.3 to 117.9 ohm, because a larger bypass spends P1dB (the stability study below).
 
-At the chosen 87.1 ohm:
+At the chosen 84.7 ohm:
 
 | corner | P1dB | Q0 | Q1 | Q2 | diode unit | Q2 at the largest drive |
 |---|---|---|---|---|---|---|
-| slow_hot | 5.37 dBm | 1.187 V | 1.018 V | 0.460 V | 0.696 V | 0.37 to 0.45 V |
-| slow_cold_low | 5.79 dBm | 1.234 V | 1.222 V | 0.820 V | 0.809 V | 0.75 to 0.82 V |
-| fast_hot_low | 6.51 dBm | 1.256 V | 0.862 V | 1.024 V | 0.654 V | 0.91 to 1.02 V |
-| fast_cold | 8.38 dBm | 1.481 V | 1.064 V | 1.225 V | 0.791 V | 1.06 to 1.19 V |
-| fast_hot_high | 7.43 dBm | 1.376 V | 0.781 V | 1.199 V | 0.660 V | 1.06 to 1.17 V |
+| slow_hot | 5.13 dBm | 1.163 V | 0.985 V | 0.462 V | 0.698 V | 0.37 to 0.45 V |
+| slow_cold_low | 5.48 dBm | 1.211 V | 1.218 V | 0.820 V | 0.809 V | 0.75 to 0.82 V |
+| fast_hot_low | 6.02 dBm | 1.212 V | 0.860 V | 1.022 V | 0.654 V | 0.94 to 1.02 V |
+| fast_cold | 7.82 dBm | 1.419 V | 1.058 V | 1.232 V | 0.787 V | 1.14 to 1.22 V |
+| fast_hot_high | 6.87 dBm | 1.318 V | 0.771 V | 1.199 V | 0.660 V | 1.10 to 1.19 V |
 
-The VCE columns are each device's peak at P1dB. The last column is Q2's least and greatest VCE at the largest drive level that the search ran, which is compressed by 1.1 to 1.6 dB. Every peak VCE holds the plan's 1.5 V. P1dB misses the plan's 6 dBm at slow_hot by 0.63 dB and at slow_cold_low by 0.21 dB.
+The VCE columns are each device's peak at P1dB. The last column is Q2's least and greatest VCE at the largest drive level that the search ran. Every peak VCE holds the plan's 1.5 V. P1dB misses the plan's 6 dBm at slow_hot by 0.87 dB and at slow_cold_low by 0.52 dB.
 
 ### The estimate against the transients
 
 | corner | P1dB, estimate | P1dB, transient | peak VCE of Q0, estimate | peak VCE of Q0, transient |
 |---|---|---|---|---|
-| slow_hot | 6.07 dBm | 5.37 dBm | 1.320 V | 1.187 V |
-| slow_cold_low | 5.11 dBm | 5.79 dBm | 1.299 V | 1.234 V |
-| fast_hot_low | 5.92 dBm | 6.51 dBm | 1.277 V | 1.256 V |
-| fast_cold | 7.23 dBm | 8.38 dBm | 1.467 V | 1.481 V |
-| fast_hot_high | 6.48 dBm | 7.43 dBm | 1.355 V | 1.376 V |
+| slow_hot | 5.86 dBm | 5.13 dBm | 1.293 V | 1.163 V |
+| slow_cold_low | 5.02 dBm | 5.48 dBm | 1.287 V | 1.211 V |
+| fast_hot_low | 5.45 dBm | 6.02 dBm | 1.240 V | 1.212 V |
+| fast_cold | 6.83 dBm | 7.82 dBm | 1.428 V | 1.419 V |
+| fast_hot_high | 6.03 dBm | 6.87 dBm | 1.316 V | 1.318 V |
 
-The estimate is 0.7 dB optimistic at slow_hot and 0.6 to 1.2 dB pessimistic at the other corners, and within 0.13 V on the peak VCE. It cannot choose the load alone, which is why the transients do.
-
-### CPU time
-
-The sizing ran 503 CPU-seconds of ngspice at commit 21ecb9e with six runs at a time, 2 minutes of wall time. The 30 searches of the load check took 499 of them, 95 drive levels at about 5 CPU-seconds each. The operating points and AC analyses took the other 4.
+The estimate is 0.7 dB optimistic at slow_hot and 0.5 to 1.0 dB pessimistic at the other corners, and within 0.13 V on the peak VCE. It cannot choose the load alone, which is why the transients do.
 
 ### The match over the band
 
-The figures from here to the end of the results come from `make sizing JOBS=6` on the sources of commit c491a49. The match include that it writes is committed as benches/match.inc, and a test holds the two alike.
-
-An AC analysis of one half at typical and 1.386 GHz gives the collector 0.631 pF and -1.04 mS. With the array's 0.517 pF of wiring, the output ladder's last shunt holds at least 1.148 pF per collector, 0.574 pF across both.
+An AC analysis of one half at typical and 1.386 GHz gives the collector 0.366 pF and -0.27 mS, with its base-feed damping in place. With the 32-unit array's 0.259 pF of wiring, the output ladder's last shunt holds at least 0.625 pF per collector, 0.313 pF across both, and the collector node's Q at the load is 0.461, under the limit of 0.866.
 
 | section | output L | output C | input L | input C |
 |---|---|---|---|---|
-| 1, at the port | 2.091 nH | 1.172 pF | 1.227 nH | 0.372 pF |
-| 2 | 4.156 nH | 0.679 pF | 2.845 nH | 0.610 pF |
-| 3 | 4.072 nH | 0.687 pF | 2.536 nH | 0.675 pF |
-| 4 | 3.767 nH | 0.480 pF | 0.871 nH | 0.354 pF |
-| 5 | 5.342 nH | 0.371 pF | 2.725 nH | 0.005 pF |
-| 6, at the device | 7.674 nH | 0.574 pF, 0.258 pF placed | 4.743 nH | 1.569 pF, none placed |
+| 1, at the port | 2.684 nH | 0.995 pF | 0.001 nH | 0.430 pF |
+| 2 | 3.617 nH | 0.650 pF | 0.004 nH | 0.508 pF |
+| 3 | 4.354 nH | 0.652 pF | 0.796 nH | 0.459 pF |
+| 4 | 5.184 nH | 0.547 pF | 1.195 nH | 0.173 pF |
+| 5 | 6.380 nH | 0.410 pF | 0.929 nH | 0.002 pF |
+| 6, at the device | 7.769 nH | 0.368 pF, 0.185 pF placed | 0.751 nH | 2.110 pF, none placed |
 
-The output ladder's greatest node Q at f0 is 0.613. Its worst distance from 87.1 ohm over the band is 0.246 in log of the series or parallel resistance, so each stays within a factor of 1.28 of the centre.
+The output ladder's greatest node Q at f0 is 0.560. Its worst distance from 84.7 ohm over the band is 0.121 in log of the series or parallel resistance.
 
 | frequency | load per collector | series | parallel | the network alone |
 |---|---|---|---|---|
-| 0.9 GHz | 80.3 + j23.2 ohm | 80.3 ohm | 87.0 ohm | 64.0 + j38.4 ohm |
-| 1.9 GHz | 70.9 - j27.5 ohm | 70.9 ohm | 81.6 ohm | 77.6 + j17.6 ohm |
-| 2.4 GHz | 68.3 - j54.2 ohm | 68.3 ohm | 111.3 ohm | 103.9 + j27.7 ohm |
+| 0.9 GHz | 86.2 + j27.9 ohm | 86.2 ohm | 95.2 ohm | 74.9 + j39.0 ohm |
+| 1.9 GHz | 86.9 - j9.9 ohm | 86.9 ohm | 88.0 ohm | 82.0 + j22.2 ohm |
+| 2.4 GHz | 75.9 - j31.2 ohm | 75.9 ohm | 88.7 ohm | 88.2 + j7.0 ohm |
 
-The load per collector holds the collectors' own capacitance. The last column is the load that the testbench's network alone presents to each collector, without it. All three loads lie in the window of 64.3 to 117.9 ohm.
+All three loads lie in the window of 71.9 to 99.9 ohm.
 
-Both inputs present 133.7 ohm in parallel with 1.569 pF at f0. The input ladder absorbs the whole capacitance, with the greatest Q of its inner nodes 0.519. Its return loss is 6.86 dB at 0.9 GHz, 7.67 dB at 1.9 GHz and 6.61 dB at 2.4 GHz, and 5.71 dB at 0.8 GHz, the least over the band. A ladder that absorbs a capacitance of that Q can do better, since the Bode-Fano limit for 133.7 ohm and 1.569 pF over this band is a flat return loss of about 12.9 dB, but the coordinate search from equal sections does not find it.
+Both inputs, terminated, present 36.9 ohm in parallel with 2.110 pF at f0, under the port's 50 ohm, so the input ladder's search starts from a step down. Its first two series inductors stay near their least value of 1 pH, so the ladder begins in effect with a shunt C at the port. The greatest Q of its inner nodes is 0.427. Its return loss is 10.99 dB at 0.9 GHz, 14.33 dB at 1.9 GHz and 10.85 dB at 2.4 GHz, the least over the band, against 5.71 dB for the first release's unterminated inputs.
 
 ### Both halves through the match
 
 | corner | frequency | P1dB | Q0 | Q1 | Q2 | diode unit | HD2 at the port |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 0.9 GHz | 5.55 dBm | 1.264 V | 1.013 V | 0.466 V | 0.696 V | -86.0 dBc |
-| slow_hot | 1.9 GHz | 5.48 dBm | 1.249 V | 1.006 V | 0.470 V | 0.695 V | -90.5 dBc |
-| slow_hot | 2.4 GHz | 5.19 dBm | 1.319 V | 1.005 V | 0.471 V | 0.695 V | -79.5 dBc |
-| slow_cold_low | 0.9 GHz | 4.83 dBm | 1.276 V | 1.220 V | 0.825 V | 0.808 V | -85.0 dBc |
-| slow_cold_low | 1.9 GHz | 5.16 dBm | 1.278 V | 1.214 V | 0.827 V | 0.808 V | -89.6 dBc |
-| slow_cold_low | 2.4 GHz | 6.09 dBm | 1.428 V | 1.214 V | 0.828 V | 0.808 V | -79.1 dBc |
-| fast_hot_low | 0.9 GHz | 7.41 dBm | 1.312 V | 0.859 V | 1.037 V | 0.653 V | -83.1 dBc |
-| fast_hot_low | 1.9 GHz | 6.41 dBm | 1.273 V | 0.836 V | 1.050 V | 0.649 V | -86.2 dBc |
-| fast_hot_low | 2.4 GHz | 5.21 dBm | 1.288 V | 0.834 V | 1.047 V | 0.649 V | -78.3 dBc |
-| fast_cold | 0.9 GHz | 9.17 dBm | 1.530 V | 1.059 V | 1.244 V | 0.789 V | -75.7 dBc |
-| fast_cold | 1.9 GHz | 7.87 dBm | 1.479 V | 1.033 V | 1.259 V | 0.782 V | -84.9 dBc |
-| fast_cold | 2.4 GHz | 6.89 dBm | 1.508 V | 1.030 V | 1.260 V | 0.781 V | -77.4 dBc |
-| fast_hot_high | 0.9 GHz | 8.47 dBm | 1.414 V | 0.788 V | 1.205 V | 0.660 V | -76.2 dBc |
-| fast_hot_high | 1.9 GHz | 7.07 dBm | 1.355 V | 0.748 V | 1.235 V | 0.654 V | -84.8 dBc |
-| fast_hot_high | 2.4 GHz | 5.77 dBm | 1.365 V | 0.746 V | 1.232 V | 0.654 V | -78.2 dBc |
+| slow_hot | 0.9 GHz | 5.49 dBm | 1.278 V | 0.983 V | 0.469 V | 0.697 V | -84.7 dBc |
+| slow_hot | 1.9 GHz | 5.52 dBm | 1.253 V | 0.974 V | 0.475 V | 0.697 V | -95.7 dBc |
+| slow_hot | 2.4 GHz | 5.38 dBm | 1.258 V | 0.973 V | 0.476 V | 0.697 V | -74.9 dBc |
+| slow_cold_low | 0.9 GHz | 5.24 dBm | 1.325 V | 1.216 V | 0.826 V | 0.809 V | -85.3 dBc |
+| slow_cold_low | 1.9 GHz | 5.36 dBm | 1.305 V | 1.209 V | 0.827 V | 0.808 V | -90.2 dBc |
+| slow_cold_low | 2.4 GHz | 5.61 dBm | 1.326 V | 1.208 V | 0.827 V | 0.808 V | -74.3 dBc |
+| fast_hot_low | 0.9 GHz | 6.38 dBm | 1.279 V | 0.859 V | 1.031 V | 0.652 V | -84.7 dBc |
+| fast_hot_low | 1.9 GHz | 6.12 dBm | 1.254 V | 0.843 V | 1.038 V | 0.650 V | -84.7 dBc |
+| fast_hot_low | 2.4 GHz | 5.77 dBm | 1.255 V | 0.840 V | 1.039 V | 0.650 V | -76.2 dBc |
+| fast_cold | 0.9 GHz | 8.12 dBm | 1.488 V | 1.057 V | 1.243 V | 0.786 V | -84.7 dBc |
+| fast_cold | 1.9 GHz | 7.60 dBm | 1.461 V | 1.040 V | 1.248 V | 0.783 V | -81.0 dBc |
+| fast_cold | 2.4 GHz | 7.38 dBm | 1.463 V | 1.038 V | 1.248 V | 0.783 V | -77.6 dBc |
+| fast_hot_high | 0.9 GHz | 7.15 dBm | 1.360 V | 0.770 V | 1.209 V | 0.658 V | -84.9 dBc |
+| fast_hot_high | 1.9 GHz | 6.74 dBm | 1.330 V | 0.751 V | 1.221 V | 0.656 V | -83.4 dBc |
+| fast_hot_high | 2.4 GHz | 6.35 dBm | 1.330 V | 0.748 V | 1.222 V | 0.656 V | -77.5 dBc |
 
-The VCE columns are each device's peak at P1dB, the greater of the two halves. Every search bracketed 1 dB of compression in its first transient. P1dB at slow_cold_low and 0.9 GHz, 4.83 dBm, misses the specification's 5 dBm, so release:sizing stays open. Every peak VCE holds the specification's 1.6 V. At fast_cold the peak goes over the plan's 1.5 V, to 1.530 V at 0.9 GHz and 1.508 V at 2.4 GHz. The plan's 6 dBm is missed at slow_hot at all three frequencies, at slow_cold_low at 0.9 and 1.9 GHz, and at fast_hot_low and fast_hot_high at 2.4 GHz. The two halves are identical, so the second harmonic at the port is only the simulation's noise, 76 dB or more under the fundamental. The HD2 row's pair mismatch is left to the pcomp bench.
+The VCE columns are each device's peak at P1dB, the greater of the two halves. Every search bracketed 1 dB of compression in its first transient. Every P1dB holds the specification's 5 dBm, the least 5.24 dBm at slow_cold_low and 0.9 GHz, and every peak VCE holds the specification's 1.6 V and the plan's 1.5 V, the greatest 1.488 V at fast_cold and 0.9 GHz. The plan's 6 dBm is missed at slow_hot and slow_cold_low at all three frequencies and at fast_hot_low at 2.4 GHz. The check has no feedback, as before. The two halves are identical, so the second harmonic at the port is only the simulation's noise.
 
-At slow_cold_low the band check follows the real part of the network alone more than the load per collector. With the balun and a resistive 87.1 ohm on each collector in place of the ladder, in a run of the same check made while it was written, it gave 5.88 dBm at slow_cold_low and at slow_hot at 0.9 GHz, against 5.79 and 5.37 dBm from the one-half check, whose load is resistive at every harmonic. The ladder's 80.3 + j23.2 ohm per collector at 0.9 GHz is 64.0 + j38.4 ohm from the network alone, and gives 4.83 dBm.
+### CPU time
+
+The sizing ran 593 CPU-seconds of ngspice at seven runs at a time, half of the first release's 1261 CPU-seconds, since each half now holds 32 units in place of 64. The band check took 350 CPU-seconds of it, about 23 CPU-seconds a transient.
 
 ### Attempts at the output ladder
 
-These runs were made while the search was written, with the band check at slow_cold_low, slow_hot and fast_cold on the same sizing, each with another cost or first shunt in the output ladder's search. Only the chosen cost is kept in the sources.
+These runs were made while the search was written, on the first release's dict of 64 + 8 units with no stability network (`make sizing JOBS=6` on the sources of commit c491a49), with the band check at slow_cold_low, slow_hot and fast_cold, each with another cost or first shunt in the output ladder's search. Only the chosen cost is kept in the sources.
 
 | output ladder's search | P1dB at slow_cold_low, 0.9, 1.9 and 2.4 GHz | P1dB at slow_hot, 2.4 GHz |
 |---|---|---|
@@ -289,10 +288,6 @@ These runs were made while the search was written, with the band check at slow_c
 | the collectors' own capacitance not absorbed, the wiring's floor only | 6.09 dBm at 0.9 GHz, 4.47 dBm at 2.4 GHz | 4.38 dBm |
 
 The complex distance aimed at 1.2 times 87.1 ohm with a positive reactance weighed twice was refused, since its load at 2.4 GHz, 111.2 - j39.2 ohm, has a parallel resistance of 125.0 ohm. No cost holds every corner at 5 dBm. The chosen cost has the least worst P1dB, 4.83 dBm. A ladder that keeps the network alone near 87 ohm at the low edge while it absorbs the capacitance at the high edge would need a search that weighs the band check itself, and the levers of the load line are left to the large-signal study.
-
-### CPU time of the band check
-
-The band check took 706 CPU-seconds of ngspice, about 47 CPU-seconds a transient, of the sizing's 1261, with six runs at a time.
 
 ## The small-signal study
 
@@ -360,7 +355,7 @@ The bypass form is chosen on K and gain alone. The two forms' least margins agre
 | u32r8 with 225 ohm and the differential bypass | -1.055 | mu, -0.055 at fast_cold |
 | u32r8 with 250 ohm and the differential bypass | -1.066 | mu, -0.066 at fast_cold |
 
-The next are u64r8 with 225 ohm (-1.072) and u64r16 with 225 ohm (-1.078). The large-signal study takes the shortlist, with the stability rows open.
+The next are u64r8 with 225 ohm (-1.072) and u64r16 with 225 ohm (-1.078). The stability study below replaces this shortlist, since none of these candidates is stable.
 
 ### Expected area
 
@@ -369,6 +364,112 @@ The area is an estimate from the built tiles' bounding boxes, not a layout: both
 ### CPU time
 
 One run of each bench at typical, timed with signoff sim around it, took 1.7 CPU-seconds for op and for sparam and 0.5 CPU-seconds a sample for mc over ten samples. The study ran 18 candidates and six attempts.
+
+## The stability network
+
+The small-signal study found no stable candidate. The bypassed ballasts give each half's base a negative input resistance in the band, and no feedback, stopper or larger bypass alone cures it (finding 32 of the design review). The architecture document's probe with ideal parts, in its section "Stability", found a network that does: the bypass at a few times the first rule, a resistive termination on each input pin, and damping above the band at the base feeds or at the collectors. The stability study draws that network in rppd and cap_cmim on the driver's schematic, sizes each candidate's own match, and chooses the network on the gain, K, mu and P1dB rows together.
+
+You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which runs each candidate's steps through scripts/study_candidate.tcl and signoff sim, `JOBS` at a time, and prints every table of this section. The figures of this section come from `make driver-study JOBS=7` on the sources of commit e63bbb5, with the released dict of commit 69ebada as the reference for the load and the window, which took WALL minutes of wall time.
+
+### The network
+
+Each half carries three parts, which the dict sets and the schematic draws.
+
+| part | nodes | drawn as | dict keys |
+|---|---|---|---|
+| bypass | each unit's emitter to its ballast | the unit's cap_cmim, a factor on the first rule | bypass_factor |
+| input termination | input pin to vss, ahead of the DC block | rppd 25 um wide | termination |
+| base-feed damping | base feed to vss | rppd 120 um wide in series with two equal cap_cmim | feed_damping, feed_damping_capacitor |
+| collector damping | collector to vss | rppd 25 um wide in series with one cap_cmim | collector_damping, collector_damping_capacitor |
+
+The termination sits ahead of the DC block, so it carries no bias current, and the damping branches hold a capacitor, so none of the network moves the operating point, Iq or the mismatch. The termination is also the input match's broadband load, so the input ladder steps from 50 ohm to both inputs as terminated. The collector damping's susceptance joins the collector's own in the output ladder's last shunt, and its conductance stays in the half, where the load check and the band check see it.
+
+### The grid
+
+| dimension | values |
+|---|---|
+| configuration | 32 + 4 units, 64 + 8 units, and 64 + 4 units at a ratio of 16, as in the small-signal study |
+| feedback | 600 and 1000 ohm, each with a tenth of its resistance in reactance at 0.8 GHz |
+| bypass | 1, 1.5, 2, 3 and 4 times the first rule |
+| input termination | 20, 30, 40 and 50 ohm a pin |
+| damping | 3 ohm with 10 pF, 5 ohm with 8 pF or 10 ohm with 3 pF at each base feed, or 20 ohm with 0.15 pF, 30 ohm with 0.3 pF or 50 ohm with 0.5 pF at each collector |
+
+That is COUNT candidates. The issue's grid named the bypass at 2, 3 and 4 times the first rule. The study adds 1 and 1.5 times, because the sizing's load window closes at 3 and 4 times (below).
+
+### The steps
+
+1. The screen runs sparam on every candidate at fast_cold, where K is least, and at slow_hot, where the gain is least, with the released match include, since K and mu are read at the block's own ports and do not depend on the match. It keeps the candidates whose K is at least 1.1 and mu at least 1.05 at both corners, the plan's targets.
+2. Of those, the four with the greatest maximum gain at slow_hot (the least over the band of the maximum available gain at the block's ports, the most that a lossless match could give) for each bypass factor and damping form size their own match and run op and sparam at the three corners and the six crossings. Where fewer than four pass, the nearest misses fill the places. mc runs once a configuration with 40 samples at typical, slow_hot and fast_cold.
+3. The best of each bypass factor and damping form, the greatest least margin to the plan's targets of 13.5 dB of gain, K of 1.1 and mu of 1.05, with the Iq and mismatch rows, goes through the sizing's own load window at the specification's limits and its match at that window, and through the band check of both halves at slow_hot, slow_cold_low, fast_hot_low and fast_cold at 0.9, 1.9 and 2.4 GHz.
+4. Of the candidates whose window the sizing finds open, the study chooses first one that holds every binding row on the schematic and 5 dBm of P1dB at every P1dB corner and frequency, then the greatest least margin to the plan's targets with P1dB's. It then runs sparam on the chosen candidate with one bypass cap_cmim of half A shorted.
+
+### Results
+
+The screen passed PASSED of the COUNT candidates. FULL candidates ran fully, of which REFUSED were refused by their own match, each named in the study's output: those with 50 ohm and 0.5 pF at the collectors because their collector node's Q passes 0.866 (finding 35), and most other collector-damped ones because their output ladder leaves the released window of 71.9 to 99.9 ohm at 1.9 or 2.4 GHz. Every candidate that passed its match is 32 + 4 units at 600 ohm of feedback.
+
+FULL_TABLE
+
+Gain is the least from 0.8 to 2.4 GHz over the nine corners, and K and mu the least from 0.1 to 10 GHz at the block's ports. The mismatch columns give the side of mean plus or minus 3 sigma that lies nearer the limit, at typical and at slow_hot and fast_cold together. The input return loss is the least over the band, and the collector node's Q is at f0 at the load. The area is the estimate of the small-signal study with the bypass's larger plates.
+
+A larger bypass raises the gain and lowers the negative resistance in proportion, as the probe found, and the base-feed damping of 10 ohm with 3 pF costs the least gain. Only a bypass of 3 or 4 times the first rule reaches the plan's 13.5 dB, at 4 times with 40 or 50 ohm of termination.
+
+### Large signal of the best
+
+BAND_TABLE
+
+The least P1dB is over slow_hot, slow_cold_low and fast_hot_low at the three frequencies, through the candidate's own output ladder. The window is the sizing's own search at the specification's limits, the one-half check with a resistive load at 0.9 GHz, and its match. The headroom is the gain-change stretch row's estimate at fast_cold (finding 37), the output at -10 dBm of input under P1dB, least over the three frequencies. The row needs about 1.5 dB.
+
+A larger bypass spends P1dB as it gains K. In the one-half check each step of the bypass takes about 0.1 to 0.2 dB at slow_hot, and at 3 and 4 times the first rule the window at the specification's limits closes, at 4.92 and 4.89 dBm. The band check through the ladder, which shorts the even harmonics, stays nearer 5 dBm, with 4.87 to 4.92 dBm at slow_cold_low and 0.9 GHz. The collector damping spends more, as finding 34 expected.
+
+### The choice
+
+The released network is 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input and 10 ohm with 3 pF at each base feed, with no collector damping. It is the study's CHOICE_TEXT
+
+| row | released network on the schematic | the plan's target | the specification |
+|---|---|---|---|
+| gain | 12.70 dB at slow_hot, 12.83 dB at fast_hot_low among the crossings | 13.5 dB | 12 dB |
+| K | 1.043 at fast_cold, 1.237 at passives_slow_hbt_fast among the crossings | 1.1 | 1 |
+| mu | 1.010 at fast_cold, 1.037 at passives_slow_hbt_fast among the crossings | 1.05 | 1 |
+| P1dB through the match | 5.24 dBm at slow_cold_low and 0.9 GHz | 6 dBm | 5 dBm |
+| Iq | 22.07 mA at fast_cold, 24.33 mA at fast_hot_high | | 25 mA |
+| mismatch, 3 sigma | -1.81 % at typical, -2.08 % at slow_hot | 2 % | 3 % |
+
+The gain, K, mu, Iq and mismatch figures come from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on the schematic of commit 69ebada, and P1dB from its sizing. Every binding row holds on the schematic, so the stability rows on the schematic leave signoff/pending, and the rows stay open only until the driver is laid out and extracted. The plan's targets of K 1.1, mu 1.05 and 13.5 dB of gain are unmet, and so is its design target of 2 % of mismatch at slow_hot, with 32 + 4 units as the small-signal study found.
+
+The large-signal study takes two candidates: the released network, and 32 + 4 units with 600 ohm of feedback, the bypass at 4 times the first rule, 50 ohm at each input and 10 ohm with 3 pF at each base feed. The second meets every target of the plan on the schematic but P1dB, with 13.58 dB, K 1.164 and mu 1.054, and its P1dB through the match, 4.87 dBm at slow_cold_low and 0.9 GHz, misses 5 dBm by 0.13 dB, while the sizing's window is closed for it at 4.89 dBm. The levers of the load line are for that study to try.
+
+### The shorted bypass
+
+With one bypass cap_cmim of half A shorted, as the bypass fault will do (finding 25), the released network gives SHORTED. The short takes one unit's ballast out and raises K, so the fault cannot fail the K row, and release:fault:bypass_short carries these figures.
+
+### Attempts at the plan's targets
+
+Three attempts are recorded beyond the grid's own spread. Each keeps the specification's rows and the plan's targets as they are.
+
+| attempt | what it found |
+|---|---|
+| the bypass at 3 and 4 times the first rule with base-feed damping | meets K, mu and the gain on the schematic at 4 times with 50 ohm of termination, but the sizing's window at the specification's limits closes, at 4.89 dBm at slow_hot and slow_cold_low, and P1dB through the match is 4.87 dBm |
+| the collector damping in place of the base feed's | at 3 times the first rule with 20 ohm and 0.15 pF, K 1.219, mu 1.068 and 13.07 dB, but P1dB 4.88 dBm and the window closed, and every collector branch of 0.5 pF is refused on the collector node's Q |
+| the feedback in the load check | in a run made while the study was written, 32 + 4 units at 4 times the first rule with 50 ohm and 10 ohm with 3 pF, the one-half check gave 4.92 and 5.04 dBm at slow_hot and slow_cold_low at 85 ohm without the feedback and 4.52 and 4.43 dBm with its 600 ohm, since the feedback takes a share of the output current from the 10 ohm source's load |
+
+So no candidate holds the plan's targets and the sizing's window together. The rows that the plan's targets guard are not the specification's, so they stay in this document, not in signoff/pending.
+
+### Checks of the stability study
+
+| figure | study or bench | other | agreement |
+|---|---|---|---|
+| the terminated inputs at f0, typical | 12.64 - j8.56 ohm from the input deck | 12.65 - j8.56 ohm, 30 ohm in parallel with the same deck's 11.72 - j20.57 ohm without the termination | within the test's 3 % |
+| 30 ohm with 0.5 pF alone at f0 | 0.5007 pF from the collector deck | 0.4916 pF, C over 1 + (w R C) squared | within the test's 5 % |
+| K at 1.9 GHz, typical | 1.2872 through the ladders | 1.2872 at the block's ports | within the test's 0.001 |
+| mu at 8 GHz, typical | 1.00000 through the ladders | 1.00000, one over an |S22| of 1.00000 | within the test's 0.001 |
+| least maximum gain of the stand-in | 6.938 dB from sparam | 6.938 dB by hand | within 0.01 dB |
+
+The figures come from `make test` on commit TESTCOMMIT. The first row would catch a termination put in series or off by a factor of 2, and the K and mu rows a swapped port, as doc/driver.md sets out.
+
+### CPU time
+
+The screen took SCREEN CPU-seconds, about SCREENEACH a candidate with its netlist, the full runs FULLCPU and the load windows and band checks BANDCPU, about BANDEACH a candidate.
+
 
 ## Checks of the load check
 
@@ -408,6 +509,8 @@ tests/test_driver.tcl compares the benches' figures on the released dict with a 
 
 The hand gain leaves out the input's mismatch loss, 0.8 dB at 1.9 GHz from the input ladder's return loss, which is why it lies above the bench. doc/driver.md gives the checks of the benches' own arithmetic on stand-in drivers.
 
+With the stability network the hand gain, which now also counts the termination's and the base-feed damping's conductance at the input, misses by more than the test's 1.5 dB. `make test` on commit TESTCOMMIT gives 15.48 dB at 1.9 GHz from sparam against 18.41 dB by hand at typical, and 0.591 % of mismatch sigma against 0.514 % by the averaging formula at 32 + 4 units. The hand value leaves out the units' base stoppers, 15.6 ohm a half, and the bases' own input admittance, which the low-impedance base feed makes count: the bench's terminated inputs hold 49 mS a pin at 1.9 GHz against about 85 mS that the hand value's termination, damping and Miller conductance add up to. The test stays in as a listed miss in tests/misses.txt.
+
 ## The first plan
 
 With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at commit c8e993e found the window empty. P1dB of 6 dBm at slow_cold_low needed at least 101.1 ohm per collector, while a peak VCE of 1.5 V at fast_hot_high allowed at most 49.6 ohm, and drops of 0.13 and 0.32 V left it empty too. A drop of 0.45 V put Q2 at 0.193 V at slow_cold_low. Transients of one half (scripts/load_check.tcl at commit 9637bc6) agreed. This is finding 14 of the design review, which the load line answers: the knee holds the peak VCE at the fast corners, and one diode unit with a feed resistor gives Q2 the headroom for a drop of 0.45 V.
@@ -420,7 +523,9 @@ tests/test_ladder.tcl holds the ladder's arithmetic: one section by hand and its
 
 Three tests fail on the figures above and are listed in tests/misses.txt. "sizes the released dict with the plan's margins" misses 6 dBm in the one-half check. "holds P1dB and the peak VCE to the limits through the ladder at 0.9, 1.9 and 2.4 GHz" misses 5 dBm at slow_cold_low and 0.9 GHz, and "checks the band with the plan's margins" misses the plan's margins through the ladder.
 
-tests/test_driver.tcl holds the driver's schematic, its benches and the study. It sizes the released dict's schematic, refuses each count and piece that the drawing lacks just past its limit and takes it just inside, and refuses a netlist with an ideal element, the ports out of order, a unit lost from a half or no driver. It writes the differential bypass and the shorted bypass of either form from the netlist and counts their parts, adds the attempts' shunts, reads signoff's values and fails on a garbled value, another header or a missing file. It picks the worst of two unequal values in both orders for a lower limit, an upper one and a band, chooses the bypass form and the shortlist in both orders, and adds the area by hand. It runs op, mc and sparam on stand-in drivers against hand values, and the checks of the study above.
+tests/test_driver.tcl holds the driver's schematic, its benches and the study. It sizes the released dict's schematic, refuses each count and piece that the drawing lacks just past its limit and takes it just inside, and refuses a netlist with an ideal element, the ports out of order, a unit lost from a half or no driver. It writes the differential bypass and the shorted bypass of either form from the netlist and counts their parts, adds the attempts' shunts, reads signoff's values and fails on a garbled value, another header or a missing file. It picks the worst of two unequal values in both orders for a lower limit, an upper one and a band, chooses the bypass form and the shortlist in both orders, and adds the area by hand, with the larger bypass's plates. It takes the screen's passes by their gain figure in both orders and the nearest misses after them, takes a candidate just at the plan's K and mu, fails a pass with no gain figure, and gives the gain-change row's headroom by hand in both orders and fails it with no gain or no P1dB. It runs op, mc and sparam on stand-in drivers against hand values, the least maximum gain among them, and the checks of the study above.
+
+tests/test_network.tcl holds the stability network. It takes each key of the network just inside each edge of its range and refuses it just past, refuses a damping branch with one value at zero, writes the damping branches and the termination, holds the collector node's Q just inside and just past the constant-Q limit, refuses 64 units with 30 ohm and 0.5 pF at the collectors, holds the branch alone and the terminated input to their hand values, refuses each value that the drawing lacks just past its limit, and checks that the netlist holds the termination and each damping branch with its cap_cmim exactly where the dict draws them. tests/test_ladder.tcl holds the step down of the input ladder by hand and refuses a step down to more than the port, one over the Q limit and a garbled count.
 
 tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, a log with an error line, an exit code without one, a run that prints nothing, a figure left out, a word where a number stands, a figure printed twice with two values in both orders, a missing .spiceinit and a missing ngspice, and it refuses decks without `set num_threads=1` before they run. It takes a figure printed twice alike, reads three decks as a batch two at a time, and fails a batch on its one failing deck by name. It reads VBE from a deck of one npn13G2 with the kit's models and compares it with the same line read from the log by hand.
 
@@ -431,7 +536,8 @@ tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, 
 - The searches stop near 1 dB of compression, so Q2's window is checked only up to 1.6 dB. Deeper drive is left to the pcomp bench.
 - The mismatch runs on the schematic only, where no wiring of the trees adds its own. The band check's two halves are identical, so its second harmonic at the port says nothing of the HD2 row.
 - The study's differential bypass is written into the netlist, not drawn, since the unit tile ties its bypass to its e port. Its area is an estimate from the built tiles, and the 32-unit array is not built.
-- The study ran no large-signal bench, so its shortlist weighs only the small-signal rows.
+- The small-signal study ran no large-signal bench. The stability study runs the sizing's band check, which has no feedback, on six of its candidates.
+- The stability study matches every candidate at the released dict's load and window, so a candidate whose own window is wider can be refused by its match where its own window would take it. The load window and its match at the candidate's own load run on the band-checked candidates only.
 - The collector's capacitance comes from the schematic half and the array's wiring from the extracted 64-unit tile. No AC analysis of an extracted driver was run, since there is none yet.
 - The coordinate search stops at a pass that keeps no move, which is no proof of the best ladder. Finer steps and more passes kept lowering the output ladder's cost in runs made while it was written, at up to four minutes a search.
 - The input ladder's return loss, 5.7 dB at its least, is far from the Bode-Fano limit of about 12.9 dB for the inputs' capacitance.
