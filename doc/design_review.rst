@@ -578,8 +578,9 @@ answers them on the driver's schematic.
      - Open, a stretch row
      - The stability study prints the row's estimate at fast_cold for each
        candidate it band-checks. For the released network the output at
-       -10 dBm of input lies under P1dB by less than the 1.5 dB that the row
-       needs (the sizing document gives the figure).
+       -10 dBm of input lies 0.26 dB under P1dB at 1.9 GHz, against the
+       1.5 dB that the row needs, and only the first rule's bypass, with
+       less gain, gives 1.65 dB.
      - ``make driver-study``; ``am_am_db`` of pcomp once it exists.
    * - 38
      - The negative-resistance formula lacked 1/(2 pi).
@@ -615,4 +616,4 @@ Findings 32 to 38 were taken by reading the fourth round of the review. The
 figures of the released network come from ``signoff run
 signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
 schematic of commit 69ebada, and those of the other candidates from ``make
-driver-study JOBS=6`` on the same sources.
+driver-study JOBS=7`` on the sources of commit b273d0d.

@@ -77,9 +77,9 @@ tests/test_driver.tcl runs each deck on stand-in drivers of ideal elements, whos
 | K and mu at the block's ports at 1.9 GHz | the same | 2.0570, 1.3376 | 2.0570, 1.3376 |
 | K through the ladders at 1.9 GHz, mu and \|S22\| through them at 8 GHz | the same | 10.0823, 4.6459, 0.1907 | 10.0823, 4.6459, 0.1907 |
 
-The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from `make test` on commit TESTCOMMIT, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
+The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from the tests' output in `make test` on the sources of commit b273d0d, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
 
-The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. `make test` on commit TESTCOMMIT gave the figures below.
+The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. The tests' output in `make test` on the sources of commit b273d0d gave the figures below.
 
 | check | through the ladders | held to | limit |
 |---|---|---|---|

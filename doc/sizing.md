@@ -369,7 +369,7 @@ One run of each bench at typical, timed with signoff sim around it, took 1.7 CPU
 
 The small-signal study found no stable candidate. The bypassed ballasts give each half's base a negative input resistance in the band, and no feedback, stopper or larger bypass alone cures it (finding 32 of the design review). The architecture document's probe with ideal parts, in its section "Stability", found a network that does: the bypass at a few times the first rule, a resistive termination on each input pin, and damping above the band at the base feeds or at the collectors. The stability study draws that network in rppd and cap_cmim on the driver's schematic, sizes each candidate's own match, and chooses the network on the gain, K, mu and P1dB rows together.
 
-You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which runs each candidate's steps through scripts/study_candidate.tcl and signoff sim, `JOBS` at a time, and prints every table of this section. The figures of this section come from `make driver-study JOBS=7` on the sources of commit e63bbb5, with the released dict of commit 69ebada as the reference for the load and the window, which took WALL minutes of wall time.
+You run it with `make driver-study JOBS=6`, outside CI. It calls scripts/driver_study.tcl, which runs each candidate's steps through scripts/study_candidate.tcl and signoff sim, `JOBS` at a time, and prints every table of this section. The figures of this section come from `make driver-study JOBS=7` on the sources of commit b273d0d, with the released dict of commit 69ebada as the reference for the load and the window, which took about 30 minutes of wall time. An earlier run on the sources of commit e63bbb5, whose screen kept only the candidates that meet the plan's targets, gives the second tables below.
 
 ### The network
 
@@ -394,36 +394,98 @@ The termination sits ahead of the DC block, so it carries no bias current, and t
 | input termination | 20, 30, 40 and 50 ohm a pin |
 | damping | 3 ohm with 10 pF, 5 ohm with 8 pF or 10 ohm with 3 pF at each base feed, or 20 ohm with 0.15 pF, 30 ohm with 0.3 pF or 50 ohm with 0.5 pF at each collector |
 
-That is COUNT candidates. The issue's grid named the bypass at 2, 3 and 4 times the first rule. The study adds 1 and 1.5 times, because the sizing's load window closes at 3 and 4 times (below).
+That is 720 candidates. The issue's grid named the bypass at 2, 3 and 4 times the first rule. The study adds 1 and 1.5 times, because the sizing's load window closes at 3 and 4 times (below).
 
 ### The steps
 
-1. The screen runs sparam on every candidate at fast_cold, where K is least, and at slow_hot, where the gain is least, with the released match include, since K and mu are read at the block's own ports and do not depend on the match. It keeps the candidates whose K is at least 1.1 and mu at least 1.05 at both corners, the plan's targets.
+1. The screen runs sparam on every candidate at fast_cold, where K is least, and at slow_hot, where the gain is least, with the released match include, since K and mu are read at the block's own ports and do not depend on the match. It keeps the candidates whose K and mu are at least 1 at both corners, the specification's rows, so that a stable candidate under the plan's targets still runs fully.
 2. Of those, the four with the greatest maximum gain at slow_hot (the least over the band of the maximum available gain at the block's ports, the most that a lossless match could give) for each bypass factor and damping form size their own match and run op and sparam at the three corners and the six crossings. Where fewer than four pass, the nearest misses fill the places. mc runs once a configuration with 40 samples at typical, slow_hot and fast_cold.
 3. The best of each bypass factor and damping form, the greatest least margin to the plan's targets of 13.5 dB of gain, K of 1.1 and mu of 1.05, with the Iq and mismatch rows, goes through the sizing's own load window at the specification's limits and its match at that window, and through the band check of both halves at slow_hot, slow_cold_low, fast_hot_low and fast_cold at 0.9, 1.9 and 2.4 GHz.
 4. Of the candidates whose window the sizing finds open, the study chooses first one that holds every binding row on the schematic and 5 dBm of P1dB at every P1dB corner and frequency, then the greatest least margin to the plan's targets with P1dB's. It then runs sparam on the chosen candidate with one bypass cap_cmim of half A shorted.
 
 ### Results
 
-The screen passed PASSED of the COUNT candidates. FULL candidates ran fully, of which REFUSED were refused by their own match, each named in the study's output: those with 50 ohm and 0.5 pF at the collectors because their collector node's Q passes 0.866 (finding 35), and most other collector-damped ones because their output ladder leaves the released window of 71.9 to 99.9 ohm at 1.9 or 2.4 GHz. Every candidate that passed its match is 32 + 4 units at 600 ohm of feedback.
+The screen passed 186 of the 720 candidates. 40 ran fully, of which 16 were refused by their own match, each named in the study's output: one with 50 ohm and 0.5 pF at the collectors because its collector node's Q passes 0.866 (finding 35), and 15 because their output ladder leaves the released window of 71.9 to 99.9 ohm at 0.9, 1.9 or 2.4 GHz, most of them with collector damping. Every candidate that passed its match has 32 + 4 units. The 64-unit configurations hold about twice the collector's capacitance, and their candidates ran out of the screen's places or were refused by their match.
 
-FULL_TABLE
+| candidate | least gain | least K | least mu | Iq at fast_hot_high | 3 sigma, typical | 3 sigma, corners | input return loss | collector node Q | area |
+|---|---|---|---|---|---|---|---|---|---|
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 5 ohm with 8 pF | 8.25 dB at fast_hot_low | 1.032 at fast_cold | 1.003 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 8.82 dB | 0.416 | 206,570 um2 |
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 3 ohm with 10 pF | 7.56 dB at fast_hot_low | 1.083 at fast_cold | 1.007 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.07 dB | 0.412 | 209,234 um2 |
+| 32 + 4, 600 ohm, x1, 30 ohm, feed 3 ohm with 10 pF | 8.97 dB at slow_hot | 0.956 at fast_cold | 0.995 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.08 dB | 0.414 | 209,234 um2 |
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 10 ohm with 3 pF | 10.01 dB at fast_hot_low | 0.928 at fast_cold | 0.988 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.04 dB | 0.431 | 199,913 um2 |
+| 32 + 4, 600 ohm, x1.5, 30 ohm, feed 10 ohm with 3 pF | 12.70 dB at slow_hot | 1.043 at fast_cold | 1.010 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 10.85 dB | 0.461 | 226,272 um2 |
+| 32 + 4, 600 ohm, x1.5, 50 ohm, feed 5 ohm with 8 pF | 10.44 dB at slow_hot | 1.073 at fast_cold | 1.012 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.32 dB | 0.447 | 232,930 um2 |
+| 32 + 4, 600 ohm, x1.5, 40 ohm, feed 5 ohm with 8 pF | 10.28 dB at slow_hot | 1.131 at fast_cold | 1.019 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.78 dB | 0.446 | 232,930 um2 |
+| 32 + 4, 600 ohm, x1.5, 50 ohm, feed 3 ohm with 10 pF | 9.47 dB at slow_hot | 1.109 at fast_cold | 1.017 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 5.16 dB | 0.440 | 235,593 um2 |
+| 32 + 4, 1000 ohm, x2, 20 ohm, feed 10 ohm with 3 pF | 12.57 dB at slow_hot | 1.012 at fast_cold | 1.002 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.55 dB | 0.465 | 250,890 um2 |
+| 32 + 4, 600 ohm, x2, 50 ohm, feed 10 ohm with 3 pF | 13.59 dB at slow_hot | 1.029 at fast_cold | 1.009 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 10.43 dB | 0.476 | 252,654 um2 |
+| 32 + 4, 1000 ohm, x2, 30 ohm, feed 5 ohm with 8 pF | 10.64 dB at slow_hot | 1.028 at fast_cold | 1.003 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.56 dB | 0.453 | 257,547 um2 |
+| 32 + 4, 600 ohm, x2, 40 ohm, feed 10 ohm with 3 pF | 13.26 dB at slow_hot | 1.075 at fast_cold | 1.021 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 10.89 dB | 0.474 | 252,654 um2 |
+| 32 + 4, 600 ohm, x2, 30 ohm, collector 20 ohm with 0.15 pF | 14.35 dB at slow_hot | 1.011 at fast_cold | 1.004 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 15.70 dB | 0.603 | 248,865 um2 |
+| 32 + 4, 1000 ohm, x3, 30 ohm, feed 10 ohm with 3 pF | 13.51 dB at slow_hot | 1.039 at fast_cold | 1.007 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.17 dB | 0.477 | 303,642 um2 |
+| 32 + 4, 1000 ohm, x3, 50 ohm, feed 5 ohm with 8 pF | 11.13 dB at slow_hot | 1.093 at fast_cold | 1.012 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.59 dB | 0.462 | 310,299 um2 |
+| 32 + 4, 1000 ohm, x3, 20 ohm, feed 10 ohm with 3 pF | 12.57 dB at slow_hot | 1.183 at fast_cold | 1.025 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.96 dB | 0.471 | 303,642 um2 |
+| 32 + 4, 1000 ohm, x3, 40 ohm, feed 5 ohm with 8 pF | 10.96 dB at slow_hot | 1.156 at fast_cold | 1.018 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.09 dB | 0.461 | 310,299 um2 |
+| 32 + 4, 1000 ohm, x3, 20 ohm, collector 20 ohm with 0.15 pF | 14.20 dB at slow_hot | 1.039 at fast_cold | 1.009 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 17.01 dB | 0.603 | 299,853 um2 |
+| 32 + 4, 1000 ohm, x4, 40 ohm, feed 10 ohm with 3 pF | 14.08 dB at slow_hot | 1.031 at fast_cold | 1.006 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.15 dB | 0.481 | 356,426 um2 |
+| 32 + 4, 1000 ohm, x4, 30 ohm, feed 10 ohm with 3 pF | 13.49 dB at slow_hot | 1.111 at fast_cold | 1.020 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.29 dB | 0.478 | 356,426 um2 |
+| 32 + 4, 1000 ohm, x4, 50 ohm, feed 5 ohm with 8 pF | 11.12 dB at slow_hot | 1.190 at fast_cold | 1.024 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.69 dB | 0.464 | 363,083 um2 |
+| 32 + 4, 1000 ohm, x4, 20 ohm, feed 10 ohm with 3 pF | 12.56 dB at slow_hot | 1.269 at fast_cold | 1.038 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 13.16 dB | 0.472 | 356,426 um2 |
+| 32 + 4, 1000 ohm, x4, 20 ohm, collector 20 ohm with 0.15 pF | 14.24 dB at slow_hot | 1.088 at fast_cold | 1.022 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 17.10 dB | 0.604 | 352,637 um2 |
+| 32 + 4, 600 ohm, x4, 40 ohm, collector 20 ohm with 0.15 pF | 15.21 dB at slow_hot | 1.025 at fast_cold | 1.013 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 15.92 dB | 0.617 | 354,401 um2 |
 
 Gain is the least from 0.8 to 2.4 GHz over the nine corners, and K and mu the least from 0.1 to 10 GHz at the block's ports. The mismatch columns give the side of mean plus or minus 3 sigma that lies nearer the limit, at typical and at slow_hot and fast_cold together. The input return loss is the least over the band, and the collector node's Q is at f0 at the load. The area is the estimate of the small-signal study with the bypass's larger plates.
 
-A larger bypass raises the gain and lowers the negative resistance in proportion, as the probe found, and the base-feed damping of 10 ohm with 3 pF costs the least gain. Only a bypass of 3 or 4 times the first rule reaches the plan's 13.5 dB, at 4 times with 40 or 50 ohm of termination.
+A larger bypass raises the gain and lowers the negative resistance in proportion, as the probe found, and the base-feed damping of 10 ohm with 3 pF costs the least gain. The screen on the specification's K and mu keeps the candidates that hold K and mu just over 1 with the most gain, so this run's table trades K for gain. The earlier run's screen on the plan's targets kept 70 candidates, and its table holds those that meet the targets:
+
+| candidate | least gain | least K | least mu | Iq at fast_hot_high | 3 sigma, typical | 3 sigma, corners | input return loss | collector node Q | area |
+|---|---|---|---|---|---|---|---|---|---|
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 3 ohm with 10 pF | 7.56 dB at fast_hot_low | 1.083 at fast_cold | 1.007 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.07 dB | 0.412 | 209,234 um2 |
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 5 ohm with 8 pF | 8.25 dB at fast_hot_low | 1.032 at fast_cold | 1.003 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 8.82 dB | 0.416 | 206,570 um2 |
+| 32 + 4, 600 ohm, x1, 30 ohm, feed 3 ohm with 10 pF | 8.97 dB at slow_hot | 0.956 at fast_cold | 0.995 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.08 dB | 0.414 | 209,234 um2 |
+| 32 + 4, 600 ohm, x1.5, 20 ohm, feed 3 ohm with 10 pF | 8.58 dB at slow_hot | 1.473 at fast_cold | 1.043 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.48 dB | 0.435 | 235,593 um2 |
+| 32 + 4, 600 ohm, x1.5, 20 ohm, feed 5 ohm with 8 pF | 9.62 dB at slow_hot | 1.387 at fast_cold | 1.040 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 9.28 dB | 0.441 | 232,930 um2 |
+| 32 + 4, 600 ohm, x1.5, 30 ohm, feed 3 ohm with 10 pF | 9.09 dB at slow_hot | 1.279 at fast_cold | 1.032 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 6.26 dB | 0.438 | 235,593 um2 |
+| 32 + 4, 600 ohm, x2, 20 ohm, feed 10 ohm with 3 pF | 11.77 dB at slow_hot | 1.291 at fast_cold | 1.053 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 12.32 dB | 0.465 | 252,654 um2 |
+| 32 + 4, 600 ohm, x2, 30 ohm, feed 5 ohm with 8 pF | 10.00 dB at slow_hot | 1.371 at fast_cold | 1.050 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 7.48 dB | 0.453 | 259,311 um2 |
+| 32 + 4, 600 ohm, x3, 30 ohm, feed 10 ohm with 3 pF | 12.69 dB at slow_hot | 1.256 at fast_cold | 1.061 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 11.21 dB | 0.477 | 305,406 um2 |
+| 32 + 4, 600 ohm, x3, 20 ohm, collector 20 ohm with 0.15 pF | 13.07 dB at slow_hot | 1.219 at fast_cold | 1.068 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 15.04 dB | 0.603 | 301,617 um2 |
+| 32 + 4, 600 ohm, x4, 50 ohm, feed 10 ohm with 3 pF | 13.58 dB at slow_hot | 1.164 at fast_cold | 1.054 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 11.34 dB | 0.483 | 358,190 um2 |
+| 32 + 4, 600 ohm, x4, 40 ohm, feed 10 ohm with 3 pF | 13.24 dB at slow_hot | 1.219 at fast_cold | 1.063 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 11.57 dB | 0.481 | 358,190 um2 |
+
+There 32 + 4 units, 600 ohm, 4 times the first rule, 50 ohm and 10 ohm with 3 pF meets every target of the plan on the schematic, with 13.58 dB, K 1.164 and mu 1.054, and 40 ohm of termination meets the K and mu targets with 13.24 dB.
 
 ### Large signal of the best
 
-BAND_TABLE
+| candidate | least P1dB | sizing's load window | headroom at fast_cold |
+|---|---|---|---|
+| 32 + 4, 600 ohm, x1, 20 ohm, feed 10 ohm with 3 pF | 5.34 dBm at slow_hot and 2.4 GHz | open, 61.6 to 112.0 ohm | 1.65 dB at 2.4 GHz |
+| 32 + 4, 600 ohm, x1.5, 30 ohm, feed 10 ohm with 3 pF | 5.24 dBm at slow_cold_low and 0.9 GHz | open, 71.9 to 99.9 ohm | 0.26 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x2, 40 ohm, feed 10 ohm with 3 pF | 5.03 dBm at slow_cold_low and 0.9 GHz | open, 77.1 to 84.5 ohm, but the ladder leaves it at 0.90 GHz | -0.49 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x2, 30 ohm, collector 20 ohm with 0.15 pF | 4.98 dBm at slow_cold_low and 0.9 GHz | closed, 4.97 dBm at slow_hot at 79.6 ohm | -1.08 dB at 2.4 GHz |
+| 32 + 4, 1000 ohm, x3, 30 ohm, feed 10 ohm with 3 pF | 4.92 dBm at slow_cold_low and 0.9 GHz | closed, 4.92 dBm at slow_hot at 84.1 ohm | -1.40 dB at 1.9 GHz |
+| 32 + 4, 1000 ohm, x3, 20 ohm, collector 20 ohm with 0.15 pF | 4.88 dBm at slow_cold_low and 0.9 GHz | closed, 4.88 dBm at slow_hot at 83.6 ohm | -1.51 dB at 2.4 GHz |
+| 32 + 4, 1000 ohm, x4, 30 ohm, feed 10 ohm with 3 pF | 4.89 dBm at slow_cold_low and 0.9 GHz | closed, 4.89 dBm at slow_hot at 83.8 ohm | -1.37 dB at 1.9 GHz |
+| 32 + 4, 1000 ohm, x4, 20 ohm, collector 20 ohm with 0.15 pF | 4.86 dBm at slow_cold_low and 0.9 GHz | closed, 4.85 dBm at slow_hot at 83.3 ohm | -1.45 dB at 2.4 GHz |
+
+The earlier run's band checks:
+
+| candidate | least P1dB | sizing's load window | headroom at fast_cold |
+|---|---|---|---|
+| 32 + 4, 600 ohm, x1, 30 ohm, feed 3 ohm with 10 pF | 5.33 dBm at slow_hot and 2.4 GHz | open, 62.0 to 112.8 ohm | 3.25 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x1.5, 20 ohm, feed 5 ohm with 8 pF | 5.29 dBm at slow_cold_low and 0.9 GHz | open, 71.7 to 100.8 ohm | 2.96 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x2, 20 ohm, feed 10 ohm with 3 pF | 5.06 dBm at slow_cold_low and 0.9 GHz | open, 76.7 to 85.4 ohm, but the ladder leaves it at 0.90 GHz | 1.13 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x3, 30 ohm, feed 10 ohm with 3 pF | 4.92 dBm at slow_cold_low and 0.9 GHz | closed, 4.92 dBm at slow_hot at 84.1 ohm | 0.01 dB at 1.9 GHz |
+| 32 + 4, 600 ohm, x3, 20 ohm, collector 20 ohm with 0.15 pF | 4.88 dBm at slow_cold_low and 0.9 GHz | closed, 4.88 dBm at slow_hot at 83.6 ohm | -0.32 dB at 2.4 GHz |
+| 32 + 4, 600 ohm, x4, 50 ohm, feed 10 ohm with 3 pF | 4.87 dBm at slow_cold_low and 0.9 GHz | closed, 4.89 dBm at slow_hot at 83.8 ohm | -0.89 dB at 1.9 GHz |
 
 The least P1dB is over slow_hot, slow_cold_low and fast_hot_low at the three frequencies, through the candidate's own output ladder. The window is the sizing's own search at the specification's limits, the one-half check with a resistive load at 0.9 GHz, and its match. The headroom is the gain-change stretch row's estimate at fast_cold (finding 37), the output at -10 dBm of input under P1dB, least over the three frequencies. The row needs about 1.5 dB.
 
-A larger bypass spends P1dB as it gains K. In the one-half check each step of the bypass takes about 0.1 to 0.2 dB at slow_hot, and at 3 and 4 times the first rule the window at the specification's limits closes, at 4.92 and 4.89 dBm. The band check through the ladder, which shorts the even harmonics, stays nearer 5 dBm, with 4.87 to 4.92 dBm at slow_cold_low and 0.9 GHz. The collector damping spends more, as finding 34 expected.
+A larger bypass spends P1dB as it gains K. At 3 and 4 times the first rule the sizing's window at the specification's limits closes, with 4.89 to 4.92 dBm at slow_hot and slow_cold_low where the two corners' limits meet, and at 2 times it is open but only about 8 ohm wide, which the output ladder cannot hold over the band. Through the ladder, which shorts the even harmonics, P1dB stays a little higher, 4.86 to 4.92 dBm at slow_cold_low and 0.9 GHz at 3 and 4 times. The collector damping spends more, as finding 34 expected. The gain-change row's headroom at fast_cold falls as the gain rises, and only the first rule's bypass gives the 1.5 dB that the row needs.
 
 ### The choice
 
-The released network is 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input and 10 ohm with 3 pF at each base feed, with no collector damping. It is the study's CHOICE_TEXT
+The released network is 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input and 10 ohm with 3 pF at each base feed, with no collector damping. It is the study's choice: of the band-checked candidates, only it and the first rule's bypass with 20 ohm keep the sizing's window open, and it alone holds every binding row on the schematic and 5 dBm of P1dB through the match. The first rule's candidate has 10.01 dB of gain and K of 0.928.
 
 | row | released network on the schematic | the plan's target | the specification |
 |---|---|---|---|
@@ -440,7 +502,7 @@ The large-signal study takes two candidates: the released network, and 32 + 4 un
 
 ### The shorted bypass
 
-With one bypass cap_cmim of half A shorted, as the bypass fault will do (finding 25), the released network gives SHORTED. The short takes one unit's ballast out and raises K, so the fault cannot fail the K row, and release:fault:bypass_short carries these figures.
+With one bypass cap_cmim of half A shorted, as the bypass fault will do (finding 25), the released network gives K of 1.527 at slow_cold_low and mu of 1.065 at slow_hot at their least over the nine corners, against 1.043 and 1.010 at fast_cold with the bypass whole. The short takes one unit's ballast out and raises K, so the fault cannot fail the K row, and release:fault:bypass_short carries these figures.
 
 ### Attempts at the plan's targets
 
@@ -449,10 +511,10 @@ Three attempts are recorded beyond the grid's own spread. Each keeps the specifi
 | attempt | what it found |
 |---|---|
 | the bypass at 3 and 4 times the first rule with base-feed damping | meets K, mu and the gain on the schematic at 4 times with 50 ohm of termination, but the sizing's window at the specification's limits closes, at 4.89 dBm at slow_hot and slow_cold_low, and P1dB through the match is 4.87 dBm |
-| the collector damping in place of the base feed's | at 3 times the first rule with 20 ohm and 0.15 pF, K 1.219, mu 1.068 and 13.07 dB, but P1dB 4.88 dBm and the window closed, and every collector branch of 0.5 pF is refused on the collector node's Q |
+| the collector damping in place of the base feed's | at 3 times the first rule with 20 ohm and 0.15 pF, K 1.219, mu 1.068 and 13.07 dB, but P1dB 4.88 dBm and the window closed, and the branches of 0.5 pF are refused on the collector node's Q or on the ladder |
 | the feedback in the load check | in a run made while the study was written, 32 + 4 units at 4 times the first rule with 50 ohm and 10 ohm with 3 pF, the one-half check gave 4.92 and 5.04 dBm at slow_hot and slow_cold_low at 85 ohm without the feedback and 4.52 and 4.43 dBm with its 600 ohm, since the feedback takes a share of the output current from the 10 ohm source's load |
 
-So no candidate holds the plan's targets and the sizing's window together. The rows that the plan's targets guard are not the specification's, so they stay in this document, not in signoff/pending.
+So no candidate holds the plan's targets and the sizing's window together. The plan's targets are not rows of the specification, so their misses stay in this document and not in signoff/pending.
 
 ### Checks of the stability study
 
@@ -464,11 +526,11 @@ So no candidate holds the plan's targets and the sizing's window together. The r
 | mu at 8 GHz, typical | 1.00000 through the ladders | 1.00000, one over an |S22| of 1.00000 | within the test's 0.001 |
 | least maximum gain of the stand-in | 6.938 dB from sparam | 6.938 dB by hand | within 0.01 dB |
 
-The figures come from `make test` on commit TESTCOMMIT. The first row would catch a termination put in series or off by a factor of 2, and the K and mu rows a swapped port, as doc/driver.md sets out.
+The figures come from the tests' own output in `make test`. The first row would catch a termination put in series or off by a factor of 2, and the K and mu rows a swapped port, as doc/driver.md sets out.
 
 ### CPU time
 
-The screen took SCREEN CPU-seconds, about SCREENEACH a candidate with its netlist, the full runs FULLCPU and the load windows and band checks BANDCPU, about BANDEACH a candidate.
+The screen took 4004 CPU-seconds, about 5.6 a candidate with its netlist, the full runs 557 and the load windows and band checks 3817, about 480 a candidate.
 
 
 ## Checks of the load check
@@ -509,7 +571,7 @@ tests/test_driver.tcl compares the benches' figures on the released dict with a 
 
 The hand gain leaves out the input's mismatch loss, 0.8 dB at 1.9 GHz from the input ladder's return loss, which is why it lies above the bench. doc/driver.md gives the checks of the benches' own arithmetic on stand-in drivers.
 
-With the stability network the hand gain, which now also counts the termination's and the base-feed damping's conductance at the input, misses by more than the test's 1.5 dB. `make test` on commit TESTCOMMIT gives 15.48 dB at 1.9 GHz from sparam against 18.41 dB by hand at typical, and 0.591 % of mismatch sigma against 0.514 % by the averaging formula at 32 + 4 units. The hand value leaves out the units' base stoppers, 15.6 ohm a half, and the bases' own input admittance, which the low-impedance base feed makes count: the bench's terminated inputs hold 49 mS a pin at 1.9 GHz against about 85 mS that the hand value's termination, damping and Miller conductance add up to. The test stays in as a listed miss in tests/misses.txt.
+With the stability network the hand gain, which now also counts the termination's and the base-feed damping's conductance at the input, misses by more than the test's 1.5 dB. The tests' output in `make test` gives 15.48 dB at 1.9 GHz from sparam against 18.41 dB by hand at typical, and 0.591 % of mismatch sigma against 0.514 % by the averaging formula at 32 + 4 units. The hand value leaves out the units' base stoppers, 15.6 ohm a half, and the bases' own input admittance, which the low-impedance base feed makes count: the bench's terminated inputs hold 49 mS a pin at 1.9 GHz against about 85 mS that the hand value's termination, damping and Miller conductance add up to. The test stays in as a listed miss in tests/misses.txt.
 
 ## The first plan
 
