@@ -23,9 +23,7 @@ if {[catch {source $source} message] || ![info exists meltap::sized::driver]} {
 puts "driver_schematic.tcl: driver from $source"
 set sized $meltap::sized::driver
 if {[dict exists $sized widths]} {
-    dict for {role width} [dict get $sized widths] {
-        dict set meltap::sizing::widths $role $width
-    }
+    meltap::sizing::take_widths [dict get $sized widths]
 }
 if {[catch {
     meltap::driver_schematic::netlist $root [dict get $sized driver] [dict get $sized values] \

@@ -23,9 +23,7 @@ set sizing $meltap::sized::driver
 if {[info exists env(JOBS)]} {
     set meltap::ngspice::jobs $env(JOBS)
 }
-dict for {role width} [dict get $sizing widths] {
-    dict set meltap::sizing::widths $role $width
-}
+meltap::sizing::take_widths [dict get $sizing widths]
 
 # Size the candidate's own match and write its include beside the benches
 if {$step eq "match"} {

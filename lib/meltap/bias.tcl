@@ -25,6 +25,14 @@ namespace eval meltap::sizing {
     variable q2_collector_capacitance 1e-12
 }
 
+# Take resistor widths that a generated dict gives, as a study's candidate does
+proc meltap::sizing::take_widths {given} {
+    variable widths
+    dict for {role width} $given {
+        dict set widths $role $width
+    }
+}
+
 # Size one rppd with the unit tile's rules, width and length in um
 proc meltap::sizing::rppd {role ohms} {
     variable widths

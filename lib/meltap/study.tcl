@@ -18,15 +18,9 @@ namespace eval meltap::study {
         mismatch_corners {min -3 max 3}
     }
 
-    # The plan's targets on the schematic, which the stability network is chosen on
-    variable targets {
-        gain             {min 13.5}
-        stability_k      {min 1.1}
-        stability_mu     {min 1.05}
-        iq               {max 25}
-        mismatch         {min -3 max 3}
-        mismatch_corners {min -3 max 3}
-    }
+    # The plan's targets on the schematic, which the stability network is chosen on: the rows'
+    # limits with the gain, K and mu raised
+    variable targets [dict merge $rows {gain {min 13.5} stability_k {min 1.1} stability_mu {min 1.05}}]
 
     # Corners of the band check on the best few: the three P1dB corners and fast_cold, where the
     # gain-change stretch row binds
