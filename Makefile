@@ -20,7 +20,7 @@ TILES := $(POINTS:%=build/gds/%.gds) $(POINTS:%=build/xschem/%.spice) $(POINTS:%
 BENCHES := build/benches/unit_hbt_dc.sp build/benches/resistor_pair_dc.sp build/benches/tree_array_dc.sp build/benches/cc_mirror_dc.sp \
 	build/benches/shielded_strap_ac.sp build/benches/enable_switch_dc.sp build/benches/.spiceinit
 
-.PHONY: all tiles sizing driver mc driver-study test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
+.PHONY: all tiles sizing driver mc driver-study large-signal-study test unit-tests klayout-lvs layout-check signoff lock clean hrhc study
 .SECONDARY:
 
 all: tiles sizing driver
@@ -92,6 +92,13 @@ driver-study: .SHELLFLAGS := -o pipefail -c
 driver-study: driver
 	@mkdir -p build/study
 	JOBS=$(JOBS) tclsh scripts/driver_study.tcl build/study/driver build/sizing/driver.tcl | tee build/study/driver_study.txt
+
+# Large-signal and start-up study of the driver's candidates, outside CI
+large-signal-study: SHELL := /bin/bash
+large-signal-study: .SHELLFLAGS := -o pipefail -c
+large-signal-study: driver
+	@mkdir -p build/study
+	JOBS=$(JOBS) tclsh scripts/large_signal_study.tcl build/study/large_signal build/sizing/driver.tcl | tee build/study/large_signal.txt
 
 # Kit KLayout LVS over the swept set. The deck extracts no circuit from a strap, which is metal
 # alone, so the layout check compares the straps' nets with their schematics instead.

@@ -142,6 +142,25 @@ test "fails on a missing file" {
     meltap::study::values $root/tests/cases/study/none.csv
 } error "*cannot read*none.csv*"
 
+# Figures of a bench's log: a sound log, a figure printed twice, a garbled figure, none and no file
+test "reads the figures that a log prints" {
+    set found [meltap::study::printed $root/tests/cases/study/printed.txt]
+    near [dict size $found] 3 0
+    near [dict get $found vce_q2_largest_v] 0.91 1e-12
+} ok
+test "fails on a figure printed twice" {
+    meltap::study::printed $root/tests/cases/study/printed_twice.txt
+} error "*p1db_dbm twice*"
+test "fails on a figure that is not a number" {
+    meltap::study::printed $root/tests/cases/study/printed_garbled.txt
+} error "*vce_peak_v*not a number*"
+test "fails on a log that prints no figure" {
+    meltap::study::printed $root/tests/cases/study/printed_none.txt
+} error "*prints no figure*"
+test "fails on a missing log" {
+    meltap::study::printed $root/tests/cases/study/none.txt
+} error "*cannot read*none.txt*"
+
 # Worst value of a row, in both orders of two unequal values, for a lower limit, an upper one and a band
 foreach {order pairs} {"in order" {{a 13.1} {b 12.6}} "in reverse" {{b 12.6} {a 13.1}}} {
     test "takes the least gain, $order" {
@@ -505,4 +524,42 @@ test "gives the mismatch sigma within a factor of 1.5 of the averaging formula" 
     set hand [expr {0.75 * ($thermal + 0.30) / ($thermal + $drop) * sqrt(36.0 / $units)}]
     puts [format "    mismatch sigma %.3f %% against %.3f %% by the averaging formula" $sigma $hand]
     expr {$sigma / $hand < 1.5 && $hand / $sigma < 1.5 ? 1 : [error "$sigma against $hand"]}
+} ok
+
+# HD2 of a pair with half B's R1 4 % short, against the hand estimate from half A's own second
+# harmonic and the phasor difference of the halves' second harmonics, which a swapped balun sense
+# or a factor of 2 in either would move by 6 dB or more
+test "holds the pair's HD2 to the halves' second harmonics and their mismatch" {
+    set folder $scratch/hd2_mismatch
+    file mkdir $folder/benches
+    foreach file {pcomp.sp match.inc .spiceinit} {
+        file copy -force $root/benches/$file $folder/benches/$file
+    }
+    set channel [open $root/build/xschem/driver.spice]
+    set lines [split [read $channel] \n]
+    close $channel
+    set index [lsearch -regexp $lines {^XR1B .* l=[0-9.]+u }]
+    if {$index < 0 || ![regexp { l=([0-9.]+)u } [lindex $lines $index] -> length]} {
+        error "no XR1B in the released netlist"
+    }
+    lset lines $index [regsub { l=[0-9.]+u } [lindex $lines $index] [format " l=%.3fu " [expr {0.96 * $length}]]]
+    set channel [open $folder/driver.spice w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    puts "  (running pcomp at typical and 0.9 GHz with half B's R1 at [format %.3f [expr {0.96 * $length}]] um)"
+    set out [released_run hd2_mismatch pcomp -D netlists=$folder -D benches=$folder/benches --at fin=0.9e9]
+    set log [lindex [glob -nocomplain $out/spec/pcomp/typical*/run.log] 0]
+    if {$log eq ""} {
+        error "pcomp left no log in $out"
+    }
+    set hd2 [printed $log hd2_dbc]
+    set half [printed $log hd2_half_dbc]
+    set second [printed $log second_mismatch_pct]
+    set collector [printed $log collector_mismatch_pct]
+    set hand [expr {$half + 20.0 * log10($second / 200.0)}]
+    puts [format "    HD2 %.2f dBc against %.2f dBc by hand from half A's %.2f dBc and %.3f %% between the halves' second harmonics" \
+        $hd2 $hand $half $second]
+    puts [format "    (the mean collector currents differ by %.3f %%, which would give %.2f dBc)" \
+        $collector [expr {$half + 20.0 * log10(abs($collector) / 200.0)}]]
+    near $hd2 $hand 1.0
 } ok

@@ -255,6 +255,34 @@ proc meltap::study::values {file} {
     return $found
 }
 
+# Read every figure that a bench's log prints as "name = value", refusing a log that prints none
+# and a figure printed twice
+proc meltap::study::printed {log} {
+    if {[catch {open $log} channel]} {
+        error "study: cannot read $log"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set figures [dict create]
+    foreach line $lines {
+        if {![regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)} $line -> name value]} {
+            continue
+        }
+        # Refuse nan and inf as well, which Tcl takes for doubles
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "study: the figure $name in $log is '$value', not a number"
+        }
+        if {[dict exists $figures $name]} {
+            error "study: $log prints $name twice"
+        }
+        dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "study: $log prints no figure"
+    }
+    return $figures
+}
+
 # Give the worst value of a row over its corners, with where it stands: the least for a lower
 # limit, the greatest for an upper one, and for a band the one nearer its edge
 proc meltap::study::worst {row found {bounds ""}} {
