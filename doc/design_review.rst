@@ -23,9 +23,9 @@ tree balance and metal-alone parts of the Tcl layout check and the faults
 ``ring_removed`` and ``strap_spacing_halved`` are built. The driver's
 schematic and its operating-point, S-parameter and mismatch testbenches are
 built, with the small-signal study of its candidates and the stability network
-that the stability study chooses. The driver's layout,
-its large-signal and start-up testbenches and the other faults are not
-built yet. The last column
+that the stability study chooses. The large-signal and start-up testbenches
+are built and run on the driver's schematic in CI. The driver's layout and
+the other faults are not built yet. The last column
 therefore names the test or run and the rows of the pending list that hold
 the finding open.
 
@@ -51,8 +51,9 @@ the finding open.
        over the eight corners sits at 0.95 V, and refuses a Q1 outside 0.5 to
        1.4 V at any corner. For the released dict it chose 566.5 ohm, and Q1
        sits at 1.211 V at the slow, cold, low supply crossing. The pcomp
-       bench, which prints ``vce_peak_v`` over every HBT, is not built yet.
-       ``driver:spec:vce_peak`` and ``release:sizing`` hold it open.
+       bench takes ``vce_peak_v`` over every npn13G2 and gives 1.483 V at
+       its greatest on the schematic, at fast_cold and 0.9 GHz.
+       ``driver:spec:vce_peak`` holds it open until the driver is extracted.
    * - 2
      - Iq passes 25 mA at a crossing while every locked corner passes. At
        fast, 85 C and high supplies it reaches 26.1 to 26.3 mA, with 11.6 mA
@@ -100,9 +101,11 @@ the finding open.
        64 + 8 or 128 + 16 units at 0.10 to 0.15 V. The P1dB budget is taken
        at the lowest-current crossing and counts the emitter swing and the
        feedback current.
-     - The row ``p1db`` from the pcomp bench at every corner and ``make crossings`` at the slow,
-       cold, low crossing. Neither is built yet. ``driver:spec:p1db``,
-       ``release:bench:pcomp`` and ``release:crossings`` hold it open. Case 1
+     - The row ``p1db`` from the pcomp bench at every corner and at the
+       slow, cold, low crossing. On the schematic P1dB is 5.20 dBm at its
+       least over the locked corners, at slow_hot and 2.4 GHz, and 5.01 dBm
+       at slow_cold_low and 1.9 GHz. ``driver:spec:p1db``,
+       ``crossings:spec:p1db`` and ``release:crossings`` hold it open. Case 1
        of the second table takes up that crossing.
    * - 5
      - The peak VCE of Q0 at P1dB has no margin at fast_cold. With chokes it
@@ -115,8 +118,9 @@ the finding open.
      - The sizing finds the window from held-drive transients at the
        bounding corners and refuses an empty one, with tests just inside and
        just past. For the released dict the peak VCE at fast_cold is 1.481 V
-       at the chosen 87.1 ohm. The pcomp bench is not built yet.
-       ``release:sizing`` and ``driver:spec:vce_peak`` hold it open.
+       at the chosen 87.1 ohm. pcomp on the released schematic gives 1.483 V
+       at fast_cold and 0.9 GHz, under the plan's 1.5 V.
+       ``driver:spec:vce_peak`` holds it open until the driver is extracted.
    * - 6
      - Mismatch is judged only at typical, because a row with samples runs
        only there. The slow_hot corner is about 1.24 times worse (85 C and a
@@ -162,9 +166,11 @@ the finding open.
        rebuild only what they touch, and each tile sweeps three or four
        points. The review estimated 95 CPU-minutes, 48 minutes on 2 cores.
      - The measured CI time, reported on every landing. The unit HBT tile
-       keeps to four swept points. The figure that matters comes with pcomp
-       and the faults, so ``release:bench:pcomp`` and the four
-       ``release:fault`` rows hold it open.
+       keeps to four swept points. pcomp on the schematic costs about 17
+       CPU-seconds a pair, but on the extracted driver the figure that
+       matters is about 38 times that (finding 36), so
+       ``release:bench:pcomp`` and the four ``release:fault`` rows hold it
+       open.
    * - 10
      - Equation (3) alone sets Q0 about 13 % low. VBE2 sits 90 mV below
        VBE1 and the ballast adds 0.29 V, so X is 1.855 V, not 1.646 V.
@@ -197,8 +203,10 @@ the finding open.
      - No change to the circuit yet. The plan carries a power budget and
        the option of a ratio of 16, and the row is printed as expected
        unmet.
-     - The pcomp bench prints ``pae_pct`` at every corner. It is not built yet, and
-       ``release:bench:pcomp`` holds it open.
+     - The pcomp bench prints ``pae_pct`` at every corner. On the schematic
+       it is 14.00 % at its least, at slow_hot and 2.4 GHz, and 17.70 % at
+       fast_cold and 0.9 GHz. The stretch row misses at the three slow_hot
+       pairs.
 
 Cases from the second review
 ============================
@@ -224,12 +232,13 @@ Cases from the second review
        whose reason starts with 'tool:', and this crossing has no ``p1db``
        row. The row ``off_current`` is never run at fast and hot, where
        leakage is greatest.
-     - Rows written, not met yet. The locked crossings specification now
-       holds ``p1db`` at slow_cold_low and fast_hot_low, ``vce_peak`` and
-       ``off_current`` at fast_hot_high, and ``startup`` at slow_cold_low.
-       A miss at any of these crossings is now a row of its own. There is
-       still no driver and no pcomp or startup bench, so the rows stay
-       pending until those benches run on the extracted driver.
+     - Rows written, met on the schematic. The locked crossings
+       specification holds ``p1db`` at slow_cold_low and fast_hot_low,
+       ``vce_peak`` and ``off_current`` at fast_hot_high, and ``startup`` at
+       slow_cold_low. A miss at any of these crossings is a row of its own.
+       signoff/crossings.toml runs pcomp and startup there on the
+       schematic, and the rows stay pending until those benches run on the
+       extracted driver.
      - ``signoff run signoff/crossings.toml`` runs these rows in CI on every
        landing, on the extracted driver, as it runs iq, gain, K and mu. When
        the part is built, ``make crossings``, with the startup bench added,
@@ -237,8 +246,7 @@ Cases from the second review
        is cut while any crossing misses its limit or has not been run.
      - ``crossings:spec:p1db``, ``crossings:spec:vce_peak``,
        ``crossings:spec:startup``, ``crossings:spec:off_current``,
-       ``release:crossings``, ``release:bench:pcomp`` and
-       ``release:bench:startup``
+       ``release:crossings`` and ``release:bench:pcomp``
 
    * - 2
      - The load window of finding 5 was empty for the released dict of the
@@ -317,7 +325,7 @@ it.
      - pcomp alone overruns the CI budget. 18 pairs of corner and frequency
        at 2.7 CPU-minutes a level, three levels each, come to 146
        CPU-minutes against 120 for all of CI on 2 cores.
-     - Open until pcomp is built
+     - Built, its budget on the extracted driver open
      - The band check runs one transient per corner and frequency that
        settles once for 30 ns and steps the drive through seven levels, 8
        cycles to settle and 4 to read each. At slow_hot and 0.9 GHz it
@@ -326,9 +334,10 @@ it.
        seven separate levels took about 110 CPU-seconds in a run made while
        the check was written.
      - ``make sizing`` on the sources of commit c491a49 and the test "holds
-       the stepped P1dB within 0.1 dB of separate transients". The pcomp
-       bench on the extracted driver is not built yet, and
-       ``release:bench:pcomp`` holds it open.
+       the stepped P1dB within 0.1 dB of separate transients". pcomp steps
+       its drive in one transient as the band check does, and its CPU time
+       is in finding 36. ``release:bench:pcomp`` holds its budget on the
+       extracted driver open.
    * - 17
      - The input RF reaches Q1 through R3 and R2, because Q2's emitter
        carries only about 10 uA and sits near 2.7 kOhm at RF. Q1's collector
@@ -337,9 +346,9 @@ it.
      - 1 pF of cap_cmim from Q1's base to vss. The load check prints the
        peak VCE of Q0, Q1, Q2 and the diode unit. Q1 peaks at 1.064 V at
        fast_cold and 1.222 V at slow_cold_low at P1dB.
-     - ``make sizing`` at commit 21ecb9e. The pcomp bench, which prints
-       ``vce_peak_v`` over every HBT of the extracted driver, is not built
-       yet, and ``driver:spec:vce_peak`` holds it open.
+     - ``make sizing`` at commit 21ecb9e, and pcomp's ``vce_peak_v`` over
+       every npn13G2 of the driver, which runs on the schematic until the
+       driver is extracted. ``driver:spec:vce_peak`` holds it open.
    * - 20
      - ngspice runs two busy threads a run unless the deck's control section
        says ``set num_threads=1``.
@@ -553,8 +562,8 @@ answers them on the driver's schematic.
        bypass factor and damping form. Every collector-damped candidate it
        checked misses 5 dBm at slow_hot and 2.4 GHz, or is refused by the
        sizing, and the released network damps the base feeds alone.
-     - ``make driver-study`` and ``release:sizing``; pcomp on the extracted
-       driver once it exists.
+     - ``make driver-study``, ``release:sizing``, and pcomp at every P1dB
+       corner, on the schematic until the driver is extracted.
    * - 35
      - 30 ohm with 0.5 pF at each collector lifts the collector node's Q
        at f0 over 0.866, so no ladder can meet the constant-Q method.
@@ -568,10 +577,21 @@ answers them on the driver's schematic.
    * - 36
      - pcomp's budget of 60 CPU-minutes does not close on the plan's
        figures.
-     - Open
-     - Left to the large-signal study and the driver's layout, which
-       measure one stepped pair on the extracted driver.
-     - ``release:bench:pcomp`` in signoff/pending.
+     - Open, measured on the schematic and estimated for the extracted
+       driver
+     - pcomp runs only the levels that its rows need: the reference, the
+       level at -10 dBm, a search from a first guess of 5.5 dBm and the HD2
+       level at the 0.9 GHz pairs alone. On the schematic pcomp at typical
+       took 15.2 CPU-seconds at 0.9 GHz over 7 levels, 16.7 at 1.9 GHz and
+       18.0 at 2.4 GHz over 6 each, about 2.2 to 3 CPU-seconds a level, and
+       the 18 locked pairs come to about 300 CPU-seconds. One transient of
+       the extracted tree_array_u64 took 38 times the CPU of its schematic,
+       so the 18 pairs on the extracted driver would take about 190
+       CPU-minutes against the 60 allowed, and a level 1.4 to 1.9
+       CPU-minutes against the 1 that the plan asks. An extraction with
+       thresholds is still to be measured.
+     - ``release:bench:pcomp`` in signoff/pending, until the first stepped
+       pair on the extracted driver measures it.
    * - 37
      - The gain-change stretch row binds at fast_cold, where the gain is
        highest.
@@ -580,14 +600,53 @@ answers them on the driver's schematic.
        candidate it band-checks. For the released network the output at
        -10 dBm of input lies 0.26 dB under P1dB at 1.9 GHz, against the
        1.5 dB that the row needs, and only the first rule's bypass, with
-       less gain, gives 1.65 dB.
-     - ``make driver-study``; ``am_am_db`` of pcomp once it exists.
+       less gain, gives 1.65 dB. pcomp reads the gain change between -20
+       and -10 dBm. On the released schematic it is 0.562 dB at fast_cold
+       and 1.9 GHz and 0.514 dB at typical and 1.9 GHz, past the row's
+       0.5 dB, and at most 0.476 dB elsewhere.
+     - ``am_am_db`` of pcomp, printed at every locked pair.
    * - 38
      - The negative-resistance formula lacked 1/(2 pi).
      - Fixed
      - The sizing document gives the formula as minus fT over 2 pi f squared
        C, as the trend and the order, not the value.
      - None; the study reads K and mu from the sparam bench.
+
+The large-signal study
+======================
+
+The large-signal and start-up benches ran on the released schematic and on
+the candidates of the large-signal study in the sizing document. Finding 39
+is a measurement made there, not a finding of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 39
+     - With en low the base feed floats. After en falls, nothing pulls the
+       base feed or node Y down, and the charge on the DC blocks and the
+       bases drains through Q0's base, so the supply current decays slowly.
+       2 us after en falls it is still 0.46 mA at slow_hot, 0.83 mA at
+       typical and 1.40 mA at fast_cold. With en low from the start, the
+       operating point of the same circuit failed to converge at slow_hot on
+       one candidate, with ngspice's singular matrix at node Y.
+     - Open
+     - The startup bench gives every node 1 Tohm to ground, which adds about
+       a picoampere a node and lets the operating point converge. The
+       ``off_current`` row reads the current with en low before en rises,
+       0.163 uA at its greatest, and the bench prints the tail 2 us after
+       en falls as ``i_tail_ua``. A pull-down on the base feed, switched by
+       the enable switch's gate node, which sits at vbias while en is low,
+       would end the tail. It needs a port of the enable switch tile and a
+       change of the driver's drawing.
+     - ``i_tail_ua`` of startup at every corner, and
+       ``driver:spec:off_current`` in signoff/pending.
 
 What was run for this document
 ==============================
@@ -617,3 +676,12 @@ figures of the released network come from ``signoff run
 signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
 schematic of commit 69ebada, and those of the other candidates from ``make
 driver-study JOBS=7`` on the sources of commit b273d0d.
+
+The figures of the large-signal and start-up benches in findings 1, 4, 5,
+9, 12, 36, 37 and 39 and in case 1 come from ``signoff run
+signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
+schematic of commit b68bae5, and from the large-signal study of the sizing
+document on the sources of that commit. The CPU times of finding 36 come
+from single pcomp runs and one transient of the extracted tree_array_u64,
+each timed alone on one core, as the sizing document's section "CPU time"
+of the large-signal study sets out.

@@ -563,3 +563,21 @@ test "holds the pair's HD2 to the halves' second harmonics and their mismatch" {
         $collector [expr {$half + 20.0 * log10(abs($collector) / 200.0)}]]
     near $hd2 $hand 1.0
 } ok
+
+# P1dB and the peak VCE of pcomp at slow_hot and 0.9 GHz against the sizing's band check of both
+# halves through the same match, which has no feedback and so sits a little higher
+test "holds pcomp's P1dB and peak VCE to the band check at slow_hot and 0.9 GHz" {
+    puts "  (running pcomp on the released schematic at slow_hot and 0.9 GHz)"
+    set out [released_run pcomp_slow_hot pcomp --corner slow_hot --at fin=0.9e9]
+    set log [lindex [glob -nocomplain $out/spec/pcomp/slow_hot*/run.log] 0]
+    if {$log eq ""} {
+        error "pcomp left no log in $out"
+    }
+    set band [dict get $sized band found slow_hot 0.9e9]
+    set p1db [printed $log p1db_dbm]
+    set vce [printed $log vce_peak_v]
+    puts [format "    P1dB %.3f dBm against %.3f dBm from the band check, peak VCE %.4f V against %.4f V" \
+        $p1db [dict get $band p1db_dbm] $vce [dict get $band vce_peak_v]]
+    near $p1db [dict get $band p1db_dbm] 0.5
+    near $vce [dict get $band vce_peak_v] 0.03
+} ok

@@ -2,7 +2,7 @@
 
 MELTAP (Matched Emitter Layout Tiles for Amplifier Primitives) is a Tcl library of Magic 8.3 layout generators for SiGe bias and gain cells on IHP SG13G2. Its first release carries one block built only from its own tiles, a pseudo-differential class-AB driver stage for 0.8 to 2.4 GHz on a 1.2 V signal supply, biased by the adaptive current mirror of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2).
 
-This landing holds seven tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror, the shielded strap and the enable switch, with the project's Tcl layout check, the driver's sizing script, the driver's xschem schematic with its stability network and its operating-point, S-parameter and mismatch testbenches. The driver's layout, its large-signal and start-up testbenches are still open, and signoff/pending lists each of their parts.
+This landing holds seven tiles, the unit HBT, the guard ring, the resistor pair, the tree-fed array, the common-centroid mirror, the shielded strap and the enable switch, with the project's Tcl layout check, the driver's sizing script, the driver's xschem schematic with its stability network, and its operating-point, S-parameter, mismatch, output-power and start-up testbenches. The driver's layout is still open, and signoff/pending lists each of its parts.
 
 ## Set-up
 
@@ -70,9 +70,11 @@ The released dict has 32 + 4 units a half and carries the stability network that
 
 ## The driver schematic and its testbenches
 
-xschem/driver.sch draws both halves of the driver from the unit HBT and enable switch tiles and the kit's rppd and cap_cmim, with no ideal element. Each half carries the stability network: an rppd from its input pin to vss, and above-band damping, an rppd in series with cap_cmim from its base feed and from its collector to vss, each left out where the dict sets it to zero. `make driver` netlists it into build/xschem/driver.spice with the values of the sizing's generated dict, and refuses a dict that the drawing cannot hold. benches/ holds three plain ngspice decks. op prints the quiescent current over every supply pin, sparam prints the least gain from 0.8 to 2.4 GHz through ideal centre-tapped baluns and the committed match, and the least K and mu from 0.1 to 10 GHz at the block's own ports through the baluns alone, and mc prints the collector current of half A against half B for one mismatch sample. signoff/driver.toml runs them at the locked corners, mc with 40 fixed seeds, and signoff/crossings.toml runs op and sparam at the six crossings. `make mc RUNS=N` runs mc with N samples. doc/driver.md gives the schematic, the benches and their checks.
+xschem/driver.sch draws both halves of the driver from the unit HBT and enable switch tiles and the kit's rppd and cap_cmim, with no ideal element. Each half carries the stability network: an rppd from its input pin to vss, and above-band damping, an rppd in series with cap_cmim from its base feed and from its collector to vss, each left out where the dict sets it to zero. `make driver` netlists it into build/xschem/driver.spice with the values of the sizing's generated dict, and refuses a dict that the drawing cannot hold. benches/ holds five plain ngspice decks. op prints the quiescent current over every supply pin, sparam prints the least gain from 0.8 to 2.4 GHz through ideal centre-tapped baluns and the committed match, and the least K and mu from 0.1 to 10 GHz at the block's own ports through the baluns alone, and mc prints the collector current of half A against half B for one mismatch sample. pcomp steps the drive through held levels in one transient through the baluns and the match, and prints P1dB, HD2 at 0.9 GHz, the peak VCE over every npn13G2, PAE and the gain change, each read by FFT. startup runs en low, high and low, and prints the time from en rising to the quiescent current settling within 2 % and the current with en low. signoff/driver.toml runs them at the locked corners, mc with 40 fixed seeds, and signoff/crossings.toml runs op and sparam at the six crossings and pcomp and startup at the crossings of their rows. `make mc RUNS=N` runs mc with N samples. doc/driver.md gives the schematic, the benches and their checks.
 
 `make driver-study`, outside CI, runs the stability study of doc/sizing.md: 32 + 4 units, 64 + 8 units and a ratio of 16 with 64 + 4 units, two feedback resistors, five bypass factors, four input terminations and six damping branches, screened at two corners, the best of each bypass factor run at every corner and crossing through its own match, and the best of each factor and damping form put through the sizing's load window and the check of both halves. On the schematic the released network holds the gain, K, mu, Iq and mismatch rows at every corner and crossing, with K at least 1.043 and mu at least 1.010 at fast_cold, under the plan's targets of 1.1 and 1.05.
+
+`make large-signal-study JOBS=6`, outside CI, runs pcomp and startup on the stability study's two candidates and on one attempt at each lever of the load line. On the schematic the released size holds every large-signal and start-up row, with P1dB at least 5.20 dBm at the locked corners and 5.01 dBm at slow_cold_low, and the peak VCE at most 1.483 V. The plan's margin of 6 dBm stays unmet, and doc/sizing.md gives the attempts and the choice.
 
 ## Checks
 

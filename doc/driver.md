@@ -49,6 +49,8 @@ Each bench is a plain ngspice deck in benches/ with a title line. It feeds vcc a
 | op | operating point, each collector on an ideal choke from vcc and each input on 50 ohm | iq_ma over vcc, vbias and en, and each half's collector current |
 | sparam | S-parameters from 0.1 to 10 GHz at 40 points a decade, on ports 1 and 2 through an ideal centre-tapped balun and the generated match on each side, and on ports 3 and 4 of a second instance through the baluns alone | gain_min_db from 0.8 to 2.4 GHz and the gain at 0.9, 1.9 and 2.4 GHz through the match, k_min and mu_min over the sweep at the block's ports, and the figures of the checks below |
 | mc | the same operating point as op, one mismatch sample a run | ic_mismatch_pct, half A's collector current less half B's over their mean |
+| pcomp | one transient at one corner and frequency through the ideal baluns and the match, stepping the drive through held levels | p1db_dbm, vce_peak_v, pae_pct, am_am_db and gain_small, hd2_dbc and hd2_backoff_db at 0.9 GHz, and vce_q2_largest_v and vce_q2_least_v |
+| startup | a transient of en low for 1 us, high for 3 us and low for 2 us, with both ports ended in 50 ohm through the match | t_on_ns, i_off_ua, i_tail_ua and iq_ma |
 
 The sparam bench includes benches/match.inc, the match that `make sizing` writes and the repository commits. Each balun holds its two ends at plus and minus half of its single-ended side's voltage about its centre tap, ground at the input and vcc at the output, and feeds the single-ended side half the difference of the two currents. Port 1 drives the input ladder and port 2 ends the output ladder, both 50 ohm, and the gain comes from these two ports.
 
@@ -62,7 +64,27 @@ The bench also prints the figures below for the checks. A lossless ladder leaves
 | k_port_1p9, mu_port_1p9 | 3 and 4, at the block's ports | K and mu at 1.9 GHz |
 | mu_ladder_8g, s22_ladder_8g | 1 and 2, through the ladders | mu and \|S22\| at 8 GHz |
 
-signoff/driver.toml runs op and sparam at the three locked corners and mc with 40 fixed seeds at typical, slow_hot and fast_cold. signoff/crossings.toml runs op and sparam at the six crossings. `make mc RUNS=N` runs mc with N samples at the same corners. To run one bench yourself, use `signoff sim signoff/driver.toml BENCH --schematic`. The entries netlists and benches of [vars] in both configurations name the folders of the netlist and the decks, which the study points at each candidate with `-D`.
+### Output power
+
+pcomp drives port 1 from a 50 ohm source whose amplitude the control section sets at each level, through the input ladder and the ideal balun, and ends the output ladder in 50 ohm at port 2, as sparam does. The transient settles once for 30 ns at the first level and then holds each level for 12 cycles. The bench reads the last 4 cycles of each level, 256 points on whole cycles, with ngspice's FFT and no window function, since the default Hanning window leaks the fundamental into the second harmonic's bin at about -72 dBc.
+
+| level | input | use |
+|---|---|---|
+| reference | -20 dBm | gain_small |
+| gain change | -10 dBm | am_am_db, the magnitude of its gain less gain_small |
+| first guess | 5.5 dBm of output at gain_small less 1 dB | the start of the search |
+| search | a secant step on the compression, at most 3 dB, at most 6 levels | until the compression lies within 0.05 dB of 1 dB |
+| HD2, at 0.9 GHz only | P1dB less 7 dB of input, corrected by the gain change at -10 dBm | hd2_dbc, with the actual back-off in hd2_backoff_db |
+
+P1dB is the output at the secant's last estimate of the input, gain_small less 1 dB above it. The peak VCE and PAE are taken at that input by linear interpolation between the last two levels. The peak VCE is the greatest collector to inner emitter voltage over the window, taken over every Q0 and Q1 unit, both Q2 and both diode units, whose inner emitter node ei lies inside the unit's ballast. PAE counts the power into vcc, vbias and en. Q2's VCE is printed at the largest drive and at its least over every level. Where no level of the search comes within 0.05 dB of 1 dB, the bench prints no P1dB, peak VCE, PAE or HD2 and says why, so that the row fails.
+
+At the HD2 level the bench also prints half A's own second harmonic against its fundamental in hd2_half_dbc, the phasor difference of the halves' second harmonic currents over half A's in second_mismatch_pct, and the difference of the halves' mean collector currents over their mean in collector_mismatch_pct. The pair's HD2 then follows by hand as hd2_half_dbc plus 20 log10(second_mismatch_pct / 200).
+
+### Start-up
+
+startup holds en low for 1 us, high from 1 to 4 us and low again to 6 us. t_on_ns is the last time with en high at which the summed supply current lies outside 2 % of its final value, the mean over the last 200 ns before en falls, less the time en rises. i_off_ua is the mean of the summed magnitudes of the vcc, vbias and en currents from 0.8 to 0.99 us, and i_tail_ua the same from 5.8 to 6 us, 2 us after en falls. The deck gives every node 1 Tohm to ground, a picoampere or so, since with en low the base feed floats behind junctions that conduct nothing and the operating point can fail to converge without it.
+
+signoff/driver.toml runs op, sparam, pcomp and startup at the three locked corners, pcomp at 0.9, 1.9 and 2.4 GHz, and mc with 40 fixed seeds at typical, slow_hot and fast_cold. signoff/crossings.toml runs op and sparam at the six crossings, pcomp at the crossings of its P1dB and peak VCE rows and startup at those of its rows. `make mc RUNS=N` runs mc with N samples at the same corners. To run one bench yourself, use `signoff sim signoff/driver.toml BENCH --schematic`. The entries netlists and benches of [vars] in both configurations name the folders of the netlist and the decks, which the study points at each candidate with `-D`.
 
 ## Checks of the benches
 
@@ -79,6 +101,23 @@ tests/test_driver.tcl runs each deck on stand-in drivers of ideal elements, whos
 
 The hand values of the last four rows come from the half's admittances, halved for the two halves in series at each balun, turned into S-parameters with 50 ohm ports on the bench's own grid of frequencies, with the shunts added on the balun's side of ports 1 and 2. The stand-in's feedback capacitor and input capacitor give every S-parameter an imaginary part, so a sign swapped in the complex arithmetic of K or mu would show. Its input and output differ, with |S11| of 0.524 and |S22| of 0.664 at 1.9 GHz, so mu with ports 3 and 4 swapped would read 1.6547 at 1.9 GHz and 1.2204 at the least. The shunts move K and mu through the ladders away from those at the block's ports, so a figure taken from the wrong pair of ports would show too. A wrong ratio in either balun leaves K as it is, and one in the input balun leaves mu as it is, so these checks cannot find a wrong ratio in Xbare's input balun. The figures of the sparam stand-in come from the tests' output in `make test` on the sources of commit b273d0d, and the others from `make test` on commit 4d8a494. doc/sizing.md gives the checks of the benches against a hand gain and the averaging formula of mismatch.
 
+tests/test_benches.tcl runs pcomp and startup on stand-in drivers of behavioural sources, with a match include of near shorts, and holds each figure to a hand value. The pcomp stand-in draws from each output pin i0 + imax tanh(gm vin / imax), with i0 of 5 mA, gm of 0.1 S and imax of 20 mA, and holds the inner emitter nodes of every unit at vss less a drop that a test can set. The startup stand-in draws its supply current through two lags after en rises, with 1 uA of leakage.
+
+| figure | stand-in | bench | hand |
+|---|---|---|---|
+| gain and P1dB | the limiter | 13.9228 dB, 6.2565 dBm | 13.9254 dB, 6.2560 dBm, from the limiter's describing function |
+| output power at the reference level | the limiter | -6.07725 dBm | -6.07461 dBm |
+| peak VCE of the Q0 units | the limiter | 1.5126 V | 1.5127 V, vcc and half the port's peak |
+| HD2 and its back-off | a term of 0.2 A/V2 times vin squared in half A | -29.157 dBc, 5.897 dB | -29.153 dBc, 5.897 dB |
+| half A's HD2 and the halves' mean current mismatch | the same | -23.134 dBc, 8.7850 % | -23.133 dBc, 8.7877 % |
+| peak VCE from one Q0 unit of half A or half B 0.3 V under vss, Q2 1 V under, the diode 1.5 V under | the limiter | 1.8126, 1.8126, 2.1000, 2.4000 V | 1.8127, 1.8127, 2.1000, 2.4000 V |
+| t_on of a single lag of 100 ns | one lag | 391.2 ns | 391.2 ns, tau ln 50 |
+| t_on past an overshoot of 10 % | two lags | 480.9 ns | 481.4 ns, the last time outside 2 % |
+| t_on with a late bump of 2.1 % and of 1.9 % of i0 | one lag and a triangle at 2.05 us | 1051.5 ns, 391.2 ns | 1052.3 ns, 391.2 ns |
+| off current, current 2 us after en falls, iq | one lag | 1.0000 uA, 1.0000 uA, 1.0010 mA | 1 uA, 1 uA, 1.001 mA |
+
+The reference level's row would catch a window function or a wrong bin, and the HD2 rows a factor of 2 in either harmonic or the second harmonic's bin taken for another. A stand-in that never compresses prints no P1dB, peak VCE, PAE or HD2 and says why, and a missing match include or one without the output ladder fails the run with no figure. The figures come from the tests' output in `make test` on the sources of commit b68bae5.
+
 The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. The tests' output in `make test` on the sources of commit b273d0d gave the figures below.
 
 | check | through the ladders | held to | limit |
@@ -88,7 +127,7 @@ The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner 
 
 ## Results on the schematic
 
-With the released dict, 32 + 4 units, 600 ohm of feedback and the stability network of doc/sizing.md ("The stability network"), signoff on the schematic gives the figures below, from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on commit 69ebada. Every row holds on the schematic, so the stability rows on the schematic have left signoff/pending, and each row stays open there until the driver is laid out and extracted.
+With the released dict, 32 + 4 units, 600 ohm of feedback and the stability network of doc/sizing.md ("The stability network"), signoff on the schematic gives the figures below, from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on commit b68bae5. Every row holds on the schematic, and each row stays open in signoff/pending until the driver is laid out and extracted, with its figure on the schematic as the reason.
 
 | row | worst | where | limit |
 |---|---|---|---|
@@ -97,5 +136,12 @@ With the released dict, 32 + 4 units, 600 ohm of feedback and the stability netw
 | mu | 1.010, and 1.037 at the crossings | fast_cold, passives_slow_hbt_fast | at least 1 |
 | Iq | 22.07 mA, and 24.33 mA at the crossings | fast_cold, fast_hot_high | at most 25 mA |
 | mismatch, 3 sigma | -1.81 % at typical, -2.08 % at slow_hot | typical, slow_hot | -3 to 3 % |
+| P1dB | 5.20 dBm, and 5.01 dBm at the crossings | slow_hot at 2.4 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
+| HD2 | -98.8 dBc, the identical halves alone | fast_cold at 0.9 GHz | at most -30 dBc |
+| peak VCE | 1.483 V, and 1.367 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
+| t_on | 261.9 ns, and 245.5 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
+| off current | 0.0105 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
 
 The first release's dict, 64 + 8 units with no network, gave 17.61 dB of gain, K of 0.0563 and mu of -0.188 on commit 4d8a494. The network trades about 5 dB of gain for stability, and the plan's targets of K 1.1, mu 1.05 and 13.5 dB are unmet, as doc/sizing.md sets out.
+
+The stretch rows miss on the schematic. PAE is 14.00 % at slow_hot and 2.4 GHz against 15 %, and the gain change 0.562 dB at fast_cold and 1.9 GHz against 0.5 dB. With en low from the start the supply draws at most 0.163 uA, but after en falls the current decays slowly, 0.46 to 1.40 mA 2 us later at the locked corners, because nothing pulls the base feed down (finding 39 of the design review).

@@ -533,6 +533,100 @@ The figures come from the tests' own output in `make test`. The first row would 
 The screen took 4004 CPU-seconds, about 5.6 a candidate with its netlist, the full runs 557 and the load windows and band checks 3817, about 480 a candidate.
 
 
+## The large-signal study
+
+The large-signal study runs pcomp and startup on the stability study's two candidates and on one attempt at each lever of the architecture document's section "The load line", and chooses the released size. You run it with `make large-signal-study JOBS=6`, outside CI. It calls scripts/large_signal_study.tcl, which writes each candidate's dict, netlist, match and copies of the benches, and runs `signoff sim` on them, `JOBS` at a time. signoff/driver.toml runs op, sparam, pcomp and startup at the three locked corners, pcomp at 0.9, 1.9 and 2.4 GHz, and mc with 40 samples. signoff/crossings.toml runs op and sparam at the six crossings, pcomp at slow_cold_low, fast_hot_low and fast_hot_high, and startup at slow_cold_low and fast_hot_high. The study prints the worst of each figure for each candidate into build/study/large_signal/table.txt.
+
+The figures of this section come from scripts/large_signal_study.tcl with `JOBS=6`, the command that the make target runs, on the sources of commit b68bae5. Its benches took 2765 CPU-seconds, about 395 a candidate.
+
+### Candidates
+
+| candidate | change from the released dict |
+|---|---|
+| released | none: 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input and 10 ohm with 3 pF at each base feed |
+| bypass_4 | the bypass at 4 times the first rule and 50 ohm at each input, the stability study's second candidate |
+| feedback_1000 | 1000 ohm of feedback |
+| feedback_400 | 400 ohm of feedback |
+| drop_0p40 | a ballast drop of 0.40 V, with the bias sized again |
+| iq_24p9 | the sizing's Iq target at fast_hot_high raised from 24.0 to 24.5 mA to 24.7 to 24.9 mA, with the bias sized again |
+| ratio_16 | 64 + 4 units at a mirror ratio of 16, with R1 3 um wide and the bias sized again |
+| r1_rsil_0p25 | a quarter of each R1 in rsil 0.5 um wide, at the same resistance at 27 C, in the netlist alone |
+
+Each candidate takes its own match at the released load and window. ratio_16 was refused there, since its output ladder presents 69.0 - j24.1 ohm per collector at 1.9 GHz, outside the window of 71.9 to 99.9 ohm, with a first shunt of at least 1.124 pF a collector. No other candidate was refused.
+
+### Results
+
+| candidate | P1dB, locked corners | P1dB, crossings | peak VCE | least gain | K | mu | Iq | mismatch, 3 sigma, corners |
+|---|---|---|---|---|---|---|---|---|
+| released | 5.20 dBm, slow_hot, 2.4 GHz | 5.01 dBm, slow_cold_low, 1.9 GHz | 1.483 V, fast_cold, 0.9 GHz | 12.70 dB | 1.043 | 1.010 | 24.33 mA | -2.08 % |
+| bypass_4 | 5.25 dBm, slow_hot, 0.9 GHz | 5.13 dBm, slow_cold_low, 0.9 GHz | 1.475 V, fast_cold, 0.9 GHz | 13.58 dB | 1.164 | 1.054 | 24.33 mA | -2.08 % |
+| feedback_1000 | 5.27 dBm, slow_hot, 2.4 GHz | 5.30 dBm, slow_cold_low, 1.9 GHz | 1.488 V, fast_cold, 0.9 GHz | 13.54 dB | 0.750 | 0.958 | 24.33 mA | -2.08 % |
+| feedback_400 | 4.95 dBm, slow_hot, 2.4 GHz | 4.61 dBm, slow_cold_low, 1.9 GHz | 1.476 V, fast_cold, 0.9 GHz | 11.38 dB | 1.215 | 1.068 | 24.33 mA | -2.08 % |
+| drop_0p40 | 5.50 dBm, slow_hot, 2.4 GHz | 5.05 dBm, slow_cold_low, 1.9 GHz | 1.579 V, fast_cold, 0.9 GHz | 12.69 dB | 1.049 | 1.011 | 24.25 mA | -2.30 % |
+| iq_24p9 | 5.26 dBm, slow_hot, 1.9 GHz | 5.15 dBm, slow_cold_low, 1.9 GHz | 1.485 V, fast_cold, 0.9 GHz | 12.79 dB | 1.035 | 1.008 | 24.71 mA | -2.09 % |
+| r1_rsil_0p25 | 5.13 dBm, slow_hot, 2.4 GHz | 5.30 dBm, slow_cold_low, 1.9 GHz | 1.449 V, fast_cold, 0.9 GHz | 12.55 dB | 1.018 | 1.004 | 23.88 mA | 2.69 % |
+
+P1dB is the least over the three frequencies, at the locked corners and at slow_cold_low and fast_hot_low. The peak VCE is the greatest over every npn13G2 at the locked corners and fast_hot_high. The least gain is over the nine corners, and K and mu are the least over the nine corners, all at fast_cold except feedback_400's gain at fast_hot_low. Iq is at fast_hot_high and the mismatch at slow_hot. The limits are 5 dBm, 1.6 V, 12 dB, 1, 1, 25 mA and 3 %, and the plan's targets are 6 dBm, 1.5 V, 13.5 dB, 1.1, 1.05 and 2 %.
+
+| candidate | PAE | gain change | HD2 | Q2's least VCE | t_on | off current | current 2 us after en falls |
+|---|---|---|---|---|---|---|---|
+| released | 11.8 %, fast_hot_high, 2.4 GHz | 0.82 dB, slow_cold_low, 1.9 GHz | -94.2 dBc | 0.379 V | 262 ns, slow_hot | 0.163 uA | 1.40 mA |
+| bypass_4 | 12.1 % | 1.06 dB | -98.6 dBc | 0.383 V | 273 ns | 0.163 uA | 1.41 mA |
+| feedback_1000 | 11.9 % | 1.02 dB | -92.9 dBc | 0.391 V | 249 ns | 0.163 uA | 1.36 mA |
+| feedback_400 | 11.7 % | 0.69 dB | -94.7 dBc | 0.367 V | 278 ns | 0.163 uA | 1.46 mA |
+| drop_0p40 | 13.8 % | 0.81 dB | -95.9 dBc | 0.343 V | 250 ns | 0.163 uA | 1.48 mA |
+| iq_24p9 | 11.7 % | 0.81 dB | -93.7 dBc | 0.387 V | 259 ns | 0.163 uA | 1.42 mA |
+| r1_rsil_0p25 | 12.3 % | 0.80 dB | -95.9 dBc | 0.413 V | 253 ns | 0.163 uA | 1.41 mA |
+
+PAE is the least and the gain change the greatest over the locked corners and the crossings, where the least PAE lies at fast_hot_high and 2.4 GHz for every candidate. HD2 is the greatest over the 0.9 GHz pairs. Q2's least VCE is over every level at slow_hot and 0.9 GHz, t_on the greatest, at slow_hot, the off current the greatest, at fast_hot_high, and the current 2 us after en falls the greatest, at fast_cold. The limits are -30 dBc, 1000 ns and 10 uA, and the stretch rows ask for 15 % of PAE and at most 0.5 dB of gain change.
+
+The schematic's two halves are identical, so its HD2 of -93 to -99 dBc measures the residue of the bench, not the pair. HD2 comes from the halves' mismatch and the layout's asymmetry. With half B's R1 4 % short, the halves' mean collector currents differ by 2.6 % and HD2 at typical and 0.9 GHz rises to -62.6 dBc (below, "Checks of the large-signal study"), so the mc bench's 3 sigma of about 2 % puts HD2 near -65 dBc, far inside -30 dBc.
+
+### Attempts at the plan's margins
+
+| lever | attempt | what it found |
+|---|---|---|
+| feedback | 1000 and 400 ohm | 1000 ohm raises P1dB by about 0.1 to 0.3 dB and the gain by 0.8 dB, but K falls to 0.750 and mu to 0.958 at fast_cold. 400 ohm takes 0.4 dB of P1dB and misses 5 dBm and 12 dB of gain |
+| Iq near the limit | iq_24p9 | 0.14 dB more P1dB at slow_cold_low for 0.38 mA more Iq, which leaves 0.29 mA to the row at fast_hot_high before the extracted array's 1.1 % more current a unit |
+| the ratio | ratio_16 | refused by its match, as above |
+| the drop | drop_0p40 | 0.30 dB more P1dB at slow_hot and 0.04 dB at slow_cold_low, but the peak VCE rises to 1.579 V at fast_cold, over the plan's 1.5 V, and the mismatch to 2.30 % at slow_hot |
+| R1's temperature coefficient | r1_rsil_0p25 | 0.29 dB more P1dB at slow_cold_low and 0.07 dB less at slow_hot, as the plan expects, and the peak VCE falls to 1.449 V, but the narrow rsil takes the mismatch to 2.69 % at slow_hot |
+| the bypass and the termination | bypass_4 | 0.05 dB more P1dB at the locked corners and 0.12 dB at the crossings, with 0.88 dB more gain and K and mu over the plan's targets |
+
+No attempt comes within 0.7 dB of the plan's 6 dBm at both slow_hot and slow_cold_low. At slow_cold_low Q0 carries about 6.4 mA a half, and at the load of 84.7 ohm a collector the class-A bound, the square of the current times the load, is 5.4 dBm for both halves into the balun. 6 dBm there needs about 12 % more current at the same load, while Iq at fast_hot_high, 1.69 times Iq at slow_cold_low, has 0.67 mA left to the 25 mA row. A larger load for the slow corners raises the peak VCE at the fast corners, where drop_0p40 already reaches 1.579 V. The margin of 6 dBm stays unmet, with its best figure of 5.20 dBm at slow_hot and 5.01 dBm at slow_cold_low on the released schematic, and release:sizing carries it. The peak VCE holds the plan's 1.5 V at 1.483 V.
+
+### The choice
+
+The released size stays as it is. It holds every binding row on the schematic in pcomp and startup at every locked corner and crossing, as in the other benches.
+
+bypass_4 holds every binding row too, with more margin on P1dB, gain, K and mu, and meets the plan's targets of 13.5 dB, 1.1 and 1.05 on the schematic. It cannot be released yet, because the sizing, which writes the released dict, judges the load with its one-half check and its band check, both without the feedback, and finds no window for it (4.89 dBm at slow_hot and slow_cold_low at the specification's limits, "The stability network"). pcomp, with the feedback and both halves through the match, gives it 5.13 dBm at its least. It becomes the better release once the sizing takes the released dict's load and leaves the judgement of P1dB to pcomp, as the architecture document's section "Budgets" plans. iq_24p9 gives 0.14 dB more P1dB but would leave Iq within about 0.02 mA of its row after extraction. r1_rsil_0p25 spends the mismatch margin, and the drawing has no rsil for R1.
+
+| row | released schematic, worst | where | limit |
+|---|---|---|---|
+| P1dB | 5.20 dBm, and 5.01 dBm at the crossings | slow_hot at 2.4 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
+| HD2 | -98.8 dBc | fast_cold at 0.9 GHz | at most -30 dBc |
+| peak VCE | 1.483 V, and 1.367 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
+| t_on | 261.9 ns, and 245.5 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
+| off current | 0.0105 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
+| PAE, stretch | 14.00 % | slow_hot at 2.4 GHz | at least 15 % |
+| gain change, stretch | 0.562 dB | fast_cold at 1.9 GHz | at most 0.5 dB |
+
+These figures come from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on the schematic of commit b68bae5, which took 112 and 86 seconds of wall time on 2 cores. PAE misses the stretch row at the three slow_hot pairs, and the gain change at fast_cold and typical at 1.9 GHz. After en falls, the supply current decays slowly, 0.46 to 1.40 mA 2 us later at the locked corners, because nothing pulls the base feed down (finding 39 of the design review).
+
+### Checks of the large-signal study
+
+| figure | pcomp | other | agreement |
+|---|---|---|---|
+| P1dB at slow_hot and 0.9 GHz | 5.305 dBm | 5.487 dBm from the sizing's band check at the same load and ladder, without the feedback | within the test's 0.5 dB, 0.18 dB under it, the feedback's share |
+| peak VCE there | 1.2725 V | 1.2783 V from the band check | within the test's 30 mV |
+| HD2 at typical and 0.9 GHz, half B's R1 4 % short | -62.57 dBc | -62.83 dBc by hand, half A's -19.42 dBc plus 20 log10 of half the 1.351 % between the halves' second harmonics | within the test's 1 dB |
+
+The figures come from the tests' output in `make test` on the sources of commit b68bae5. An output balun that passed the even mode would add the halves' second harmonics and read near half A's own -19 dBc, and a factor of 2 in either harmonic would move HD2 by 6 dB. The same hand estimate from the difference of the mean collector currents, 2.6 %, gives -57.15 dBc, 5.4 dB high, because the halves' second harmonics differ mostly in phase (0.013 rad) and hardly in magnitude (0.02 %), so the pair's HD2 follows the mismatch of the second harmonic, not of the bias current. doc/driver.md gives the checks of the benches' arithmetic on stand-in drivers.
+
+### CPU time
+
+pcomp on the released schematic at typical took 15.2 CPU-seconds at 0.9 GHz over 7 levels, 16.7 at 1.9 GHz and 18.0 at 2.4 GHz over 6 levels each, 49.9 for the corner, each alone on one core. One level costs about 2.2 to 3 CPU-seconds, and the 18 locked pairs about 300. One startup run took about 10 CPU-seconds. A transient of 60 ns at 0.9 GHz of the extracted tree_array_u64 of the tiles' sign-off took 252.5 CPU-seconds against 6.6 for its schematic, 38 times as long, so on an extracted driver the locked pcomp pairs would take about 190 CPU-minutes and the five startup runs about 30, against pcomp's budget of 60 CPU-minutes (finding 36 of the design review).
+
 ## Checks of the load check
 
 The tests compare the load check with a hand value and a second simulation once each, at typical and 90 ohm on the released sizing.
@@ -593,7 +687,7 @@ tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, 
 
 ## Not run
 
-- The load check of one half runs with a resistive load on every harmonic, and neither check has the feedback. The released dict keeps its first feedback of 600 ohm. The small-signal study ran 225 to 300 ohm, and the released size is chosen after the large-signal study.
+- The load check of one half runs with a resistive load on every harmonic, and neither check has the feedback. The released dict keeps its first feedback of 600 ohm, which the large-signal study held against 400 and 1000 ohm.
 - Q2's VCE under drive still falls slowly after the 30 ns settle. A 120 ns run of the one-half deck at slow_hot, 90 ohm and 50 mV of drive, made while the check was written, put its least VCE about 30 mV lower at the end, so the least VCE at the largest drive is read a little high.
 - The searches stop near 1 dB of compression, so Q2's window is checked only up to 1.6 dB. Deeper drive is left to the pcomp bench.
 - The mismatch runs on the schematic only, where no wiring of the trees adds its own. The band check's two halves are identical, so its second harmonic at the port says nothing of the HD2 row.
@@ -603,3 +697,7 @@ tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, 
 - The collector's capacitance comes from the schematic half and the array's wiring from the extracted 64-unit tile. No AC analysis of an extracted driver was run, since there is none yet.
 - The coordinate search stops at a pass that keeps no move, which is no proof of the best ladder. Finer steps and more passes kept lowering the output ladder's cost in runs made while it was written, at up to four minutes a search.
 - The input ladder's return loss, 5.7 dB at its least, is far from the Bode-Fano limit of about 12.9 dB for the inputs' capacitance.
+- pcomp reads the gain change from two levels, -20 and -10 dBm, so a gain that peaks or dips between them is not seen.
+- pcomp and startup ran on the schematic alone. The factor of 38 for the extracted driver comes from one transient of the 64-unit array tile, not from a driver, which is not laid out.
+- r1_rsil_0p25 splits R1 in the netlist alone, at a resistance from the kit's sheet and head values that put Iq at typical 0.3 % above the released one. The drawing has no rsil.
+- The large-signal study matches each candidate at the released load and window, as the stability study does, and ran no candidate's own load window.
