@@ -71,37 +71,14 @@ set channel [open $root/benches/match.inc]
 set released_include [read $channel]
 close $channel
 
-# Run shell commands JOBS at a time, each writing its own log, and give the CPU seconds of all
+# Run commands in the study's folder, and write signoff sim's commands from the project's root
 proc run_all {commands title} {
     global jobs folder
-    if {$commands eq ""} {
-        return 0.0
-    }
-    set scripts $folder/[string map {" " _} $title]
-    file delete -force $scripts
-    file mkdir $scripts
-    set index 0
-    foreach command $commands {
-        set channel [open $scripts/[incr index].sh w]
-        puts $channel $command
-        close $channel
-    }
-    puts "driver_study.tcl: $title, [llength $commands] runs, $jobs at a time"
-    set script "TIMEFORMAT='%3U %3S'; time (ls [list $scripts]/*.sh | xargs -P $jobs -n 1 bash)"
-    catch {exec bash -c $script 2>@1} times
-    if {![regexp -line {^(\d+\.\d+) (\d+\.\d+)$} $times -> user system]} {
-        error "$title gave no CPU times: $times"
-    }
-    expr {$user + $system}
+    meltap::study::run_all $commands $title $folder/[string map {" " _} $title] $jobs
 }
-
-# Give the command that runs signoff sim on a candidate, which exits 1 when a row is missed, so
-# that only its values decide
-proc simulate_command {config benches candidate out args} {
+proc simulate_command {args} {
     global root
-    set command [list signoff sim $config {*}$benches --schematic -j 1 --out $out \
-        -D netlists=$candidate -D benches=$candidate/benches {*}$args]
-    return "cd [list $root] && [join $command] > [list $out.log] 2>&1; test -f [list $out/spec/values.csv]"
+    meltap::study::simulate_command $root {*}$args
 }
 
 # Read a figure that a bench printed in a run's log

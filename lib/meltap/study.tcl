@@ -1,4 +1,4 @@
-# Small-signal study of the driver's candidates: netlist forms, figures and the shortlist
+# Studies of the driver's candidates: netlist forms, runs, figures and the shortlist
 
 package require csv
 source [file join [file dirname [info script]] sizing.tcl]
@@ -387,6 +387,37 @@ proc meltap::study::headroom {p1db gains} {
         error "study: no P1dB for the headroom"
     }
     return $least
+}
+
+# Run shell commands jobs at a time, each from its own script in the folder, and give the CPU
+# seconds of all
+proc meltap::study::run_all {commands title scripts jobs} {
+    if {$commands eq ""} {
+        return 0.0
+    }
+    file delete -force $scripts
+    file mkdir $scripts
+    set index 0
+    foreach command $commands {
+        set channel [open $scripts/[incr index].sh w]
+        puts $channel $command
+        close $channel
+    }
+    puts "study: $title, [llength $commands] runs, $jobs at a time"
+    set script "TIMEFORMAT='%3U %3S'; time (ls [list $scripts]/*.sh | xargs -P $jobs -n 1 bash)"
+    catch {exec bash -c $script 2>@1} times
+    if {![regexp -line {^(\d+\.\d+) (\d+\.\d+)$} $times -> user system]} {
+        error "study: $title gave no CPU times: $times"
+    }
+    expr {$user + $system}
+}
+
+# Give the command that runs signoff sim on a candidate from the project's root. signoff sim exits 1
+# when a row is missed, so only the values that it writes decide.
+proc meltap::study::simulate_command {root config benches candidate out args} {
+    set command [list signoff sim $config {*}$benches --schematic -j 1 --out $out \
+        -D netlists=$candidate -D benches=$candidate/benches {*}$args]
+    return "cd [list $root] && [join $command] > [list $out.log] 2>&1; test -f [list $out/spec/values.csv]"
 }
 
 package provide meltap::study 0.1
