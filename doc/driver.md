@@ -116,7 +116,7 @@ tests/test_benches.tcl runs pcomp and startup on stand-in drivers of behavioural
 | t_on with a late bump of 2.1 % and of 1.9 % of i0 | one lag and a triangle at 2.05 us | 1051.5 ns, 391.2 ns | 1052.3 ns, 391.2 ns |
 | off current, current 2 us after en falls, iq | one lag | 1.0000 uA, 1.0000 uA, 1.0010 mA | 1 uA, 1 uA, 1.001 mA |
 
-The reference level's row would catch a window function or a wrong bin, and the HD2 rows a factor of 2 in either harmonic or the second harmonic's bin taken for another. A stand-in that never compresses prints no P1dB, peak VCE, PAE or HD2 and says why, and a missing match include or one without the output ladder fails the run with no figure. The figures come from the tests' output in `make test` on the sources of commit b68bae5.
+The reference level's row would catch a window function or a wrong bin, and the HD2 rows a factor of 2 in either harmonic or the second harmonic's bin taken for another. A stand-in that never compresses prints no P1dB, peak VCE, PAE or HD2 and says why, and a missing match include or one without the output ladder fails the run with no figure. The figures come from the tests' output in `make test` on a clean clone of commit 1265070.
 
 The tests also run `signoff sim signoff/driver.toml sparam --schematic --corner typical` on the released schematic and hold K through the ladders to K at the block's ports, and mu through the ladders at 8 GHz to one over |S22|. The tests' output in `make test` on the sources of commit b273d0d gave the figures below.
 

@@ -621,7 +621,7 @@ These figures come from `signoff run signoff/driver.toml` and `signoff run signo
 | peak VCE there | 1.2725 V | 1.2783 V from the band check | within the test's 30 mV |
 | HD2 at typical and 0.9 GHz, half B's R1 4 % short | -62.57 dBc | -62.83 dBc by hand, half A's -19.42 dBc plus 20 log10 of half the 1.351 % between the halves' second harmonics | within the test's 1 dB |
 
-The figures come from the tests' output in `make test` on the sources of commit b68bae5. An output balun that passed the even mode would add the halves' second harmonics and read near half A's own -19 dBc, and a factor of 2 in either harmonic would move HD2 by 6 dB. The same hand estimate from the difference of the mean collector currents, 2.6 %, gives -57.15 dBc, 5.4 dB high, because the halves' second harmonics differ mostly in phase (0.013 rad) and hardly in magnitude (0.02 %), so the pair's HD2 follows the mismatch of the second harmonic, not of the bias current. doc/driver.md gives the checks of the benches' arithmetic on stand-in drivers.
+The figures come from the tests' output in `make test` on a clean clone of commit 1265070. An output balun that passed the even mode would add the halves' second harmonics and read near half A's own -19 dBc, and a factor of 2 in either harmonic would move HD2 by 6 dB. The same hand estimate from the difference of the mean collector currents, 2.6 %, gives -57.15 dBc, 5.4 dB high, because the halves' second harmonics differ mostly in phase and hardly in magnitude, 0.013 rad against 0.02 % in a copy of the bench that printed both halves' phasors, run while the check was written. The pair's HD2 follows the mismatch of the second harmonic, not of the bias current. doc/driver.md gives the checks of the benches' arithmetic on stand-in drivers.
 
 ### CPU time
 
