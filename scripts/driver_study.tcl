@@ -81,19 +81,6 @@ proc simulate_command {args} {
     meltap::study::simulate_command $root {*}$args
 }
 
-# Read a figure that a bench printed in a run's log
-proc printed {log name} {
-    if {[catch {open $log} channel]} {
-        error "no log $log"
-    }
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name in $log"
-    }
-    return $value
-}
-
 # Read the values of a signoff sim run into a candidate's figures
 proc read_values {out} {
     if {![file exists $out/spec/values.csv]} {
@@ -191,7 +178,7 @@ set gains [dict create]
 dict for {key candidate} $candidates {
     if {[catch {
         dict set screen $key [read_values $folder/$key/screen]
-        dict set gains $key [printed $folder/$key/screen/spec/sparam/slow_hot/run.log $gain_figure]
+        dict set gains $key [meltap::study::figure $folder/$key/screen/spec/sparam/slow_hot/run.log $gain_figure]
     } message]} {
         dict set notes $key $message
         dict unset screen $key
@@ -406,7 +393,7 @@ dict for {key found} $banded {
     }
     set cold [dict create]
     foreach {frequency name} {0.9e9 gain_0p9_db 1.9e9 gain_1p9_db 2.4e9 gain_2p4_db} {
-        catch {dict set cold $frequency [printed $folder/$key/driver/spec/sparam/fast_cold/run.log $name]}
+        catch {dict set cold $frequency [meltap::study::figure $folder/$key/driver/spec/sparam/fast_cold/run.log $name]}
     }
     if {[dict exists $found fast_cold] && ![catch {meltap::study::headroom [dict map {frequency figures} [dict get $found fast_cold] {dict get $figures p1db_dbm}] $cold} room]} {
         puts [format "%s: gain-change row at fast_cold, the output at %.0f dBm of input lies %.2f dB under P1dB at %.1f GHz, against the %.1f dB it needs" \

@@ -142,7 +142,7 @@ test "fails on a missing file" {
     meltap::study::values $root/tests/cases/study/none.csv
 } error "*cannot read*none.csv*"
 
-# Figures of a bench's log: a sound log, a figure printed twice, a garbled figure, none and no file
+# Figures of a bench's log: a sound log, a figure printed twice, a garbled figure, none and no file, then one figure
 test "reads the figures that a log prints" {
     set found [meltap::study::printed $root/tests/cases/study/printed.txt]
     near [dict size $found] 3 0
@@ -159,6 +159,15 @@ test "fails on a log that prints no figure" {
 } error "*prints no figure*"
 test "fails on a missing log" {
     meltap::study::printed $root/tests/cases/study/none.txt
+} error "*cannot read*none.txt*"
+test "reads one figure that a log prints" {
+    near [meltap::study::figure $root/tests/cases/study/printed.txt vce_peak_v] 1.4225 1e-12
+} ok
+test "fails on a figure that the log does not print" {
+    meltap::study::figure $root/tests/cases/study/printed.txt hd2_dbc
+} error "*no figure hd2_dbc*"
+test "fails to read one figure from a missing log" {
+    meltap::study::figure $root/tests/cases/study/none.txt p1db_dbm
 } error "*cannot read*none.txt*"
 
 # Worst value of a row, in both orders of two unequal values, for a lower limit, an upper one and a band
@@ -441,21 +450,12 @@ test "gives K and mu of a stand-in at its own ports and through lossy ladders as
 } ok
 
 
-# Run signoff sim on the released schematic at typical, and read a figure that a bench printed
+# Run signoff sim on the released schematic at typical
 proc released_run {name bench args} {
     global root scratch
     set out $scratch/released_$name
     catch {exec signoff sim signoff/driver.toml $bench --schematic --corner typical --out $out {*}$args 2>@1}
     return $out
-}
-proc printed {log name} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name in $log"
-    }
-    return $value
 }
 
 # Gain at 1.9 GHz by hand from gm, the load and the feedback: the bypassed ballasts set the
@@ -464,8 +464,8 @@ proc printed {log name} {
 # damping add theirs, and a perfect input match is taken, so the hand value sits above the bench
 # by the input's mismatch loss
 test "gives the gain at 1.9 GHz within 1.5 dB of the hand value" {
-    set collector [expr {1e-3 * [printed [released_run op op]/spec/op/typical/run.log q0_a_ma]}]
-    set gain [printed [released_run sparam sparam]/spec/sparam/typical/run.log gain_1p9_db]
+    set collector [expr {1e-3 * [meltap::study::figure [released_run op op]/spec/op/typical/run.log q0_a_ma]}]
+    set gain [meltap::study::figure [released_run sparam sparam]/spec/sparam/typical/run.log gain_1p9_db]
     set omega [expr {2.0 * acos(-1) * 1.9e9}]
     set units [dict get $released_driver units]
     set gm [expr {$collector / (1.380649e-23 * 300.15 / 1.602176634e-19)}]
@@ -499,14 +499,14 @@ test "gives the gain at 1.9 GHz within 1.5 dB of the hand value" {
 puts "  (running sparam on the released schematic at typical for K and mu)"
 set ports_log [released_run sparam_ports sparam]/spec/sparam/typical/run.log
 test "holds K through the ladders to K at the block's ports at 1.9 GHz" {
-    set ladder [printed $ports_log k_ladder_1p9]
-    set port [printed $ports_log k_port_1p9]
+    set ladder [meltap::study::figure $ports_log k_ladder_1p9]
+    set port [meltap::study::figure $ports_log k_port_1p9]
     puts [format "    K at 1.9 GHz %.4f through the ladders against %.4f at the block's ports" $ladder $port]
     near $ladder $port 0.001
 } ok
 test "holds mu through the ladders at 8 GHz to one over the magnitude of S22" {
-    set mu [printed $ports_log mu_ladder_8g]
-    set s22 [printed $ports_log s22_ladder_8g]
+    set mu [meltap::study::figure $ports_log mu_ladder_8g]
+    set s22 [meltap::study::figure $ports_log s22_ladder_8g]
     puts [format "    mu at 8 GHz %.5f through the ladders against %.5f, one over |S22| of %.5f" $mu [expr {1.0 / $s22}] $s22]
     near $mu [expr {1.0 / $s22}] 0.001
 } ok
@@ -552,10 +552,10 @@ test "holds the pair's HD2 to the halves' second harmonics and their mismatch" {
     if {$log eq ""} {
         error "pcomp left no log in $out"
     }
-    set hd2 [printed $log hd2_dbc]
-    set half [printed $log hd2_half_dbc]
-    set second [printed $log second_mismatch_pct]
-    set collector [printed $log collector_mismatch_pct]
+    set hd2 [meltap::study::figure $log hd2_dbc]
+    set half [meltap::study::figure $log hd2_half_dbc]
+    set second [meltap::study::figure $log second_mismatch_pct]
+    set collector [meltap::study::figure $log collector_mismatch_pct]
     set hand [expr {$half + 20.0 * log10($second / 200.0)}]
     puts [format "    HD2 %.2f dBc against %.2f dBc by hand from half A's %.2f dBc and %.3f %% between the halves' second harmonics" \
         $hd2 $hand $half $second]
@@ -574,8 +574,8 @@ test "holds pcomp's P1dB and peak VCE to the band check at slow_hot and 0.9 GHz"
         error "pcomp left no log in $out"
     }
     set band [dict get $sized band found slow_hot 0.9e9]
-    set p1db [printed $log p1db_dbm]
-    set vce [printed $log vce_peak_v]
+    set p1db [meltap::study::figure $log p1db_dbm]
+    set vce [meltap::study::figure $log vce_peak_v]
     puts [format "    P1dB %.3f dBm against %.3f dBm from the band check, peak VCE %.4f V against %.4f V" \
         $p1db [dict get $band p1db_dbm] $vce [dict get $band vce_peak_v]]
     near $p1db [dict get $band p1db_dbm] 0.5

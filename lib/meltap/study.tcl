@@ -283,6 +283,19 @@ proc meltap::study::printed {log} {
     return $figures
 }
 
+# Read one figure that a bench's log prints as "name = value"
+proc meltap::study::figure {log name} {
+    if {[catch {open $log} channel]} {
+        error "study: cannot read $log"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "study: no figure $name in $log"
+    }
+    return $value
+}
+
 # Give the worst value of a row over its corners, with where it stands: the least for a lower
 # limit, the greatest for an upper one, and for a band the one nearer its edge
 proc meltap::study::worst {row found {bounds ""}} {
