@@ -6,10 +6,12 @@ Ven en 0 {vdd}
 Xdut inp inn outp outn vcc vbias en 0 driver
 .include match.inc
 
-* Drive port 1 from a 50 ohm source whose amplitude the control section holds at each level
+* Drive port 1 from a 50 ohm source whose amplitude the control section holds at each level.
+* Vsmall carries the AC analysis's unit drive and nothing in the transient.
 Vfrequency frequency 0 dc {fin}
 Venvelope envelope 0 dc 0
-Bsource source 0 v = v(envelope) * sin(2 * pi * {fin} * time)
+Bsource drive 0 v = v(envelope) * sin(2 * pi * {fin} * time)
+Vsmall source drive dc 0 ac 1
 Rsource source port1 50
 
 * Take port 1 through the input ladder and an ideal balun, whose centre tap is ground
@@ -45,9 +47,8 @@ set open = "["
 define larger(a, b) a * (a ge b) + b * (b gt a)
 define smaller(a, b) a * (a le b) + b * (b lt a)
 
-* Set the held levels: the reference well under -10 dBm, the gain-change level at -10 dBm, the
-* search's first guess from the band check's P1dB, and at most six levels of search
-let reference_dbm = -20
+* Set the held levels: the gain-change level at -10 dBm, the search's first guess from the band
+* check's P1dB, and at most six levels of search
 let gain_change_dbm = -10
 let first_guess_dbm = 5.5
 let tolerance_db = 0.05
@@ -64,16 +65,27 @@ let sample = period / 64
 let stop_time = settle + 12 * hold
 let step = period / 100
 
-* Start at the reference level
+* Take the small-signal gain from an AC analysis at the drive frequency. A transient level
+* cannot give it, since the driver compresses gradually and is already about 0.1 dB down at -20 dBm.
+ac lin 1 $&frequency $&frequency
+set ac_plot = $curplot
+let ac_gain = 20 * log10(2 * mag(v(port2)))
+setplot const
+let small_signal_db = {$ac_plot}.ac_gain
+destroy $ac_plot
+echo pcomp: small-signal gain $&small_signal_db dB from the AC analysis
+
+* Start at the gain-change level
 let level = 0
 let search = 0
-let input_dbm = reference_dbm
+let input_dbm = gain_change_dbm
 let amplitude = sqrt(8 * 50 * 1e-3 * 10^(input_dbm / 10))
 alter venvelope dc = $&amplitude
 let window_end = settle
 stop when time > $&window_end
 tran $&step $&stop_time 0
 set tran_plot = $curplot
+let gain_small = small_signal_db
 
 let done = 0
 let found = 0
@@ -141,67 +153,63 @@ while done eq 0
   let largest_q2 = vce_q2
   let least_q2 = smaller(least_q2, vce_q2_least)
 
-  * Take the reference gain, then the gain change at -10 dBm, then search
-  if level eq 0
-    let gain_small = gain_db
-    let next_dbm = gain_change_dbm
+  * Take the gain change at -10 dBm, then search
+  let compression = gain_small - gain_db
+  if hd2_level eq 1
+    let hd2_dbc = 20 * log10(second / fundamental)
+    let hd2_backoff_db = p1db_dbm - output_dbm
+
+    * Keep half A's own second harmonic, the phasor difference of the halves' second harmonics
+    * over half A's, and the halves' mean collector currents. The pair's HD2 follows by hand as
+    * hd2_half_dbc + 20 log10(second_mismatch_pct / 200).
+    let hd2_half_dbc = 20 * log10(half_second / half_fundamental)
+    let second_mismatch_pct = 100 * difference_second / half_second
+    let collector_mismatch_pct = 200 * (collector_a - collector_b) / (collector_a + collector_b)
+    let done = 1
   else
-    let compression = gain_small - gain_db
-    if hd2_level eq 1
-      let hd2_dbc = 20 * log10(second / fundamental)
-      let hd2_backoff_db = p1db_dbm - output_dbm
-
-      * Keep half A's own second harmonic, the phasor difference of the halves' second harmonics
-      * over half A's, and the halves' mean collector currents. The pair's HD2 follows by hand as
-      * hd2_half_dbc + 20 log10(second_mismatch_pct / 200).
-      let hd2_half_dbc = 20 * log10(half_second / half_fundamental)
-      let second_mismatch_pct = 100 * difference_second / half_second
-      let collector_mismatch_pct = 200 * (collector_a - collector_b) / (collector_a + collector_b)
-      let done = 1
+    if level eq 0
+      let am_am_db = abs(compression)
+      let gain_change_compression = compression
+      let next_dbm = first_guess_dbm - gain_small + 1
     else
-      if level eq 1
-        let am_am_db = abs(compression)
-        let next_dbm = first_guess_dbm - gain_small + 1
-      else
-        let search = search + 1
+      let search = search + 1
 
-        * Step the secant on the compression from the last two levels, at most 3 dB. Where the
-        * compression does not rise with the drive, step toward 1 dB instead.
-        let slope = (compression - last_compression) / (input_dbm - last_dbm)
-        if slope gt 0.01
-          let estimate = input_dbm + (1 - compression) / slope
+      * Step the secant on the compression from the last two levels, at most 3 dB. Where the
+      * compression does not rise with the drive, step toward 1 dB instead.
+      let slope = (compression - last_compression) / (input_dbm - last_dbm)
+      if slope gt 0.01
+        let estimate = input_dbm + (1 - compression) / slope
+      else
+        let estimate = input_dbm + largest_step_db * (1 - 2 * (compression gt 1))
+      end
+      if abs(compression - 1) le tolerance_db
+        let p1db_dbm = estimate + gain_small - 1
+        let fraction = (estimate - input_dbm) / (input_dbm - last_dbm)
+        let vce_peak_v = vce_peak + (vce_peak - last_vce_peak) * fraction
+        let pae_pct = pae + (pae - last_pae) * fraction
+        let found = 1
+
+        * Aim the HD2 level at P1dB less 7 dB of input, less the compression there, taken from
+        * -10 dBm in proportion to the input power as a third-order term compresses
+        if frequency lt 1e9
+          let hd2_level = 1
+          let target_dbm = estimate - 7
+          let next_dbm = target_dbm + gain_change_compression * smaller(10^((target_dbm - gain_change_dbm) / 10), 1)
         else
-          let estimate = input_dbm + largest_step_db * (1 - 2 * (compression gt 1))
+          let done = 1
         end
-        if abs(compression - 1) le tolerance_db
-          let p1db_dbm = estimate + gain_small - 1
-          let fraction = (estimate - input_dbm) / (input_dbm - last_dbm)
-          let vce_peak_v = vce_peak + (vce_peak - last_vce_peak) * fraction
-          let pae_pct = pae + (pae - last_pae) * fraction
-          let found = 1
-          if frequency lt 1e9
-            let hd2_level = 1
-            let target_dbm = estimate - 7
-            let next_dbm = target_dbm + gain_change_compression * smaller(larger((target_dbm - reference_dbm) / (gain_change_dbm - reference_dbm), 0), 1)
-          else
-            let done = 1
-          end
+      else
+        if search ge most_search
+          let done = 1
         else
-          if search ge most_search
-            let done = 1
-          else
-            let next_dbm = smaller(larger(estimate, input_dbm - largest_step_db), input_dbm + largest_step_db)
-          end
+          let next_dbm = smaller(larger(estimate, input_dbm - largest_step_db), input_dbm + largest_step_db)
         end
       end
-      if level eq 1
-        let gain_change_compression = compression
-      end
-      let last_dbm = input_dbm
-      let last_compression = compression
-      let last_vce_peak = vce_peak
-      let last_pae = pae
     end
+    let last_dbm = input_dbm
+    let last_compression = compression
+    let last_vce_peak = vce_peak
+    let last_pae = pae
   end
 
   * Hold the next level for 12 cycles and read its last 4

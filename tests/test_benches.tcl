@@ -8,8 +8,9 @@ set bench_scratch $root/build/tests/benches
 file delete -force $bench_scratch
 file mkdir $bench_scratch
 
-# Copy a bench into its own folder with the parameters and stand-ins after its title, and run it
-proc bench_run {bench case parameters files figures} {
+# Copy a bench, or a patched copy of it, into its own folder with the parameters and stand-ins
+# after its title, and run it
+proc bench_run {bench case parameters files figures {deck ""}} {
     global root bench_cases bench_scratch
     set folder $bench_scratch/$case
     file mkdir $folder
@@ -21,7 +22,10 @@ proc bench_run {bench case parameters files figures} {
             lappend header ".include $target"
         }
     }
-    set channel [open $root/benches/$bench.sp]
+    if {$deck eq ""} {
+        set deck $root/benches/$bench.sp
+    }
+    set channel [open $deck]
     set lines [split [read $channel] \n]
     close $channel
     meltap::ngspice::run $folder $bench [join [linsert $lines 1 {*}$header] \n] $figures
@@ -52,9 +56,10 @@ proc bench_prints_none {bench case figures} {
     }
 }
 
-# Limiter of each half: i0 + imax tanh(gm vin / imax) from its collector, 20 mA at most each way
+# Limiter of each half: i0 + imax tanh(gm vin / imax) from its collector, 20 mA at most each way,
+# with a soft part that the gradual stand-in adds and the others hold at zero
 set limiter {i0 5e-3 gm 0.1 imax 20e-3}
-set pcomp_parameters [dict merge {vdd 1.2} $limiter {second 0 drop_q0a 0 drop_q0b 0 drop_q2 0 drop_diode 0}]
+set pcomp_parameters [dict merge {vdd 1.2} $limiter {soft_gm 0 soft_imax 1 second 0 drop_q0a 0 drop_q0b 0 drop_q2 0 drop_diode 0}]
 set pcomp_figures {p1db_dbm vce_peak_v pae_pct am_am_db gain_small hd2_dbc hd2_backoff_db hd2_half_dbc second_mismatch_pct
     collector_mismatch_pct vce_q2_largest_v vce_q2_least_v}
 proc pcomp_run {case halves {parameters {}} {figures {}}} {
@@ -80,44 +85,77 @@ proc limiter_fundamental {x} {
     expr {2.0 / $pi * [lindex [math::calculus::romberg [list tanh_sine $x] 0.0 $pi -relerror 1e-10] 0]}
 }
 
-# Give port 2's fundamental by hand: the balun puts half the difference of the collector currents into
-# the 50 ohm load, so the port carries 25 (i_b - i_a), 50 imax times the limiter's fundamental
-proc limiter_port {input_dbm} {
-    global limiter
-    dict with limiter {}
-    set x [expr {$gm * [source_amplitude $input_dbm] / 2.0 / $imax}]
-    expr {50.0 * $imax * [limiter_fundamental $x]}
+# Give port 2's fundamental by hand for tanh parts given as gm and imax: the balun puts half the
+# difference of the collector currents into the 50 ohm load, so the port carries 25 (i_b - i_a),
+# 50 imax times each part's fundamental
+proc stand_in_port {parts input_dbm} {
+    set port 0.0
+    foreach {gm imax} $parts {
+        set x [expr {$gm * [source_amplitude $input_dbm] / 2.0 / $imax}]
+        set port [expr {$port + 50.0 * $imax * [limiter_fundamental $x]}]
+    }
+    return $port
 }
-proc limiter_output_dbm {input_dbm} {
-    expr {10.0 * log10(pow([limiter_port $input_dbm], 2) / 100.0 / 1e-3)}
+proc stand_in_output_dbm {parts input_dbm} {
+    expr {10.0 * log10(pow([stand_in_port $parts $input_dbm], 2) / 100.0 / 1e-3)}
 }
 
-# Find the drive 1 dB down on the gain at the bench's reference level of -20 dBm
-proc limiter_compression {input_dbm} {
-    expr {[limiter_output_dbm -20.0] + 20.0 - ([limiter_output_dbm $input_dbm] - $input_dbm) - 1.0}
+# Give the small-signal gain by hand, 25 gm volts at port 2 for each volt of source into 50 ohm
+proc stand_in_gain {parts} {
+    set gm 0.0
+    foreach {part_gm imax} $parts {
+        set gm [expr {$gm + $part_gm}]
+    }
+    expr {20.0 * log10(50.0 * $gm)}
 }
-set hand_gain [expr {[limiter_output_dbm -20.0] + 20.0}]
-set hand_input_1db [math::calculus::root_bisection ::limiter_compression -20.0 10.0 1e-6]
-set hand_p1db [expr {$hand_input_1db + $hand_gain - 1.0}]
+
+# Find the drive 1 dB down on a reference gain, and give it with the output there
+proc compression_at {input_dbm} {
+    global compression_parts compression_reference
+    expr {$compression_reference - ([stand_in_output_dbm $compression_parts $input_dbm] - $input_dbm) - 1.0}
+}
+proc stand_in_p1db {parts reference} {
+    global compression_parts compression_reference
+    set compression_parts $parts
+    set compression_reference $reference
+    set input [math::calculus::root_bisection ::compression_at -20.0 10.0 1e-6]
+    list $input [expr {$input + $reference - 1.0}]
+}
+
+# Take the limiter's figures by hand against its small-signal gain
+set limiter_parts [list [dict get $limiter gm] [dict get $limiter imax]]
+proc limiter_port {input_dbm} {
+    global limiter_parts
+    stand_in_port $limiter_parts $input_dbm
+}
+proc limiter_output_dbm {input_dbm} {
+    global limiter_parts
+    stand_in_output_dbm $limiter_parts $input_dbm
+}
+set hand_gain [stand_in_gain $limiter_parts]
+lassign [stand_in_p1db $limiter_parts $hand_gain] hand_input_1db hand_p1db
+set hand_am_am [expr {$hand_gain - ([limiter_output_dbm -10.0] + 10.0)}]
 
 # Give the peak collector voltage by hand, vcc and half the port's peak, 50 imax tanh(x) at 1 dB
 set hand_vce_q0 [expr {1.2 + 25.0 * [dict get $limiter imax] * tanh([dict get $limiter gm] * [source_amplitude $hand_input_1db] / 2.0 / [dict get $limiter imax])}]
-puts "  (by hand: gain [format %.4f $hand_gain] dB, P1dB [format %.4f $hand_p1db] dBm at [format %.4f $hand_input_1db] dBm in, Q0 VCE [format %.4f $hand_vce_q0] V)"
+puts "  (by hand: gain [format %.4f $hand_gain] dB, P1dB [format %.4f $hand_p1db] dBm at [format %.4f $hand_input_1db] dBm in, gain change [format %.4f $hand_am_am] dB at -10 dBm, Q0 VCE [format %.4f $hand_vce_q0] V)"
 
-# Gain and P1dB of the limiter
-test "pcomp gives the limiter's gain and P1dB by hand" {
+# Gain, gain change and P1dB of the limiter
+test "pcomp gives the limiter's gain, gain change and P1dB by hand" {
     set limiter_figures [pcomp_run limiter limiter.sp]
-    puts [format "  (gain %.4f dB, P1dB %.4f dBm)" [dict get $limiter_figures gain_small] [dict get $limiter_figures p1db_dbm]]
-    near [dict get $limiter_figures gain_small] $hand_gain 0.02
+    puts [format "  (gain %.4f dB, gain change %.4f dB, P1dB %.4f dBm)" [dict get $limiter_figures gain_small] \
+        [dict get $limiter_figures am_am_db] [dict get $limiter_figures p1db_dbm]]
+    near [dict get $limiter_figures gain_small] $hand_gain 0.01
+    near [dict get $limiter_figures am_am_db] $hand_am_am 0.01
     near [dict get $limiter_figures p1db_dbm] $hand_p1db 0.1
 } ok
 
 # Output power of each level by FFT over whole cycles with no window function
-test "pcomp reads the reference level's output power within 0.01 dB" {
+test "pcomp reads the gain-change level's output power within 0.01 dB" {
     lassign [lindex [pcomp_levels limiter] 0] input output
-    set hand [limiter_output_dbm -20.0]
+    set hand [limiter_output_dbm -10.0]
     puts [format "  (%.5f dBm at %s dBm in, %.5f dBm by hand)" $output $input $hand]
-    near $input -20.0 1e-9
+    near $input -10.0 1e-9
     near $output $hand 0.01
 } ok
 test "pcomp reads every level's output power within 0.01 dB" {
@@ -126,6 +164,37 @@ test "pcomp reads every level's output power within 0.01 dB" {
         set hand [limiter_output_dbm $input]
         puts [format "  (%.5f dBm at %.4f dBm in, %.5f dBm by hand)" $output $input $hand]
         near $output $hand 0.01
+    }
+} ok
+
+# Gradual compression: a soft part of 0.01 S that limits at 0.55 mA puts the gain 0.1 dB down at
+# -20 dBm already, so P1dB read against a reference level there would stand about 0.5 dB high
+set gradual {soft_gm 0.01 soft_imax 0.55e-3 gm 0.09}
+set gradual_parts [list [dict get $gradual gm] [dict get $limiter imax] [dict get $gradual soft_gm] [dict get $gradual soft_imax]]
+set gradual_gain [stand_in_gain $gradual_parts]
+set gradual_down [expr {$gradual_gain - ([stand_in_output_dbm $gradual_parts -20.0] + 20.0)}]
+lassign [stand_in_p1db $gradual_parts $gradual_gain] gradual_input gradual_p1db
+lassign [stand_in_p1db $gradual_parts [expr {$gradual_gain - $gradual_down}]] -> gradual_p1db_compressed
+puts [format "  (by hand, gradual: gain %.4f dB, %.4f dB down at -20 dBm, P1dB %.4f dBm, %.4f dBm against the gain at -20 dBm)" \
+    $gradual_gain $gradual_down $gradual_p1db $gradual_p1db_compressed]
+test "pcomp reads P1dB of a gradual compression against the small-signal gain" {
+    set figures [pcomp_run gradual gradual.sp $gradual]
+    puts [format "  (gain %.4f dB, P1dB %.4f dBm)" [dict get $figures gain_small] [dict get $figures p1db_dbm]]
+    near [dict get $figures gain_small] $gradual_gain 0.01
+    near [dict get $figures p1db_dbm] $gradual_p1db 0.1
+} ok
+
+# Plant a compressed reference in a copy of the bench and hold that the gradual case fails on it
+test "pcomp with a deliberate reference level at -20 dBm misses the gradual P1dB" {
+    set copy $bench_scratch/patched/benches
+    file mkdir $copy
+    file copy -force $root/benches/pcomp.sp $copy/pcomp.sp
+    exec patch -s -d [file dirname $copy] -p1 -i $bench_cases/compressed_reference.patch
+    set figures [bench_run pcomp compressed_reference [dict merge $pcomp_parameters $gradual] \
+        {match.inc pcomp_driver.sp gradual.sp} $pcomp_figures $copy/pcomp.sp]
+    puts [format "  (P1dB %.4f dBm against %.4f dBm by hand)" [dict get $figures p1db_dbm] $gradual_p1db]
+    if {abs([dict get $figures p1db_dbm] - $gradual_p1db) <= 0.1} {
+        error "the compressed reference gives [dict get $figures p1db_dbm] dBm, within 0.1 dB of $gradual_p1db"
     }
 } ok
 
