@@ -14,7 +14,6 @@ proc fail {message} {
 # Candidates as changes to the released dict: the stability study's two, then the attempts on
 # the levers of the load line. A change of the bias sizes the bias again, with R1's width where
 # one straight rppd of 5 um cannot hold it and the sizing's Iq target and floor where they move.
-# r1_rsil puts that share of R1 in rsil, in the netlist alone, since the drawing has no rsil.
 set candidates {
     released      {}
     bypass_4      {network {bypass_factor 4 termination 50}}
@@ -23,7 +22,9 @@ set candidates {
     drop_0p40     {bias {drop 0.40}}
     iq_24p9       {bias {} iq_target 24.9e-3 iq_floor 24.7e-3}
     ratio_16      {bias {units 64 ratio 16} r1_width 3.0}
-    r1_rsil_0p25  {r1_rsil 0.25}
+    rsil_0p15     {bias {r1_rsil_share 0.15}}
+    rsil_0p25     {bias {r1_rsil_share 0.25}}
+    rsil_0p35     {bias {r1_rsil_share 0.35}}
 }
 
 # Corners of each run: the locked three, and the crossings that bound P1dB, the peak VCE and start-up
@@ -127,36 +128,6 @@ proc write_candidate {name change} {
     close $channel
 }
 
-# Split each half's R1 into rppd and a share of rsil 0.5 um wide, at the same resistance at 27 C,
-# from the kit's sheet resistances and head resistances of each
-proc share_r1 {netlist share} {
-    set channel [open $netlist]
-    set lines [split [read $channel] \n]
-    close $channel
-    set split 0
-    set out {}
-    foreach line $lines {
-        if {![regexp {^XR1([AB]) (\S+) (\S+) (\S+) rppd w=([0-9.]+)u l=([0-9.]+)u (.*)$} $line -> half top bottom body width length rest]} {
-            lappend out $line
-            continue
-        }
-        set head [expr {35.0 / $width}]
-        set resistance [expr {260.0 * $length / ($width + 0.006) + 2.0 * $head}]
-        set rppd_length [expr {((1.0 - $share) * $resistance - 2.0 * $head) * ($width + 0.006) / 260.0}]
-        set rsil_length [expr {($share * $resistance - 2.0 * 4.5 / 0.5) * 0.51 / 7.0}]
-        set middle r1_[string tolower $half]
-        lappend out [format "XR1%s %s %s %s rppd w=%su l=%.3fu %s" $half $top $middle $body $width $rppd_length $rest]
-        lappend out [format "XR1S%s %s %s %s rsil w=0.5u l=%.3fu m=1 b=0" $half $middle $bottom $body $rsil_length]
-        incr split
-    }
-    if {$split != 2} {
-        error "found $split R1 resistors in $netlist, not 2"
-    }
-    set channel [open $netlist w]
-    puts -nonewline $channel [join $out \n]
-    close $channel
-}
-
 # Read a candidate's generated dict
 proc source_sized {file} {
     namespace eval ::meltap::sized {}
@@ -190,9 +161,6 @@ if {$table_only} {
         if {[catch {exec tclsh $root/scripts/driver_schematic.tcl $path/sized.tcl $path/driver.spice > $path/netlist.log 2>@1}]} {
             puts "large_signal_study.tcl: $name has no netlist, see $path/netlist.log"
             continue
-        }
-        if {[dict exists $candidates $name r1_rsil]} {
-            share_r1 $path/driver.spice [dict get $candidates $name r1_rsil]
         }
         lappend commands "cd [list $root] && JOBS=1 tclsh scripts/study_candidate.tcl match $path > $path/match.log 2>&1"
     }

@@ -49,6 +49,16 @@ test "refuses Q2's feed just past two straight segments" {
     sizes_with $released_driver [dict replace $released_values q2_feed [expr {2.01 * $longest}]]
 } error "*q2_feed*"
 
+# R1's rsil share in its straight segments: just inside and just past their longest
+set longest_rsil [expr {$meltap::sizing::r1_rsil_pieces * [meltap::unit_hbt::rsil_ohms [dict get $meltap::sizing::widths r1_rsil] $meltap::unit_hbt::rsil_max_length]}]
+set share [dict get $released_driver r1_rsil_share]
+test "takes R1's rsil share just inside the longest straight rsil" {
+    sizes_with $released_driver [dict replace $released_values r1 [expr {0.99 * $longest_rsil / $share}]]
+} ok
+test "refuses R1's rsil share just past the longest straight rsil" {
+    sizes_with $released_driver [dict replace $released_values r1 [expr {1.01 * $longest_rsil / $share}]]
+} error "*'r1_rsil'*longest straight rsil*one of 3 segments*"
+
 # Checks of the netlist: the one make wrote, and copies with an ideal element, ports out of order, a unit lost, no driver
 set sizes [sizes_with $released_driver $released_values]
 test "checks the schematic's netlist that make wrote" {
@@ -69,6 +79,14 @@ test "refuses a Q0 unit lost from half B" {
 test "refuses a Q1 unit lost from half A" {
     meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist "XQ1A$replicas\\\[0\\\] *"] $sizes
 } error "*Q1 of half A has [expr {$replicas - 1}] units, not $replicas*"
+test "refuses a netlist whose half B lacks a segment of R1's rsil" {
+    meltap::driver_schematic::check [lsearch -all -inline -not -glob $netlist "XR1SB\\\[1\\\] *"] $sizes
+} error "*half B holds 2 rsil segments of R1, not 3*"
+test "refuses a netlist whose half A holds R1's rsil as rppd" {
+    meltap::driver_schematic::check [lmap line $netlist {
+        expr {[string match "XR1SA\\\[*" $line] ? [string map {" rsil " " rppd "} $line] : $line}
+    }] $sizes
+} error "*half A holds 0 rsil segments of R1, not 3*"
 test "refuses a netlist with no driver" {
     meltap::driver_schematic::check [lmap line $netlist {string map {".subckt driver " ".subckt drive "} $line}] $sizes
 } error "*0 subckts named driver*"
@@ -526,9 +544,9 @@ test "gives the mismatch sigma within a factor of 1.5 of the averaging formula" 
     expr {$sigma / $hand < 1.5 && $hand / $sigma < 1.5 ? 1 : [error "$sigma against $hand"]}
 } ok
 
-# HD2 of a pair with half B's R1 4 % short, against the hand estimate from half A's own second
-# harmonic and the phasor difference of the halves' second harmonics, which a swapped balun sense
-# or a factor of 2 in either would move by 6 dB or more
+# HD2 of a pair with the rppd of half B's R1 4 % short, against the hand estimate from half A's
+# own second harmonic and the phasor difference of the halves' second harmonics, which a swapped
+# balun sense or a factor of 2 in either would move by 6 dB or more
 test "holds the pair's HD2 to the halves' second harmonics and their mismatch" {
     set folder $scratch/hd2_mismatch
     file mkdir $folder/benches
@@ -546,7 +564,7 @@ test "holds the pair's HD2 to the halves' second harmonics and their mismatch" {
     set channel [open $folder/driver.spice w]
     puts -nonewline $channel [join $lines \n]
     close $channel
-    puts "  (running pcomp at typical and 0.9 GHz with half B's R1 at [format %.3f [expr {0.96 * $length}]] um)"
+    puts "  (running pcomp at typical and 0.9 GHz with the rppd of half B's R1 at [format %.3f [expr {0.96 * $length}]] um)"
     set out [released_run hd2_mismatch pcomp -D netlists=$folder -D benches=$folder/benches --at fin=0.9e9]
     set log [lindex [glob -nocomplain $out/spec/pcomp/typical*/run.log] 0]
     if {$log eq ""} {

@@ -49,6 +49,19 @@ foreach key {drop feed stopper feedback vcc} {
     test "sizing refuses $key 0" [list meltap::sizing::check [dict replace $good $key 0]] error "*'$key' is 0*positive*"
 }
 
+# Hold R1's rsil share above 0 and under 1, since the drawing holds R1 in rppd and rsil
+test "sizing refuses an rsil share of 0" {meltap::sizing::check [dict replace $good r1_rsil_share 0]} error "*'r1_rsil_share' is 0*above 0 and under 1*"
+test "sizing accepts an rsil share of 0.01" {meltap::sizing::check [dict replace $good r1_rsil_share 0.01]} ok
+test "sizing accepts an rsil share of 0.99" {meltap::sizing::check [dict replace $good r1_rsil_share 0.99]} ok
+test "sizing refuses an rsil share of 1" {meltap::sizing::check [dict replace $good r1_rsil_share 1]} error "*'r1_rsil_share' is 1*above 0 and under 1*"
+
+# Split R1 by hand: a quarter of 1200 ohm is 300 ohm of rsil and 900 ohm of rppd
+test "splits R1 into its rppd and its rsil share" {
+    lassign [meltap::sizing::r1_parts [dict replace $good r1_rsil_share 0.25] 1200.0] rppd rsil
+    near $rppd 900.0 1e-9
+    near $rsil 300.0 1e-9
+} ok
+
 # Hand values of equations (2) and (3)
 # R2 over R3 is n, so R3 = 400 ohm and n = 8 give R2 = 3200 ohm and R3 = 400 ohm, never 50 ohm.
 test "gives R2 and R3 by equation (2)" {
@@ -367,6 +380,27 @@ rename meltap::load_check::deck {}
 rename meltap::load_check::gain_deck {}
 rename meltap::load_check::half_deck meltap::load_check::deck
 rename meltap::load_check::half_gain_deck meltap::load_check::gain_deck
+
+# Hold R1's rsil share to the kit's model at 27 C and -40 C within 2 %. By hand the sizing's
+# 300 ohm drops 300 mV at 1 mA at 27 C, and at -40 C 1 + 3100e-6 (-67) + 0.3e-6 (67)^2 of it,
+# 238.09 mV. The model reads about 0.5 % low at 2 um, since it adds its 0.01 um width bias to a
+# width that the kit's subcircuit has already widened by as much.
+proc rsil_drop {temperature} {
+    global scratch
+    set corner [meltap::sizing::corner $meltap::driver::driver typical]
+    set lines [list "* MELTAP test, R1's rsil share at $temperature C" {*}[meltap::sizing::models $corner] \
+        ".temp $temperature" "Iforce 0 r1s 1m" {*}[meltap::sizing::rsil_lines XR1S r1s 0 r1_rsil 300.0] \
+        ".control" "set num_threads=1" "op" "let drop_mv = 1000 * v(r1s)" "print drop_mv" ".endc" ".end"]
+    dict get [meltap::ngspice::run $scratch/rsil_$temperature run [join $lines \n] drop_mv] drop_mv
+}
+test "gives R1's rsil share by hand at 27 C and -40 C" {
+    set warm [rsil_drop 27]
+    set cold [rsil_drop -40]
+    set hand [expr {300.0 * (1.0 + 3100e-6 * -67.0 + 0.3e-6 * 67.0 * 67.0)}]
+    puts [format "  (%.2f mV at 27 C and %.2f mV at -40 C, 300.00 and %.2f mV by hand)" $warm $cold $hand]
+    near $warm 300.0 6.0
+    near $cold $hand [expr {0.02 * $hand}]
+} ok
 
 # Refuse a vbias without headroom, just past and just inside 2 VBE plus the drop
 # The first step runs Q0 at 24 mA / 2 / (1 + 1/8) / 1.4 = 7.619 mA, so each of 64 units at 119 uA.

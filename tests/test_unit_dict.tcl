@@ -61,4 +61,14 @@ test "sizes a 1 kohm stopper by hand" {near [meltap::unit_hbt::rppd_length stopp
 test "sizes a 1.25 pF bypass by hand" {near [meltap::unit_hbt::cmim_side 1.25e-12] 28.815 0.003} ok
 # The PCell itself reports 683.056 ohm for w = 2 um, l = 5 um.
 test "gives the PCell's rppd resistance" {near [meltap::unit_hbt::rppd_ohms 2.0 5.0] 683.056 0.01} ok
+# rsil 300 ohm at 1 um: l = (300 - 2 x 4.5 ohm) x 1.01 um / 7 ohm = 41.987 um, on the 5 nm grid 41.985 um.
+test "sizes a 300 ohm rsil by hand" {near [meltap::unit_hbt::rsil_length r1_rsil 300 1.0] 41.985 0.001} ok
+# The kit's rsil symbol gives 9 ohm + 7 ohm x 42 um / 1.01 um = 300.089 ohm for w = 1 um, l = 42 um.
+test "gives the symbol's rsil resistance" {near [meltap::unit_hbt::rsil_ohms 1.0 42.0] 300.089 0.01} ok
+
+# Hold a straight rsil 1 um wide between 0.5 and 50 um, 12.47 to 355.53 ohm
+test "refuses an rsil just under the shortest strip" {meltap::unit_hbt::rsil_length r1_rsil 12 1.0} error "*'r1_rsil' is 12 ohm, below the 12 ohm of the shortest rsil*"
+test "sizes an rsil just over the shortest strip" {meltap::unit_hbt::rsil_length r1_rsil 13 1.0} ok
+test "sizes an rsil just inside the longest straight strip" {meltap::unit_hbt::rsil_length r1_rsil 355 1.0} ok
+test "refuses an rsil just past the longest straight strip" {meltap::unit_hbt::rsil_length r1_rsil 357 1.0} error "*'r1_rsil' is 357 ohm, above the 356 ohm of the longest straight rsil*"
 test "round-trips a 2.4 kohm ballast" {near [meltap::unit_hbt::rppd_ohms 1.0 [meltap::unit_hbt::rppd_length ballast 2400 1.0]] 2400 1.5} ok

@@ -10,7 +10,10 @@ Q0 and Q1 are unit HBT tiles, one instance vector per unit count, and the vector
 counts are left out of the netlist (meltap_sizes units and replicas). The units' bypass runs
 to ground inside each tile. Every rppd body and every unit's substrate sits on vss.
 The stability network terminates each input pin in an rppd to vss and damps each base feed and
-each collector with an rppd and cap_cmim to vss; a branch at zero is left out of the netlist.} 80 -420 0 0 0.3 0.3 {}
+each collector with an rppd and cap_cmim to vss; a branch at zero is left out of the netlist.
+R1 is an rppd in series with three straight rsil segments, R1SA and R1SB. These stand last in
+this file, so that the netlist keeps every other device in its order and so the mismatch draws
+of each seed.} 80 -460 0 0 0.3 0.3 {}
 C {iopin.sym} 100 -200 0 0 {name=p_inp lab=inp}
 C {iopin.sym} 100 -160 0 0 {name=p_inn lab=inn}
 C {iopin.sym} 100 -120 0 0 {name=p_outp lab=outp}
@@ -80,7 +83,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 400 470 0 0 {name=l36 lab=bias}
-C {lab_pin.sym} 400 530 0 0 {name=l37 lab=x_a}
+C {lab_pin.sym} 400 530 0 0 {name=l37 lab=r1_a}
 C {sg13g2_pr/rppd.sym} 500 500 0 0 {name=RCA
 w="tcleval([dict get $meltap_sizes collector_w]u)"
 l="tcleval([dict get $meltap_sizes collector_l]u)"
@@ -236,7 +239,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 400 1670 0 0 {name=l88 lab=bias}
-C {lab_pin.sym} 400 1730 0 0 {name=l89 lab=x_b}
+C {lab_pin.sym} 400 1730 0 0 {name=l89 lab=r1_b}
 C {sg13g2_pr/rppd.sym} 500 1700 0 0 {name=RCB
 w="tcleval([dict get $meltap_sizes collector_w]u)"
 l="tcleval([dict get $meltap_sizes collector_l]u)"
@@ -447,3 +450,25 @@ spice_ignore="tcleval([expr \{[dict get $meltap_sizes collector_damping] == 0\}]
 }
 C {lab_pin.sym} 1900 1670 0 0 {name=l129 lab=dc_b}
 C {lab_pin.sym} 1900 1730 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/rsil.sym} 2000 500 0 0 {name=R1SA[2:0]
+w="tcleval([dict get $meltap_sizes r1_rsil_w]u)"
+l="tcleval([dict get $meltap_sizes r1_rsil_l]u)"
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 470 0 0 {name=l131 lab=r1_a,r1s1_a,r1s2_a}
+C {lab_pin.sym} 2000 530 0 0 {name=l132 lab=r1s1_a,r1s2_a,x_a}
+C {sg13g2_pr/rsil.sym} 2000 1700 0 0 {name=R1SB[2:0]
+w="tcleval([dict get $meltap_sizes r1_rsil_w]u)"
+l="tcleval([dict get $meltap_sizes r1_rsil_l]u)"
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 1670 0 0 {name=l133 lab=r1_b,r1s1_b,r1s2_b}
+C {lab_pin.sym} 2000 1730 0 0 {name=l134 lab=r1s1_b,r1s2_b,x_b}

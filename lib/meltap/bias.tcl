@@ -16,13 +16,16 @@ namespace eval meltap::sizing {
 
     # Resistor widths in um, R1 wide for matching between the halves. The stability network's
     # rppd are wide so that their few ohms stay clear of the shortest strip and its contact heads.
-    variable widths {r1 5.0 r2 2.0 r3 2.0 collector 2.0 q2_feed 0.5 feedback 2.0 ballast 1.0 stopper 2.0
+    # R1's rsil share is 2 um wide, since rsil's current is limited by its contacts, 0.3 mA each,
+    # and R1 carries up to about 1.4 mA. At 7 ohm a square it takes three straight segments.
+    variable widths {r1 5.0 r1_rsil 2.0 r2 2.0 r3 2.0 collector 2.0 q2_feed 0.5 feedback 2.0 ballast 1.0 stopper 2.0
         termination 25.0 feed_damping 120.0 collector_damping 25.0}
 
     # About 1 pF from Q1's base to vss keeps the base feed's RF off the replica, and as much on
     # Q2's collector keeps Q2's RF current out of its feed resistor, whose node would swing into saturation
     variable q1_base_capacitance 1e-12
     variable q2_collector_capacitance 1e-12
+    variable r1_rsil_pieces 3
 }
 
 # Take resistor widths that a generated dict gives, as a study's candidate does
@@ -44,6 +47,33 @@ proc meltap::sizing::rppd {role ohms} {
 proc meltap::sizing::rppd_line {name a b role ohms} {
     lassign [rppd $role $ohms] width length
     return [format "%s %s %s 0 rppd w=%.3fu l=%.3fu b=0 m=1" $name $a $b $width $length]
+}
+
+# Write an rsil instance line
+proc meltap::sizing::rsil_line {name a b role ohms} {
+    variable widths
+    set width [dict get $widths $role]
+    set length [meltap::unit_hbt::rsil_length $role $ohms $width sizing]
+    return [format "%s %s %s 0 rsil w=%.3fu l=%.3fu b=0 m=1" $name $a $b $width $length]
+}
+
+# Write R1's rsil share as its equal straight segments in series
+proc meltap::sizing::rsil_lines {name a b role ohms} {
+    variable r1_rsil_pieces
+    set lines {}
+    set node $a
+    for {set index 1} {$index <= $r1_rsil_pieces} {incr index} {
+        set next [expr {$index < $r1_rsil_pieces ? "${name}_$index" : $b}]
+        lappend lines [rsil_line ${name}_$index $node $next $role [expr {$ohms / $r1_rsil_pieces}]]
+        set node $next
+    }
+    return $lines
+}
+
+# Split R1 into its rppd and its rsil share, each as ohms at 27 C
+proc meltap::sizing::r1_parts {driver r1} {
+    set share [dict get $driver r1_rsil_share]
+    list [expr {(1.0 - $share) * $r1}] [expr {$share * $r1}]
 }
 
 # Write an rppd as equal straight segments in series, as few as the longest straight rppd allows
@@ -93,8 +123,10 @@ proc meltap::sizing::half_netlist {driver values {signal 0}} {
     }
     lappend lines ".ends"
 
-    # Bias: R1 into X, Q2 follower fed through one diode unit and its feed resistor, base resistors to Q1 and Q0
-    lappend lines [rppd_line XR1 vbias x r1 [dict get $values r1]]
+    # Bias: R1 into X in rppd and its rsil share, Q2 follower fed through one diode unit and its
+    # feed resistor, base resistors to Q1 and Q0
+    lassign [r1_parts $driver [dict get $values r1]] rppd rsil
+    lappend lines [rppd_line XR1 vbias r1s r1 $rppd] {*}[rsil_lines XR1S r1s x r1_rsil $rsil]
     lappend lines "XD1 vbias vbias d unit"
     set feed [dict get $values q2_feed]
     if {$feed > 0} {

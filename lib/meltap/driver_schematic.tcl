@@ -43,7 +43,8 @@ proc meltap::driver_schematic::sizes {driver values enable} {
     # Size each rppd, Q2's feed in equal straight segments, and each damping branch that is drawn.
     # A branch left out keeps its branch's value of zero for the netlist's test and the
     # smallest rppd and cap_cmim as stand-in sizes, which the netlist does not hold.
-    set ohms [dict create r1 [dict get $values r1] collector [dict get $values collector] \
+    lassign [meltap::sizing::r1_parts $driver [dict get $values r1]] r1 r1_rsil
+    set ohms [dict create r1 $r1 collector [dict get $values collector] \
         q2_feed [expr {[dict get $values q2_feed] / [dict get $pieces q2_feed]}] \
         r2 [dict get $values r2] r3 [dict get $values r3] feedback [dict get $driver feedback] \
         termination [dict get $driver termination]]
@@ -65,6 +66,15 @@ proc meltap::driver_schematic::sizes {driver values enable} {
         dict set sizes ${role}_w [format %g $width]
         dict set sizes ${role}_l [format %g $length]
     }
+
+    # Size R1's rsil share in its equal straight segments
+    set width [dict get $meltap::sizing::widths r1_rsil]
+    set piece [expr {$r1_rsil / $meltap::sizing::r1_rsil_pieces}]
+    if {[catch {meltap::unit_hbt::rsil_length r1_rsil $piece $width "driver schematic"} length]} {
+        error "$length, one of $meltap::sizing::r1_rsil_pieces segments"
+    }
+    dict set sizes r1_rsil_w [format %g $width]
+    dict set sizes r1_rsil_l [format %g $length]
 
     # Size each cap_cmim, split into equal squares
     dict for {role piece} [capacitors $driver $values] {
@@ -109,7 +119,7 @@ proc meltap::driver_schematic::check {lines sizes} {
     variable pieces
     set top 0
     set counts [dict create q0a 0 q0b 0 q1a 0 q1b 0]
-    set network [dict create rta 0 rtb 0 rdfa 0 rdfb 0 rdca 0 rdcb 0 cdfa 0 cdfb 0 cdca 0 cdcb 0]
+    set network [dict create r1sa 0 r1sb 0 rta 0 rtb 0 rdfa 0 rdfb 0 rdca 0 rdcb 0 cdfa 0 cdfb 0 cdca 0 cdcb 0]
     set found 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -140,6 +150,9 @@ proc meltap::driver_schematic::check {lines sizes} {
         if {[regexp {^x(rt|rdf|rdc)([ab])$} $first -> role half]} {
             dict incr network $role$half
         }
+        if {[regexp {^xr1s([ab])\[\d+\]$} $first -> half] && [lindex $words 4] eq "rsil"} {
+            dict incr network r1s$half
+        }
         if {[lindex $words 3] eq "cap_cmim" && [regexp {^d([fc])_([ab])$} [lindex $words 1] -> kind half]} {
             dict incr network cd$kind$half
         }
@@ -155,8 +168,11 @@ proc meltap::driver_schematic::check {lines sizes} {
         }
     }
 
-    # Require the termination on each input and each damping branch that the sizes draw
+    # Require R1's rsil, the termination on each input and each damping branch that the sizes draw
     foreach half {a b} {
+        if {[dict get $network r1s$half] != $meltap::sizing::r1_rsil_pieces} {
+            error "driver schematic: half [string toupper $half] holds [dict get $network r1s$half] rsil segments of R1, not $meltap::sizing::r1_rsil_pieces"
+        }
         dict for {role branch} {rt termination rdf feed_damping rdc collector_damping} {
             set want [expr {$branch eq "termination" || [dict get $sizes $branch] > 0}]
             if {[dict get $network $role$half] != $want} {

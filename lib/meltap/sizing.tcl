@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval meltap::sizing {
     variable searches 0
-    variable required {emitters units ratio drop feed stopper feedback vcc vbias
+    variable required {emitters units ratio drop feed stopper feedback vcc vbias r1_rsil_share
         bypass_factor termination feed_damping feed_damping_capacitor collector_damping collector_damping_capacitor}
     variable vbias_max 3.8
 
@@ -71,6 +71,9 @@ proc meltap::sizing::check {driver} {
     }
     if {$drop >= $vcc / 2.0} {
         error "sizing: key 'drop' is $drop V, which leaves Q0 no collector swing on a $vcc V vcc"
+    }
+    if {$r1_rsil_share <= 0 || $r1_rsil_share >= 1} {
+        error "sizing: key 'r1_rsil_share' is $r1_rsil_share; R1 is drawn in rppd and rsil in series, so give rsil's share above 0 and under 1"
     }
     check_network $driver
     return $driver

@@ -15,6 +15,11 @@ namespace eval meltap::unit_hbt {
     variable rppd_width_bias 0.006
     variable rppd_min_length 0.5
     variable rppd_max_length 50.0
+    variable rsil_sheet 7.0
+    variable rsil_end 4.5e-6
+    variable rsil_width_bias 0.01
+    variable rsil_min_length 0.5
+    variable rsil_max_length 50.0
     variable ballast_width 1.0
     variable stopper_width 2.0
     variable tap_width 1.0
@@ -98,6 +103,17 @@ proc meltap::unit_hbt::rppd_length {key ohms width {prefix unit_hbt}} {
         bias $rppd_width_bias least $rppd_min_length longest $rppd_max_length] $prefix
 }
 
+# Size one straight rsil for a resistance
+proc meltap::unit_hbt::rsil_length {key ohms width {prefix unit_hbt}} {
+    variable rsil_sheet
+    variable rsil_end
+    variable rsil_width_bias
+    variable rsil_min_length
+    variable rsil_max_length
+    straight_length $key $ohms $width [dict create name rsil sheet $rsil_sheet end $rsil_end \
+        bias $rsil_width_bias least $rsil_min_length longest $rsil_max_length] $prefix
+}
+
 # Size a straight resistor of a kit material, given as its name, sheet resistance in ohm a square,
 # head resistance in ohm m, width bias and least and longest length in um, refusing a length out of range
 proc meltap::unit_hbt::straight_length {key ohms width material prefix} {
@@ -121,6 +137,14 @@ proc meltap::unit_hbt::rppd_ohms {width length} {
     variable rppd_end
     variable rppd_width_bias
     expr {$rppd_sheet * $length / ($width + $rppd_width_bias) + 2.0 * $rppd_end / ($width * 1e-6)}
+}
+
+# Give the resistance of a drawn rsil
+proc meltap::unit_hbt::rsil_ohms {width length} {
+    variable rsil_sheet
+    variable rsil_end
+    variable rsil_width_bias
+    expr {$rsil_sheet * $length / ($width + $rsil_width_bias) + 2.0 * $rsil_end / ($width * 1e-6)}
 }
 
 # Size a square cap_cmim for a capacitance
