@@ -17,8 +17,9 @@ kit's KLayout LVS runs over the same sets but the straps from ``make test``.
 The sizing script is written on the load line. It picks the load from
 held-drive transients and writes the released dict, with the plan's margin
 on P1dB unmet, which is case 2 of the second table. It sizes the match over
-the band and checks both halves through it, where P1dB at slow_cold_low and
-0.9 GHz misses the specification's limit (finding 15 of the load-line review). The ring, matching,
+the band and checks both halves through it, where P1dB holds the
+specification's limit at every bounding corner and frequency, which the first
+ladder of finding 15 of the load-line review did not. The ring, matching,
 tree balance and metal-alone parts of the Tcl layout check and the faults
 ``ring_removed`` and ``strap_spacing_halved`` are built. The driver's
 schematic and its operating-point, S-parameter and mismatch testbenches are
@@ -49,9 +50,9 @@ the finding open.
        is taken over every npn13G2 in the extracted netlist.
      - The sizing sizes the resistor so that the middle of Q1's VCE range
        over the eight corners sits at 0.95 V, and refuses a Q1 outside 0.5 to
-       1.4 V at any corner. For the released dict it chose 566.5 ohm, and Q1
-       sits at 1.211 V at the slow, cold, low supply crossing. The pcomp
-       bench takes ``vce_peak_v`` over every npn13G2 and gives 1.483 V at
+       1.4 V at any corner. For the released dict it chose 564.4 ohm, and Q1
+       sits at 1.194 V at the slow, cold, low supply crossing. The pcomp
+       bench takes ``vce_peak_v`` over every npn13G2 and gives 1.457 V at
        its greatest on the schematic, at fast_cold and 0.9 GHz.
        ``driver:spec:vce_peak`` holds it open until the driver is extracted.
    * - 2
@@ -102,9 +103,10 @@ the finding open.
        at the lowest-current crossing and counts the emitter swing and the
        feedback current.
      - The row ``p1db`` from the pcomp bench at every corner and at the
-       slow, cold, low crossing. On the schematic P1dB is 5.20 dBm at its
-       least over the locked corners, at slow_hot and 2.4 GHz, and 5.01 dBm
-       at slow_cold_low and 1.9 GHz. ``driver:spec:p1db``,
+       slow, cold, low crossing. On the schematic P1dB, read 1 dB under the
+       AC gain, is 5.11 dBm at its least over the locked corners, at
+       slow_hot and 1.9 GHz, and 5.10 dBm at slow_cold_low and 1.9 GHz,
+       where R1's rsil share mends a miss (finding 40). ``driver:spec:p1db``,
        ``crossings:spec:p1db`` and ``release:crossings`` hold it open. Case 1
        of the second table takes up that crossing.
    * - 5
@@ -117,8 +119,8 @@ the finding open.
        target of 1.5 V at fast_cold, and refuses when the window is empty.
      - The sizing finds the window from held-drive transients at the
        bounding corners and refuses an empty one, with tests just inside and
-       just past. For the released dict the peak VCE at fast_cold is 1.481 V
-       at the chosen 87.1 ohm. pcomp on the released schematic gives 1.483 V
+       just past. For the released dict the peak VCE at fast_cold is 1.415 V
+       at the chosen 84.5 ohm. pcomp on the released schematic gives 1.457 V
        at fast_cold and 0.9 GHz, under the plan's 1.5 V.
        ``driver:spec:vce_peak`` holds it open until the driver is extracted.
    * - 6
@@ -256,10 +258,10 @@ Cases from the second review
        current spreads by 1.70 between the two crossings. This is finding 14
        of the review's second round.
      - Open at the plan's margins. The load line opens the window at the
-       specification's limits, 71.9 to 99.9 ohm for the released dict with
-       its stability network, and the sizing writes the dict at 84.7 ohm.
-       P1dB there is 5.13 dBm at slow_hot and 5.48 dBm at slow_cold_low,
-       under the plan's 6 dBm.
+       specification's limits, 68.2 to 104.7 ohm for the released dict with
+       its stability network and R1's rsil share, and the sizing writes the
+       dict at 84.5 ohm. P1dB there is 5.19 dBm at slow_hot and 5.67 dBm at
+       slow_cold_low, under the plan's 6 dBm.
      - The rows and the plan's margins stay as they are. The levers of the
        load line are left to the large-signal study, with three recorded
        attempts.
@@ -579,16 +581,16 @@ answers them on the driver's schematic.
        figures.
      - Open, measured on the schematic and estimated for the extracted
        driver
-     - pcomp runs only the levels that its rows need: the reference, the
-       level at -10 dBm, a search from a first guess of 5.5 dBm and the HD2
-       level at the 0.9 GHz pairs alone. On the schematic pcomp at typical
-       took 15.2 CPU-seconds at 0.9 GHz over 7 levels, 16.7 at 1.9 GHz and
-       18.0 at 2.4 GHz over 6 each, about 2.2 to 3 CPU-seconds a level, and
-       the 18 locked pairs come to about 300 CPU-seconds. One transient of
-       the extracted tree_array_u64 took 38 times the CPU of its schematic,
-       so the 18 pairs on the extracted driver would take about 190
-       CPU-minutes against the 60 allowed, and a level 1.4 to 1.9
-       CPU-minutes against the 1 that the plan asks. An extraction with
+     - pcomp runs only the levels that its rows need: the level at -10 dBm,
+       a search from a first guess of 5.5 dBm and the HD2 level at the 0.9
+       GHz pairs alone, with the small-signal gain from one AC analysis. On
+       the schematic pcomp at typical took 17.0 CPU-seconds at 0.9 GHz over
+       6 levels, 21.0 at 1.9 GHz and 25.5 at 2.4 GHz over 5 each, with
+       signoff sim counted, and the 18 locked pairs come to about 380
+       CPU-seconds. One transient of the extracted tree_array_u64 took 38
+       times the CPU of its schematic, so the 18 pairs on the extracted
+       driver would take about 240 CPU-minutes against the 60 allowed, and a
+       level 1.8 to 3.2 CPU-minutes against the 1 that the plan asks. An extraction with
        thresholds is still to be measured.
      - ``release:bench:pcomp`` in signoff/pending, until the first stepped
        pair on the extracted driver measures it.
@@ -600,10 +602,11 @@ answers them on the driver's schematic.
        candidate it band-checks. For the released network the output at
        -10 dBm of input lies 0.26 dB under P1dB at 1.9 GHz, against the
        1.5 dB that the row needs, and only the first rule's bypass, with
-       less gain, gives 1.65 dB. pcomp reads the gain change between -20
-       and -10 dBm. On the released schematic it is 0.562 dB at fast_cold
-       and 1.9 GHz and 0.514 dB at typical and 1.9 GHz, past the row's
-       0.5 dB, and at most 0.476 dB elsewhere.
+       less gain, gives 1.65 dB. pcomp reads the gain change at -10 dBm
+       against the AC gain. On the released schematic it is 0.631 dB at
+       fast_cold and 1.9 GHz, 0.558 dB at typical and 1.9 GHz, 0.528 dB at
+       slow_hot and 1.9 GHz and 0.518 dB at fast_cold and 2.4 GHz, past the
+       row's 0.5 dB, and at most 0.465 dB elsewhere at the locked corners.
      - ``am_am_db`` of pcomp, printed at every locked pair.
    * - 38
      - The negative-resistance formula lacked 1/(2 pi).
@@ -616,8 +619,8 @@ The large-signal study
 ======================
 
 The large-signal and start-up benches ran on the released schematic and on
-the candidates of the large-signal study in the sizing document. Finding 39
-is a measurement made there, not a finding of the review.
+the candidates of the large-signal study in the sizing document. Findings 39
+and 40 are measurements made there, not findings of the review.
 
 .. list-table::
    :header-rows: 1
@@ -647,6 +650,13 @@ is a measurement made there, not a finding of the review.
        change of the driver's drawing.
      - ``i_tail_ua`` of startup at every corner, and
        ``driver:spec:off_current`` in signoff/pending.
+   * - 40
+     - pcomp's reference level at -20 dBm was already compressed, and P1dB
+       at slow_cold_low read 5.01 for 4.74 dBm.
+     - Fixed
+     - pcomp reads the AC gain. An rsil share of R1 raises the cold
+       corners' bias.
+     - The gradual stand-in's tests and pcomp.
 
 What was run for this document
 ==============================
@@ -654,9 +664,10 @@ What was run for this document
 The twelve findings, their numbers and their fixes were taken by reading the
 review of the plan and the architecture document, and the open items by
 reading the locked pending list. Their failing cases give the review's
-figures. The sizing figures in the last column of findings 1, 5, 10 and 11,
-in case 2 and in findings 14, 17 and 20 come from ``make sizing JOBS=6`` at
-commit 21ecb9e. The figures of the first plan in case 2 come from ``make
+figures. The sizing figures in the last column of findings 10 and 11 and in
+findings 14, 17 and 20 come from ``make sizing JOBS=6`` at commit 21ecb9e,
+and those of findings 1 and 5 and of the released dict in case 2 from ``make
+sizing JOBS=7`` on the sources of commit 780907a. The figures of the first plan in case 2 come from ``make
 sizing`` at commit c8e993e. The sizing document gives each run.
 
 The findings on the built tree-fed array come from ``signoff run
@@ -677,11 +688,15 @@ signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
 schematic of commit 69ebada, and those of the other candidates from ``make
 driver-study JOBS=7`` on the sources of commit b273d0d.
 
-The figures of the large-signal and start-up benches in findings 1, 4, 5,
-9, 12, 36, 37 and 39 and in case 1 come from ``signoff run
-signoff/driver.toml`` and ``signoff run signoff/crossings.toml`` on the
-schematic of commit b68bae5, and from the large-signal study of the sizing
-document on the sources of that commit. The CPU times of finding 36 come
-from single pcomp runs and one transient of the extracted tree_array_u64,
-each timed alone on one core, as the sizing document's section "CPU time"
-of the large-signal study sets out.
+The figures of the large-signal and start-up benches in findings 9, 12
+and 39 and in case 1 come from ``signoff run signoff/driver.toml`` and
+``signoff run signoff/crossings.toml`` on the schematic of commit b68bae5,
+and from the large-signal study of the sizing document on the sources of
+that commit, with pcomp's reference level at -20 dBm. Those of findings 1,
+4, 5, 37 and 40 come from the same runs on the schematic of commit 780907a, with
+pcomp reading the AC gain, and the figure before the rsil share in finding 40
+from ``signoff sim signoff/crossings.toml pcomp --schematic`` on commit
+863bfc0. The CPU times of finding 36 come from single pcomp runs at typical
+on commit 780907a and one transient of the extracted tree_array_u64, each
+timed alone on one core, as the sizing document's section "CPU time" of the
+large-signal study sets out.

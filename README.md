@@ -66,15 +66,15 @@ The enable switch connects vbias to the bias branches of both halves while en is
 
 `make sizing` runs scripts/sizing.tcl on the driver dict in lib/meltap/driver.tcl, and `make` runs it too. It sizes one half from ngspice operating points of the kit's npn13G2 and rppd at the eight corners and crossings of the specification. It then picks the collector load from held-drive transients of the half at 0.9 GHz at the five corners that bound the load line, slow_hot, slow_cold_low and fast_hot_low for P1dB and fast_cold and fast_hot_high for the peak VCE. It sizes the testbench's match over the band, two ladders of six sections whose output ladder holds the collectors' load in the window at 0.9, 1.9 and 2.4 GHz, and runs both halves through an ideal centre-tapped balun and that ladder at those frequencies. It prints every figure and writes build/sizing/driver.tcl and build/sizing/match.inc, which is committed as benches/match.inc. `make sizing JOBS=6` runs six ngspice runs at a time instead of two. Every ngspice run of the sizing and of the project's own benches goes through one runner, lib/meltap/ngspice.tcl, which refuses a deck without `set num_threads=1` and fails with one message that names the deck and its log. doc/sizing.md gives the circuit, the dict, the method, the values, the runner and the refusals.
 
-The released dict has 32 + 4 units a half and carries the stability network that the stability study chose. Its window at the specification's limits is open from 71.9 to 99.9 ohm per collector, and the sizing writes its dict at 84.7 ohm. Through the match both halves hold 5 dBm of P1dB and 1.6 V of peak VCE at every bounding corner and frequency, the least P1dB 5.24 dBm at slow_cold_low and 0.9 GHz. P1dB misses the plan's margin of 6 dBm at slow_hot, slow_cold_low and fast_hot_low, so release:sizing stays in signoff/pending with those figures. The sizing takes about 590 CPU-seconds of ngspice, about 350 of them in the check of both halves.
+The released dict has 32 + 4 units a half, carries the stability network that the stability study chose, and draws a fifth of each R1 in rsil, whose temperature coefficient gives the cold corners more bias current against the hot ones. Its window at the specification's limits is open from 68.2 to 104.7 ohm per collector, and the sizing writes its dict at 84.5 ohm. Through the match both halves hold 5 dBm of P1dB and 1.6 V of peak VCE at every bounding corner and frequency in the sizing's check, which has no feedback, the least P1dB 5.45 dBm at slow_hot and 2.4 GHz. P1dB misses the plan's margin of 6 dBm at slow_hot, slow_cold_low and fast_hot_low, so release:sizing stays in signoff/pending with those figures. The sizing takes about 760 CPU-seconds of ngspice, about 420 of them in the check of both halves.
 
 ## The driver schematic and its testbenches
 
-xschem/driver.sch draws both halves of the driver from the unit HBT and enable switch tiles and the kit's rppd and cap_cmim, with no ideal element. Each half carries the stability network: an rppd from its input pin to vss, and above-band damping, an rppd in series with cap_cmim from its base feed and from its collector to vss, each left out where the dict sets it to zero. `make driver` netlists it into build/xschem/driver.spice with the values of the sizing's generated dict, and refuses a dict that the drawing cannot hold. benches/ holds five plain ngspice decks. op prints the quiescent current over every supply pin, sparam prints the least gain from 0.8 to 2.4 GHz through ideal centre-tapped baluns and the committed match, and the least K and mu from 0.1 to 10 GHz at the block's own ports through the baluns alone, and mc prints the collector current of half A against half B for one mismatch sample. pcomp steps the drive through held levels in one transient through the baluns and the match, and prints P1dB, HD2 at 0.9 GHz, the peak VCE over every npn13G2, PAE and the gain change, each read by FFT. startup runs en low, high and low, and prints the time from en rising to the quiescent current settling within 2 % and the current with en low. signoff/driver.toml runs them at the locked corners, mc with 40 fixed seeds, and signoff/crossings.toml runs op and sparam at the six crossings and pcomp and startup at the crossings of their rows. `make mc RUNS=N` runs mc with N samples. doc/driver.md gives the schematic, the benches and their checks.
+xschem/driver.sch draws both halves of the driver from the unit HBT and enable switch tiles and the kit's rppd and cap_cmim, with no ideal element. Each half's R1 is an rppd in series with three rsil segments. Each half carries the stability network: an rppd from its input pin to vss, and above-band damping, an rppd in series with cap_cmim from its base feed and from its collector to vss, each left out where the dict sets it to zero. `make driver` netlists it into build/xschem/driver.spice with the values of the sizing's generated dict, and refuses a dict that the drawing cannot hold. benches/ holds five plain ngspice decks. op prints the quiescent current over every supply pin, sparam prints the least gain from 0.8 to 2.4 GHz through ideal centre-tapped baluns and the committed match, and the least K and mu from 0.1 to 10 GHz at the block's own ports through the baluns alone, and mc prints the collector current of half A against half B for one mismatch sample. pcomp takes the small-signal gain from an AC analysis at the drive frequency, steps the drive through held levels in one transient through the baluns and the match, and prints P1dB, read 1 dB under that gain, HD2 at 0.9 GHz, the peak VCE over every npn13G2, PAE and the gain change, each read by FFT. startup runs en low, high and low, and prints the time from en rising to the quiescent current settling within 2 % and the current with en low. signoff/driver.toml runs them at the locked corners, mc with 40 fixed seeds, and signoff/crossings.toml runs op and sparam at the six crossings and pcomp and startup at the crossings of their rows. `make mc RUNS=N` runs mc with N samples. doc/driver.md gives the schematic, the benches and their checks.
 
-`make driver-study`, outside CI, runs the stability study of doc/sizing.md: 32 + 4 units, 64 + 8 units and a ratio of 16 with 64 + 4 units, two feedback resistors, five bypass factors, four input terminations and six damping branches, screened at two corners, the best of each bypass factor run at every corner and crossing through its own match, and the best of each factor and damping form put through the sizing's load window and the check of both halves. On the schematic the released network holds the gain, K, mu, Iq and mismatch rows at every corner and crossing, with K at least 1.043 and mu at least 1.010 at fast_cold, under the plan's targets of 1.1 and 1.05.
+`make driver-study`, outside CI, runs the stability study of doc/sizing.md: 32 + 4 units, 64 + 8 units and a ratio of 16 with 64 + 4 units, two feedback resistors, five bypass factors, four input terminations and six damping branches, screened at two corners, the best of each bypass factor run at every corner and crossing through its own match, and the best of each factor and damping form put through the sizing's load window and the check of both halves. The study ran before R1 took its rsil share. On the schematic the released network and share hold the gain, K, mu, Iq and mismatch rows at every corner and crossing, with K at least 1.015 and mu at least 1.004 at fast_cold, under the plan's targets of 1.1 and 1.05.
 
-`make large-signal-study JOBS=6`, outside CI, runs pcomp and startup on the stability study's two candidates and on one attempt at each lever of the load line. On the schematic the released size holds every large-signal and start-up row, with P1dB at least 5.20 dBm at the locked corners and 5.01 dBm at slow_cold_low, and the peak VCE at most 1.483 V. The plan's margin of 6 dBm stays unmet, and doc/sizing.md gives the attempts and the choice.
+`make large-signal-study JOBS=6`, outside CI, runs pcomp and startup on the stability study's two candidates, on one attempt at each lever of the load line and on other shares of R1 in rsil. On the schematic the released size holds every large-signal and start-up row, with P1dB at least 5.11 dBm at the locked corners and 5.10 dBm at slow_cold_low, and the peak VCE at most 1.457 V. The plan's margin of 6 dBm stays unmet, and doc/sizing.md gives the attempts and the choice.
 
 ## Checks
 

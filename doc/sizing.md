@@ -8,7 +8,7 @@ You run it with `make sizing`, and `make` runs it too. Both call `tclsh scripts/
 
 The sizing lives in seven files of lib/meltap. sizing.tcl checks the dict, holds the corners and runs the parts in order. bias.tcl builds the half circuit and sizes its bias, equations (1) to (3), R1, the ballast, Q1's collector resistor and Q2's feed. load_window.tcl holds the estimate and the transient window, and load_check.tcl the held-drive load check that the window runs. match.tcl holds the constant-Q match, equation (4) and the two ladders, and ladder.tcl the ideal ladder's arithmetic and its coordinate search. band_check.tcl holds the load check of both halves through the balun and the output ladder. Every ngspice run goes through lib/meltap/ngspice.tcl, the project's one runner, which the section "ngspice runs" below describes.
 
-For the released dict the window at the specification's limits is open, 71.9 to 99.9 ohm per collector, and the sizing writes its dict at the window's centre, 84.7 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.13 dBm and at slow_cold_low 5.48 dBm, 0.87 and 0.52 dB under the plan's 6 dBm. Through the match, the output ladder's load lies in the window at 0.9, 1.9 and 2.4 GHz, and both halves hold the specification's 5 dBm and 1.6 V at every bounding corner and frequency, but miss the plan's 6 dBm at slow_hot, slow_cold_low and fast_hot_low. release:sizing stays in signoff/pending with these figures.
+For the released dict the window at the specification's limits is open, 68.2 to 104.7 ohm per collector, and the sizing writes its dict at the window's centre, 84.5 ohm. The plan's margins are not met there. P1dB at slow_hot is 5.19 dBm and at slow_cold_low 5.67 dBm, 0.81 and 0.33 dB under the plan's 6 dBm. Through the match, the output ladder's load lies in the window at 0.9, 1.9 and 2.4 GHz, and both halves hold the specification's 5 dBm and 1.6 V at every bounding corner and frequency, but miss the plan's 6 dBm at slow_hot, slow_cold_low and fast_hot_low. release:sizing stays in signoff/pending with these figures.
 
 ## The half circuit
 
@@ -16,7 +16,7 @@ Every unit is one npn13G2 with its rppd base stopper, its rppd emitter ballast a
 
 | element | nodes | value |
 |---|---|---|
-| R1 | vbias to X | rppd, set by the operating points |
+| R1 | vbias to X | rppd in series with three equal straight rsil segments, set by the operating points, the rsil's share by the dict |
 | Q1 | collector through its resistor to X, base from R2 | Q0 units over the ratio, unit instances |
 | Q1's collector resistor | X to Q1 | rppd, centres Q1's VCE over the corners |
 | C1 | X to vss | 10 ohm at 0.8 GHz |
@@ -45,12 +45,13 @@ Q2's collector capacitor is not in the architecture document. Q2's emitter, node
 | stopper | base stopper of each unit | 500 ohm |
 | feedback | resistor of the RC feedback | 600 ohm |
 | vcc, vbias | supplies | 1.2 V, 3.3 V |
+| r1_rsil_share | the share of R1 at 27 C drawn in rsil | 0.2 |
 | bypass_factor | the unit's bypass as a factor on the first rule | 1.5 |
 | termination | rppd from each input pin to vss, ahead of the DC block | 30 ohm |
 | feed_damping, feed_damping_capacitor | rppd and cap_cmim in series from each base feed to vss | 10 ohm and 3 pF |
 | collector_damping, collector_damping_capacitor | rppd and cap_cmim in series from each collector to vss | 0 and 0, left out |
 
-The released dict is in lib/meltap/driver.tcl. The drop is the load line's. The feed and stopper are first values. The unit counts, the feedback and the stability network are those that the stability study below chooses. A damping branch with both of its values at zero is left out of the half circuit and the schematic.
+The released dict is in lib/meltap/driver.tcl. The drop is the load line's. The feed and stopper are first values. R1's rsil share is the one that the large-signal study chooses. The unit counts, the feedback and the stability network are those that the stability study below chooses. A damping branch with both of its values at zero is left out of the half circuit and the schematic.
 
 ## Refusals
 
@@ -62,6 +63,7 @@ The sizing refuses a dict before any simulation when a key is missing or unknown
 | a ratio that is not a whole number from 2 dividing the Q0 units | Q1 must be a whole number of units |
 | vbias above 3.8 V | Q2 would pass 1.4 V and the enable PMOS gate its 3.3 V oxide |
 | a drop of half of vcc or more | Q0 would have no collector swing |
+| an rsil share of R1 at or under 0, or at or over 1 | R1 is drawn as an rppd in series with rsil |
 | bypass_factor outside 1 to 4 | the first rule and the four times that the architecture document weighs |
 | termination outside 10 to 100 ohm | the range that a straight rppd 25 um wide draws |
 | feed_damping outside 2 to 20 ohm, or its capacitor outside 1 to 16 pF | the range of an rppd 120 um wide and of two cap_cmim |
@@ -81,6 +83,8 @@ An ngspice run that fails, prints no value or prints a word for a figure fails t
 ### Bias
 
 The sizing guesses Q0's current from the plan's spread of 1.4 between typical and the fast, hot, high-supply crossing. Each unit carries its share, and the ballast is the drop over that share. An operating point of one npn13G2 at the unit's current gives VBE. Equation (3) of the SiGe broadband PA paper (A 0.8 to 2.4 GHz broadband power amplifier in 0.13 um SiGe HBT technology, section 3.2) gives R1 = n (vbias - 2 VBE) / IC0, and equation (2) gives R2 = n R3.
+
+R1 is an rppd 5 um wide in series with its rsil share, three equal straight segments 2 um wide. rsil's temperature coefficient of 3100 ppm/K against rppd's 170 ppm/K lowers R1 when cold and raises it when hot, so the cold corners carry more bias current against the hot ones, where Iq is bound. The segments are 2 um wide because rsil's current is limited by its contacts, 0.3 mA each, and R1 carries up to about 1.4 mA. Equation (3) and the operating points size R1 as a whole at 27 C, and the share splits it.
 
 Equation (3) is only the start. Operating points of the whole half at typical scale R1 until Q0 is within 0.5 % of its target, inside the 2 % that the plan asks for. The sizing then runs the half at fast_hot_high and scales Q0's target until the quiescent current of both halves lies between 24.0 and 24.5 mA there, and settles R1 again. The 0.5 mA up to the 25 mA limit holds the enable's pull-up, which the enable switch's bench measures at 58.7 uA at fast_cold's process and supply at 85 C (doc/tiles.md).
 
@@ -151,129 +155,129 @@ The runner refuses a deck whose control section lacks `set num_threads=1`, and a
 
 ## Results of the released dict
 
-The figures in this section come from `make sizing JOBS=7` on the sources of commit 69ebada, the dict of 32 + 4 units with the stability network that the stability study below chooses. The match include that it writes is committed as benches/match.inc, and a test holds the two alike.
+The figures in this section come from `make sizing JOBS=7` on the sources of commit 780907a, the dict of 32 + 4 units with the stability network that the stability study below chooses and a fifth of R1 in rsil. The match include that it writes is committed as benches/match.inc, and a test holds the two alike.
 
 | value | chosen |
 |---|---|
-| Q0 target per half at typical | 8.384 mA |
+| Q0 target per half at typical | 8.532 mA |
 | Q1 | 4 units |
-| R1 | 1211.5 ohm, where equation (3) alone gave 1582.9 ohm |
+| R1 | 1190.5 ohm, 952.4 ohm of rppd and 238.1 ohm of rsil at 27 C, where equation (3) alone gave 1554.3 ohm |
 | R2, R3 | 3200 ohm, 400 ohm |
-| Q1's collector resistor | 572.4 ohm |
-| Q2's feed resistor | 23963 ohm, two segments |
-| ballast per unit | 1717.6 ohm |
+| Q1's collector resistor | 564.4 ohm |
+| Q2's feed resistor | 24180 ohm, two segments |
+| ballast per unit | 1687.8 ohm |
 | bypass per unit | 1.857 pF, 1.5 times the first rule's 1.238 pF, 59.4 pF per half |
 | C1, DC block | 19.89 pF each |
 | feedback | 600 ohm with 3.316 pF |
 | input termination | 30 ohm a pin |
 | base-feed damping | 10 ohm with 3 pF a half |
 | collector damping | none |
-| load per collector | 84.7 ohm |
+| load per collector | 84.5 ohm |
 | match | six output sections to both collectors and six input sections to both inputs, below |
 
-Equation (3) alone would have set Q0 about 23 % low, because node X sits at 2.027 V at typical rather than at 2 VBE.
+Equation (3) alone would have set Q0 about 23 % low, because node X sits at 2.028 V at typical rather than at 2 VBE.
 
 | corner | Q0 | Iq | X | VCE of Q1 | VCE of Q2 | Q2's current |
 |---|---|---|---|---|---|---|
-| typical | 8.406 mA | 18.940 mA | 2.027 V | 0.977 V | 0.965 V | 12.1 uA |
-| slow_hot | 7.075 mA | 15.972 mA | 1.945 V | 0.970 V | 0.470 V | 25.5 uA |
-| fast_cold | 9.825 mA | 22.119 mA | 2.135 V | 1.030 V | 1.237 V | 4.1 uA |
-| slow_cold_low | 6.404 mA | 14.431 mA | 2.078 V | 1.206 V | 0.821 V | 8.5 uA |
-| fast_hot_high | 10.833 mA | 24.399 mA | 1.973 V | 0.741 V | 1.210 V | 12.2 uA |
-| fast_hot_low | 9.144 mA | 20.597 mA | 1.875 V | 0.833 V | 1.026 V | 10.1 uA |
-| passives_slow_hbt_fast | 7.865 mA | 17.709 mA | 1.992 V | 0.917 V | 1.139 V | 6.1 uA |
-| passives_fast_hbt_slow | 9.007 mA | 20.317 mA | 2.070 V | 1.050 V | 0.701 V | 23.1 uA |
+| typical | 8.552 mA | 19.268 mA | 2.028 V | 0.976 V | 0.956 V | 12.3 uA |
+| slow_hot | 7.004 mA | 15.812 mA | 1.932 V | 0.980 V | 0.486 V | 25.3 uA |
+| fast_cold | 10.331 mA | 23.256 mA | 2.154 V | 1.009 V | 1.212 V | 4.3 uA |
+| slow_cold_low | 6.680 mA | 15.052 mA | 2.090 V | 1.194 V | 0.797 V | 8.9 uA |
+| fast_hot_high | 10.829 mA | 24.389 mA | 1.963 V | 0.750 V | 1.218 V | 12.2 uA |
+| fast_hot_low | 9.141 mA | 20.589 mA | 1.866 V | 0.841 V | 1.033 V | 10.1 uA |
+| passives_slow_hbt_fast | 7.969 mA | 17.944 mA | 1.990 V | 0.918 V | 1.136 V | 6.2 uA |
+| passives_fast_hbt_slow | 9.207 mA | 20.767 mA | 2.074 V | 1.047 V | 0.680 V | 23.7 uA |
 
-Iq is 24.40 mA at fast_hot_high, about 24.46 mA with the enable's pull-up. Q0's current spreads by 1.69 between slow_cold_low and fast_hot_high.
+Iq is 24.39 mA at fast_hot_high, about 24.45 mA with the enable's pull-up. Q0's current spreads by 1.62 between slow_cold_low and fast_hot_high. With R1 all in rppd, the dict of commit 863bfc0 gave 6.404 and 10.833 mA there, a spread of 1.69.
 
 ### Transients at the bounding corners
 
-The estimate put the window at the limits at 84.3 to 94.1 ohm and found none at the margins. The load check ran at 63.7, 79.6, 99.5 and 124.4 ohm.
+The estimate put the window at the limits at 77.7 to 96.3 ohm and found none at the margins. The load check ran at 61.9, 77.4, 96.7 and 120.9 ohm.
 
-| corner | 63.7 ohm | 79.6 ohm | 99.5 ohm | 124.4 ohm |
+| corner | 61.9 ohm | 77.4 ohm | 96.7 ohm | 120.9 ohm |
 |---|---|---|---|---|
-| slow_hot, P1dB | 4.88 dBm | 5.14 dBm | 5.01 dBm | 4.64 dBm |
-| slow_cold_low, P1dB | 4.58 dBm | 5.37 dBm | 5.56 dBm | 5.37 dBm |
-| fast_hot_low, P1dB | 6.37 dBm | 6.13 dBm | 5.68 dBm | 5.06 dBm |
-| fast_cold, peak VCE | 1.316 V | 1.397 V | 1.470 V | 1.530 V |
-| fast_hot_high, peak VCE | 1.238 V | 1.303 V | 1.354 V | 1.396 V |
+| slow_hot, P1dB | 4.86 dBm | 5.18 dBm | 5.12 dBm | 4.80 dBm |
+| slow_cold_low, P1dB | 4.86 dBm | 5.57 dBm | 5.77 dBm | 5.46 dBm |
+| fast_hot_low, P1dB | 6.45 dBm | 6.25 dBm | 5.84 dBm | 5.25 dBm |
+| fast_cold, peak VCE | 1.308 V | 1.387 V | 1.455 V | 1.512 V |
+| fast_hot_high, peak VCE | 1.246 V | 1.309 V | 1.363 V | 1.408 V |
 
-The window at the limits runs from 71.9 ohm, where slow_cold_low reaches 5 dBm, to 99.9 ohm, where slow_hot falls under it. No load gives 6 dBm at slow_hot, whose best is 5.14 dBm near 80 ohm, so the window at the margins is empty and the load is the centre of the window at the limits. The window is narrower than the first release's 64.3 to 117.9 ohm, because a larger bypass spends P1dB (the stability study below).
+The window at the limits runs from 68.2 ohm to 104.7 ohm, where slow_hot reaches 5 dBm on either side. No load gives 6 dBm at slow_hot, whose best is 5.18 dBm near 80 ohm, so the window at the margins is empty and the load is the centre of the window at the limits. The window is narrower than the first release's 64.3 to 117.9 ohm, because a larger bypass spends P1dB (the stability study below).
 
-At the chosen 84.7 ohm:
+At the chosen 84.5 ohm:
 
 | corner | P1dB | Q0 | Q1 | Q2 | diode unit | Q2 at the largest drive |
 |---|---|---|---|---|---|---|
-| slow_hot | 5.13 dBm | 1.163 V | 0.985 V | 0.462 V | 0.698 V | 0.37 to 0.45 V |
-| slow_cold_low | 5.48 dBm | 1.211 V | 1.218 V | 0.820 V | 0.809 V | 0.75 to 0.82 V |
-| fast_hot_low | 6.02 dBm | 1.212 V | 0.860 V | 1.022 V | 0.654 V | 0.94 to 1.02 V |
-| fast_cold | 7.82 dBm | 1.419 V | 1.058 V | 1.232 V | 0.787 V | 1.14 to 1.22 V |
-| fast_hot_high | 6.87 dBm | 1.318 V | 0.771 V | 1.199 V | 0.660 V | 1.10 to 1.19 V |
+| slow_hot | 5.19 dBm | 1.174 V | 0.995 V | 0.479 V | 0.697 V | 0.38 to 0.47 V |
+| slow_cold_low | 5.67 dBm | 1.216 V | 1.206 V | 0.794 V | 0.810 V | 0.72 to 0.79 V |
+| fast_hot_low | 6.12 dBm | 1.223 V | 0.868 V | 1.028 V | 0.654 V | 0.94 to 1.02 V |
+| fast_cold | 7.85 dBm | 1.415 V | 1.038 V | 1.206 V | 0.789 V | 1.10 to 1.19 V |
+| fast_hot_high | 6.98 dBm | 1.332 V | 0.780 V | 1.206 V | 0.660 V | 1.10 to 1.19 V |
 
-The VCE columns are each device's peak at P1dB. The last column is Q2's least and greatest VCE at the largest drive level that the search ran. Every peak VCE holds the plan's 1.5 V. P1dB misses the plan's 6 dBm at slow_hot by 0.87 dB and at slow_cold_low by 0.52 dB.
+The VCE columns are each device's peak at P1dB. The last column is Q2's least and greatest VCE at the largest drive level that the search ran. Every peak VCE holds the plan's 1.5 V. P1dB misses the plan's 6 dBm at slow_hot by 0.81 dB and at slow_cold_low by 0.33 dB.
 
 ### The estimate against the transients
 
 | corner | P1dB, estimate | P1dB, transient | peak VCE of Q0, estimate | peak VCE of Q0, transient |
 |---|---|---|---|---|
-| slow_hot | 5.86 dBm | 5.13 dBm | 1.293 V | 1.163 V |
-| slow_cold_low | 5.02 dBm | 5.48 dBm | 1.287 V | 1.211 V |
-| fast_hot_low | 5.45 dBm | 6.02 dBm | 1.240 V | 1.212 V |
-| fast_cold | 6.83 dBm | 7.82 dBm | 1.428 V | 1.419 V |
-| fast_hot_high | 6.03 dBm | 6.87 dBm | 1.316 V | 1.318 V |
+| slow_hot | 6.01 dBm | 5.19 dBm | 1.313 V | 1.174 V |
+| slow_cold_low | 5.36 dBm | 5.67 dBm | 1.297 V | 1.216 V |
+| fast_hot_low | 5.57 dBm | 6.12 dBm | 1.254 V | 1.223 V |
+| fast_cold | 6.61 dBm | 7.85 dBm | 1.395 V | 1.415 V |
+| fast_hot_high | 6.16 dBm | 6.98 dBm | 1.333 V | 1.332 V |
 
-The estimate is 0.7 dB optimistic at slow_hot and 0.5 to 1.0 dB pessimistic at the other corners, and within 0.13 V on the peak VCE. It cannot choose the load alone, which is why the transients do.
+The estimate is 0.8 dB optimistic at slow_hot and 0.3 to 1.2 dB pessimistic at the other corners, and within 0.14 V on the peak VCE. It cannot choose the load alone, which is why the transients do.
 
 ### The match over the band
 
-An AC analysis of one half at typical and 1.386 GHz gives the collector 0.366 pF and -0.27 mS, with its base-feed damping in place. With the 32-unit array's 0.259 pF of wiring, the output ladder's last shunt holds at least 0.625 pF per collector, 0.313 pF across both, and the collector node's Q at the load is 0.461, under the limit of 0.866.
+An AC analysis of one half at typical and 1.386 GHz gives the collector 0.369 pF and -0.29 mS, with its base-feed damping in place. With the 32-unit array's 0.259 pF of wiring, the output ladder's last shunt holds at least 0.628 pF per collector, 0.314 pF across both, and the collector node's Q at the load is 0.462, under the limit of 0.866.
 
 | section | output L | output C | input L | input C |
 |---|---|---|---|---|
-| 1, at the port | 2.684 nH | 0.995 pF | 0.001 nH | 0.430 pF |
-| 2 | 3.617 nH | 0.650 pF | 0.004 nH | 0.508 pF |
-| 3 | 4.354 nH | 0.652 pF | 0.796 nH | 0.459 pF |
-| 4 | 5.184 nH | 0.547 pF | 1.195 nH | 0.173 pF |
-| 5 | 6.380 nH | 0.410 pF | 0.929 nH | 0.002 pF |
-| 6, at the device | 7.769 nH | 0.368 pF, 0.185 pF placed | 0.751 nH | 2.110 pF, none placed |
+| 1, at the port | 2.684 nH | 0.994 pF | 0.001 nH | 0.428 pF |
+| 2 | 3.610 nH | 0.649 pF | 0.004 nH | 0.508 pF |
+| 3 | 4.345 nH | 0.652 pF | 0.790 nH | 0.461 pF |
+| 4 | 5.171 nH | 0.547 pF | 1.197 nH | 0.173 pF |
+| 5 | 6.359 nH | 0.410 pF | 0.931 nH | 0.002 pF |
+| 6, at the device | 7.740 nH | 0.368 pF, 0.185 pF placed | 0.751 nH | 2.119 pF, none placed |
 
-The output ladder's greatest node Q at f0 is 0.560. Its worst distance from 84.7 ohm over the band is 0.121 in log of the series or parallel resistance.
+The output ladder's greatest node Q at f0 is 0.559. Its worst distance from 84.5 ohm over the band is 0.121 in log of the series or parallel resistance.
 
 | frequency | load per collector | series | parallel | the network alone |
 |---|---|---|---|---|
-| 0.9 GHz | 86.2 + j27.9 ohm | 86.2 ohm | 95.2 ohm | 74.9 + j39.0 ohm |
-| 1.9 GHz | 86.9 - j9.9 ohm | 86.9 ohm | 88.0 ohm | 82.0 + j22.2 ohm |
-| 2.4 GHz | 75.9 - j31.2 ohm | 75.9 ohm | 88.7 ohm | 88.2 + j7.0 ohm |
+| 0.9 GHz | 85.9 + j27.8 ohm | 85.9 ohm | 94.9 ohm | 74.6 + j38.9 ohm |
+| 1.9 GHz | 86.6 - j9.8 ohm | 86.6 ohm | 87.7 ohm | 81.6 + j22.3 ohm |
+| 2.4 GHz | 75.7 - j31.2 ohm | 75.7 ohm | 88.6 ohm | 88.0 + j7.1 ohm |
 
-All three loads lie in the window of 71.9 to 99.9 ohm.
+All three loads lie in the window of 68.2 to 104.7 ohm.
 
-Both inputs, terminated, present 36.9 ohm in parallel with 2.110 pF at f0, under the port's 50 ohm, so the input ladder's search starts from a step down. Its first two series inductors stay near their least value of 1 pH, so the ladder begins in effect with a shunt C at the port. The greatest Q of its inner nodes is 0.427. Its return loss is 10.99 dB at 0.9 GHz, 14.33 dB at 1.9 GHz and 10.85 dB at 2.4 GHz, the least over the band, against 5.71 dB for the first release's unterminated inputs.
+Both inputs, terminated, present 36.8 ohm in parallel with 2.119 pF at f0, under the port's 50 ohm, so the input ladder's search starts from a step down. Its first two series inductors stay near their least value of 1 pH, so the ladder begins in effect with a shunt C at the port. The greatest Q of its inner nodes is 0.429. With a resistive load of 84.5 ohm at each collector, not through the output ladder, its return loss is 10.96 dB at 0.9 GHz, 14.28 dB at 1.9 GHz and 10.82 dB at 2.4 GHz, the least over the band, against 5.71 dB for the first release's unterminated inputs. Through the output ladder the shunt feedback carries the ladder's reactive load into the input, and the driver's return loss through both ladders is lower.
 
 ### Both halves through the match
 
 | corner | frequency | P1dB | Q0 | Q1 | Q2 | diode unit | HD2 at the port |
 |---|---|---|---|---|---|---|---|
-| slow_hot | 0.9 GHz | 5.49 dBm | 1.278 V | 0.983 V | 0.469 V | 0.697 V | -84.7 dBc |
-| slow_hot | 1.9 GHz | 5.52 dBm | 1.253 V | 0.974 V | 0.475 V | 0.697 V | -95.7 dBc |
-| slow_hot | 2.4 GHz | 5.38 dBm | 1.258 V | 0.973 V | 0.476 V | 0.697 V | -74.9 dBc |
-| slow_cold_low | 0.9 GHz | 5.24 dBm | 1.325 V | 1.216 V | 0.826 V | 0.809 V | -85.3 dBc |
-| slow_cold_low | 1.9 GHz | 5.36 dBm | 1.305 V | 1.209 V | 0.827 V | 0.808 V | -90.2 dBc |
-| slow_cold_low | 2.4 GHz | 5.61 dBm | 1.326 V | 1.208 V | 0.827 V | 0.808 V | -74.3 dBc |
-| fast_hot_low | 0.9 GHz | 6.38 dBm | 1.279 V | 0.859 V | 1.031 V | 0.652 V | -84.7 dBc |
-| fast_hot_low | 1.9 GHz | 6.12 dBm | 1.254 V | 0.843 V | 1.038 V | 0.650 V | -84.7 dBc |
-| fast_hot_low | 2.4 GHz | 5.77 dBm | 1.255 V | 0.840 V | 1.039 V | 0.650 V | -76.2 dBc |
-| fast_cold | 0.9 GHz | 8.12 dBm | 1.488 V | 1.057 V | 1.243 V | 0.786 V | -84.7 dBc |
-| fast_cold | 1.9 GHz | 7.60 dBm | 1.461 V | 1.040 V | 1.248 V | 0.783 V | -81.0 dBc |
-| fast_cold | 2.4 GHz | 7.38 dBm | 1.463 V | 1.038 V | 1.248 V | 0.783 V | -77.6 dBc |
-| fast_hot_high | 0.9 GHz | 7.15 dBm | 1.360 V | 0.770 V | 1.209 V | 0.658 V | -84.9 dBc |
-| fast_hot_high | 1.9 GHz | 6.74 dBm | 1.330 V | 0.751 V | 1.221 V | 0.656 V | -83.4 dBc |
-| fast_hot_high | 2.4 GHz | 6.35 dBm | 1.330 V | 0.748 V | 1.222 V | 0.656 V | -77.5 dBc |
+| slow_hot | 0.9 GHz | 5.53 dBm | 1.294 V | 0.993 V | 0.485 V | 0.697 V | -85.0 dBc |
+| slow_hot | 1.9 GHz | 5.56 dBm | 1.268 V | 0.985 V | 0.491 V | 0.696 V | -91.8 dBc |
+| slow_hot | 2.4 GHz | 5.45 dBm | 1.273 V | 0.983 V | 0.492 V | 0.696 V | -75.0 dBc |
+| slow_cold_low | 0.9 GHz | 5.61 dBm | 1.338 V | 1.205 V | 0.801 V | 0.810 V | -84.6 dBc |
+| slow_cold_low | 1.9 GHz | 5.69 dBm | 1.315 V | 1.198 V | 0.803 V | 0.809 V | -89.7 dBc |
+| slow_cold_low | 2.4 GHz | 5.87 dBm | 1.332 V | 1.196 V | 0.802 V | 0.809 V | -74.7 dBc |
+| fast_hot_low | 0.9 GHz | 6.48 dBm | 1.294 V | 0.866 V | 1.038 V | 0.652 V | -84.8 dBc |
+| fast_hot_low | 1.9 GHz | 6.22 dBm | 1.267 V | 0.851 V | 1.045 V | 0.650 V | -81.3 dBc |
+| fast_hot_low | 2.4 GHz | 5.88 dBm | 1.269 V | 0.848 V | 1.046 V | 0.650 V | -75.9 dBc |
+| fast_cold | 0.9 GHz | 8.11 dBm | 1.460 V | 1.038 V | 1.216 V | 0.787 V | -83.8 dBc |
+| fast_cold | 1.9 GHz | 7.53 dBm | 1.434 V | 1.019 V | 1.223 V | 0.784 V | -77.3 dBc |
+| fast_cold | 2.4 GHz | 7.27 dBm | 1.436 V | 1.017 V | 1.223 V | 0.784 V | -78.1 dBc |
+| fast_hot_high | 0.9 GHz | 7.26 dBm | 1.377 V | 0.779 V | 1.218 V | 0.658 V | -85.2 dBc |
+| fast_hot_high | 1.9 GHz | 6.87 dBm | 1.347 V | 0.760 V | 1.229 V | 0.656 V | -79.9 dBc |
+| fast_hot_high | 2.4 GHz | 6.48 dBm | 1.348 V | 0.758 V | 1.229 V | 0.656 V | -77.3 dBc |
 
-The VCE columns are each device's peak at P1dB, the greater of the two halves. Every search bracketed 1 dB of compression in its first transient. Every P1dB holds the specification's 5 dBm, the least 5.24 dBm at slow_cold_low and 0.9 GHz, and every peak VCE holds the specification's 1.6 V and the plan's 1.5 V, the greatest 1.488 V at fast_cold and 0.9 GHz. The plan's 6 dBm is missed at slow_hot and slow_cold_low at all three frequencies and at fast_hot_low at 2.4 GHz. The check has no feedback, as before. The two halves are identical, so the second harmonic at the port is only the simulation's noise.
+The VCE columns are each device's peak at P1dB, the greater of the two halves. Every search bracketed 1 dB of compression in its first transient. Every P1dB holds the specification's 5 dBm, the least 5.45 dBm at slow_hot and 2.4 GHz, and every peak VCE holds the specification's 1.6 V and the plan's 1.5 V, the greatest 1.460 V at fast_cold and 0.9 GHz. The plan's 6 dBm is missed at slow_hot and slow_cold_low at all three frequencies and at fast_hot_low at 2.4 GHz. The check has no feedback, as before, and pcomp, with the feedback, reads P1dB about 0.3 dB lower ("The large-signal study"). The two halves are identical, so the second harmonic at the port is only the simulation's noise.
 
 ### CPU time
 
-The sizing ran 593 CPU-seconds of ngspice at seven runs at a time, half of the first release's 1261 CPU-seconds, since each half now holds 32 units in place of 64. The band check took 350 CPU-seconds of it, about 23 CPU-seconds a transient.
+The sizing ran 758 CPU-seconds of ngspice at seven runs at a time, against the first release's 1261 CPU-seconds, since each half now holds 32 units in place of 64. The band check took 416 CPU-seconds of it, about 28 CPU-seconds a transient.
 
 ### Attempts at the output ladder
 
@@ -434,7 +438,7 @@ The screen passed 186 of the 720 candidates. 40 ran fully, of which 16 were refu
 | 32 + 4, 1000 ohm, x4, 20 ohm, collector 20 ohm with 0.15 pF | 14.24 dB at slow_hot | 1.088 at fast_cold | 1.022 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 17.10 dB | 0.604 | 352,637 um2 |
 | 32 + 4, 600 ohm, x4, 40 ohm, collector 20 ohm with 0.15 pF | 15.21 dB at slow_hot | 1.025 at fast_cold | 1.013 at fast_cold | 24.33 mA | -1.81 % | -2.08 % | 15.92 dB | 0.617 | 354,401 um2 |
 
-Gain is the least from 0.8 to 2.4 GHz over the nine corners, and K and mu the least from 0.1 to 10 GHz at the block's ports. The mismatch columns give the side of mean plus or minus 3 sigma that lies nearer the limit, at typical and at slow_hot and fast_cold together. The input return loss is the least over the band, and the collector node's Q is at f0 at the load. The area is the estimate of the small-signal study with the bypass's larger plates.
+Gain is the least from 0.8 to 2.4 GHz over the nine corners, and K and mu the least from 0.1 to 10 GHz at the block's ports. The mismatch columns give the side of mean plus or minus 3 sigma that lies nearer the limit, at typical and at slow_hot and fast_cold together. The input return loss is the least over the band, with a resistive load of 84.7 ohm, the released load of that study, at each collector, not through the output ladder, and the collector node's Q is at f0 at the load. The area is the estimate of the small-signal study with the bypass's larger plates.
 
 A larger bypass raises the gain and lowers the negative resistance in proportion, as the probe found, and the base-feed damping of 10 ohm with 3 pF costs the least gain. The screen on the specification's K and mu keeps the candidates that hold K and mu just over 1 with the most gain, so this run's table trades K for gain. The earlier run's screen on the plan's targets kept 70 candidates, and its table holds those that meet the targets:
 
@@ -502,7 +506,7 @@ The large-signal study takes two candidates: the released network, and 32 + 4 un
 
 ### The shorted bypass
 
-With one bypass cap_cmim of half A shorted, as the bypass fault will do (finding 25), the released network gives K of 1.527 at slow_cold_low and mu of 1.065 at slow_hot at their least over the nine corners, against 1.043 and 1.010 at fast_cold with the bypass whole. The short takes one unit's ballast out and raises K, so the fault cannot fail the K row, and release:fault:bypass_short carries these figures.
+With one bypass cap_cmim of half A shorted, as the bypass fault will do (finding 25), the released dict gives K of 1.527 at passives_fast_hbt_slow and mu of 1.064 at slow_hot at their least over the nine corners, against 1.015 and 1.004 at fast_cold with the bypass whole. These figures come from `signoff sim` of sparam at every corner on the netlist of commit 780907a with meltap::study::shorted applied. The short takes one unit's ballast out and raises K, so the fault cannot fail the K row, and release:fault:bypass_short carries these figures.
 
 ### Attempts at the plan's targets
 
@@ -520,13 +524,13 @@ So no candidate holds the plan's targets and the sizing's window together. The p
 
 | figure | study or bench | other | agreement |
 |---|---|---|---|
-| the terminated inputs at f0, typical | 12.64 - j8.56 ohm from the input deck | 12.65 - j8.56 ohm, 30 ohm in parallel with the same deck's 11.72 - j20.57 ohm without the termination | within the test's 3 % |
+| the terminated inputs at f0, typical | 12.60 - j8.56 ohm from the input deck | 12.61 - j8.56 ohm, 30 ohm in parallel with the same deck's 11.66 - j20.50 ohm without the termination | within the test's 3 % |
 | 30 ohm with 0.5 pF alone at f0 | 0.5007 pF from the collector deck | 0.4916 pF, C over 1 + (w R C) squared | within the test's 5 % |
-| K at 1.9 GHz, typical | 1.2872 through the ladders | 1.2872 at the block's ports | within the test's 0.001 |
+| K at 1.9 GHz, typical | 1.2778 through the ladders | 1.2778 at the block's ports | within the test's 0.001 |
 | mu at 8 GHz, typical | 1.00000 through the ladders | 1.00000, one over an |S22| of 1.00000 | within the test's 0.001 |
 | least maximum gain of the stand-in | 6.938 dB from sparam | 6.938 dB by hand | within 0.01 dB |
 
-The figures come from the tests' own output in `make test`. The first row would catch a termination put in series or off by a factor of 2, and the K and mu rows a swapped port, as doc/driver.md sets out.
+The figures come from the tests' own output in `make test` on the sources of commit 780907a. The first row would catch a termination put in series or off by a factor of 2, and the K and mu rows a swapped port, as doc/driver.md sets out.
 
 ### CPU time
 
@@ -535,107 +539,109 @@ The screen took 4004 CPU-seconds, about 5.6 a candidate with its netlist, the fu
 
 ## The large-signal study
 
-The large-signal study runs pcomp and startup on the stability study's two candidates and on one attempt at each lever of the architecture document's section "The load line", and chooses the released size. You run it with `make large-signal-study JOBS=6`, outside CI. It calls scripts/large_signal_study.tcl, which writes each candidate's dict, netlist, match and copies of the benches, and runs `signoff sim` on them, `JOBS` at a time. signoff/driver.toml runs op, sparam, pcomp and startup at the three locked corners, pcomp at 0.9, 1.9 and 2.4 GHz, and mc with 40 samples. signoff/crossings.toml runs op and sparam at the six crossings, pcomp at slow_cold_low, fast_hot_low and fast_hot_high, and startup at slow_cold_low and fast_hot_high. The study prints the worst of each figure for each candidate into build/study/large_signal/table.txt.
+The large-signal study runs pcomp and startup on the stability study's two candidates, on one attempt at each lever of the architecture document's section "The load line" and on two other shares of R1 in rsil, and chooses the released size. You run it with `make large-signal-study JOBS=6`, outside CI. It calls scripts/large_signal_study.tcl, which writes each candidate's dict, netlist, match and copies of the benches, and runs `signoff sim` on them, `JOBS` at a time. signoff/driver.toml runs op, sparam, pcomp and startup at the three locked corners, pcomp at 0.9, 1.9 and 2.4 GHz, and mc with 40 samples. signoff/crossings.toml runs op and sparam at the six crossings, pcomp at slow_cold_low, fast_hot_low and fast_hot_high, and startup at slow_cold_low and fast_hot_high. The study prints the worst of each figure for each candidate into build/study/large_signal/table.txt.
 
-The figures of this section come from scripts/large_signal_study.tcl with `JOBS=6`, the command that the make target runs, on the sources of commit b68bae5. Its benches took 2765 CPU-seconds, about 395 a candidate.
+pcomp reads P1dB where the gain has fallen 1 dB under the AC gain at the drive frequency. The figures of this section come from `make large-signal-study JOBS=6` on the sources of commit 780907a. Its benches took 4243 CPU-seconds, about 530 a candidate, and the study about 14 minutes of wall time.
 
 ### Candidates
 
 | candidate | change from the released dict |
 |---|---|
-| released | none: 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input and 10 ohm with 3 pF at each base feed |
+| released | none: 32 + 4 units, 600 ohm of feedback, the bypass at 1.5 times the first rule, 30 ohm at each input, 10 ohm with 3 pF at each base feed, and a fifth of R1 in rsil |
 | bypass_4 | the bypass at 4 times the first rule and 50 ohm at each input, the stability study's second candidate |
 | feedback_1000 | 1000 ohm of feedback |
 | feedback_400 | 400 ohm of feedback |
 | drop_0p40 | a ballast drop of 0.40 V, with the bias sized again |
 | iq_24p9 | the sizing's Iq target at fast_hot_high raised from 24.0 to 24.5 mA to 24.7 to 24.9 mA, with the bias sized again |
-| ratio_16 | 64 + 4 units at a mirror ratio of 16, with R1 3 um wide and the bias sized again |
-| r1_rsil_0p25 | a quarter of each R1 in rsil 0.5 um wide, at the same resistance at 27 C, in the netlist alone |
+| ratio_16 | 64 + 4 units at a mirror ratio of 16, with R1's rppd 3 um wide and the bias sized again |
+| rsil_0p15, rsil_0p25, rsil_0p35 | 0.15, 0.25 and 0.35 of R1 in rsil, with the bias sized again |
 
-Each candidate takes its own match at the released load and window. ratio_16 was refused there, since its output ladder presents 69.0 - j24.1 ohm per collector at 1.9 GHz, outside the window of 71.9 to 99.9 ohm, with a first shunt of at least 1.124 pF a collector. No other candidate was refused.
+Each candidate takes its own match at the released load and window. The sizing refuses ratio_16 and rsil_0p35, since equation (3)'s first R1 puts 221 and 200 ohm in each rsil segment, over the 179 ohm of the longest straight rsil 2 um wide. No other candidate was refused.
 
 ### Results
 
 | candidate | P1dB, locked corners | P1dB, crossings | peak VCE | least gain | K | mu | Iq | mismatch, 3 sigma, corners |
 |---|---|---|---|---|---|---|---|---|
-| released | 5.20 dBm, slow_hot, 2.4 GHz | 5.01 dBm, slow_cold_low, 1.9 GHz | 1.483 V, fast_cold, 0.9 GHz | 12.70 dB | 1.043 | 1.010 | 24.33 mA | -2.08 % |
-| bypass_4 | 5.25 dBm, slow_hot, 0.9 GHz | 5.13 dBm, slow_cold_low, 0.9 GHz | 1.475 V, fast_cold, 0.9 GHz | 13.58 dB | 1.164 | 1.054 | 24.33 mA | -2.08 % |
-| feedback_1000 | 5.27 dBm, slow_hot, 2.4 GHz | 5.30 dBm, slow_cold_low, 1.9 GHz | 1.488 V, fast_cold, 0.9 GHz | 13.54 dB | 0.750 | 0.958 | 24.33 mA | -2.08 % |
-| feedback_400 | 4.95 dBm, slow_hot, 2.4 GHz | 4.61 dBm, slow_cold_low, 1.9 GHz | 1.476 V, fast_cold, 0.9 GHz | 11.38 dB | 1.215 | 1.068 | 24.33 mA | -2.08 % |
-| drop_0p40 | 5.50 dBm, slow_hot, 2.4 GHz | 5.05 dBm, slow_cold_low, 1.9 GHz | 1.579 V, fast_cold, 0.9 GHz | 12.69 dB | 1.049 | 1.011 | 24.25 mA | -2.30 % |
-| iq_24p9 | 5.26 dBm, slow_hot, 1.9 GHz | 5.15 dBm, slow_cold_low, 1.9 GHz | 1.485 V, fast_cold, 0.9 GHz | 12.79 dB | 1.035 | 1.008 | 24.71 mA | -2.09 % |
-| r1_rsil_0p25 | 5.13 dBm, slow_hot, 2.4 GHz | 5.30 dBm, slow_cold_low, 1.9 GHz | 1.449 V, fast_cold, 0.9 GHz | 12.55 dB | 1.018 | 1.004 | 23.88 mA | 2.69 % |
+| released | 5.11 dBm, slow_hot, 1.9 GHz | 5.10 dBm, slow_cold_low, 1.9 GHz | 1.457 V, fast_cold, 0.9 GHz | 12.66 dB | 1.015 | 1.004 | 24.32 mA | -2.08 % |
+| bypass_4 | 5.09 dBm, slow_hot, 0.9 GHz | 5.13 dBm, slow_cold_low, 0.9 GHz | 1.447 V, fast_cold, 0.9 GHz | 13.54 dB | 1.151 | 1.051 | 24.32 mA | -2.08 % |
+| feedback_1000 | 5.26 dBm, slow_hot, 1.9 GHz | 5.36 dBm, slow_cold_low, 0.9 GHz | 1.461 V, fast_cold, 0.9 GHz | 13.49 dB | 0.720 | 0.951 | 24.32 mA | -2.08 % |
+| feedback_400 | 4.83 dBm, slow_hot, 1.9 GHz | 4.76 dBm, slow_cold_low, 1.9 GHz | 1.452 V, fast_cold, 0.9 GHz | 11.37 dB | 1.190 | 1.062 | 24.32 mA | -2.08 % |
+| drop_0p40 | 5.28 dBm, slow_hot, 1.9 GHz | 5.18 dBm, slow_cold_low, 1.9 GHz | 1.554 V, fast_cold, 0.9 GHz | 12.66 dB | 1.018 | 1.004 | 24.31 mA | -2.30 % |
+| iq_24p9 | 5.21 dBm, slow_hot, 2.4 GHz | 5.25 dBm, slow_cold_low, 1.9 GHz | 1.459 V, fast_cold, 0.9 GHz | 12.75 dB | 1.006 | 1.002 | 24.72 mA | -2.09 % |
+| rsil_0p15 | 5.12 dBm, slow_hot, 2.4 GHz | 5.01 dBm, slow_cold_low, 1.9 GHz | 1.464 V, fast_cold, 0.9 GHz | 12.67 dB | 1.022 | 1.005 | 24.32 mA | -2.08 % |
+| rsil_0p25 | 5.11 dBm, slow_hot, 1.9 GHz | 5.19 dBm, slow_cold_low, 1.9 GHz | 1.450 V, fast_cold, 0.9 GHz | 12.64 dB | 1.008 | 1.002 | 24.32 mA | -2.09 % |
 
 P1dB is the least over the three frequencies, at the locked corners and at slow_cold_low and fast_hot_low. The peak VCE is the greatest over every npn13G2 at the locked corners and fast_hot_high. The least gain is over the nine corners, and K and mu are the least over the nine corners, all at fast_cold except feedback_400's gain at fast_hot_low. Iq is at fast_hot_high and the mismatch at slow_hot. The limits are 5 dBm, 1.6 V, 12 dB, 1, 1, 25 mA and 3 %, and the plan's targets are 6 dBm, 1.5 V, 13.5 dB, 1.1, 1.05 and 2 %.
 
 | candidate | PAE | gain change | HD2 | Q2's least VCE | t_on | off current | current 2 us after en falls |
 |---|---|---|---|---|---|---|---|
-| released | 11.8 %, fast_hot_high, 2.4 GHz | 0.82 dB, slow_cold_low, 1.9 GHz | -94.2 dBc | 0.379 V | 262 ns, slow_hot | 0.163 uA | 1.40 mA |
-| bypass_4 | 12.1 % | 1.06 dB | -98.6 dBc | 0.383 V | 273 ns | 0.163 uA | 1.41 mA |
-| feedback_1000 | 11.9 % | 1.02 dB | -92.9 dBc | 0.391 V | 249 ns | 0.163 uA | 1.36 mA |
-| feedback_400 | 11.7 % | 0.69 dB | -94.7 dBc | 0.367 V | 278 ns | 0.163 uA | 1.46 mA |
-| drop_0p40 | 13.8 % | 0.81 dB | -95.9 dBc | 0.343 V | 250 ns | 0.163 uA | 1.48 mA |
-| iq_24p9 | 11.7 % | 0.81 dB | -93.7 dBc | 0.387 V | 259 ns | 0.163 uA | 1.42 mA |
-| r1_rsil_0p25 | 12.3 % | 0.80 dB | -95.9 dBc | 0.413 V | 253 ns | 0.163 uA | 1.41 mA |
+| released | 12.1 % | 0.87 dB | -96.2 dBc | 0.392 V | 255 ns | 0.163 uA | 1.42 mA |
+| bypass_4 | 12.3 % | 1.13 dB | -98.0 dBc | 0.402 V | 266 ns | 0.163 uA | 1.42 mA |
+| feedback_1000 | 12.1 % | 1.21 dB | -95.0 dBc | 0.405 V | 243 ns | 0.163 uA | 1.37 mA |
+| feedback_400 | 11.9 % | 0.72 dB | -96.1 dBc | 0.387 V | 270 ns | 0.163 uA | 1.48 mA |
+| drop_0p40 | 14.0 % | 0.86 dB | -95.6 dBc | 0.365 V | 241 ns | 0.163 uA | 1.49 mA |
+| iq_24p9 | 11.9 % | 0.86 dB | -95.6 dBc | 0.397 V | 252 ns | 0.163 uA | 1.43 mA |
+| rsil_0p15 | 12.0 % | 0.88 dB | -96.0 dBc | 0.392 V | 256 ns | 0.163 uA | 1.41 mA |
+| rsil_0p25 | 12.1 % | 0.86 dB | -96.5 dBc | 0.392 V | 254 ns | 0.163 uA | 1.42 mA |
 
-PAE is the least and the gain change the greatest over the locked corners and the crossings, where the least PAE lies at fast_hot_high and 2.4 GHz for every candidate. HD2 is the greatest over the 0.9 GHz pairs. Q2's least VCE is over every level at slow_hot and 0.9 GHz, t_on the greatest, at slow_hot, the off current the greatest, at fast_hot_high, and the current 2 us after en falls the greatest, at fast_cold. The limits are -30 dBc, 1000 ns and 10 uA, and the stretch rows ask for 15 % of PAE and at most 0.5 dB of gain change.
+PAE is the least and the gain change the greatest over the locked corners and the crossings. The least PAE lies at fast_hot_high and 2.4 GHz for every candidate, and the greatest gain change at slow_cold_low and 1.9 GHz for most, read against the AC gain at -10 dBm of input. HD2 is the greatest over the 0.9 GHz pairs. Q2's least VCE is over every level at slow_hot and 0.9 GHz, t_on the greatest, at slow_hot, the off current the greatest, at fast_hot_high, and the current 2 us after en falls the greatest, at fast_cold. The limits are -30 dBc, 1000 ns and 10 uA, and the stretch rows ask for 15 % of PAE and at most 0.5 dB of gain change.
 
-The schematic's two halves are identical, so its HD2 of -93 to -99 dBc measures the residue of the bench, not the pair. HD2 comes from the halves' mismatch and the layout's asymmetry. With half B's R1 4 % short, the halves' mean collector currents differ by 2.6 % and HD2 at typical and 0.9 GHz rises to -62.6 dBc (below, "Checks of the large-signal study"), so the mc bench's 3 sigma of about 2 % puts HD2 near -65 dBc, far inside -30 dBc.
+The schematic's two halves are identical, so its HD2 of -95 to -101 dBc measures the residue of the bench, not the pair. HD2 comes from the halves' mismatch and the layout's asymmetry. With the rppd of half B's R1 4 % short, the halves' mean collector currents differ by 2.1 % and HD2 at typical and 0.9 GHz rises to -64.8 dBc (below, "Checks of the large-signal study"), so the mc bench's 3 sigma of about 2 % puts HD2 near -65 dBc, far inside -30 dBc.
 
 ### Attempts at the plan's margins
 
 | lever | attempt | what it found |
 |---|---|---|
-| feedback | 1000 and 400 ohm | 1000 ohm raises P1dB by about 0.1 to 0.3 dB and the gain by 0.8 dB, but K falls to 0.750 and mu to 0.958 at fast_cold. 400 ohm takes 0.4 dB of P1dB and misses 5 dBm and 12 dB of gain |
-| Iq near the limit | iq_24p9 | 0.14 dB more P1dB at slow_cold_low for 0.38 mA more Iq, which leaves 0.29 mA to the row at fast_hot_high before the extracted array's 1.1 % more current a unit |
-| the ratio | ratio_16 | refused by its match, as above |
-| the drop | drop_0p40 | 0.30 dB more P1dB at slow_hot and 0.04 dB at slow_cold_low, but the peak VCE rises to 1.579 V at fast_cold, over the plan's 1.5 V, and the mismatch to 2.30 % at slow_hot |
-| R1's temperature coefficient | r1_rsil_0p25 | 0.29 dB more P1dB at slow_cold_low and 0.07 dB less at slow_hot, as the plan expects, and the peak VCE falls to 1.449 V, but the narrow rsil takes the mismatch to 2.69 % at slow_hot |
-| the bypass and the termination | bypass_4 | 0.05 dB more P1dB at the locked corners and 0.12 dB at the crossings, with 0.88 dB more gain and K and mu over the plan's targets |
+| feedback | 1000 and 400 ohm | 1000 ohm raises P1dB by 0.15 to 0.26 dB and the gain by 0.8 dB, but K falls to 0.720 and mu to 0.951 at fast_cold. 400 ohm takes 0.3 dB of P1dB and misses 5 dBm and 12 dB of gain |
+| Iq near the limit | iq_24p9 | 0.10 dB more P1dB at slow_hot and 0.15 dB at slow_cold_low for 0.40 mA more Iq, which leaves 0.28 mA to the row at fast_hot_high before the extracted array's 1.1 % more current a unit, and K falls to 1.006 |
+| the ratio | ratio_16 | refused by the sizing, as above |
+| the drop | drop_0p40 | 0.17 dB more P1dB at slow_hot and 0.08 dB at slow_cold_low, but the peak VCE rises to 1.554 V at fast_cold, over the plan's 1.5 V, and the mismatch to 2.30 % at slow_hot |
+| R1's temperature coefficient | rsil_0p15, rsil_0p25, rsil_0p35 | a larger share of R1 in rsil raises P1dB at slow_cold_low, 5.01, 5.10 and 5.19 dBm at 0.15, 0.20 and 0.25, and leaves slow_hot near 5.11 dBm, but the cold corners carry more current, so K at fast_cold falls, 1.022, 1.015 and 1.008. 0.35 is refused by the sizing |
+| the bypass and the termination | bypass_4 | about the same P1dB, 0.02 dB less at the locked corners and 0.03 dB more at the crossings, with 0.88 dB more gain and K and mu over the plan's targets, but the gain change rises to 1.13 dB |
 
-No attempt comes within 0.7 dB of the plan's 6 dBm at both slow_hot and slow_cold_low. At slow_cold_low Q0 carries about 6.4 mA a half, and at the load of 84.7 ohm a collector the class-A bound, the square of the current times the load, is 5.4 dBm for both halves into the balun. 6 dBm there needs about 12 % more current at the same load, while Iq at fast_hot_high, 1.69 times Iq at slow_cold_low, has 0.67 mA left to the 25 mA row. A larger load for the slow corners raises the peak VCE at the fast corners, where drop_0p40 already reaches 1.579 V. The margin of 6 dBm stays unmet, with its best figure of 5.20 dBm at slow_hot and 5.01 dBm at slow_cold_low on the released schematic, and release:sizing carries it. The peak VCE holds the plan's 1.5 V at 1.483 V.
+No attempt comes within 0.7 dB of the plan's 6 dBm at slow_hot. There the collector's swing is bounded by vcc, 1.14 V, less the ballast's drop and the knee, so more current does not help, and a larger load for the slow corners raises the peak VCE at the fast corners, where drop_0p40 already reaches 1.554 V. At slow_cold_low Q0 carries 6.7 mA a half, and at the load of 84.5 ohm a collector the class-A bound, the square of the current times the load, is 5.8 dBm for both halves into the balun. The margin of 6 dBm stays unmet, with its best figure of 5.11 dBm at slow_hot and 5.10 dBm at slow_cold_low on the released schematic, and release:sizing carries it. The peak VCE holds the plan's 1.5 V at 1.457 V.
 
 ### The choice
 
-The released size stays as it is. It holds every binding row on the schematic in pcomp and startup at every locked corner and crossing, as in the other benches.
+The released size takes a fifth of R1 in rsil. With R1 all in rppd, P1dB missed the 5 dBm row at slow_cold_low, 4.74 dBm at 1.9 GHz on the schematic of commit 863bfc0, since Q0 carried 6.40 mA there, the least of any corner. The share's temperature coefficient gives the cold corners more current against the hot ones, and the sizing then holds Iq at fast_hot_high as before. At 0.20 of R1, P1dB at slow_hot and at slow_cold_low meet, 5.11 and 5.10 dBm, and K at fast_cold stays at 1.015. A larger share adds P1dB at slow_cold_low alone and spends K. With the share the released size holds every binding row on the schematic in pcomp and startup at every locked corner and crossing, as in the other benches.
 
-bypass_4 holds every binding row too, with more margin on P1dB, gain, K and mu, and meets the plan's targets of 13.5 dB, 1.1 and 1.05 on the schematic. It cannot be released yet, because the sizing, which writes the released dict, judges the load with its one-half check and its band check, both without the feedback, and finds no window for it (4.89 dBm at slow_hot and slow_cold_low at the specification's limits, "The stability network"). pcomp, with the feedback and both halves through the match, gives it 5.13 dBm at its least. It becomes the better release once the sizing takes the released dict's load and leaves the judgement of P1dB to pcomp, as the architecture document's section "Budgets" plans. iq_24p9 gives 0.14 dB more P1dB but would leave Iq within about 0.02 mA of its row after extraction. r1_rsil_0p25 spends the mismatch margin, and the drawing has no rsil for R1.
+bypass_4 holds every binding row too, with more margin on gain, K and mu and about the same on P1dB, and meets the plan's targets of 13.5 dB, 1.1 and 1.05 on the schematic. It cannot be released yet, because the sizing, which writes the released dict, judges the load with its one-half check and its band check, both without the feedback, and found no window for it before the rsil share (4.89 dBm at slow_hot and slow_cold_low at the specification's limits, "The stability network"). pcomp, with the feedback and both halves through the match, gives it 5.09 dBm at its least. It becomes the better release once the sizing takes the released dict's load and leaves the judgement of P1dB to pcomp, as the architecture document's section "Budgets" plans. iq_24p9 gives 0.1 dB more P1dB but would leave Iq within about 0.01 mA of its row after extraction.
 
 | row | released schematic, worst | where | limit |
 |---|---|---|---|
-| P1dB | 5.20 dBm, and 5.01 dBm at the crossings | slow_hot at 2.4 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
-| HD2 | -98.8 dBc | fast_cold at 0.9 GHz | at most -30 dBc |
-| peak VCE | 1.483 V, and 1.367 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
-| t_on | 261.9 ns, and 245.5 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
-| off current | 0.0105 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
-| PAE, stretch | 14.00 % | slow_hot at 2.4 GHz | at least 15 % |
-| gain change, stretch | 0.562 dB | fast_cold at 1.9 GHz | at most 0.5 dB |
+| P1dB | 5.11 dBm, and 5.10 dBm at the crossings | slow_hot at 1.9 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
+| HD2 | -99.2 dBc | fast_cold at 0.9 GHz | at most -30 dBc |
+| peak VCE | 1.457 V, and 1.382 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
+| t_on | 254.9 ns, and 247.6 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
+| off current | 0.0104 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
+| PAE, stretch | 13.85 % | slow_hot at 2.4 GHz | at least 15 % |
+| gain change, stretch | 0.631 dB | fast_cold at 1.9 GHz | at most 0.5 dB |
 
-These figures come from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on the schematic of commit b68bae5, which took 112 and 86 seconds of wall time on 2 cores. PAE misses the stretch row at the three slow_hot pairs, and the gain change at fast_cold and typical at 1.9 GHz. After en falls, the supply current decays slowly, 0.46 to 1.40 mA 2 us later at the locked corners, because nothing pulls the base feed down (finding 39 of the design review).
+These figures come from `signoff run signoff/driver.toml` and `signoff run signoff/crossings.toml` on the schematic of commit 780907a, whose spec checks took 84 and 75 seconds of wall time. PAE misses the stretch row at the three slow_hot pairs, and the gain change at fast_cold and typical at 1.9 GHz, at slow_hot at 1.9 GHz and at fast_cold at 2.4 GHz. After en falls, the supply current decays slowly, 0.46 to 1.42 mA 2 us later at the locked corners, because nothing pulls the base feed down (finding 39 of the design review).
 
 ### Checks of the large-signal study
 
 | figure | pcomp | other | agreement |
 |---|---|---|---|
-| P1dB at slow_hot and 0.9 GHz | 5.305 dBm | 5.487 dBm from the sizing's band check at the same load and ladder, without the feedback | within the test's 0.5 dB, 0.18 dB under it, the feedback's share |
-| peak VCE there | 1.2725 V | 1.2783 V from the band check | within the test's 30 mV |
-| HD2 at typical and 0.9 GHz, half B's R1 4 % short | -62.57 dBc | -62.83 dBc by hand, half A's -19.42 dBc plus 20 log10 of half the 1.351 % between the halves' second harmonics | within the test's 1 dB |
+| P1dB at slow_hot and 0.9 GHz | 5.209 dBm | 5.525 dBm from the sizing's band check at the same load and ladder, without the feedback | within the test's 0.5 dB, 0.32 dB under it, the feedback's share |
+| peak VCE there | 1.2807 V | 1.2935 V from the band check | within the test's 30 mV |
+| HD2 at typical and 0.9 GHz, the rppd of half B's R1 4 % short | -64.78 dBc | -65.07 dBc by hand, half A's -19.69 dBc plus 20 log10 of half the 1.077 % between the halves' second harmonics | within the test's 1 dB |
 
-The figures come from the tests' output in `make test` on a clean clone of commit 1265070. An output balun that passed the even mode would add the halves' second harmonics and read near half A's own -19 dBc, and a factor of 2 in either harmonic would move HD2 by 6 dB. The same hand estimate from the difference of the mean collector currents, 2.6 %, gives -57.15 dBc, 5.4 dB high, because the halves' second harmonics differ mostly in phase and hardly in magnitude, 0.013 rad against 0.02 % in a copy of the bench that printed both halves' phasors, run while the check was written. The pair's HD2 follows the mismatch of the second harmonic, not of the bias current. doc/driver.md gives the checks of the benches' arithmetic on stand-in drivers.
+The figures come from the tests' output in `make test` on the sources of commit 780907a. An output balun that passed the even mode would add the halves' second harmonics and read near half A's own -20 dBc, and a factor of 2 in either harmonic would move HD2 by 6 dB. The same hand estimate from the difference of the mean collector currents, 2.06 %, gives -59.42 dBc, 5.4 dB high, because the halves' second harmonics differ mostly in phase and hardly in magnitude, as a copy of the bench that printed both halves' phasors showed while the check was written. The pair's HD2 follows the mismatch of the second harmonic, not of the bias current. doc/driver.md gives the checks of the benches' arithmetic on stand-in drivers.
 
 ### CPU time
 
-pcomp on the released schematic at typical took 15.2 CPU-seconds at 0.9 GHz over 7 levels, 16.7 at 1.9 GHz and 18.0 at 2.4 GHz over 6 levels each, 49.9 for the corner, each alone on one core. One level costs about 2.2 to 3 CPU-seconds, and the 18 locked pairs about 300. One startup run took about 10 CPU-seconds. A transient of 60 ns at 0.9 GHz of the extracted tree_array_u64 of the tiles' sign-off took 252.5 CPU-seconds against 6.6 for its schematic, 38 times as long, so on an extracted driver the locked pcomp pairs would take about 190 CPU-minutes and the five startup runs about 30, against pcomp's budget of 60 CPU-minutes (finding 36 of the design review).
+pcomp on the released schematic at typical took 17.0 CPU-seconds at 0.9 GHz over 6 levels, 21.0 at 1.9 GHz and 25.5 at 2.4 GHz over 5 levels each, 63.5 for the corner, each run alone on one core with `signoff sim`, whose time is counted. The 18 locked pairs take about 380 CPU-seconds. One startup run took about 10 CPU-seconds. A transient of 60 ns at 0.9 GHz of the extracted tree_array_u64 of the tiles' sign-off took 252.5 CPU-seconds against 6.6 for its schematic, 38 times as long, so on an extracted driver the locked pcomp pairs would take about 240 CPU-minutes and the five startup runs about 30, against pcomp's budget of 60 CPU-minutes (finding 36 of the design review).
 
 ## Checks of the load check
 
-The tests compare the load check with a hand value and a second simulation once each, at typical and 90 ohm on the released sizing.
+The tests compare the load check with a hand value and a second simulation once each, at typical and 90 ohm on the released sizing. The figures of the first three rows come from the tests' output in `make test` on the sources of commit 780907a.
 
 | figure | load check | other | agreement |
 |---|---|---|---|
-| small-signal output per volt of source | 14.92 V/V from the AC analysis | gm RL times the first unit's VBE, 18.42 V/V | 19 % under, from the collector's capacitance and Cbc, inside the test's 30 % |
-| fundamental at 2 mV of drive | 29.85 mV from the integral over ten cycles | 29.84 mV from ngspice's Fourier analysis of the last cycle | within 0.05 % |
-| the same fundamental | 29.85 mV | the AC gain times the drive, 29.85 mV | within 0.1 % |
+| small-signal output per volt of source | 10.700 V/V from the AC analysis | gm RL times the first unit's VBE, 15.285 V/V | 30.0 % under, from the bypassed ballasts' emitter impedance, the collector's capacitance and Cbc, just past the test's 30 %, a listed miss |
+| fundamental at 2 mV of drive | 21.40 mV from the integral over ten cycles | 21.39 mV from ngspice's Fourier analysis of the last cycle | within 0.05 % |
+| the same fundamental | 21.40 mV | the AC gain times the drive, 21.40 mV | within 0.1 % |
 | P1dB | the transients above | the estimate at the same corner and load | within 1.5 dB at every bounding corner |
 
 A test also finds P1dB of a soft limiter, 10 a / sqrt(1 + (a / 50 mV)^2), at 25.44 mV of drive and -2.889 dBm in 100 ohm, as by hand.
@@ -647,12 +653,12 @@ The tests hold the ladder's arithmetic and the band check against hand values an
 | figure | sizing | other | agreement |
 |---|---|---|---|
 | load per collector of three equal sections from 50 to 200 ohm | 67.0 + j42.8, 86.0 - j4.4 and 144.2 - j46.2 ohm | the architecture document's hand calculation, 67 + j43, 86 - j4 and 144 - j46 ohm at 0.9, 1.9 and 2.4 GHz | within 1 ohm |
-| load on collector A from the committed output ladder at 2.4 GHz, typical | 103.923 + j27.691 ohm from the ladder's arithmetic | 103.921 + j27.690 ohm from an AC analysis of both halves in ngspice | within 0.05 ohm |
+| load on collector A from the committed output ladder at 2.4 GHz, typical | 87.982 + j7.110 ohm from the ladder's arithmetic | 87.981 + j7.112 ohm from an AC analysis of both halves in ngspice | within 0.05 ohm |
 | load on each collector with the port alone on the secondary | 25.0005 ohm by hand, half of 50 ohm and the 1 mohm through the ladder | 25.0005 + j0.0000 ohm from the same AC analysis | within 1 mohm |
-| P1dB at slow_hot and 0.9 GHz | 5.548 dBm from the stepped transient | 5.557 dBm from three transients that each settle 30 ns at one level | within 0.1 dB |
-| peak VCE there | 1.264 V | 1.266 V | within 10 mV |
+| P1dB at slow_hot and 0.9 GHz | 5.525 dBm from the stepped transient | 5.548 dBm from three transients that each settle 30 ns at one level | within 0.1 dB |
+| peak VCE there | 1.294 V | 1.296 V | within 10 mV |
 
-A swapped ladder, with a shunt L and a series C, gives a load far from the hand values, so the first row would catch it. The balun's row would catch a factor of 2 in its turns or a reversed sense, which would put -25 ohm or 100 ohm on each collector. A test of the band check finds the stand-in limiter's P1dB, its peak VCE on the half that holds it and its second harmonic 40 dB down, as by hand.
+The last three rows come from the tests' output in `make test` on the sources of commit 780907a. A swapped ladder, with a shunt L and a series C, gives a load far from the hand values, so the first row would catch it. The balun's row would catch a factor of 2 in its turns or a reversed sense, which would put -25 ohm or 100 ohm on each collector. A test of the band check finds the stand-in limiter's P1dB, its peak VCE on the half that holds it and its second harmonic 40 dB down, as by hand.
 
 ## Checks of the study
 
@@ -665,7 +671,7 @@ tests/test_driver.tcl compares the benches' figures on the released dict with a 
 
 The hand gain leaves out the input's mismatch loss, 0.8 dB at 1.9 GHz from the input ladder's return loss, which is why it lies above the bench. doc/driver.md gives the checks of the benches' own arithmetic on stand-in drivers.
 
-With the stability network the hand gain, which now also counts the termination's and the base-feed damping's conductance at the input, misses by more than the test's 1.5 dB. The tests' output in `make test` gives 15.48 dB at 1.9 GHz from sparam against 18.41 dB by hand at typical, and 0.591 % of mismatch sigma against 0.514 % by the averaging formula at 32 + 4 units. The hand value leaves out the units' base stoppers, 15.6 ohm a half, and the bases' own input admittance, which the low-impedance base feed makes count: the bench's terminated inputs hold 49 mS a pin at 1.9 GHz against about 85 mS that the hand value's termination, damping and Miller conductance add up to. The test stays in as a listed miss in tests/misses.txt.
+With the stability network the hand gain, which now also counts the termination's and the base-feed damping's conductance at the input, misses by more than the test's 1.5 dB. The tests' output in `make test` on the sources of commit 780907a gives 15.56 dB at 1.9 GHz from sparam against 18.50 dB by hand at typical, and 0.584 % of mismatch sigma against 0.515 % by the averaging formula at 32 + 4 units. The hand value leaves out the units' base stoppers, 15.6 ohm a half, and the bases' own input admittance, which the low-impedance base feed makes count: the bench's terminated inputs hold 49 mS a pin at 1.9 GHz against about 85 mS that the hand value's termination, damping and Miller conductance add up to. The test stays in as a listed miss in tests/misses.txt.
 
 ## The first plan
 
@@ -673,13 +679,13 @@ With two diode units feeding Q2 and a ballast drop of 0.25 V, the sizing at comm
 
 ## Tests
 
-tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits, output ladder and band check, holds benches/match.inc to the include that `make sizing` wrote, and checks that every deck the sizing, the load check, the band check and the tile benches write says `set num_threads=1`. It compares the three-section ladder with the hand calculation, refuses it just past the window's low edge at 0.9 GHz and its high edge at 2.4 GHz and accepts it just inside, and fails the match when the collector's or the input's AC analysis fails or prints nothing.
+tests/test_sizing.tcl runs with `make test`, after `make sizing`. It holds every refusal of the dict with a case on each side of its limit, a missing key, a garbled value and a garbled dict file. It compares equations (2) and (3), Q, a 50 to 100 ohm match, the bypass and the class-A compression factor with hand values. It splits R1 into its rppd and its rsil share by hand, and holds the rsil share to the kit's model at 27 C and -40 C within 2 %, which a wrong sign or factor in its temperature coefficient would leave. tests/test_unit_dict.tcl sizes an rsil by hand and holds its length just inside and past the shortest and longest straight strip. It picks the worst of two crossings in both orders on each side of the estimated window, and sizes Q1's collector and Q2's feed by hand, with Q2's feed just inside and just past its window in both orders of the two corners. It picks the transient window's edges with two unequal P1dB corners in both orders, an edge left open, and an empty window, and refuses transients with a corner missing or at other loads. It holds the chosen load to each limit and Q2's window just inside and just past. It runs the search on stand-in decks that compress like a limiter, never compress, stay compressed at every drive, fail, or print nothing. It sizes the released dict at its operating points and holds Q0 to its target, Iq to 24.0 to 24.5 mA at fast_hot_high, node X to a hand value within 15 mV, R1 to equation (3) with the simulated X within 3 %, and Q1's and Q2's VCE centred. It reads the dict that `make sizing` wrote, holds its load, limits, output ladder and band check, holds benches/match.inc to the include that `make sizing` wrote, and checks that every deck the sizing, the load check, the band check and the tile benches write says `set num_threads=1`. It compares the three-section ladder with the hand calculation, refuses it just past the window's low edge at 0.9 GHz and its high edge at 2.4 GHz and accepts it just inside, and fails the match when the collector's or the input's AC analysis fails or prints nothing.
 
 tests/test_ladder.tcl holds the ladder's arithmetic: one section by hand and its swapped form, equal sections, the series and parallel resistance, the window at each edge, the mismatch, the worst of two frequencies in both orders, garbled element lists, and the search, which must meet its node Q and floor and fail on a floor that the limit cannot hold. tests/test_band_check.tcl holds the band check: the levels of a transient and the next after one that brackets nothing on either side, in both orders, the windows by hand, the greater peak of two halves either way, a garbled include, each figure just past and inside the limit and the margin, stand-in decks that compress like a limiter, never compress, stay compressed, fail or print nothing, and the checks above.
 
-Three tests fail on the figures above and are listed in tests/misses.txt. "sizes the released dict with the plan's margins" misses 6 dBm in the one-half check. "holds P1dB and the peak VCE to the limits through the ladder at 0.9, 1.9 and 2.4 GHz" misses 5 dBm at slow_cold_low and 0.9 GHz, and "checks the band with the plan's margins" misses the plan's margins through the ladder.
+Three tests fail on the figures above and are listed in tests/misses.txt. "sizes the released dict with the plan's margins" misses 6 dBm in the one-half check, and "checks the band with the plan's margins" misses the plan's margins through the ladder. "holds the load check's small-signal output against gm RL" reads 0.700 of the hand value, just past its 30 %, since the hand value leaves out the bypassed ballasts' emitter impedance.
 
-tests/test_driver.tcl holds the driver's schematic, its benches and the study. It sizes the released dict's schematic, refuses each count and piece that the drawing lacks just past its limit and takes it just inside, and refuses a netlist with an ideal element, the ports out of order, a unit lost from a half or no driver. It writes the differential bypass and the shorted bypass of either form from the netlist and counts their parts, adds the attempts' shunts, reads signoff's values and fails on a garbled value, another header or a missing file. It picks the worst of two unequal values in both orders for a lower limit, an upper one and a band, chooses the bypass form and the shortlist in both orders, and adds the area by hand, with the larger bypass's plates. It takes the screen's passes by their gain figure in both orders and the nearest misses after them, takes a candidate just at the plan's K and mu, fails a pass with no gain figure, and gives the gain-change row's headroom by hand in both orders and fails it with no gain or no P1dB. It runs op, mc and sparam on stand-in drivers against hand values, the least maximum gain among them, and the checks of the study above.
+tests/test_driver.tcl holds the driver's schematic, its benches and the study. It sizes the released dict's schematic, refuses each count and piece that the drawing lacks just past its limit and takes it just inside, R1's rsil share among them, and refuses a netlist with an ideal element, the ports out of order, a unit lost from a half, a segment of R1's rsil lost or drawn in rppd, or no driver. It writes the differential bypass and the shorted bypass of either form from the netlist and counts their parts, adds the attempts' shunts, reads signoff's values and fails on a garbled value, another header or a missing file. It picks the worst of two unequal values in both orders for a lower limit, an upper one and a band, chooses the bypass form and the shortlist in both orders, and adds the area by hand, with the larger bypass's plates. It takes the screen's passes by their gain figure in both orders and the nearest misses after them, takes a candidate just at the plan's K and mu, fails a pass with no gain figure, and gives the gain-change row's headroom by hand in both orders and fails it with no gain or no P1dB. It runs op, mc and sparam on stand-in drivers against hand values, the least maximum gain among them, and the checks of the study above.
 
 tests/test_network.tcl holds the stability network. It takes each key of the network just inside each edge of its range and refuses it just past, refuses a damping branch with one value at zero, writes the damping branches and the termination, holds the collector node's Q just inside and just past the constant-Q limit, refuses 64 units with 30 ohm and 0.5 pF at the collectors, holds the branch alone and the terminated input to their hand values, refuses each value that the drawing lacks just past its limit, and checks that the netlist holds the termination and each damping branch with its cap_cmim exactly where the dict draws them. tests/test_ladder.tcl holds the step down of the input ladder by hand and refuses a step down to more than the port, one over the Q limit and a garbled count.
 
@@ -697,7 +703,8 @@ tests/test_ngspice.tcl holds the runner. It fails a deck that ngspice fails on, 
 - The collector's capacitance comes from the schematic half and the array's wiring from the extracted 64-unit tile. No AC analysis of an extracted driver was run, since there is none yet.
 - The coordinate search stops at a pass that keeps no move, which is no proof of the best ladder. Finer steps and more passes kept lowering the output ladder's cost in runs made while it was written, at up to four minutes a search.
 - The input ladder's return loss, 5.7 dB at its least, is far from the Bode-Fano limit of about 12.9 dB for the inputs' capacitance.
-- pcomp reads the gain change from two levels, -20 and -10 dBm, so a gain that peaks or dips between them is not seen.
+- pcomp reads the gain change from the AC gain and one level at -10 dBm, so a gain that peaks or dips below -10 dBm is not seen.
 - pcomp and startup ran on the schematic alone. The factor of 38 for the extracted driver comes from one transient of the 64-unit array tile, not from a driver, which is not laid out.
-- r1_rsil_0p25 splits R1 in the netlist alone, at a resistance from the kit's sheet and head values that put Iq at typical 0.3 % above the released one. The drawing has no rsil.
+- The rsil share of R1 is sized from the kit's sheet and head values, as the kit's symbol gives them. The kit's model widens the strip twice by its width bias and reads about 0.5 % low at 2 um, which the operating points that set R1 as a whole take up.
+- The sizing refuses a share that equation (3)'s first R1 cannot hold in three straight rsil segments, though the settled R1 is about a quarter lower, so rsil_0p35 and ratio_16 were not run.
 - The large-signal study matches each candidate at the released load and window, as the stability study does, and ran no candidate's own load window.
