@@ -57,17 +57,22 @@ proc meltap::sizing::rsil_line {name a b role ohms} {
     return [format "%s %s %s 0 rsil w=%.3fu l=%.3fu b=0 m=1" $name $a $b $width $length]
 }
 
-# Write R1's rsil share as its equal straight segments in series
-proc meltap::sizing::rsil_lines {name a b role ohms} {
-    variable r1_rsil_pieces
+# Write a resistor as a count of equal segments in series, each line from a writer such as rppd_line
+proc meltap::sizing::series_lines {writer name a b role ohms count} {
     set lines {}
     set node $a
-    for {set index 1} {$index <= $r1_rsil_pieces} {incr index} {
-        set next [expr {$index < $r1_rsil_pieces ? "${name}_$index" : $b}]
-        lappend lines [rsil_line ${name}_$index $node $next $role [expr {$ohms / $r1_rsil_pieces}]]
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index < $count ? "${name}_$index" : $b}]
+        lappend lines [$writer ${name}_$index $node $next $role [expr {$ohms / $count}]]
         set node $next
     }
     return $lines
+}
+
+# Write R1's rsil share as its equal straight segments in series
+proc meltap::sizing::rsil_lines {name a b role ohms} {
+    variable r1_rsil_pieces
+    series_lines rsil_line $name $a $b $role $ohms $r1_rsil_pieces
 }
 
 # Split R1 into its rppd and its rsil share, each as ohms at 27 C
@@ -84,14 +89,7 @@ proc meltap::sizing::rppd_lines {name a b role ohms} {
     if {$count == 1} {
         return [list [rppd_line $name $a $b $role $ohms]]
     }
-    set lines {}
-    set node $a
-    for {set index 1} {$index <= $count} {incr index} {
-        set next [expr {$index < $count ? "${name}_$index" : $b}]
-        lappend lines [rppd_line ${name}_$index $node $next $role [expr {$ohms / $count}]]
-        set node $next
-    }
-    return $lines
+    series_lines rppd_line $name $a $b $role $ohms $count
 }
 
 # Base resistors from equation (2), R2 over R3 equal to n
