@@ -1,0 +1,2 @@
+* A netlist with no subckt
+XR1 a b vss rppd w=1.0u l=5.0u m=1 b=0

@@ -1,0 +1,6 @@
+* A subckt opened inside another
+.subckt outer a b vss
+.subckt unit a b vss
+XR1 a b vss rppd w=1.0u l=5.0u m=1 b=0
+.ends
+.ends
