@@ -658,6 +658,26 @@ and 40 are measurements made there, not findings of the review.
        corners' bias.
      - The gradual stand-in's tests and pcomp.
 
+The netlists
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 10 30 20
+
+   * - No.
+     - Failing case
+     - State
+     - Fix
+     - Covered by
+   * - 41
+     - The arrays' and mirrors' netlists defined unit_hbt with the first
+       sizing's unit, the driver's with the released one, and ngspice keeps
+       a name's first definition.
+     - Fixed
+     - Each unit's subckt is named after its point, driver_unit in the driver.
+     - The netlist tests.
+
 What was run for this document
 ==============================
 

@@ -53,6 +53,21 @@ if {[catch {
     fail "$point: $lines"
 }
 
+# Name the unit's subckt after the point, as the layout names its unit cell, so that no two
+# points define one subckt with different devices
+if {[lsearch -index 1 [dict values $expected] unit_hbt] >= 0} {
+    set unit_cell [meltap::unit_hbt::cell_name $point]
+    if {[catch {meltap::xschem::rename $lines unit_hbt $unit_cell} lines]} {
+        fail "$point: $lines"
+    }
+    set expected [dict map {name device} $expected {
+        if {[lindex $device 1] eq "unit_hbt"} {
+            lset device 1 $unit_cell
+        }
+        set device
+    }]
+}
+
 # Rename the top subckt and collect its devices; the subckts of its tiles follow it unchanged
 set text {}
 set found [dict create]

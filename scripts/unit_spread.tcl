@@ -31,10 +31,20 @@ if {[llength $argv] == 1} {
 set deck [slurp [file join $folder run.sp]]
 set raw [read_raw [file join $folder tree_array_dc.raw]]
 
-# List the deck's arrays with their unit counts
+# List the deck's arrays with their unit counts, from its top level only, since an array's
+# own units are instances of its subckt POINT_unit
 set arrays {}
+set inside 0
 foreach line [split $deck \n] {
-    if {[regexp -nocase {^(x\S+)\s.*\s(tree_array_\S+)\s*$} $line -> instance point]} {
+    switch -nocase -glob -- [lindex [regexp -all -inline {\S+} $line] 0] {
+        .subckt {
+            set inside 1
+        }
+        .ends {
+            set inside 0
+        }
+    }
+    if {!$inside && [regexp -nocase {^(x\S+)\s.*\s(tree_array_\S+)\s*$} $line -> instance point]} {
         if {[catch {meltap::points::dict_of $point tree_array} values]} {
             fail $values
         }

@@ -96,13 +96,13 @@ set bypass [dict get $released_values bypass]
 set differential [meltap::study::differential $netlist $bypass]
 test "pairs every Q0 unit of A with its unit of B in the differential bypass" {
     near [llength [lsearch -all -regexp $differential {^XCP\[\d+\] ea_\d+ eb_\d+ cap_cmim }]] $units 0
-    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* unit_hbt_open\$"]] [expr {2 * $units}] 0
-    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* unit_hbt\$"]] 0 0
+    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* driver_unit_open\$"]] [expr {2 * $units}] 0
+    near [llength [lsearch -all -regexp $differential "^XQ0\[AB\]$units\\\[\\d+\\\] .* driver_unit\$"]] 0 0
     set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
     expr {[string match "* w=${side}u l=${side}u *" [lindex [lsearch -all -inline -glob $differential {XCP*}] 0]] ? 1 : [error "no pair cap of side $side"]}
 } ok
 test "leaves the open unit no bypass of its own" {
-    set open [dict get [meltap::study::subckts $differential] unit_hbt_open]
+    set open [dict get [meltap::study::subckts $differential] driver_unit_open]
     expr {[lsearch -glob $open "XCB *"] < 0 && [string match "* ei" [lindex $open 0]] ? 1 : [error [lindex $open 0]]}
 } ok
 test "puts the pair caps inside the driver" {
@@ -110,9 +110,9 @@ test "puts the pair caps inside the driver" {
 } ok
 test "shorts one bypass of half A to ground" {
     set shorted [meltap::study::shorted $netlist]
-    near [llength [lsearch -all -glob $shorted "* unit_hbt_shorted"]] 1 0
-    expr {[string match "XQ0A$units*" [lsearch -inline -glob $shorted "* unit_hbt_shorted"]] ? 1 : [error "not half A"]}
-    set unit [dict get [meltap::study::subckts $shorted] unit_hbt_shorted]
+    near [llength [lsearch -all -glob $shorted "* driver_unit_shorted"]] 1 0
+    expr {[string match "XQ0A$units*" [lsearch -inline -glob $shorted "* driver_unit_shorted"]] ? 1 : [error "not half A"]}
+    set unit [dict get [meltap::study::subckts $shorted] driver_unit_shorted]
     expr {"Vshort e ei 0" in $unit && [lsearch -glob $unit "XCB *"] < 0 ? 1 : [error $unit]}
 } ok
 test "shorts one pair of the differential bypass" {

@@ -1,6 +1,8 @@
 # Subckt names across the driver's and the tile points' netlists
 
 source $root/lib/meltap/points.tcl
+source $root/lib/meltap/xschem.tcl
+source $root/lib/meltap/unit_hbt.tcl
 set netlist_cases $root/tests/cases/netlists
 
 # Read each subckt of some netlists, as its lower-case name to a list of file and lines. Case
@@ -107,3 +109,50 @@ foreach {kind netlist_paths} [list SPICE $spice_netlists CDL $cdl_netlists] {
     } ok
 }
 
+# Rename the unit's subckt at its header and instances only, and refuse a netlist without one or with two
+set unit_lines {
+    {.subckt top c b e vss}
+    {XU1 c b e vss sub unit_hbt}
+    {XR1 unit_hbt b vss rppd w=1.0u l=5.0u}
+    {.ends}
+    {.subckt unit_hbt c b e vss sub}
+    {XQ1 c b e sub npn13G2 Nx=1}
+    {.ends}
+}
+test "renames the unit's header and instance, and no net" {
+    set renamed [meltap::xschem::rename $unit_lines unit_hbt top_unit]
+    set expected [lreplace [lreplace $unit_lines 1 1 {XU1 c b e vss sub top_unit}] 4 4 {.subckt top_unit c b e vss sub}]
+    expr {$renamed eq $expected ? 1 : [error $renamed]}
+} ok
+test "refuses to rename a subckt that the netlist lacks" {
+    meltap::xschem::rename [lrange $unit_lines 0 3] unit_hbt top_unit
+} error "*0 subckts named unit_hbt, not one*"
+test "refuses to rename a subckt defined twice" {
+    meltap::xschem::rename [concat $unit_lines [lrange $unit_lines 4 end]] unit_hbt top_unit
+} error "*2 subckts named unit_hbt, not one*"
+
+# Name each array's and mirror's unit subckt after the unit cell of its layout
+foreach point [meltap::points::names] {
+    if {![string match tree_array_* $point] && ![string match cc_mirror_* $point]} {
+        continue
+    }
+    test "names $point's unit subckt after its layout's unit cell" {
+        set unit_cell [meltap::unit_hbt::cell_name $point]
+        set cells [exec $env(PYTHON_EXE) -c {
+import sys
+import klayout.db
+layout = klayout.db.Layout()
+layout.read(sys.argv[1])
+print(" ".join(cell.name for cell in layout.each_cell()))
+} $root/build/gds/$point.gds]
+        if {$unit_cell ni $cells} {
+            error "the layout holds no cell $unit_cell"
+        }
+        foreach kind {spice cdl} {
+            set definitions [subckt_definitions [list $root/build/xschem/$point.$kind]]
+            if {[dict keys $definitions] ne [list $point $unit_cell]} {
+                error "$point.$kind defines [dict keys $definitions], not $point and $unit_cell"
+            }
+        }
+    } ok
+}

@@ -34,15 +34,17 @@ test "spread fails three currents for four units" {unit_spread three_units.raw} 
 test "spread fails a raw file without values" {unit_spread no_values.raw} error "*no Values section*"
 
 # Hold a second simulation to the hand value: 2 ohm more in one unit's emitter, at about
-# 130 uA over 1954 ohm of ballast and 25.9 mV of junction, moves its current by 0.093 %
+# 130 uA over 1954 ohm of ballast and 25.9 mV of junction, moves its current by 0.093 %.
+# The deck defines the array, whose units are instances of tree_array_u4_unit, so the script
+# must read only the deck's top level.
 test "spread of 2 ohm in one emitter matches the hand value" {
     set folder $spread_scratch/two_ohm
     file mkdir $folder
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
     set channel [open $root/build/xschem/tree_array_u4.spice]
-    regexp {\n(\.subckt unit_hbt .*?\n\.ends)} [read $channel] -> unit
+    regexp {\n(\.subckt tree_array_u4_unit .*?\n\.ends)} [read $channel] -> unit
     close $channel
-    set channel [open $folder/unit_hbt.spice w]
+    set channel [open $folder/tree_array_u4_unit.spice w]
     puts $channel $unit
     close $channel
     set channel [open $spread_cases/two_ohm.sp]

@@ -51,7 +51,7 @@ proc meltap::cc_mirror::draw {mirror} {
 
     # Draw the unit once in a cell of its own, without its port labels, because the kit's LVS
     # joins them to the mirror's nets as c|ca and finds no port ca
-    set unit_cell ${parent}_unit
+    set unit_cell [meltap::unit_hbt::cell_name $parent]
     set drawn [meltap::unit_hbt::draw_cell $unit_cell $unit cc_mirror drop]
     set ports [dict get $drawn ports]
 

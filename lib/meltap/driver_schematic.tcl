@@ -106,10 +106,15 @@ proc meltap::driver_schematic::capacitors {driver values} {
     }
 }
 
-# Netlist the driver's schematic and check it
+# Netlist the driver's schematic, name its unit's subckt after the driver, as a tile names its
+# own after its point, and check it
 proc meltap::driver_schematic::netlist {root driver values enable scratch name} {
     set sizes [sizes $driver $values $enable]
-    check [meltap::xschem::netlist $root driver $sizes 0 $scratch $name] $sizes
+    set lines [meltap::xschem::netlist $root driver $sizes 0 $scratch $name]
+    if {[catch {meltap::xschem::rename $lines unit_hbt [meltap::unit_hbt::cell_name driver]} lines]} {
+        error "driver schematic: $lines"
+    }
+    check $lines $sizes
 }
 
 # Check the driver's netlist: the ports in order, the unit count of each array and replica, and
@@ -144,7 +149,7 @@ proc meltap::driver_schematic::check {lines sizes} {
         if {![string match x* $first]} {
             error "driver schematic: '$line' is an ideal element, which the block may not hold"
         }
-        if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq "unit_hbt"} {
+        if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq [meltap::unit_hbt::cell_name driver]} {
             dict incr counts q$stage$half
         }
         if {[regexp {^x(rt|rdf|rdc)([ab])$} $first -> role half]} {

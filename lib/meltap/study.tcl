@@ -170,16 +170,17 @@ proc meltap::study::unit_copy {lines name ports replacement} {
 # lose their bypass to ground and share one cap_cmim between their emitters, of half the
 # capacitance, which gives the differential signal the same emitter impedance
 proc meltap::study::differential {lines bypass} {
-    set units [dict get [subckts $lines] unit_hbt]
-    set open [unit_copy $units unit_hbt_open ei ""]
+    set unit [meltap::unit_hbt::cell_name driver]
+    set units [dict get [subckts $lines] $unit]
+    set open [unit_copy $units ${unit}_open ei ""]
     set side [meltap::unit_hbt::cmim_side [expr {$bypass / 2.0}]]
     set result {}
     set pairs [dict create]
     set closed 0
     foreach line $lines {
-        if {[regexp {^(XQ0([AB])\d+\[(\d+)\])(\s.*\s)unit_hbt$} $line -> name half index nodes]} {
+        if {[regexp [format {^(XQ0([AB])\d+\[(\d+)\])(\s.*\s)%s$} $unit] $line -> name half index nodes]} {
             set node e[string tolower $half]_$index
-            lappend result "$name$nodes$node unit_hbt_open"
+            lappend result "$name$nodes$node ${unit}_open"
             dict incr pairs $index
             continue
         }
@@ -216,12 +217,13 @@ proc meltap::study::shorted {lines} {
     if {$done} {
         return $result
     }
-    set units [dict get [subckts $lines] unit_hbt]
-    set short [unit_copy $units unit_hbt_shorted "" "Vshort e ei 0"]
+    set unit [meltap::unit_hbt::cell_name driver]
+    set units [dict get [subckts $lines] $unit]
+    set short [unit_copy $units ${unit}_shorted "" "Vshort e ei 0"]
     set result {}
     foreach line $lines {
-        if {!$done && [regexp {^(XQ0A\d+\[\d+\]\s.*\s)unit_hbt$} $line -> head]} {
-            lappend result "${head}unit_hbt_shorted"
+        if {!$done && [regexp [format {^(XQ0A\d+\[\d+\]\s.*\s)%s$} $unit] $line -> head]} {
+            lappend result "$head${unit}_shorted"
             set done 1
             continue
         }

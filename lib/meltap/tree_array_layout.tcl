@@ -60,7 +60,7 @@ proc meltap::tree_array::draw {array} {
     set leaves [leaves $array]
 
     # Draw the unit once in a cell of its own
-    set unit_cell ${parent}_unit
+    set unit_cell [meltap::unit_hbt::cell_name $parent]
     set drawn [meltap::unit_hbt::draw_cell $unit_cell $unit tree_array]
 
     # Take the bypass plates as shapes too, since the unit draws them as a kit PCell: the top plate

@@ -85,6 +85,11 @@ proc meltap::unit_hbt::unit_of {values} {
     dict filter $values key {*}$required
 }
 
+# Name the cell of the unit that a tile or block places, in its layout and its netlists alike
+proc meltap::unit_hbt::cell_name {parent} {
+    return ${parent}_unit
+}
+
 # Refuse the unit of a tile's dict as the unit tile would, under the tile's name
 proc meltap::unit_hbt::check_within {tile values} {
     if {[catch {check [unit_of $values]} message]} {

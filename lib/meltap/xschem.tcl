@@ -59,4 +59,27 @@ proc meltap::xschem::netlist {root schematic sizes lvs scratch name} {
     return $lines
 }
 
+# Rename a subckt of a netlist's lines, at its header and at every instance of it. xschem names
+# a schematic's subckt after its symbol, so every tile that places the unit symbol would
+# otherwise define one subckt unit_hbt with its own devices.
+proc meltap::xschem::rename {lines old new} {
+    set renamed {}
+    set headers 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $old} {
+            set line [join [lreplace $words 1 1 $new]]
+            incr headers
+        } elseif {[string match x* $first] && [lindex $words end] eq $old} {
+            set line [join [lreplace $words end end $new]]
+        }
+        lappend renamed $line
+    }
+    if {$headers != 1} {
+        error "the netlist holds $headers subckts named $old, not one"
+    }
+    return $renamed
+}
+
 package provide meltap::xschem 0.1

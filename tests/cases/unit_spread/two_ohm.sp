@@ -1,10 +1,10 @@
 * Four units, the last with 2 ohm more in its emitter return (the test adds the kit's model lines)
-.include unit_hbt.spice
+.include tree_array_u4_unit.spice
 .subckt tree_array_u4 c b e vss
-XU1 c b e vss vss unit_hbt
-XU2 c b e vss vss unit_hbt
-XU3 c b e vss vss unit_hbt
-XU4 c b longer vss vss unit_hbt
+XU1 c b e vss vss tree_array_u4_unit
+XU2 c b e vss vss tree_array_u4_unit
+XU3 c b e vss vss tree_array_u4_unit
+XU4 c b longer vss vss tree_array_u4_unit
 Rlonger longer e 2
 .ends
 .options savecurrents

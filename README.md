@@ -88,6 +88,8 @@ signoff/driver.toml and signoff/crossings.toml hold the driver with the locked s
 
 `make test` also runs the sizing's own tests in tests/test_sizing.tcl, after `make sizing`. They hold each refusal with a case just past its limit, compare equations (2) and (3), the match, the bypass, node X and the load check with hand values and a second simulation, and read the dict that `make sizing` wrote. A case that fails and stays listed in tests/misses.txt is printed as a miss and does not fail the run.
 
+tests/test_netlists.tcl holds every subckt name to one definition across the driver's netlist and the tile points' SPICE and CDL netlists, because ngspice keeps the first of two definitions and ignores the second.
+
 ## Results
 
 The figures below are those of the unit HBT points, from `signoff run signoff/tiles.toml` on commit b0a7322. Every point was DRC and LVS clean in that run, and the kit's KLayout LVS deck matched every point. doc/tiles.md gives the results of the guard ring and the resistor pair.

@@ -4,7 +4,7 @@ The tree-fed array is the driver's power transistor Q0 of one half, built of uni
 
 ## The unit inside the tiles
 
-Both tiles draw the unit once into a cell of their own (POINT_unit) with meltap::unit_hbt::draw, and place that cell by instance. The unit's layout is the unit tile's own, so its four points keep their sign-off. The unit's schematic gained one pin, sub, for the substrate under its devices. The unit tile keeps sub as an inner net, and the tiles tie every unit's sub to the ring's ptap1, as the layout does. Without that pin the kit's KLayout LVS deck would see one substrate in the layout and a separate one in each unit of the schematic.
+Both tiles draw the unit once into a cell of their own (POINT_unit) with meltap::unit_hbt::draw, and place that cell by instance. Their SPICE and CDL netlists name the unit's subckt POINT_unit too, so that each point's unit keeps its own devices in a deck that holds several points or the driver. The unit's layout is the unit tile's own, so its four points keep their sign-off. The unit's schematic gained one pin, sub, for the substrate under its devices. The unit tile keeps sub as an inner net, and the tiles tie every unit's sub to the ring's ptap1, as the layout does. Without that pin the kit's KLayout LVS deck would see one substrate in the layout and a separate one in each unit of the schematic.
 
 The tiles take the unit's box from meltap::unit_hbt::footprint, which repeats the unit's own offsets, and the array refuses a unit whose drawn box in Magic exceeds it. Implants are not in that box, so neighbouring boxes stand 2 um apart.
 

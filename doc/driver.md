@@ -15,7 +15,7 @@ The driver is two identical halves, A on inp and outp and B on inn and outn, tha
 
 ## The schematic
 
-Every element of a half is drawn once for A and once for B. Q0 and Q1 are instance vectors of the unit HBT tile, one unit an instance, never a multiplier. The drawing holds a vector for 32 and for 64 Q0 units and for 4 and 8 Q1 units a half, and the netlister leaves out the vectors of the other counts. The units' ballast bypass runs to ground inside each unit tile, at the dict's factor on the sizing's first rule. The stability network of each half is an rppd from the input pin to vss, ahead of the DC block so that it carries no bias current, and two damping branches above the band, an rppd in series with cap_cmim from the base feed and from the collector to vss. A branch whose values are zero in the dict is left out of the netlist.
+Every element of a half is drawn once for A and once for B. Q0 and Q1 are instance vectors of the unit HBT tile, one unit an instance, never a multiplier. The netlist names the unit's subckt driver_unit, as a tile point names its own after the point. The drawing holds a vector for 32 and for 64 Q0 units and for 4 and 8 Q1 units a half, and the netlister leaves out the vectors of the other counts. The units' ballast bypass runs to ground inside each unit tile, at the dict's factor on the sizing's first rule. The stability network of each half is an rppd from the input pin to vss, ahead of the DC block so that it carries no bias current, and two damping branches above the band, an rppd in series with cap_cmim from the base feed and from the collector to vss. A branch whose values are zero in the dict is left out of the netlist.
 
 | element | nodes | value |
 |---|---|---|
