@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] xschem.tcl]
 
 namespace eval meltap::driver_schematic {
     variable ports {inp inn outp outn vcc vbias en vss}
+    variable unit_cell [meltap::unit_hbt::cell_name driver]
 
     # Counts that the drawing holds: instance vectors of Q0 and Q1 units, and the pieces of each
     # capacitor and of Q2's feed resistor, which the sizes split evenly
@@ -109,9 +110,10 @@ proc meltap::driver_schematic::capacitors {driver values} {
 # Netlist the driver's schematic, name its unit's subckt after the driver, as a tile names its
 # own after its point, and check it
 proc meltap::driver_schematic::netlist {root driver values enable scratch name} {
+    variable unit_cell
     set sizes [sizes $driver $values $enable]
     set lines [meltap::xschem::netlist $root driver $sizes 0 $scratch $name]
-    if {[catch {meltap::xschem::rename $lines unit_hbt [meltap::unit_hbt::cell_name driver]} lines]} {
+    if {[catch {meltap::xschem::rename $lines unit_hbt $unit_cell} lines]} {
         error "driver schematic: $lines"
     }
     check $lines $sizes
@@ -121,6 +123,7 @@ proc meltap::driver_schematic::netlist {root driver values enable scratch name} 
 # no ideal element, and give its lines
 proc meltap::driver_schematic::check {lines sizes} {
     variable ports
+    variable unit_cell
     variable pieces
     set top 0
     set counts [dict create q0a 0 q0b 0 q1a 0 q1b 0]
@@ -149,7 +152,7 @@ proc meltap::driver_schematic::check {lines sizes} {
         if {![string match x* $first]} {
             error "driver schematic: '$line' is an ideal element, which the block may not hold"
         }
-        if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq [meltap::unit_hbt::cell_name driver]} {
+        if {[regexp {^xq([01])([ab])\d+\[\d+\]$} $first -> stage half] && [lindex $words end] eq $unit_cell} {
             dict incr counts q$stage$half
         }
         if {[regexp {^x(rt|rdf|rdc)([ab])$} $first -> role half]} {
