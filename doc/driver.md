@@ -141,7 +141,7 @@ With the released dict, 32 + 4 units, 600 ohm of feedback, the stability network
 | P1dB | 5.11 dBm, and 5.10 dBm at the crossings | slow_hot at 1.9 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
 | HD2 | -99.2 dBc, the identical halves alone | fast_cold at 0.9 GHz | at most -30 dBc |
 | peak VCE | 1.457 V, and 1.382 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
-| t_on | 254.9 ns, and 247.6 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
+| t_on | 254.9 ns, and 247.5 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
 | off current | 0.0104 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
 
 P1dB is read 1 dB under the AC gain. With R1 all in rppd, on the schematic of commit 863bfc0, it missed the 5 dBm row at slow_cold_low at every frequency, 4.74 dBm at its least at 1.9 GHz, and R1's rsil share mends it (doc/sizing.md, "The large-signal study"). P1dB holds the row with about 0.1 dB to spare at slow_hot and slow_cold_low, the corners that bound it.

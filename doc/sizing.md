@@ -612,7 +612,7 @@ bypass_4 holds every binding row too, with more margin on gain, K and mu and abo
 | P1dB | 5.11 dBm, and 5.10 dBm at the crossings | slow_hot at 1.9 GHz, slow_cold_low at 1.9 GHz | at least 5 dBm |
 | HD2 | -99.2 dBc | fast_cold at 0.9 GHz | at most -30 dBc |
 | peak VCE | 1.457 V, and 1.382 V at the crossings | fast_cold at 0.9 GHz, fast_hot_high at 0.9 GHz | at most 1.6 V |
-| t_on | 254.9 ns, and 247.6 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
+| t_on | 254.9 ns, and 247.5 ns at the crossings | slow_hot, slow_cold_low | at most 1000 ns |
 | off current | 0.0104 uA, and 0.163 uA at the crossings | slow_hot, fast_hot_high | at most 10 uA |
 | PAE, stretch | 13.85 % | slow_hot at 2.4 GHz | at least 15 % |
 | gain change, stretch | 0.631 dB | fast_cold at 1.9 GHz | at most 0.5 dB |
